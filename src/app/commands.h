@@ -12,5 +12,6 @@ void add_verify_command(CLI::App& app, int& status);
 void add_lib_command(CLI::App& app, int& status);
 void add_compare_command(CLI::App& app, int& status);
 void add_path_command(CLI::App& app, int& status);
+void add_merge_command(CLI::App& app, int& status);
 
 }  // namespace peel

@@ -16,6 +16,7 @@ int main(int argc, char** argv) {
   peel::add_lib_command(app, status);
   peel::add_compare_command(app, status);
   peel::add_path_command(app, status);
+  peel::add_merge_command(app, status);
 
   try {
     app.parse(argc, argv);

@@ -1,19 +1,85 @@
 // ----------------------------------------------------------------------------
-// lib_command.cpp : lib subcommand
+// lib_command.cpp : characterise cells and write Liberty
 // ----------------------------------------------------------------------------
+#include <chrono>
+#include <fstream>
 #include <iostream>
+#include <mutex>
+
+#include <fmt/format.h>
 
 #include "app/commands.h"
+#include "charz/characterise.h"
+#include "charz/library.h"
+#include "charz/pincap.h"
 
 namespace peel {
 
+namespace fs = std::filesystem;
+
+namespace {
+
+struct LibOptions {
+  std::vector<std::string> cells;
+  std::string              cells_file;
+  std::string              corner;
+  std::string              out_dir;
+  int                      jobs = 0;
+  bool                     from_cache = false;
+};
+
+std::vector<std::string> cell_list(const LibOptions& options) {
+  std::vector<std::string> cells = options.cells;
+  if (!options.cells_file.empty()) {
+    std::ifstream in(options.cells_file);
+    if (!in) throw std::runtime_error("cannot read " + options.cells_file);
+    std::string line;
+    while (std::getline(in, line)) {
+      auto hash = line.find('#');
+      if (hash != std::string::npos) line.erase(hash);
+      std::istringstream words(line);
+      std::string word;
+      while (words >> word) cells.push_back(word);
+    }
+  }
+  if (cells.empty()) throw std::runtime_error("no cells given");
+  return cells;
+}
+
+int run_lib(const LibOptions& options) {
+  auto start = std::chrono::steady_clock::now();
+  charz::LibraryJob job;
+  job.root    = fs::current_path();
+  job.corner  = spice::parse_corner(options.corner);
+  job.cells   = cell_list(options);
+  job.out_dir = options.out_dir.empty() ? job.root / "build/cand" / options.corner
+                                        : fs::path(options.out_dir);
+  job.workers = options.jobs > 0 ? options.jobs : spice::default_workers();
+
+  if (!options.from_cache) charz::characterise_cells(job);
+  auto summary = charz::write_cell_libraries(job);
+
+  double seconds =
+      std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
+  std::cout << summary.text;
+  std::cout << fmt::format("lib: {} cells at {} in {:.1f} s\n", job.cells.size(),
+                           options.corner, seconds);
+  return summary.failed_cells ? 1 : 0;
+}
+
+}  // namespace
+
 void add_lib_command(CLI::App& app, int& status) {
-  auto* cmd = app.add_subcommand("lib", "lib (not built yet)");
-  cmd->allow_extras();
-  cmd->callback([&status]() {
-    std::cerr << "peel-arcs: lib is not built yet\n";
-    status = 1;
-  });
+  auto options = std::make_shared<LibOptions>();
+  auto* cmd = app.add_subcommand("lib", "characterise cells and write one Liberty per cell");
+  cmd->add_option("--cell", options->cells, "cell name (repeatable)");
+  cmd->add_option("--cells", options->cells_file, "file of cell names");
+  cmd->add_option("--corner", options->corner, "kit corner, e.g. tt_025C_1v80")->required();
+  cmd->add_option("--out", options->out_dir, "folder for CELL.lib (default build/cand/CORNER)");
+  cmd->add_option("-j,--jobs", options->jobs, "ngspice workers (default: cores)");
+  cmd->add_flag("--from-cache", options->from_cache,
+                "write Liberty from build/charz only, simulate nothing");
+  cmd->callback([options, &status]() { status = run_lib(*options); });
 }
 
 }  // namespace peel

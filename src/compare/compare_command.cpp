@@ -1,18 +1,86 @@
 // ----------------------------------------------------------------------------
 // compare_command.cpp : compare subcommand
 // ----------------------------------------------------------------------------
+#include <exception>
+#include <filesystem>
+#include <fstream>
 #include <iostream>
 
 #include "app/commands.h"
+#include "compare/compare.h"
+#include "compare/limits.h"
 
 namespace peel {
 
+namespace {
+
+struct CompareOptions {
+  std::string kit;
+  std::vector<std::string> libraries;
+  std::string corner;
+  std::string report;
+  std::string json;
+  std::string png;
+  std::string limit_file = "signoff/peel_arcs.limits.toml";
+};
+
+void write_text(const std::string& path, const std::string& text) {
+  std::filesystem::path file(path);
+  if (file.has_parent_path()) std::filesystem::create_directories(file.parent_path());
+  std::ofstream out(file, std::ios::binary);
+  out << text;
+  out.close();
+  if (!out) throw std::runtime_error("cannot write " + path);
+}
+
+std::string command_line(const CompareOptions& options) {
+  std::string line = "peel-arcs compare --kit " + options.kit + " --lib";
+  for (const std::string& library : options.libraries) line += " " + library;
+  line += " --corner " + options.corner + " --report " + options.report + " --json " + options.json;
+  if (!options.png.empty()) line += " --png " + options.png;
+  line += " --limit-file " + options.limit_file;
+  return line;
+}
+
+void run_compare(const CompareOptions& options) {
+  double bound = compare::read_limit(options.limit_file, "reference_extracted_pct");
+  liberty::Library kit = liberty::Library::read_file(options.kit);
+  std::vector<liberty::Library> ours;
+  for (const std::string& path : options.libraries) ours.push_back(liberty::Library::read_file(path));
+
+  compare::Comparison comparison = compare::compare_libraries(kit, ours, options.corner, bound);
+  compare::Sources sources{command_line(options), options.kit, options.libraries, options.limit_file};
+  write_text(options.report, compare::text_report(comparison, sources));
+  write_text(options.json, compare::json_report(comparison, sources).dump(2) + "\n");
+  if (!options.png.empty())
+    for (const compare::CellResult& cell : comparison.cells) compare::write_png(cell, options.png);
+
+  for (const compare::CellResult& cell : comparison.cells)
+    std::cout << cell.cell << "  median "
+              << (cell.median_pct ? std::to_string(*cell.median_pct) + "%" : std::string("none")) << "  "
+              << (cell.pass ? "pass" : "fail") << "\n";
+}
+
+}  // namespace
+
 void add_compare_command(CLI::App& app, int& status) {
-  auto* cmd = app.add_subcommand("compare", "compare (not built yet)");
-  cmd->allow_extras();
-  cmd->callback([&status]() {
-    std::cerr << "peel-arcs: compare is not built yet\n";
-    status = 1;
+  auto* cmd = app.add_subcommand("compare", "compare written Liberty with the kit's");
+  auto options = std::make_shared<CompareOptions>();
+  cmd->add_option("--kit", options->kit, "shipped Liberty of the corner")->required();
+  cmd->add_option("--lib", options->libraries, "written Liberty files")->required()->expected(1, -1);
+  cmd->add_option("--corner", options->corner, "corner name")->required();
+  cmd->add_option("--report", options->report, "text report")->required();
+  cmd->add_option("--json", options->json, "JSON results")->required();
+  cmd->add_option("--png", options->png, "folder for one histogram PNG per cell");
+  cmd->add_option("--limit-file", options->limit_file, "locked limits file")->capture_default_str();
+
+  cmd->callback([&status, options]() {
+    try {
+      run_compare(*options);
+    } catch (const std::exception& error) {
+      std::cerr << "peel-arcs compare: " << error.what() << "\n";
+      status = 1;
+    }
   });
 }
 

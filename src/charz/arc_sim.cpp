@@ -1,0 +1,187 @@
+// ----------------------------------------------------------------------------
+// arc_sim.cpp : arc transients over grid points
+// ----------------------------------------------------------------------------
+#include "charz/arc_sim.h"
+
+#include <algorithm>
+#include <cmath>
+#include <sstream>
+#include <stdexcept>
+
+#include <fmt/format.h>
+
+namespace peel::charz {
+
+namespace fs = std::filesystem;
+using spice::spice_number;
+
+double Thresholds::ramp_per_slew() const {
+  double span_rise = (pct.slew_upper_rise - pct.slew_lower_rise) / 100.0;
+  double span_fall = (pct.slew_upper_fall - pct.slew_lower_fall) / 100.0;
+  if (!(span_rise > 0.0) || std::fabs(span_rise - span_fall) > 1e-9)
+    throw std::runtime_error("slew thresholds differ between edges or are empty");
+  return slew_derate / span_rise;
+}
+
+// ----------------------------------------------------------------------------
+// Window
+// ----------------------------------------------------------------------------
+Window window_for(const Point& point, const SlewModel& model, const Thresholds& thresholds) {
+  double ramp = point.slew * thresholds.ramp_per_slew();
+  // unknown drive: a long settle, used by the first sweep only
+  double output_slew = model.known ? std::max(0.0, model.intercept + model.slope * point.load)
+                                   : 6.0;
+  double settle = 0.1 + 4.0 * output_slew;
+  Window window;
+  window.t1   = 0.02;
+  window.t2   = window.t1 + ramp + settle;
+  window.stop = window.t2 + ramp + settle;
+  // ramp corners are breakpoints, so the ceiling follows the slower of the
+  // two edges; a ceiling tied to the input ramp alone costs 10x in run time
+  window.step = std::max(1e-4, std::max(ramp, output_slew) / 20.0);
+  return window;
+}
+
+// ----------------------------------------------------------------------------
+// Deck text
+// ----------------------------------------------------------------------------
+std::string port_list(const CellInfo& cell) {
+  std::string text;
+  for (const auto& port : cell.ports) text += (text.empty() ? "" : " ") + port.name;
+  return text;
+}
+
+std::string supply_lines(const CellInfo& cell) {
+  std::string text;
+  for (const auto& port : cell.ports) {
+    if (port.role == "power" || port.role == "nwell_bias")
+      text += fmt::format("v_{0} {0} 0 {{vdd}}\n", port.name);
+    else if (port.role == "ground" || port.role == "substrate_bias")
+      text += fmt::format("v_{0} {0} 0 0\n", port.name);
+  }
+  return text;
+}
+
+std::string side_lines(const CellInfo& cell, const std::map<std::string, int>& state,
+                       const std::string& skip) {
+  std::string text;
+  for (const auto& input : cell.inputs) {
+    if (input == skip) continue;
+    auto found = state.find(input);
+    if (found == state.end())
+      throw std::runtime_error(fmt::format("{}: state leaves input {} open", cell.cell, input));
+    text += fmt::format("v_{0} {0} 0 {1}\n", input, found->second ? "{vdd}" : "0");
+  }
+  return text;
+}
+
+namespace {
+
+std::string edge_word(const std::string& edge) { return edge == "rise" ? "rise" : "fall"; }
+
+}  // namespace
+
+std::string arc_deck(const ArcContext& context, const std::vector<Point>& points) {
+  const auto& arc = context.arc;
+  const auto& th  = context.thresholds;
+  double vdd = context.corner.vdd;
+
+  std::ostringstream control;
+  for (std::size_t k = 0; k < points.size(); ++k) {
+    const Point& point = points[k];
+    Window window = window_for(point, context.slew_model, th);
+    double step = window.step;
+    if (context.max_step_cap > 0.0) step = std::min(step, context.max_step_cap);
+
+    control << fmt::format("* point {} slew {} ns load {} pF\n", k, spice_number(point.slew),
+                           spice_number(point.load));
+    control << fmt::format("alterparam slew={}n\nalterparam load={}p\n", spice_number(point.slew),
+                           spice_number(point.load));
+    control << fmt::format("alterparam t1={}n\nalterparam t2={}n\nreset\n",
+                           spice_number(window.t1), spice_number(window.t2));
+    control << fmt::format("tran {}n {}n 0 {}n\n", spice_number(step), spice_number(window.stop),
+                           spice_number(step));
+
+    // edge one: related pin rises; edge two: it falls
+    struct Edge {
+      const char* input;
+      std::string output;
+      double      from;
+      double      input_pct;
+      int         index;
+    };
+    Edge edges[2] = {{"rise", arc.output_on_rise, 0.0, th.pct.input_rise, 1},
+                     {"fall", arc.output_on_fall, window.t2, th.pct.input_fall, 2}};
+    for (const auto& edge : edges) {
+      bool out_rise = edge.output == "rise";
+      double out_pct = out_rise ? th.pct.output_rise : th.pct.output_fall;
+      double lower = (out_rise ? th.pct.slew_lower_rise : th.pct.slew_lower_fall) / 100.0 * vdd;
+      double upper = (out_rise ? th.pct.slew_upper_rise : th.pct.slew_upper_fall) / 100.0 * vdd;
+      std::string delay_key = fmt::format("p{}_{}", k, out_rise ? "cell_rise" : "cell_fall");
+      std::string slew_key =
+          fmt::format("p{}_{}", k, out_rise ? "rise_transition" : "fall_transition");
+      std::string from = spice_number(edge.from * 1e-9);
+      control << fmt::format(
+          "meas tran d{0} trig v({1}) val={2} td={3} {4}=1 targ v({5}) val={6} td={3} {7}=1\n",
+          edge.index, arc.related_pin, spice_number(edge.input_pct / 100.0 * vdd), from,
+          edge.input, arc.pin, spice_number(out_pct / 100.0 * vdd), edge_word(edge.output));
+      control << fmt::format(
+          "meas tran s{0} trig v({1}) val={2} td={3} {4}=1 targ v({1}) val={5} td={3} {4}=1\n",
+          edge.index, arc.pin, spice_number(out_rise ? lower : upper), from,
+          edge_word(edge.output), spice_number(out_rise ? upper : lower));
+      control << fmt::format("echo RESULT {} $&d{}\n", delay_key, edge.index);
+      control << fmt::format("echo RESULT {} $&s{}\n", slew_key, edge.index);
+    }
+  }
+
+  std::map<std::string, std::string> values = {
+      {"CELL", context.cell.cell},
+      {"ARC", arc.name},
+      {"CORNER", context.corner.name},
+      {"MODELS", spice::models_line(context.corner)},
+      {"NETLIST", context.netlist.string()},
+      {"TEMP", spice_number(context.corner.temp)},
+      {"VDD", spice_number(vdd)},
+      {"RAMP_PER_SLEW", spice_number(th.ramp_per_slew())},
+      {"SUPPLIES", supply_lines(context.cell)},
+      {"SIDES", side_lines(context.cell, arc.side, arc.related_pin)},
+      {"RELATED", arc.related_pin},
+      {"PORTS", port_list(context.cell)},
+      {"PIN", arc.pin},
+      {"CONTROL", control.str()},
+  };
+  return spice::fill_template(spice::read_text(context.deck_template), values);
+}
+
+std::vector<Figures> simulate_arc(const ArcContext& context, const std::vector<Point>& points,
+                                  const fs::path& folder) {
+  std::string deck = arc_deck(context, points);
+  spice::RunResult run = spice::run_deck(folder, deck);
+
+  std::vector<std::string> keys;
+  for (std::size_t k = 0; k < points.size(); ++k)
+    for (int figure = 0; figure < FIGURE_COUNT; ++figure)
+      keys.push_back(fmt::format("p{}_{}", k, figure_name(figure)));
+  auto values = spice::parse_results(run, keys);
+
+  std::vector<Figures> figures(points.size());
+  // library slew = measured threshold time / derate
+  double derate = context.thresholds.slew_derate;
+  for (std::size_t k = 0; k < points.size(); ++k) {
+    for (int figure = 0; figure < FIGURE_COUNT; ++figure) {
+      double seconds = values.at(fmt::format("p{}_{}", k, figure_name(figure)));
+      double ns = seconds * 1e9;
+      if (figure == RISE_TRANSITION || figure == FALL_TRANSITION) {
+        if (!(ns > 0.0))
+          throw spice::SimError(fmt::format("{} {}: non-positive slew at point {} in {}",
+                                            context.cell.cell, context.arc.name, k,
+                                            folder.string()));
+        ns /= derate;
+      }
+      figures[k][figure] = ns;
+    }
+  }
+  return figures;
+}
+
+}  // namespace peel::charz

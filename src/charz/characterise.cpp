@@ -1,0 +1,281 @@
+// ----------------------------------------------------------------------------
+// characterise.cpp : one arc from first sweep to refined tables
+// ----------------------------------------------------------------------------
+#include "charz/characterise.h"
+
+#include <algorithm>
+#include <cmath>
+#include <stdexcept>
+
+#include <fmt/format.h>
+
+#include "liberty/interpolate.h"
+
+namespace peel::charz {
+
+namespace fs = std::filesystem;
+using nlohmann::json;
+
+// ----------------------------------------------------------------------------
+// First sweep
+// ----------------------------------------------------------------------------
+SlewModel first_sweep(const ArcContext& context, const GridPlan& plan, const fs::path& folder,
+                      double& last_load, int& transients) {
+  std::vector<Point> points = {{plan.first_slew, plan.sweep_loads[0]},
+                               {plan.first_slew, plan.sweep_loads[1]}};
+  ArcContext sweep = context;
+  sweep.slew_model = SlewModel{};
+  auto figures = simulate_arc(sweep, points, folder);
+  transients += static_cast<int>(points.size());
+
+  double span = plan.sweep_loads[1] - plan.sweep_loads[0];
+  SlewModel model;
+  model.known = true;
+  last_load = 0.0;
+  bool first = true;
+  for (int figure : {RISE_TRANSITION, FALL_TRANSITION}) {
+    double slope = (figures[1][figure] - figures[0][figure]) / span;
+    double intercept = figures[0][figure] - slope * plan.sweep_loads[0];
+    if (!(slope > 0.0))
+      throw std::runtime_error(fmt::format("{} {}: output slew does not grow with load",
+                                           context.cell.cell, context.arc.name));
+    double load = (plan.target_slew - intercept) / slope;
+    // the weaker edge sets the last load
+    last_load = first ? load : std::min(last_load, load);
+    first = false;
+    model.slope = std::max(model.slope, slope);
+    model.intercept = std::max(model.intercept, intercept);
+  }
+  if (!(last_load > plan.first_load * 4.0))
+    throw std::runtime_error(fmt::format("{} {}: last load {} pF is too small",
+                                         context.cell.cell, context.arc.name, last_load));
+  return model;
+}
+
+// ----------------------------------------------------------------------------
+// Unseen points
+// ----------------------------------------------------------------------------
+std::vector<Point> unseen_points(const std::vector<double>& slews,
+                                 const std::vector<double>& loads) {
+  if (slews.size() < 3 || loads.size() < 3)
+    throw std::invalid_argument("unseen points need three grid lines per axis");
+  auto centre = [](const std::vector<double>& axis, std::size_t i) {
+    return 0.5 * (axis[i] + axis[i + 1]);
+  };
+  std::size_t inner_slew = (slews.size() - 1) / 2;
+  std::size_t inner_load = (loads.size() - 1) / 2;
+  std::size_t last_slew  = slews.size() - 2;
+  std::size_t last_load  = loads.size() - 2;
+  return {{centre(slews, inner_slew), centre(loads, inner_load)},
+          {centre(slews, last_slew), centre(loads, inner_load)},
+          {centre(slews, inner_slew), centre(loads, last_load)}};
+}
+
+double table_value(const ArcResult& result, int figure, const Point& point) {
+  return liberty::interpolate(result.tables[figure], point.slew, point.load);
+}
+
+bool unseen_pass(double simulated, double table, const UnseenLimits& limits, double& error) {
+  double difference = std::fabs(table - simulated);
+  double relative_bound = limits.relative * std::fabs(simulated);
+  if (limits.absolute >= relative_bound) {
+    error = difference;
+    return difference <= limits.absolute;
+  }
+  error = difference / std::fabs(simulated);
+  return difference <= relative_bound;
+}
+
+// ----------------------------------------------------------------------------
+// One arc
+// ----------------------------------------------------------------------------
+ArcResult characterise_arc(const ArcContext& context, const GridPlan& plan,
+                           const RefineLimits& refine_limits, const UnseenLimits& unseen_limits,
+                           const fs::path& folder) {
+  ArcResult result;
+  result.cell   = context.cell.cell;
+  result.arc    = context.arc.name;
+  result.corner = context.corner.name;
+  result.status = "sim_failed";
+
+  try {
+    // sweep and starting grid
+    ArcContext arc_context = context;
+    arc_context.slew_model =
+        first_sweep(context, plan, folder / "sweep", result.last_load, result.transients);
+    result.slew_model = arc_context.slew_model;
+    result.decks++;
+
+    auto slews = geometric(plan.first_slew, plan.last_slew, plan.slew_points);
+    auto loads = geometric(plan.first_load, result.last_load, plan.load_points);
+
+    // refinement
+    PointMap points;
+    int stage = 0;
+    Simulator simulate = [&](const std::vector<Point>& wanted, PointMap& into) {
+      auto figures = simulate_arc(arc_context, wanted, folder / fmt::format("stage{}", stage++));
+      result.decks++;
+      result.transients += static_cast<int>(wanted.size());
+      for (std::size_t k = 0; k < wanted.size(); ++k) into[wanted[k]] = figures[k];
+    };
+    result.refine = refine(slews, loads, points, simulate, refine_limits);
+    result.slews = result.refine.slews;
+    result.loads = result.refine.loads;
+
+    for (int figure = 0; figure < FIGURE_COUNT; ++figure) {
+      auto& table = result.tables[figure];
+      table.index_1 = result.slews;
+      table.index_2 = result.loads;
+      table.values.assign(result.slews.size(), std::vector<double>(result.loads.size()));
+      for (std::size_t i = 0; i < result.slews.size(); ++i)
+        for (std::size_t j = 0; j < result.loads.size(); ++j)
+          table.values[i][j] = points.at({result.slews[i], result.loads[j]})[figure];
+    }
+
+    if (!result.refine.converged) {
+      const auto& worst = result.refine.open.front();
+      result.status = "refine_failed";
+      result.error = fmt::format(
+          "interval {} {}..{} at {} still misses by {:.2f} ps on {} after {} rounds",
+          worst.axis == 1 ? "slew" : "load", worst.low, worst.high, worst.other,
+          worst.error * 1e3, figure_name(worst.figure), result.refine.rounds_used);
+      return result;
+    }
+
+    // unseen points, simulated directly
+    auto unseen = unseen_points(result.slews, result.loads);
+    auto figures = simulate_arc(arc_context, unseen, folder / "unseen");
+    result.decks++;
+    result.transients += static_cast<int>(unseen.size());
+    bool all_pass = true;
+    for (std::size_t k = 0; k < unseen.size(); ++k) {
+      UnseenPoint check;
+      check.point = unseen[k];
+      check.simulated = figures[k];
+      check.pass = true;
+      for (int figure = 0; figure < FIGURE_COUNT; ++figure) {
+        check.table[figure] = table_value(result, figure, unseen[k]);
+        double error = 0.0;
+        bool pass = unseen_pass(check.simulated[figure], check.table[figure], unseen_limits, error);
+        check.worst_error = std::max(check.worst_error, error);
+        check.pass = check.pass && pass;
+      }
+      all_pass = all_pass && check.pass;
+      result.unseen.push_back(check);
+    }
+    result.status = all_pass ? "ok" : "unseen_failed";
+    if (!all_pass) result.error = "an unseen point misses the table by more than 5% or 2 ps";
+  } catch (const std::exception& error) {
+    result.status = "sim_failed";
+    result.error = error.what();
+  }
+  return result;
+}
+
+// ----------------------------------------------------------------------------
+// Cache
+// ----------------------------------------------------------------------------
+namespace {
+
+json table_json(const liberty::Table& table) {
+  return json{{"index_1", table.index_1}, {"index_2", table.index_2}, {"values", table.values}};
+}
+
+liberty::Table table_from(const json& node, const std::string& where) {
+  liberty::Table table;
+  try {
+    table.index_1 = node.at("index_1").get<std::vector<double>>();
+    table.index_2 = node.at("index_2").get<std::vector<double>>();
+    table.values  = node.at("values").get<std::vector<std::vector<double>>>();
+  } catch (const json::exception&) {
+    throw std::runtime_error(where + ": malformed table");
+  }
+  if (table.values.size() != table.index_1.size())
+    throw std::runtime_error(where + ": table rows do not fit index_1");
+  for (const auto& row : table.values)
+    if (row.size() != table.index_2.size())
+      throw std::runtime_error(where + ": table columns do not fit index_2");
+  return table;
+}
+
+json figures_json(const Figures& figures) {
+  json node;
+  for (int figure = 0; figure < FIGURE_COUNT; ++figure) node[figure_name(figure)] = figures[figure];
+  return node;
+}
+
+}  // namespace
+
+json to_json(const ArcResult& result) {
+  json node;
+  node["cell"]       = result.cell;
+  node["arc"]        = result.arc;
+  node["corner"]     = result.corner;
+  node["status"]     = result.status;
+  node["error"]      = result.error;
+  node["decks"]      = result.decks;
+  node["transients"] = result.transients;
+  node["last_load"]  = result.last_load;
+  node["slew_model"] = {{"intercept", result.slew_model.intercept},
+                        {"slope", result.slew_model.slope}};
+  node["refine"] = {{"rounds", result.refine.rounds_used},
+                    {"midpoints", result.refine.midpoints},
+                    {"converged", result.refine.converged}};
+  json open = json::array();
+  for (const auto& interval : result.refine.open)
+    open.push_back({{"axis", interval.axis == 1 ? "slew" : "load"},
+                    {"low", interval.low},
+                    {"high", interval.high},
+                    {"other", interval.other},
+                    {"figure", figure_name(interval.figure)},
+                    {"error_ns", interval.error}});
+  node["refine"]["open"] = open;
+  if (!result.slews.empty())
+    for (int figure = 0; figure < FIGURE_COUNT; ++figure)
+      node["tables"][figure_name(figure)] = table_json(result.tables[figure]);
+  json unseen = json::array();
+  for (const auto& check : result.unseen)
+    unseen.push_back({{"slew", check.point.slew},
+                      {"load", check.point.load},
+                      {"simulated", figures_json(check.simulated)},
+                      {"table", figures_json(check.table)},
+                      {"worst_error", check.worst_error},
+                      {"pass", check.pass}});
+  node["unseen"] = unseen;
+  return node;
+}
+
+ArcResult arc_result_from_json(const json& node, const std::string& where) {
+  ArcResult result;
+  try {
+    result.cell   = node.at("cell").get<std::string>();
+    result.arc    = node.at("arc").get<std::string>();
+    result.corner = node.at("corner").get<std::string>();
+    result.status = node.at("status").get<std::string>();
+    result.error  = node.at("error").get<std::string>();
+    result.last_load = node.at("last_load").get<double>();
+    if (result.status == "ok") {
+      for (int figure = 0; figure < FIGURE_COUNT; ++figure)
+        result.tables[figure] =
+            table_from(node.at("tables").at(figure_name(figure)), where);
+      result.slews = result.tables[0].index_1;
+      result.loads = result.tables[0].index_2;
+    }
+    for (const auto& check : node.at("unseen")) {
+      UnseenPoint point;
+      point.point = {check.at("slew").get<double>(), check.at("load").get<double>()};
+      point.worst_error = check.at("worst_error").get<double>();
+      point.pass = check.at("pass").get<bool>();
+      for (int figure = 0; figure < FIGURE_COUNT; ++figure) {
+        point.simulated[figure] = check.at("simulated").at(figure_name(figure)).get<double>();
+        point.table[figure] = check.at("table").at(figure_name(figure)).get<double>();
+      }
+      result.unseen.push_back(point);
+    }
+  } catch (const json::exception& error) {
+    throw std::runtime_error(fmt::format("{}: malformed arc result ({})", where, error.what()));
+  }
+  return result;
+}
+
+}  // namespace peel::charz

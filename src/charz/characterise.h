@@ -1,0 +1,83 @@
+// ----------------------------------------------------------------------------
+// characterise.h : one arc from first sweep to refined tables
+// ----------------------------------------------------------------------------
+#pragma once
+
+#include <filesystem>
+#include <string>
+#include <vector>
+
+#include <nlohmann/json.hpp>
+
+#include "charz/arc_sim.h"
+#include "charz/grid.h"
+#include "liberty/model.h"
+
+namespace peel::charz {
+
+// ----------------------------------------------------------------------------
+// Starting grid and limits
+// ----------------------------------------------------------------------------
+struct GridPlan {
+  double first_slew   = 0.005;    // ns
+  double last_slew    = 1.5;      // ns
+  int    slew_points  = 7;
+  double first_load   = 0.0005;   // pF
+  double target_slew  = 1.5;      // ns, output slew at the last load
+  int    load_points  = 7;
+  double sweep_loads[2] = {0.02, 0.08};   // pF, first sweep
+};
+
+struct UnseenLimits {
+  double relative = 0.05;     // arc_error_pct
+  double absolute = 0.002;    // ns, arc_error_ps
+};
+
+struct UnseenPoint {
+  Point   point;
+  Figures simulated{};
+  Figures table{};
+  double  worst_error = 0.0;    // share of the simulated value, or ns where absolute rules
+  bool    pass = false;
+};
+
+struct ArcResult {
+  std::string              cell;
+  std::string              arc;
+  std::string              corner;
+  std::string              status;       // ok, refine_failed, unseen_failed, sim_failed
+  std::string              error;
+  SlewModel                slew_model;
+  double                   last_load = 0.0;
+  RefineResult             refine;
+  std::vector<double>      slews;
+  std::vector<double>      loads;
+  liberty::Table           tables[FIGURE_COUNT];   // values [slew][load], ns
+  std::vector<UnseenPoint> unseen;
+  int                      decks = 0;
+  int                      transients = 0;
+};
+
+// first sweep: output slew against load at the first slew, fitted a + b * load
+SlewModel first_sweep(const ArcContext& context, const GridPlan& plan,
+                      const std::filesystem::path& folder, double& last_load, int& transients);
+
+// unseen points: centres of an inner interval in both axes and of the last
+// interval in each axis
+std::vector<Point> unseen_points(const std::vector<double>& slews,
+                                 const std::vector<double>& loads);
+
+// bilinear value of one figure from a finished table
+double table_value(const ArcResult& result, int figure, const Point& point);
+
+// judged against the simulated value; absolute bound where it is larger
+bool unseen_pass(double simulated, double table, const UnseenLimits& limits, double& error);
+
+ArcResult characterise_arc(const ArcContext& context, const GridPlan& plan,
+                           const RefineLimits& refine_limits, const UnseenLimits& unseen_limits,
+                           const std::filesystem::path& folder);
+
+nlohmann::json to_json(const ArcResult& result);
+ArcResult      arc_result_from_json(const nlohmann::json& node, const std::string& where);
+
+}  // namespace peel::charz

@@ -1,0 +1,239 @@
+// ----------------------------------------------------------------------------
+// library.cpp : cell jobs, cache and Liberty assembly
+// ----------------------------------------------------------------------------
+#include "charz/library.h"
+
+#include <algorithm>
+#include <fstream>
+#include <functional>
+#include <iostream>
+#include <mutex>
+#include <sstream>
+
+#include <fmt/format.h>
+#include <nlohmann/json.hpp>
+
+#include "liberty/reader.h"
+#include "liberty/writer.h"
+
+namespace peel::charz {
+
+namespace fs = std::filesystem;
+using nlohmann::json;
+
+// ----------------------------------------------------------------------------
+// Kit header
+// ----------------------------------------------------------------------------
+fs::path kit_liberty(const std::string& corner) {
+  fs::path path = spice::kit_root() /
+                  fmt::format("libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__{}.lib", corner);
+  if (!fs::exists(path))
+    throw std::runtime_error(fmt::format("the kit ships no Liberty for corner {}", corner));
+  return path;
+}
+
+Thresholds kit_thresholds(const liberty::Library& kit) {
+  Thresholds thresholds;
+  thresholds.pct = kit.thresholds();
+  thresholds.slew_derate = kit.slew_derate_from_library();
+  return thresholds;
+}
+
+fs::path cache_dir(const LibraryJob& job, const std::string& cell) {
+  return job.root / "build/charz" / job.corner.name / cell;
+}
+
+double read_area(const fs::path& path) {
+  std::ifstream in(path);
+  double width = 0.0, height = 0.0, area = 0.0;
+  if (!(in >> width >> height >> area) || !(area > 0.0))
+    throw std::runtime_error("cannot read the cell area from " + path.string());
+  return area;
+}
+
+namespace {
+
+void write_json(const fs::path& path, const json& node) {
+  spice::write_text(path, node.dump(1) + "\n");
+}
+
+json read_json(const fs::path& path) {
+  std::ifstream in(path);
+  if (!in) throw std::runtime_error("cannot read " + path.string());
+  try {
+    json node;
+    in >> node;
+    return node;
+  } catch (const json::exception& error) {
+    throw std::runtime_error(fmt::format("{}: not JSON ({})", path.string(), error.what()));
+  }
+}
+
+CellInfo load_cell(const LibraryJob& job, const std::string& cell) {
+  return read_cell_info(job.root / "arcs" / (cell + ".json"));
+}
+
+}  // namespace
+
+// ----------------------------------------------------------------------------
+// Simulation
+// ----------------------------------------------------------------------------
+void characterise_cells(const LibraryJob& job) {
+  auto kit = liberty::Library::read_file(kit_liberty(job.corner.name).string());
+  Thresholds thresholds = kit_thresholds(kit);
+  fs::path arc_template = job.root / "decks/arc.sp";
+  fs::path pin_template = job.root / "decks/pincap.sp";
+
+  std::vector<std::function<void()>> jobs;
+  std::mutex print_mutex;
+  for (const auto& cell : job.cells) {
+    CellInfo info = load_cell(job, cell);
+    fs::path folder = cache_dir(job, cell);
+    fs::remove_all(folder);
+    fs::create_directories(folder);
+    fs::path netlist = fs::absolute(job.root / info.netlist);
+    if (!fs::exists(netlist)) throw std::runtime_error("netlist missing: " + netlist.string());
+
+    for (const auto& arc : info.arcs) {
+      if (arc.timing_type != "combinational") continue;
+      jobs.push_back([&, info, arc, folder, netlist]() {
+        ArcContext context;
+        context.cell = info;
+        context.arc = arc;
+        context.corner = job.corner;
+        context.thresholds = thresholds;
+        context.netlist = netlist;
+        context.deck_template = arc_template;
+        auto result = characterise_arc(context, job.plan, job.refine_limits, job.unseen_limits,
+                                       folder / "runs" / arc.name);
+        write_json(folder / (arc.name + ".json"), to_json(result));
+        std::lock_guard<std::mutex> lock(print_mutex);
+        std::cout << fmt::format("charz {} {} {}: {} ({} decks, {} transients, {}x{} grid)\n",
+                                 job.corner.name, cell, arc.name, result.status, result.decks,
+                                 result.transients, result.slews.size(), result.loads.size())
+                  << std::flush;
+      });
+    }
+    for (const auto& input : info.inputs) {
+      jobs.push_back([&, info, input, folder, netlist]() {
+        auto cap = measure_pin(info, input, job.corner, thresholds, job.pin_setup, netlist,
+                               pin_template, folder / "runs" / ("pin_" + input));
+        write_json(folder / ("pin_" + input + ".json"), to_json(cap));
+        std::lock_guard<std::mutex> lock(print_mutex);
+        std::cout << fmt::format("charz {} {} pin {}: rise {:.5f} fall {:.5f} pF\n",
+                                 job.corner.name, cell, input, cap.rise, cap.fall)
+                  << std::flush;
+      });
+    }
+  }
+  spice::run_pool(jobs, job.workers);
+}
+
+// ----------------------------------------------------------------------------
+// Liberty
+// ----------------------------------------------------------------------------
+liberty::Cell assemble_cell(const CellInfo& info, double area,
+                            const std::vector<ArcResult>& arcs,
+                            const std::vector<PinCap>& pins) {
+  liberty::Cell cell;
+  cell.name = info.cell;
+  cell.area = area;
+
+  for (const auto& cap : pins) {
+    liberty::Pin pin;
+    pin.name = cap.pin;
+    pin.direction = "input";
+    pin.capacitance = cap.capacitance;
+    pin.rise_capacitance = cap.rise;
+    pin.fall_capacitance = cap.fall;
+    cell.pins.push_back(pin);
+  }
+
+  for (const auto& output : info.outputs) {
+    liberty::Pin pin;
+    pin.name = output.name;
+    pin.direction = "output";
+    pin.function = output.function;
+    pin.three_state = output.three_state;
+    double last_load = 0.0;
+    for (const auto& arc_info : info.arcs) {
+      if (arc_info.pin != output.name) continue;
+      auto found = std::find_if(arcs.begin(), arcs.end(),
+                                [&](const ArcResult& r) { return r.arc == arc_info.name; });
+      if (found == arcs.end() || found->status != "ok") continue;
+      liberty::Timing timing;
+      timing.related_pin = arc_info.related_pin;
+      timing.timing_sense = arc_info.timing_sense;
+      timing.timing_type = arc_info.timing_type;
+      timing.when = arc_info.when;
+      timing.sdf_cond = arc_info.sdf_cond;
+      timing.cell_rise = found->tables[CELL_RISE];
+      timing.cell_fall = found->tables[CELL_FALL];
+      timing.rise_transition = found->tables[RISE_TRANSITION];
+      timing.fall_transition = found->tables[FALL_TRANSITION];
+      last_load = std::max(last_load, found->loads.back());
+      pin.timing.push_back(timing);
+    }
+    pin.max_transition = 1.5;
+    if (last_load > 0.0) pin.max_capacitance = last_load;
+    cell.pins.push_back(pin);
+  }
+  return cell;
+}
+
+LibrarySummary write_cell_libraries(const LibraryJob& job) {
+  auto kit = liberty::Library::read_file(kit_liberty(job.corner.name).string());
+  LibrarySummary summary;
+  std::ostringstream text;
+
+  for (const auto& cell : job.cells) {
+    CellInfo info = load_cell(job, cell);
+    fs::path folder = cache_dir(job, cell);
+
+    std::vector<ArcResult> arcs;
+    std::vector<std::string> excluded;
+    for (const auto& arc : info.arcs) {
+      fs::path path = folder / (arc.name + ".json");
+      if (arc.timing_type != "combinational") {
+        excluded.push_back(fmt::format("{} {}: not characterised", arc.name, arc.timing_type));
+        continue;
+      }
+      if (!fs::exists(path)) throw std::runtime_error("no cached result " + path.string());
+      arcs.push_back(arc_result_from_json(read_json(path), path.string()));
+      if (arcs.back().status != "ok")
+        excluded.push_back(fmt::format("{} {}: {}", arc.name, arcs.back().status,
+                                       arcs.back().error));
+    }
+    std::vector<PinCap> pins;
+    for (const auto& input : info.inputs) {
+      fs::path path = folder / ("pin_" + input + ".json");
+      pins.push_back(pin_cap_from_json(read_json(path), path.string()));
+    }
+
+    liberty::Header header = kit.header();
+    header.library = liberty::cell_library_name(job.corner.name, cell);
+    header.corner = job.corner.name;
+    header.waveform_slews = geometric(job.plan.first_slew, job.plan.last_slew,
+                                      job.plan.slew_points);
+
+    double area = read_area(job.root / "ext" / (cell + ".area"));
+    auto model = assemble_cell(info, area, arcs, pins);
+    fs::create_directories(job.out_dir);
+    spice::write_text(job.out_dir / (cell + ".lib"), liberty::write_library(header, {model}));
+
+    std::string listing;
+    for (const auto& line : excluded) listing += line + "\n";
+    spice::write_text(job.out_dir / (cell + ".excluded"), listing);
+
+    int written = static_cast<int>(arcs.size()) - static_cast<int>(std::count_if(
+        arcs.begin(), arcs.end(), [](const ArcResult& r) { return r.status != "ok"; }));
+    text << fmt::format("lib {} {}: {} of {} arcs written\n", job.corner.name, cell, written,
+                        info.arcs.size());
+    for (const auto& line : excluded) text << "  left out " << line << "\n";
+    if (written == 0) summary.failed_cells++;
+  }
+  summary.text = text.str();
+  return summary;
+}
+
+}  // namespace peel::charz

@@ -1,0 +1,56 @@
+// ----------------------------------------------------------------------------
+// library.h : cell jobs, cache and Liberty assembly
+// ----------------------------------------------------------------------------
+#pragma once
+
+#include <filesystem>
+#include <string>
+#include <vector>
+
+#include "charz/arcs_file.h"
+#include "charz/characterise.h"
+#include "charz/pincap.h"
+#include "liberty/model.h"
+#include "liberty/reader.h"
+#include "spice/ngspice.h"
+
+namespace peel::charz {
+
+struct LibraryJob {
+  std::filesystem::path    root;        // project root
+  spice::Corner            corner;
+  std::vector<std::string> cells;
+  std::filesystem::path    out_dir;
+  int                      workers = 1;
+  GridPlan                 plan;
+  RefineLimits             refine_limits;
+  UnseenLimits             unseen_limits;
+  PinCapSetup              pin_setup;
+};
+
+struct LibrarySummary {
+  std::string text;
+  int         failed_cells = 0;
+};
+
+// shipped Liberty of the corner, read for its header only
+std::filesystem::path kit_liberty(const std::string& corner);
+Thresholds            kit_thresholds(const liberty::Library& kit);
+
+std::filesystem::path cache_dir(const LibraryJob& job, const std::string& cell);
+
+// simulates every arc and input pin of every cell into the cache
+void characterise_cells(const LibraryJob& job);
+
+// one Liberty library per cell from the cache; arcs that are not ok are left
+// out and listed in CELL.excluded beside the library
+LibrarySummary write_cell_libraries(const LibraryJob& job);
+
+// one cell's Liberty model from its cached results
+liberty::Cell assemble_cell(const CellInfo& info, double area,
+                            const std::vector<ArcResult>& arcs,
+                            const std::vector<PinCap>& pins);
+
+double read_area(const std::filesystem::path& path);
+
+}  // namespace peel::charz

@@ -1,0 +1,179 @@
+// ----------------------------------------------------------------------------
+// pincap.cpp : input pin capacitance from charge
+// ----------------------------------------------------------------------------
+#include "charz/pincap.h"
+
+#include <algorithm>
+#include <set>
+#include <stdexcept>
+
+#include <fmt/format.h>
+
+namespace peel::charz {
+
+namespace fs = std::filesystem;
+using nlohmann::json;
+using spice::spice_number;
+
+StateCharge measure_state(const CellInfo& cell, const std::string& pin,
+                          const std::map<std::string, int>& state,
+                          const spice::Corner& corner, const Thresholds& thresholds,
+                          const PinCapSetup& setup, const fs::path& netlist,
+                          const fs::path& deck_template, const fs::path& folder) {
+  double ramp = setup.slew * thresholds.ramp_per_slew();
+  double t1 = 0.05;
+  double t2 = t1 + ramp + setup.settle;
+  double stop = t2 + ramp + setup.settle;
+  double step = std::max(1e-4, std::min(ramp / 20.0, stop / 4000.0));
+
+  std::string loads;
+  for (const auto& output : cell.outputs)
+    loads += fmt::format("cload_{0} {0} 0 {1}p\n", output.name, spice_number(setup.load));
+
+  std::map<std::string, std::string> values = {
+      {"CELL", cell.cell},
+      {"PIN", pin},
+      {"CORNER", corner.name},
+      {"MODELS", spice::models_line(corner)},
+      {"NETLIST", netlist.string()},
+      {"TEMP", spice_number(corner.temp)},
+      {"VDD", spice_number(corner.vdd)},
+      {"RAMP", spice_number(ramp)},
+      {"T1", spice_number(t1)},
+      {"T2", spice_number(t2)},
+      {"STOP", spice_number(stop)},
+      {"STEP", spice_number(step)},
+      {"SUPPLIES", supply_lines(cell)},
+      {"SIDES", side_lines(cell, state, pin)},
+      {"PORTS", port_list(cell)},
+      {"LOADS", loads},
+  };
+  std::string deck = spice::fill_template(spice::read_text(deck_template), values);
+  auto run = spice::run_deck(folder, deck);
+  auto results = spice::parse_results(run, {"rise_charge", "fall_charge"});
+
+  StateCharge charge;
+  charge.state = state;
+  charge.rise = -results.at("rise_charge") / corner.vdd * 1e12;
+  charge.fall = results.at("fall_charge") / corner.vdd * 1e12;
+  if (!(charge.rise > 0.0) || !(charge.fall > 0.0))
+    throw spice::SimError(fmt::format("{} {}: non-positive pin charge in {}", cell.cell, pin,
+                                      folder.string()));
+  return charge;
+}
+
+namespace {
+
+std::map<std::string, int> state_of(const CellInfo& cell, unsigned vector,
+                                    const std::string& skip) {
+  std::map<std::string, int> state;
+  for (std::size_t i = 0; i < cell.inputs.size(); ++i)
+    if (cell.inputs[i] != skip) state[cell.inputs[i]] = (vector >> i) & 1u;
+  return state;
+}
+
+// no output changes when the pin toggles in this state
+bool switches_nothing(const CellInfo& cell, unsigned vector, std::size_t pin_bit) {
+  unsigned low = vector & ~(1u << pin_bit);
+  unsigned high = vector | (1u << pin_bit);
+  for (const auto& output : cell.outputs)
+    if (output.truth.at(low) != output.truth.at(high)) return false;
+  return true;
+}
+
+}  // namespace
+
+void summarise(PinCap& cap) {
+  int count = 0;
+  cap.rise = cap.fall = 0.0;
+  bool first = true;
+  for (const auto& state : cap.states) {
+    if (first) {
+      cap.rise_low = cap.rise_high = state.rise;
+      cap.fall_low = cap.fall_high = state.fall;
+      first = false;
+    }
+    cap.rise_low  = std::min(cap.rise_low, state.rise);
+    cap.rise_high = std::max(cap.rise_high, state.rise);
+    cap.fall_low  = std::min(cap.fall_low, state.fall);
+    cap.fall_high = std::max(cap.fall_high, state.fall);
+    if (!state.sensitising) continue;
+    cap.rise += state.rise;
+    cap.fall += state.fall;
+    ++count;
+  }
+  if (count == 0) throw std::runtime_error("pin " + cap.pin + " has no sensitising state");
+  cap.rise /= count;
+  cap.fall /= count;
+  cap.capacitance = 0.5 * (cap.rise + cap.fall);
+}
+
+PinCap measure_pin(const CellInfo& cell, const std::string& pin, const spice::Corner& corner,
+                   const Thresholds& thresholds, const PinCapSetup& setup,
+                   const fs::path& netlist, const fs::path& deck_template,
+                   const fs::path& folder) {
+  auto position = std::find(cell.inputs.begin(), cell.inputs.end(), pin);
+  if (position == cell.inputs.end())
+    throw std::runtime_error(fmt::format("{}: {} is not an input", cell.cell, pin));
+  std::size_t bit = position - cell.inputs.begin();
+
+  // sensitising states of the pin's arcs, then states that switch nothing
+  std::vector<std::pair<std::map<std::string, int>, bool>> states;
+  std::set<std::map<std::string, int>> seen;
+  for (const auto& arc : cell.arcs)
+    if (arc.related_pin == pin && arc.timing_type == "combinational" && seen.insert(arc.side).second)
+      states.push_back({arc.side, true});
+  for (unsigned vector = 0; vector < (1u << cell.inputs.size()); ++vector) {
+    if (vector & (1u << bit)) continue;
+    if (!switches_nothing(cell, vector, bit)) continue;
+    auto state = state_of(cell, vector, pin);
+    if (seen.insert(state).second) states.push_back({state, false});
+  }
+
+  PinCap cap;
+  cap.pin = pin;
+  for (std::size_t k = 0; k < states.size(); ++k) {
+    auto charge = measure_state(cell, pin, states[k].first, corner, thresholds, setup, netlist,
+                                deck_template, folder / fmt::format("state{}", k));
+    charge.sensitising = states[k].second;
+    cap.states.push_back(charge);
+  }
+  summarise(cap);
+  return cap;
+}
+
+json to_json(const PinCap& cap) {
+  json states = json::array();
+  for (const auto& state : cap.states)
+    states.push_back({{"state", state.state},
+                      {"sensitising", state.sensitising},
+                      {"rise", state.rise},
+                      {"fall", state.fall}});
+  return json{{"pin", cap.pin},         {"rise", cap.rise},
+              {"fall", cap.fall},       {"capacitance", cap.capacitance},
+              {"rise_low", cap.rise_low}, {"rise_high", cap.rise_high},
+              {"fall_low", cap.fall_low}, {"fall_high", cap.fall_high},
+              {"states", states}};
+}
+
+PinCap pin_cap_from_json(const json& node, const std::string& where) {
+  PinCap cap;
+  try {
+    cap.pin = node.at("pin").get<std::string>();
+    for (const auto& state : node.at("states")) {
+      StateCharge charge;
+      charge.state = state.at("state").get<std::map<std::string, int>>();
+      charge.sensitising = state.at("sensitising").get<bool>();
+      charge.rise = state.at("rise").get<double>();
+      charge.fall = state.at("fall").get<double>();
+      cap.states.push_back(charge);
+    }
+  } catch (const json::exception& error) {
+    throw std::runtime_error(fmt::format("{}: malformed pin capacitance ({})", where,
+                                         error.what()));
+  }
+  summarise(cap);
+  return cap;
+}
+
+}  // namespace peel::charz

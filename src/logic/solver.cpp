@@ -1,0 +1,155 @@
+// ----------------------------------------------------------------------------
+// solver.cpp : switch-level solver over input vectors
+// ----------------------------------------------------------------------------
+#include "logic/solver.h"
+
+#include <algorithm>
+#include <climits>
+
+#include <fmt/format.h>
+
+namespace peel::logic {
+
+using netlist::Channel;
+
+Solver::Solver(const netlist::Netlist& netlist, const std::vector<Port>& ports)
+    : netlist_(netlist) {
+  std::vector<const Port*> inputs;
+  std::vector<const Port*> outputs;
+  for (const Port& port : ports) {
+    if (port.role == Role::input) inputs.push_back(&port);
+    if (port.role == Role::output) outputs.push_back(&port);
+    if (port.role == Role::power) power_nets_.push_back(port.net);
+    if (port.role == Role::ground) ground_nets_.push_back(port.net);
+  }
+  auto by_name = [](const Port* a, const Port* b) { return a->name < b->name; };
+  std::sort(inputs.begin(), inputs.end(), by_name);
+  std::sort(outputs.begin(), outputs.end(), by_name);
+  for (const Port* port : inputs) {
+    input_names_.push_back(port->name);
+    input_nets_.push_back(port->net);
+  }
+  for (const Port* port : outputs) {
+    output_names_.push_back(port->name);
+    output_nets_.push_back(port->net);
+  }
+
+  if (input_names_.size() > 8)
+    throw LogicError(fmt::format("{}: {} inputs, at most 8 are solved", netlist.path,
+                                 input_names_.size()));
+  if (power_nets_.empty() || ground_nets_.empty())
+    throw LogicError(fmt::format("{}: no power or no ground port", netlist.path));
+
+  // 2^k sweeps, k inner nets
+  int inner = 0;
+  for (const auto& net : netlist.nets)
+    if (net.ports.empty()) ++inner;
+  sweep_limit_ = inner >= 30 ? INT_MAX : std::max(2, 1 << inner);
+}
+
+std::vector<char> Solver::solve_nets(unsigned vector) const {
+  const int count = static_cast<int>(netlist_.nets.size());
+  std::vector<char> value(count, kUnknown);
+  std::vector<bool> fixed(count, false);
+  auto fix = [&](int net, char state) {
+    value[net] = state;
+    fixed[net] = true;
+  };
+  for (int net : power_nets_) fix(net, kOne);
+  for (int net : ground_nets_) fix(net, kZero);
+  for (size_t i = 0; i < input_nets_.size(); ++i)
+    fix(input_nets_[i], (vector >> i) & 1u ? kOne : kZero);
+
+  for (int sweep = 0;; ++sweep) {
+    if (sweep >= sweep_limit_)
+      throw LogicError(fmt::format("{}: vector {} does not settle in {} sweeps", netlist_.path,
+                                   vector, sweep_limit_));
+
+    // conducting groups, definite (on devices) and possible (on or undecided)
+    // Fixed nets are never joined, because a rail would merge every group that
+    // touches it. A device on a fixed net ties its other end to that level.
+    netlist::UnionFind definite(count);
+    netlist::UnionFind possible(count);
+    struct Tie {
+      int net;
+      char level;
+      bool sure;
+    };
+    std::vector<Tie> ties;
+    for (const auto& device : netlist_.devices) {
+      const char gate = value[device.nets[netlist::gate]];
+      const char on = device.channel == Channel::n ? kOne : kZero;
+      const char off = device.channel == Channel::n ? kZero : kOne;
+      if (gate == off) continue;
+      const bool sure = gate == on;
+      const int a = device.nets[netlist::drain];
+      const int b = device.nets[netlist::source];
+      if (fixed[a] && fixed[b]) continue;
+      if (fixed[a] || fixed[b]) {
+        ties.push_back(fixed[a] ? Tie{b, value[a], sure} : Tie{a, value[b], sure});
+        continue;
+      }
+      possible.join(a, b);
+      if (sure) definite.join(a, b);
+    }
+
+    // which groups reach a driven one or zero
+    std::vector<char> definite_high(count, 0), definite_low(count, 0);
+    std::vector<char> possible_high(count, 0), possible_low(count, 0);
+    for (const Tie& tie : ties) {
+      const bool high = tie.level == kOne;
+      (high ? possible_high : possible_low)[possible.find(tie.net)] = 1;
+      if (tie.sure) (high ? definite_high : definite_low)[definite.find(tie.net)] = 1;
+    }
+
+    bool changed = false;
+    for (int net = 0; net < count; ++net) {
+      if (fixed[net]) continue;
+      const int d = definite.find(net);
+      const int p = possible.find(net);
+      char next = kUnknown;
+      if (definite_high[d] && definite_low[d])
+        next = kConflict;
+      else if (definite_high[d] && !possible_low[p])
+        next = kOne;
+      else if (definite_low[d] && !possible_high[p])
+        next = kZero;
+      else if (!possible_high[p] && !possible_low[p])
+        next = kFloating;
+      if (next != value[net]) {
+        value[net] = next;
+        changed = true;
+      }
+    }
+    if (!changed) break;
+  }
+  return value;
+}
+
+std::string Solver::solve(unsigned vector) const {
+  const std::vector<char> value = solve_nets(vector);
+  std::string result;
+  for (size_t k = 0; k < output_nets_.size(); ++k) {
+    const char state = value[output_nets_[k]];
+    if (state == kConflict)
+      throw LogicError(fmt::format("{}: vector {} drives output {} to both rails",
+                                   netlist_.path, vector, output_names_[k]));
+    if (state == kUnknown)
+      throw LogicError(fmt::format("{}: vector {} does not settle output {}", netlist_.path,
+                                   vector, output_names_[k]));
+    result.push_back(state);
+  }
+  return result;
+}
+
+std::vector<std::string> Solver::truth_tables() const {
+  const unsigned vectors = 1u << input_names_.size();
+  std::vector<std::string> tables(output_names_.size(), std::string(vectors, '?'));
+  for (unsigned v = 0; v < vectors; ++v) {
+    const std::string states = solve(v);
+    for (size_t k = 0; k < states.size(); ++k) tables[k][v] = states[k];
+  }
+  return tables;
+}
+
+}  // namespace peel::logic

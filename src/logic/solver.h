@@ -1,0 +1,49 @@
+// ----------------------------------------------------------------------------
+// solver.h : switch-level solver over input vectors
+// ----------------------------------------------------------------------------
+#pragma once
+#include <string>
+#include <vector>
+
+#include "logic/roles.h"
+
+namespace peel::logic {
+
+// net states during a solve
+constexpr char kZero     = '0';
+constexpr char kOne      = '1';
+constexpr char kFloating = 'Z';
+constexpr char kUnknown  = 'U';
+constexpr char kConflict = 'X';
+
+// holds a reference to the netlist, which must outlive the solver
+class Solver {
+ public:
+  Solver(const netlist::Netlist& netlist, const std::vector<Port>& ports);
+
+  const std::vector<std::string>& inputs() const { return input_names_; }
+  const std::vector<std::string>& outputs() const { return output_names_; }
+
+  // every net's state; vector bit i drives inputs()[i]
+  std::vector<char> solve_nets(unsigned vector) const;
+
+  // '0', '1' or 'Z' per output; throws on an unsettled or conflicting output
+  std::string solve(unsigned vector) const;
+
+  // outputs()[k] over every vector
+  std::vector<std::string> truth_tables() const;
+
+  int sweep_limit() const { return sweep_limit_; }
+
+ private:
+  const netlist::Netlist& netlist_;
+  std::vector<std::string> input_names_;
+  std::vector<int> input_nets_;
+  std::vector<std::string> output_names_;
+  std::vector<int> output_nets_;
+  std::vector<int> power_nets_;
+  std::vector<int> ground_nets_;
+  int sweep_limit_ = 1;
+};
+
+}  // namespace peel::logic

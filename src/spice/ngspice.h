@@ -1,0 +1,82 @@
+// ----------------------------------------------------------------------------
+// ngspice.h : deck filling, batch runs, result parsing
+// ----------------------------------------------------------------------------
+#pragma once
+
+#include <filesystem>
+#include <functional>
+#include <map>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+namespace peel::spice {
+
+namespace fs = std::filesystem;
+
+// ----------------------------------------------------------------------------
+// Errors
+// ----------------------------------------------------------------------------
+struct SimError : std::runtime_error {
+  using std::runtime_error::runtime_error;
+};
+
+// ----------------------------------------------------------------------------
+// Corner
+// ----------------------------------------------------------------------------
+struct Corner {
+  std::string name;           // kit corner, e.g. tt_025C_1v80
+  std::string process;        // tt ss ff sf fs
+  double      vdd  = 0.0;     // V
+  double      temp = 0.0;     // degC
+};
+
+// tt_025C_1v80 -> {tt, 1.80, 25}; ss_n40C_1v60 -> {ss, 1.60, -40}
+Corner parse_corner(const std::string& name);
+
+// model library line for one corner, loaded once per deck
+std::string models_line(const Corner& corner);
+
+// kit root: $PDK_ROOT/sky130A, error when unset or missing
+fs::path kit_root();
+
+// ----------------------------------------------------------------------------
+// Templates
+// ----------------------------------------------------------------------------
+// {{KEY}} placeholders; an unknown or unfilled key is an error
+std::string fill_template(const std::string& text,
+                          const std::map<std::string, std::string>& values);
+std::string read_text(const fs::path& path);
+void        write_text(const fs::path& path, const std::string& text);
+
+// ----------------------------------------------------------------------------
+// Runs
+// ----------------------------------------------------------------------------
+struct RunResult {
+  int         exit_code = -1;
+  fs::path    folder;
+  std::string log;
+};
+
+// writes deck.sp in folder and runs `ngspice -b deck.sp` there, one thread;
+// throws SimError when ngspice cannot start, exits non-zero or reports an error
+RunResult run_deck(const fs::path& folder, const std::string& deck);
+
+// "RESULT key value" lines; every expected key must be present exactly once
+// with a finite number, else SimError naming the key and the folder
+std::map<std::string, double> parse_results(const RunResult& run,
+                                            const std::vector<std::string>& expected);
+
+// all "RESULT key value" lines, same rules, no expectation list
+std::map<std::string, double> parse_all_results(const RunResult& run);
+
+// fixed pool of workers; the first exception is rethrown after all jobs end
+void run_pool(const std::vector<std::function<void()>>& jobs, int workers);
+
+// default worker count: PEEL_JOBS, else the core count
+int default_workers();
+
+// number as ngspice reads it, full precision
+std::string spice_number(double value);
+
+}  // namespace peel::spice

@@ -13,5 +13,7 @@ void add_lib_command(CLI::App& app, int& status);
 void add_compare_command(CLI::App& app, int& status);
 void add_path_command(CLI::App& app, int& status);
 void add_merge_command(CLI::App& app, int& status);
+void add_unseen_command(CLI::App& app, int& status);
+void add_publish_command(CLI::App& app, int& status);
 
 }  // namespace peel

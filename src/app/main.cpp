@@ -17,6 +17,8 @@ int main(int argc, char** argv) {
   peel::add_compare_command(app, status);
   peel::add_path_command(app, status);
   peel::add_merge_command(app, status);
+  peel::add_unseen_command(app, status);
+  peel::add_publish_command(app, status);
 
   try {
     app.parse(argc, argv);

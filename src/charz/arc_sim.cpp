@@ -28,17 +28,28 @@ double Thresholds::ramp_per_slew() const {
 // ----------------------------------------------------------------------------
 Window window_for(const Point& point, const SlewModel& model, const Thresholds& thresholds) {
   double ramp = point.slew * thresholds.ramp_per_slew();
-  // unknown drive: a long settle, used by the first sweep only
-  double output_slew = model.known ? std::max(0.0, model.intercept + model.slope * point.load)
-                                   : 6.0;
-  double settle = 0.1 + 4.0 * output_slew;
   Window window;
-  window.t1   = 0.02;
+  window.t1 = 0.02;
+
+  // unknown drive: a long settle at a fine step, first sweep only
+  if (!model.known) {
+    double settle = 10.0;
+    window.t2   = window.t1 + ramp + settle;
+    window.stop = window.t2 + ramp + settle;
+    window.step = 0.002;
+    return window;
+  }
+
+  // inner stages add delay that the output slew does not show
+  double output_slew = std::max(0.0, model.intercept + model.slope * point.load);
+  double delay = std::max(0.0, model.delay_intercept + model.delay_slope * point.load);
+  double settle = 0.1 + 2.0 * delay + 4.0 * output_slew;
   window.t2   = window.t1 + ramp + settle;
   window.stop = window.t2 + ramp + settle;
-  // ramp corners are breakpoints, so the ceiling follows the slower of the
-  // two edges; a ceiling tied to the input ramp alone costs 10x in run time
-  window.step = std::max(1e-4, std::max(ramp, output_slew) / 20.0);
+
+  // ramp corners are breakpoints, so the ceiling follows the output edge;
+  // a ceiling tied to the input ramp over the whole window costs 10x in run time
+  window.step = std::max(1e-4, output_slew / 40.0);
   return window;
 }
 

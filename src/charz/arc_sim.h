@@ -28,11 +28,13 @@ struct Thresholds {
 // ----------------------------------------------------------------------------
 // Timing window of one point
 // ----------------------------------------------------------------------------
-// output slew estimate a + b * load (ns, pF), from the first sweep
+// output slew and delay estimates a + b * load (ns, pF), from the first sweep
 struct SlewModel {
-  double intercept = 0.0;
-  double slope     = 0.0;
-  bool   known     = false;
+  double intercept       = 0.0;
+  double slope           = 0.0;
+  double delay_intercept = 0.0;
+  double delay_slope     = 0.0;
+  bool   known           = false;
 };
 
 struct Window {

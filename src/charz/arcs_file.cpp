@@ -95,11 +95,17 @@ CellInfo read_cell_info(const std::filesystem::path& path) {
     arc.hold_input        = field<bool>(node, "hold_input", at);
     json blocking = field<json>(node, "blocking", at);
     if (!blocking.is_null()) arc.blocking = state(blocking, at);
+    // a three-state arc lists only the input edge that enables or disables
     json edges = field<json>(node, "output_edge", at);
-    arc.output_on_rise = field<std::string>(edges, "rise", at + " output_edge");
-    arc.output_on_fall = field<std::string>(edges, "fall", at + " output_edge");
+    bool both = arc.timing_type == "combinational";
+    if (both || edges.contains("rise"))
+      arc.output_on_rise = field<std::string>(edges, "rise", at + " output_edge");
+    if (both || edges.contains("fall"))
+      arc.output_on_fall = field<std::string>(edges, "fall", at + " output_edge");
+    if (arc.output_on_rise.empty() && arc.output_on_fall.empty())
+      throw std::runtime_error(at + ": output_edge is empty");
     for (const auto& edge : {arc.output_on_rise, arc.output_on_fall})
-      if (edge != "rise" && edge != "fall")
+      if (!edge.empty() && edge != "rise" && edge != "fall")
         throw std::runtime_error(fmt::format("{}: output edge '{}'", at, edge));
     info.arcs.push_back(arc);
   }

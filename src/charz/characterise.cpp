@@ -19,15 +19,8 @@ using nlohmann::json;
 // ----------------------------------------------------------------------------
 // First sweep
 // ----------------------------------------------------------------------------
-SlewModel first_sweep(const ArcContext& context, const GridPlan& plan, const fs::path& folder,
-                      double& last_load, int& transients) {
-  std::vector<Point> points = {{plan.first_slew, plan.sweep_loads[0]},
-                               {plan.first_slew, plan.sweep_loads[1]}};
-  ArcContext sweep = context;
-  sweep.slew_model = SlewModel{};
-  auto figures = simulate_arc(sweep, points, folder);
-  transients += static_cast<int>(points.size());
-
+SlewModel fit_sweep(const std::vector<Figures>& figures, const GridPlan& plan,
+                    const std::string& name, double& last_load) {
   double span = plan.sweep_loads[1] - plan.sweep_loads[0];
   SlewModel model;
   model.known = true;
@@ -37,8 +30,7 @@ SlewModel first_sweep(const ArcContext& context, const GridPlan& plan, const fs:
     double slope = (figures[1][figure] - figures[0][figure]) / span;
     double intercept = figures[0][figure] - slope * plan.sweep_loads[0];
     if (!(slope > 0.0))
-      throw std::runtime_error(fmt::format("{} {}: output slew does not grow with load",
-                                           context.cell.cell, context.arc.name));
+      throw std::runtime_error(fmt::format("{}: output slew does not grow with load", name));
     double load = (plan.target_slew - intercept) / slope;
     // the weaker edge sets the last load
     last_load = first ? load : std::min(last_load, load);
@@ -46,10 +38,26 @@ SlewModel first_sweep(const ArcContext& context, const GridPlan& plan, const fs:
     model.slope = std::max(model.slope, slope);
     model.intercept = std::max(model.intercept, intercept);
   }
+  for (int figure : {CELL_RISE, CELL_FALL}) {
+    double slope = (figures[1][figure] - figures[0][figure]) / span;
+    model.delay_slope = std::max(model.delay_slope, slope);
+    model.delay_intercept =
+        std::max(model.delay_intercept, figures[0][figure] - slope * plan.sweep_loads[0]);
+  }
   if (!(last_load > plan.first_load * 4.0))
-    throw std::runtime_error(fmt::format("{} {}: last load {} pF is too small",
-                                         context.cell.cell, context.arc.name, last_load));
+    throw std::runtime_error(fmt::format("{}: last load {} pF is too small", name, last_load));
   return model;
+}
+
+SlewModel first_sweep(const ArcContext& context, const GridPlan& plan, const fs::path& folder,
+                      double& last_load, int& transients) {
+  std::vector<Point> points = {{plan.first_slew, plan.sweep_loads[0]},
+                               {plan.first_slew, plan.sweep_loads[1]}};
+  ArcContext sweep = context;
+  sweep.slew_model = SlewModel{};
+  auto figures = simulate_arc(sweep, points, folder);
+  transients += static_cast<int>(points.size());
+  return fit_sweep(figures, plan, context.cell.cell + " " + context.arc.name, last_load);
 }
 
 // ----------------------------------------------------------------------------
@@ -217,7 +225,9 @@ json to_json(const ArcResult& result) {
   node["transients"] = result.transients;
   node["last_load"]  = result.last_load;
   node["slew_model"] = {{"intercept", result.slew_model.intercept},
-                        {"slope", result.slew_model.slope}};
+                        {"slope", result.slew_model.slope},
+                        {"delay_intercept", result.slew_model.delay_intercept},
+                        {"delay_slope", result.slew_model.delay_slope}};
   node["refine"] = {{"rounds", result.refine.rounds_used},
                     {"midpoints", result.refine.midpoints},
                     {"converged", result.refine.converged}};

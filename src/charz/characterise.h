@@ -25,7 +25,7 @@ struct GridPlan {
   double first_load   = 0.0005;   // pF
   double target_slew  = 1.5;      // ns, output slew at the last load
   int    load_points  = 7;
-  double sweep_loads[2] = {0.02, 0.08};   // pF, first sweep
+  double sweep_loads[2] = {0.0005, 0.08}; // pF, first sweep
 };
 
 struct UnseenLimits {
@@ -57,6 +57,11 @@ struct ArcResult {
   int                      decks = 0;
   int                      transients = 0;
 };
+
+// slew model a + b * load from the two sweep points; the weaker edge (the
+// smaller last load) sets the last load, the larger slope and intercept the model
+SlewModel fit_sweep(const std::vector<Figures>& figures, const GridPlan& plan,
+                    const std::string& name, double& last_load);
 
 // first sweep: output slew against load at the first slew, fitted a + b * load
 SlewModel first_sweep(const ArcContext& context, const GridPlan& plan,

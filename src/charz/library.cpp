@@ -223,7 +223,7 @@ LibrarySummary write_cell_libraries(const LibraryJob& job) {
 
     std::string listing;
     for (const auto& line : excluded) listing += line + "\n";
-    spice::write_text(job.out_dir / (cell + ".excluded"), listing);
+    spice::write_text(folder / "excluded.txt", listing);
 
     int written = static_cast<int>(arcs.size()) - static_cast<int>(std::count_if(
         arcs.begin(), arcs.end(), [](const ArcResult& r) { return r.status != "ok"; }));

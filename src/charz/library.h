@@ -43,7 +43,7 @@ std::filesystem::path cache_dir(const LibraryJob& job, const std::string& cell);
 void characterise_cells(const LibraryJob& job);
 
 // one Liberty library per cell from the cache; arcs that are not ok are left
-// out and listed in CELL.excluded beside the library
+// out and listed in excluded.txt of the cell's cache folder
 LibrarySummary write_cell_libraries(const LibraryJob& job);
 
 // one cell's Liberty model from its cached results

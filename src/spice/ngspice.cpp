@@ -120,16 +120,13 @@ RunResult run_deck(const fs::path& folder, const std::string& deck) {
 
   // errors that ngspice prints but survives
   static const std::regex error_pattern(
-      R"((^|\n)\s*(Error|ERROR|error:|.*Simulation interrupted|.*doAnalyses:|.*Timestep too small|.*singular matrix))");
-  std::smatch match;
-  if (std::regex_search(run.log, match, error_pattern)) {
-    std::size_t start = match.position(0);
-    std::size_t end = run.log.find('\n', start + 1);
-    std::string line = run.log.substr(start, end == std::string::npos ? std::string::npos
-                                                                      : end - start);
-    while (!line.empty() && line.front() == '\n') line.erase(line.begin());
-    throw SimError(fmt::format("ngspice reported '{}' in {}", line, folder.string()));
-  }
+      R"(^\s*(Error|ERROR|error:)|Simulation interrupted|doAnalyses:|Timestep too small|singular matrix|)"
+      R"(instance line, ignored|can't find model|[Uu]nknown subckt|[Uu]nknown model)");
+  std::istringstream lines(run.log);
+  std::string line;
+  while (std::getline(lines, line))
+    if (std::regex_search(line, error_pattern))
+      throw SimError(fmt::format("ngspice reported '{}' in {}", line, folder.string()));
   return run;
 }
 

@@ -1,19 +1,93 @@
 // ----------------------------------------------------------------------------
 // verify_command.cpp : verify subcommand
 // ----------------------------------------------------------------------------
+#include <chrono>
 #include <iostream>
+#include <mutex>
+
+#include <fmt/format.h>
 
 #include "app/commands.h"
+#include "charz/library.h"
+#include "spice/verify.h"
 
 namespace peel {
 
+namespace fs = std::filesystem;
+
+namespace {
+
+struct VerifyOptions {
+  std::vector<std::string> arc_files;
+  std::string              corner;
+  int                      jobs = 0;
+};
+
+int run_verify(const VerifyOptions& options) {
+  auto start = std::chrono::steady_clock::now();
+  auto corner = spice::parse_corner(options.corner);
+  auto kit = liberty::Library::read_file(charz::kit_liberty(corner.name).string());
+  auto thresholds = charz::kit_thresholds(kit);
+  fs::path root = fs::current_path();
+  spice::VerifySetup setup;
+
+  struct Item {
+    charz::CellInfo cell;
+    charz::ArcInfo  arc;
+    spice::VerifyVerdict verdict;
+    std::string error;
+  };
+  std::vector<Item> items;
+  for (const auto& file : options.arc_files) {
+    auto cell = charz::read_cell_info(file);
+    for (const auto& arc : cell.arcs) items.push_back({cell, arc, {}, ""});
+  }
+
+  // one deck per arc
+  std::vector<std::function<void()>> jobs;
+  for (auto& item : items) {
+    jobs.push_back([&item, &corner, &thresholds, &setup, &root]() {
+      try {
+        fs::path folder = root / "build/verify" / corner.name / item.cell.cell / item.arc.name;
+        item.verdict = spice::verify_arc(item.cell, item.arc, corner, thresholds, setup,
+                                         fs::absolute(root / item.cell.netlist),
+                                         root / "decks/verify.sp", folder);
+      } catch (const std::exception& error) {
+        item.error = error.what();
+      }
+    });
+  }
+  spice::run_pool(jobs, options.jobs > 0 ? options.jobs : spice::default_workers());
+
+  int failed = 0;
+  for (const auto& item : items) {
+    std::string verdict;
+    if (!item.error.empty()) {
+      verdict = "FAIL  " + item.error;
+      ++failed;
+    } else {
+      verdict = fmt::format("{}  {}", item.verdict.pass() ? "pass" : "FAIL", item.verdict.note);
+      if (!item.verdict.pass()) ++failed;
+    }
+    std::cout << fmt::format("verify {} {} {}: {}\n", corner.name, item.cell.cell, item.arc.name,
+                             verdict);
+  }
+  double seconds =
+      std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
+  std::cout << fmt::format("verify: {} arcs, {} decks, {} failed, {:.1f} s\n", items.size(),
+                           items.size(), failed, seconds);
+  return failed ? 1 : 0;
+}
+
+}  // namespace
+
 void add_verify_command(CLI::App& app, int& status) {
-  auto* cmd = app.add_subcommand("verify", "verify (not built yet)");
-  cmd->allow_extras();
-  cmd->callback([&status]() {
-    std::cerr << "peel-arcs: verify is not built yet\n";
-    status = 1;
-  });
+  auto options = std::make_shared<VerifyOptions>();
+  auto* cmd = app.add_subcommand("verify", "check each arc toggles and is blocked in ngspice");
+  cmd->add_option("arcs", options->arc_files, "arcs/CELL.json files")->required();
+  cmd->add_option("--corner", options->corner, "kit corner")->required();
+  cmd->add_option("-j,--jobs", options->jobs, "ngspice workers (default: cores)");
+  cmd->callback([options, &status]() { status = run_verify(*options); });
 }
 
 }  // namespace peel

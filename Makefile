@@ -1,0 +1,128 @@
+# ----------------------------------------------------------------------------
+# Makefile : peel-arcs flow
+# ----------------------------------------------------------------------------
+KIT         ?= sky130A
+CELLS_ALL   := sky130_fd_sc_hd__a2bb2o_1 sky130_fd_sc_hd__mux2i_2 sky130_fd_sc_hd__fa_1 \
+               sky130_fd_sc_hd__o311ai_4 sky130_fd_sc_hd__einvn_8 sky130_fd_sc_hd__xnor3_1
+CELLS       ?= sky130_fd_sc_hd__mux2i_2 sky130_fd_sc_hd__a2bb2o_1
+CORNERS     ?= tt_025C_1v80 ss_n40C_1v60
+# CI re-characterises this sample; the faulted cell is in it
+CI_CELLS    := sky130_fd_sc_hd__mux2i_2
+JOBS        ?= $(shell nproc)
+
+BUILD       := build
+PEEL        := $(BUILD)/cmake/peel-arcs
+KIT_LIB      = $(PDK_ROOT)/$(KIT)/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__$(1).lib
+WRITTEN      = $(wildcard lib/$(1)/*.lib)
+
+.PHONY: deps all tool extract discover verify charz gates merge unseen path check test \
+        rebuild-sample fault-when clean
+
+# ----------------------------------------------------------------------------
+# Main job: default cells and corners
+# ----------------------------------------------------------------------------
+all: extract discover verify charz gates merge unseen path
+
+# Debian packages of the build; the EDA tools and the kit come with the machine
+APT_PACKAGES := build-essential cmake make gawk libeigen3-dev libboost-dev libgtest-dev \
+                libcli11-dev nlohmann-json3-dev libfmt-dev gnuplot-nox
+deps:
+	DEBIAN_FRONTEND=noninteractive apt-get update -qq > /dev/null
+	DEBIAN_FRONTEND=noninteractive apt-get install -y -qq $(APT_PACKAGES) > /dev/null
+	@for tool in ngspice magic netgen sta yosys signoff; do \
+	    command -v $$tool > /dev/null || { echo "missing tool: $$tool"; exit 1; }; done
+
+tool:
+	cmake -S . -B $(BUILD)/cmake -DCMAKE_BUILD_TYPE=Release -Wno-dev > /dev/null
+	cmake --build $(BUILD)/cmake -j $(JOBS)
+
+# ----------------------------------------------------------------------------
+# Extraction and discovery
+# ----------------------------------------------------------------------------
+extract:
+	@for cell in $(CELLS_ALL); do extract/extract.sh $(KIT) $$cell || exit 1; done
+
+discover: tool
+	@mkdir -p arcs
+	@for cell in $(CELLS_ALL); do \
+	    $(PEEL) discover ext/$$cell.spice -o arcs/$$cell.json || exit 1; done
+
+# ----------------------------------------------------------------------------
+# Verification and characterisation
+# ----------------------------------------------------------------------------
+VERIFY_CORNER ?= tt_025C_1v80
+verify: discover
+	$(PEEL) verify $(foreach cell,$(CELLS),arcs/$(cell).json) --corner $(VERIFY_CORNER) -j $(JOBS)
+
+charz: discover
+	@for corner in $(CORNERS); do \
+	    $(PEEL) lib $(foreach cell,$(CELLS),--cell $(cell)) --corner $$corner -j $(JOBS) || exit 1; done
+
+# ----------------------------------------------------------------------------
+# Gates: kit median decides what is written
+# ----------------------------------------------------------------------------
+gates:
+	@mkdir -p $(BUILD)/compare $(BUILD)/gates reports
+	@for corner in $(CORNERS); do \
+	    $(PEEL) compare --kit $(call KIT_LIB,$$corner) \
+	        --lib $(foreach cell,$(CELLS),$(BUILD)/cand/$$corner/$(cell).lib) \
+	        --corner $$corner --report reports/kit_median_$$corner.txt \
+	        --json $(BUILD)/compare/$$corner.json || exit 1; \
+	    $(PEEL) publish --corner $$corner --compare $(BUILD)/compare/$$corner.json \
+	        --candidates $(BUILD)/cand/$$corner --cache $(BUILD)/charz/$$corner --lib lib/$$corner \
+	        --rows $(BUILD)/gates/$$corner.rows --report reports/kit_median_$$corner.txt || exit 1; \
+	done
+
+merge:
+	@mkdir -p $(BUILD)/lib
+	@for corner in $(CORNERS); do \
+	    files="$$(ls lib/$$corner/*.lib 2> /dev/null)"; \
+	    if [ -n "$$files" ]; then \
+	        $(PEEL) merge -o $(BUILD)/lib/peel_arcs__$$corner.lib $$files || exit 1; fi; \
+	done
+
+# unseen points and the timed path on every written corner
+unseen:
+	@for corner in $(CORNERS); do \
+	    files="$$(ls lib/$$corner/*.lib 2> /dev/null)"; \
+	    if [ -n "$$files" ]; then \
+	        $(PEEL) unseen $$files --corner $$corner -j $(JOBS) \
+	            --report reports/unseen_$$corner.txt || exit 1; fi; \
+	done
+
+path:
+	@for corner in $(CORNERS); do \
+	    if ls lib/$$corner/*.lib > /dev/null 2>&1; then \
+	        $(PEEL) path --corner $$corner --report reports/timed_path_$$corner.txt || exit 1; fi; \
+	done
+
+# ----------------------------------------------------------------------------
+# Tests and CI sample
+# ----------------------------------------------------------------------------
+test check: tool extract discover
+	cd $(BUILD)/cmake && ctest --output-on-failure -j 2
+
+# the CI sample rebuilt at every written corner, for signoff's [[rebuilt]]
+rebuild-sample: discover
+	@for corner in $(CORNERS); do \
+	    if ls lib/$$corner/*.lib > /dev/null 2>&1; then \
+	        $(PEEL) lib $(foreach cell,$(CI_CELLS),--cell $(cell)) --corner $$corner \
+	            --out $(BUILD)/rebuilt/$$corner -j $(JOBS) || exit 1; fi; \
+	done
+
+# fault build: a fresh tool build in the copy (the main build's cache names
+# the original folder), rediscovery, and the sample rewritten from the cache
+FAULT_BUILD := $(BUILD)/cmake-fault
+fault-when:
+	cmake -S . -B $(FAULT_BUILD) -DCMAKE_BUILD_TYPE=Release -Wno-dev > /dev/null
+	cmake --build $(FAULT_BUILD) -j $(JOBS) --target peel-arcs
+	@for cell in $(CI_CELLS); do \
+	    $(FAULT_BUILD)/peel-arcs discover ext/$$cell.spice -o arcs/$$cell.json || exit 1; done
+	@for corner in $(CORNERS); do for cell in $(CI_CELLS); do \
+	    if [ -f lib/$$corner/$$cell.lib ]; then \
+	        $(FAULT_BUILD)/peel-arcs lib --cell $$cell --corner $$corner --from-cache \
+	            --out lib/$$corner || exit 1; fi; \
+	done; done
+
+clean:
+	rm -rf $(BUILD) arcs

@@ -1,0 +1,157 @@
+// ----------------------------------------------------------------------------
+// unseen.cpp : written tables against direct simulation
+// ----------------------------------------------------------------------------
+#include "charz/unseen.h"
+
+#include <algorithm>
+#include <iostream>
+#include <mutex>
+#include <stdexcept>
+
+#include <fmt/format.h>
+
+#include "charz/library.h"
+#include "liberty/interpolate.h"
+#include "liberty/reader.h"
+
+namespace peel::charz {
+
+namespace fs = std::filesystem;
+
+SlewModel model_from_timing(const liberty::Timing& timing) {
+  SlewModel model;
+  model.known = true;
+  bool first = true;
+  auto fit = [](const liberty::Table& table, double& intercept, double& slope) {
+    if (table.index_2.size() < 2 || table.values.empty())
+      throw std::runtime_error("written table has fewer than two loads");
+    const auto& row = table.values.back();
+    double span = table.index_2.back() - table.index_2.front();
+    slope = (row.back() - row.front()) / span;
+    intercept = row.front() - slope * table.index_2.front();
+  };
+  for (const auto* table : {&timing.rise_transition, &timing.fall_transition}) {
+    if (!*table) throw std::runtime_error("written timing group lacks a transition table");
+    double intercept = 0.0, slope = 0.0;
+    fit(**table, intercept, slope);
+    model.intercept = first ? intercept : std::max(model.intercept, intercept);
+    model.slope = first ? slope : std::max(model.slope, slope);
+    first = false;
+  }
+  first = true;
+  for (const auto* table : {&timing.cell_rise, &timing.cell_fall}) {
+    if (!*table) throw std::runtime_error("written timing group lacks a delay table");
+    double intercept = 0.0, slope = 0.0;
+    fit(**table, intercept, slope);
+    model.delay_intercept = first ? intercept : std::max(model.delay_intercept, intercept);
+    model.delay_slope = first ? slope : std::max(model.delay_slope, slope);
+    first = false;
+  }
+  return model;
+}
+
+const ArcInfo& arc_for_timing(const CellInfo& cell, const std::string& pin,
+                              const liberty::Timing& timing) {
+  const ArcInfo* found = nullptr;
+  for (const auto& arc : cell.arcs) {
+    if (arc.pin != pin || arc.related_pin != timing.related_pin ||
+        arc.timing_type != timing.timing_type || arc.when != timing.when)
+      continue;
+    if (found)
+      throw std::runtime_error(fmt::format("{}: two arcs {} -> {} when {}", cell.cell,
+                                           timing.related_pin, pin, timing.when));
+    found = &arc;
+  }
+  if (!found)
+    throw std::runtime_error(fmt::format("{}: no discovered arc {} -> {} when '{}'", cell.cell,
+                                         timing.related_pin, pin, timing.when));
+  return *found;
+}
+
+std::vector<UnseenRow> check_unseen(const UnseenJob& job,
+                                    const std::vector<std::string>& libraries) {
+  auto kit = liberty::Library::read_file(kit_liberty(job.corner.name).string());
+  Thresholds thresholds = kit_thresholds(kit);
+
+  struct Task {
+    ArcContext          context;
+    std::vector<Point>  points;
+    liberty::Timing     timing;
+    std::vector<UnseenRow> rows;
+    std::string         error;
+  };
+  std::vector<Task> tasks;
+
+  for (const auto& path : libraries) {
+    auto library = liberty::Library::read_file(path);
+    for (const auto& cell : library.cells()) {
+      CellInfo info = read_cell_info(job.root / "arcs" / (cell.name + ".json"));
+      for (const auto& pin : cell.pins) {
+        for (const auto& timing : pin.timing) {
+          Task task;
+          task.context.cell = info;
+          task.context.arc = arc_for_timing(info, pin.name, timing);
+          task.context.corner = job.corner;
+          task.context.thresholds = thresholds;
+          task.context.slew_model = model_from_timing(timing);
+          task.context.netlist = fs::absolute(job.root / info.netlist);
+          task.context.deck_template = job.root / "decks/arc.sp";
+          if (!timing.cell_rise) throw std::runtime_error(path + ": timing group without cell_rise");
+          task.points = unseen_points(timing.cell_rise->index_1, timing.cell_rise->index_2);
+          task.timing = timing;
+          tasks.push_back(task);
+        }
+      }
+    }
+  }
+
+  std::vector<std::function<void()>> jobs;
+  for (auto& task : tasks) {
+    jobs.push_back([&task, &job]() {
+      fs::path folder = job.root / "build/unseen" / job.corner.name / task.context.cell.cell /
+                        task.context.arc.name;
+      const std::optional<liberty::Table>* tables[FIGURE_COUNT] = {
+          &task.timing.cell_rise, &task.timing.cell_fall, &task.timing.rise_transition,
+          &task.timing.fall_transition};
+      try {
+        auto figures = simulate_arc(task.context, task.points, folder);
+        for (std::size_t k = 0; k < task.points.size(); ++k) {
+          for (int figure = 0; figure < FIGURE_COUNT; ++figure) {
+            UnseenRow row;
+            row.cell = task.context.cell.cell;
+            row.arc = task.context.arc.name;
+            row.point = task.points[k];
+            row.table = figure_name(figure);
+            if (!*tables[figure]) throw std::runtime_error("missing table " + row.table);
+            row.written = liberty::interpolate(**tables[figure], row.point.slew, row.point.load);
+            row.simulated = figures[k][figure];
+            double error = 0.0;
+            row.pass = unseen_pass(row.simulated, row.written, job.limits, error);
+            bool absolute = job.limits.absolute >= job.limits.relative * std::abs(row.simulated);
+            row.error_text = absolute ? fmt::format("{:.2f} ps", error * 1e3)
+                                      : fmt::format("{:.2f} %", error * 100.0);
+            task.rows.push_back(row);
+          }
+        }
+      } catch (const std::exception& error) {
+        UnseenRow row;
+        row.cell = task.context.cell.cell;
+        row.arc = task.context.arc.name;
+        row.table = "all";
+        row.error_text = "no result";
+        row.pass = false;
+        task.rows = {row};
+        task.error = error.what();
+        std::cerr << fmt::format("unseen {} {}: {}\n", row.cell, row.arc, error.what());
+      }
+    });
+  }
+  spice::run_pool(jobs, job.workers);
+
+  std::vector<UnseenRow> rows;
+  for (const auto& task : tasks) rows.insert(rows.end(), task.rows.begin(), task.rows.end());
+  if (rows.empty()) throw std::runtime_error("no timing group to check");
+  return rows;
+}
+
+}  // namespace peel::charz

@@ -1,0 +1,625 @@
+// ----------------------------------------------------------------------------
+// path.cpp : timed path, OpenSTA against ngspice
+// ----------------------------------------------------------------------------
+#include "compare/path.h"
+
+#include <algorithm>
+#include <cmath>
+#include <cstdlib>
+#include <fstream>
+#include <regex>
+#include <set>
+#include <sstream>
+#include <stdexcept>
+
+#include <fmt/format.h>
+#include <sys/wait.h>
+#include <nlohmann/json.hpp>
+
+#include "liberty/interpolate.h"
+
+namespace peel::compare {
+
+using nlohmann::json;
+using spice::spice_number;
+
+// ----------------------------------------------------------------------------
+// Path definition
+// ----------------------------------------------------------------------------
+namespace {
+
+template <typename T>
+T field(const json& node, const char* key, const std::string& where) {
+  if (!node.is_object() || !node.contains(key))
+    throw std::runtime_error(fmt::format("{}: missing '{}'", where, key));
+  try {
+    return node.at(key).get<T>();
+  } catch (const json::exception&) {
+    throw std::runtime_error(fmt::format("{}: '{}' has the wrong type", where, key));
+  }
+}
+
+void require_name(const std::string& name, const std::string& where) {
+  static const std::regex pattern(R"(^[A-Za-z][A-Za-z0-9_]*$)");
+  if (!std::regex_match(name, pattern))
+    throw std::runtime_error(fmt::format("{}: '{}' is not a plain identifier", where, name));
+}
+
+}  // namespace
+
+PathSpec read_path_spec(const fs::path& file) {
+  std::ifstream in(file);
+  if (!in) throw std::runtime_error("cannot read " + file.string());
+  json root;
+  try {
+    in >> root;
+  } catch (const json::exception& error) {
+    throw std::runtime_error(fmt::format("{}: not JSON ({})", file.string(), error.what()));
+  }
+  const std::string where = file.string();
+
+  PathSpec spec;
+  spec.file   = file;
+  spec.name   = field<std::string>(root, "name", where);
+  spec.design = field<std::string>(root, "design", where);
+  spec.input  = field<std::string>(root, "input", where);
+  spec.output = field<std::string>(root, "output", where);
+  spec.slew   = field<double>(root, "slew", where);
+  spec.load   = field<double>(root, "load", where);
+  require_name(spec.name, where + " name");
+  require_name(spec.input, where + " input");
+  require_name(spec.output, where + " output");
+  if (!(spec.slew > 0.0) || !std::isfinite(spec.slew))
+    throw std::runtime_error(where + ": slew must be a positive number of ns");
+  if (!(spec.load > 0.0) || !std::isfinite(spec.load))
+    throw std::runtime_error(where + ": load must be a positive number of pF");
+
+  json stages = field<json>(root, "stages", where);
+  if (!stages.is_array()) throw std::runtime_error(where + ": 'stages' is not a list");
+  std::set<std::string> instances;
+  for (std::size_t k = 0; k < stages.size(); ++k) {
+    std::string at = fmt::format("{} stage {}", where, k + 1);
+    PathStage stage;
+    stage.instance = field<std::string>(stages[k], "instance", at);
+    stage.cell     = field<std::string>(stages[k], "cell", at);
+    stage.from     = field<std::string>(stages[k], "from", at);
+    stage.to       = field<std::string>(stages[k], "to", at);
+    require_name(stage.instance, at + " instance");
+    require_name(stage.cell, at + " cell");
+    if (!instances.insert(stage.instance).second)
+      throw std::runtime_error(fmt::format("{}: instance {} appears twice", at, stage.instance));
+    json sides = field<json>(stages[k], "sides", at);
+    if (!sides.is_object()) throw std::runtime_error(at + ": 'sides' is not an object");
+    for (const auto& [pin, level] : sides.items()) {
+      if (!level.is_number_integer() || (level != 0 && level != 1))
+        throw std::runtime_error(fmt::format("{}: side {} is not 0 or 1", at, pin));
+      if (pin == stage.from || pin == stage.to)
+        throw std::runtime_error(fmt::format("{}: side {} is on the path", at, pin));
+      stage.sides[pin] = level.get<int>();
+    }
+    spec.stages.push_back(stage);
+  }
+  if (spec.stages.size() < 3)
+    throw std::runtime_error(
+        fmt::format("{}: a timed path needs at least three stages, found {}", where,
+                    spec.stages.size()));
+  return spec;
+}
+
+std::string stage_input_net(const PathSpec& spec, std::size_t k) {
+  return k == 0 ? spec.input : stage_output_net(spec, k - 1);
+}
+
+std::string stage_output_net(const PathSpec& spec, std::size_t k) {
+  return k + 1 == spec.stages.size() ? spec.output : fmt::format("n{}", k + 1);
+}
+
+std::string side_port(const PathStage& stage, const std::string& pin) {
+  return stage.instance + "_" + pin;
+}
+
+std::string case_list(const PathSpec& spec) {
+  std::string text;
+  for (const auto& stage : spec.stages)
+    for (const auto& [pin, level] : stage.sides)
+      text += fmt::format("{}{} {}", text.empty() ? "" : " ", side_port(stage, pin), level);
+  return text;
+}
+
+std::string stage_list(const PathSpec& spec) {
+  std::string text;
+  for (const auto& stage : spec.stages)
+    text += fmt::format("{}{} {} {}", text.empty() ? "" : " ", stage.instance, stage.from,
+                        stage.to);
+  return text;
+}
+
+std::string side_list(const PathSpec& spec) {
+  std::string text;
+  for (const auto& stage : spec.stages)
+    for (const auto& [pin, level] : stage.sides)
+      text += fmt::format("{}{} {} {}", text.empty() ? "" : " ", stage.instance, pin, level);
+  return text;
+}
+
+std::string path_verilog(const PathSpec& spec) {
+  std::string file = spec.name + ".v";
+  std::string rule(76, '-');
+  std::ostringstream out;
+  out << "// " << rule << "\n"
+      << "// " << file << " : timed path, generated from " << spec.file.filename().string()
+      << "\n"
+      << "// " << rule << "\n";
+
+  std::vector<std::string> sides;
+  for (const auto& stage : spec.stages)
+    for (const auto& [pin, level] : stage.sides) sides.push_back(side_port(stage, pin));
+
+  out << "module " << spec.name << " (" << spec.input << ", " << spec.output;
+  for (const auto& port : sides) out << ", " << port;
+  out << ");\n";
+  out << "  input  " << spec.input << ";\n";
+  out << "  output " << spec.output << ";\n";
+  for (const auto& port : sides) out << "  input  " << port << ";\n";
+  for (std::size_t k = 0; k + 1 < spec.stages.size(); ++k)
+    out << "  wire   " << stage_output_net(spec, k) << ";\n";
+  out << "\n";
+
+  for (std::size_t k = 0; k < spec.stages.size(); ++k) {
+    const PathStage& stage = spec.stages[k];
+    out << "  " << stage.cell << " " << stage.instance << " (." << stage.from << "("
+        << stage_input_net(spec, k) << ")";
+    for (const auto& [pin, level] : stage.sides)
+      out << ", ." << pin << "(" << side_port(stage, pin) << ")";
+    out << ", ." << stage.to << "(" << stage_output_net(spec, k) << "));\n";
+  }
+  out << "endmodule\n";
+  return out.str();
+}
+
+// ----------------------------------------------------------------------------
+// Arcs of the path
+// ----------------------------------------------------------------------------
+std::vector<charz::ArcInfo> path_arcs(const PathSpec& spec,
+                                      const std::map<std::string, charz::CellInfo>& cells) {
+  std::vector<charz::ArcInfo> arcs;
+  for (const auto& stage : spec.stages) {
+    auto found = cells.find(stage.cell);
+    if (found == cells.end())
+      throw std::runtime_error(fmt::format("{}: no arcs of cell {} (instance {})",
+                                           spec.file.string(), stage.cell, stage.instance));
+    const charz::CellInfo& cell = found->second;
+    std::string where = fmt::format("{} {} ({})", spec.file.string(), stage.instance, cell.cell);
+
+    for (const auto& [pin, level] : stage.sides)
+      if (std::find(cell.inputs.begin(), cell.inputs.end(), pin) == cell.inputs.end())
+        throw std::runtime_error(fmt::format("{}: side {} is not an input", where, pin));
+    for (const auto& input : cell.inputs)
+      if (input != stage.from && !stage.sides.count(input))
+        throw std::runtime_error(fmt::format("{}: input {} is left open", where, input));
+
+    const charz::ArcInfo* match = nullptr;
+    for (const auto& arc : cell.arcs)
+      if (arc.related_pin == stage.from && arc.pin == stage.to && arc.side == stage.sides)
+        match = &arc;
+    if (!match)
+      throw std::runtime_error(
+          fmt::format("{}: no arc {} -> {} for the side levels given", where, stage.from,
+                      stage.to));
+    if (match->timing_type != "combinational")
+      throw std::runtime_error(fmt::format("{}: arc {} is {}, not combinational", where,
+                                           match->name, match->timing_type));
+    arcs.push_back(*match);
+  }
+  return arcs;
+}
+
+std::string stage_edge(const std::vector<charz::ArcInfo>& arcs, std::size_t k,
+                       const std::string& input_edge) {
+  if (input_edge != "rise" && input_edge != "fall")
+    throw std::runtime_error("edge '" + input_edge + "' is neither rise nor fall");
+  std::string edge = input_edge;
+  for (std::size_t j = 0; j <= k && j < arcs.size(); ++j) {
+    edge = edge == "rise" ? arcs[j].output_on_rise : arcs[j].output_on_fall;
+    if (edge != "rise" && edge != "fall")
+      throw std::runtime_error(fmt::format("arc {} has no output edge for that input edge",
+                                           arcs[j].name));
+  }
+  return edge;
+}
+
+// ----------------------------------------------------------------------------
+// ngspice deck
+// ----------------------------------------------------------------------------
+std::string path_deck(const PathSpec& spec, const std::map<std::string, charz::CellInfo>& cells,
+                      const std::vector<charz::ArcInfo>& arcs, const PathDeckContext& context) {
+  const auto& pct = context.thresholds.pct;
+  double vdd = context.corner.vdd;
+  double ramp = spec.slew * context.thresholds.ramp_per_slew();
+
+  // supplies once, includes once per cell
+  std::vector<std::string> supply_list;
+  std::string includes;
+  std::set<std::string> included;
+  for (const auto& stage : spec.stages) {
+    const charz::CellInfo& cell = cells.at(stage.cell);
+    std::istringstream lines(charz::supply_lines(cell));
+    std::string line;
+    while (std::getline(lines, line))
+      if (std::find(supply_list.begin(), supply_list.end(), line) == supply_list.end())
+        supply_list.push_back(line);
+    if (included.insert(cell.cell).second) {
+      fs::path netlist = context.root / cell.netlist;
+      if (!fs::exists(netlist))
+        throw std::runtime_error(fmt::format("netlist of {} not found: {}", cell.cell,
+                                             netlist.string()));
+      includes += ".include " + netlist.string() + "\n";
+    }
+  }
+  std::string supplies;
+  for (const auto& line : supply_list) supplies += line + "\n";
+
+  // side sources and instances, ports in subckt order
+  std::string sides;
+  std::string instances;
+  for (std::size_t k = 0; k < spec.stages.size(); ++k) {
+    const PathStage& stage = spec.stages[k];
+    const charz::CellInfo& cell = cells.at(stage.cell);
+    for (const auto& [pin, level] : stage.sides)
+      sides += fmt::format("v_{0} {0} 0 {1}\n", side_port(stage, pin), level ? "{vdd}" : "0");
+
+    std::string nodes;
+    for (const auto& port : cell.ports) {
+      std::string node;
+      if (port.role == "input") {
+        if (port.name == stage.from)
+          node = stage_input_net(spec, k);
+        else if (stage.sides.count(port.name))
+          node = side_port(stage, port.name);
+        else
+          throw std::runtime_error(fmt::format("{} {}: input {} is left open", spec.name,
+                                               stage.instance, port.name));
+      } else if (port.role == "output") {
+        node = port.name == stage.to ? stage_output_net(spec, k)
+                                     : side_port(stage, port.name);
+      } else {
+        node = port.name;
+      }
+      nodes += " " + node;
+    }
+    instances += fmt::format("x{}{} {}\n", stage.instance, nodes, cell.cell);
+  }
+
+  // window: each edge gets ample time to settle through the chain
+  double t1 = 0.05;
+  double settle = 2.0 + 1.0 * spec.stages.size();
+  double t2 = t1 + ramp + settle;
+  double stop = t2 + ramp + settle;
+  double step = std::max(1e-4, ramp / 20.0);
+
+  std::string last_rise = stage_edge(arcs, arcs.size() - 1, "rise");
+  std::string last_fall = stage_edge(arcs, arcs.size() - 1, "fall");
+  auto output_level = [&](const std::string& edge) {
+    return spice_number((edge == "rise" ? pct.output_rise : pct.output_fall) / 100.0 * vdd);
+  };
+
+  std::ostringstream control;
+  control << fmt::format("tran {0}n {1}n 0 {0}n\n", spice_number(step), spice_number(stop));
+  control << fmt::format(
+      "meas tran path_rise trig v({0}) val={1} td=0 rise=1 targ v({2}) val={3} td=0 {4}=1\n",
+      spec.input, spice_number(pct.input_rise / 100.0 * vdd), spec.output,
+      output_level(last_rise), last_rise);
+  control << fmt::format(
+      "meas tran path_fall trig v({0}) val={1} td={2}n fall=1 targ v({3}) val={4} td={2}n "
+      "{5}=1\n",
+      spec.input, spice_number(pct.input_fall / 100.0 * vdd), spice_number(t2), spec.output,
+      output_level(last_fall), last_fall);
+  control << "echo RESULT rise $&path_rise\n";
+  control << "echo RESULT fall $&path_fall\n";
+
+  std::map<std::string, std::string> values = {
+      {"PATH", spec.name},
+      {"CORNER", context.corner.name},
+      {"MODELS", spice::models_line(context.corner)},
+      {"INCLUDES", includes},
+      {"TEMP", spice_number(context.corner.temp)},
+      {"VDD", spice_number(vdd)},
+      {"SLEW", spice_number(spec.slew)},
+      {"LOAD", spice_number(spec.load)},
+      {"RAMP_PER_SLEW", spice_number(context.thresholds.ramp_per_slew())},
+      {"T1", spice_number(t1)},
+      {"T2", spice_number(t2)},
+      {"SUPPLIES", supplies},
+      {"SIDES", sides},
+      {"INPUT", spec.input},
+      {"OUTPUT", spec.output},
+      {"INSTANCES", instances},
+      {"CONTROL", control.str()},
+  };
+  return spice::fill_template(spice::read_text(context.deck_template), values);
+}
+
+// ----------------------------------------------------------------------------
+// OpenSTA
+// ----------------------------------------------------------------------------
+std::string run_sta(const PathSpec& spec, const std::vector<std::string>& libraries,
+                    const fs::path& folder, const fs::path& script_file) {
+  if (std::system("command -v sta > /dev/null 2>&1") != 0)
+    throw std::runtime_error("sta (OpenSTA) is not on PATH");
+  fs::path script = fs::absolute(script_file);
+  if (!fs::exists(script)) throw std::runtime_error("script not found: " + script.string());
+  fs::create_directories(folder);
+
+  std::string libs;
+  for (const auto& file : libraries) libs += (libs.empty() ? "" : " ") + fs::absolute(file).string();
+  std::map<std::string, std::string> settings = {
+      {"PEEL_PATH_LIBS", libs},
+      {"PEEL_PATH_DESIGN", fs::absolute(spec.design).string()},
+      {"PEEL_PATH_TOP", spec.name},
+      {"PEEL_PATH_INPUT", spec.input},
+      {"PEEL_PATH_OUTPUT", spec.output},
+      {"PEEL_PATH_CASES", case_list(spec)},
+      {"PEEL_PATH_STAGES", stage_list(spec)},
+      {"PEEL_PATH_SIDES", side_list(spec)},
+      {"PEEL_PATH_SLEW", spice::spice_number(spec.slew)},
+      {"PEEL_PATH_LOAD", spice::spice_number(spec.load)},
+  };
+  for (const auto& [name, value] : settings) setenv(name.c_str(), value.c_str(), 1);
+
+  fs::path log = folder / "sta.log";
+  fs::remove(log);
+  std::string command = fmt::format("cd '{}' && sta -no_init -exit '{}' > sta.log 2>&1",
+                                    folder.string(), script.string());
+  int status = std::system(command.c_str());
+  if (!fs::exists(log)) throw std::runtime_error("OpenSTA wrote no log in " + folder.string());
+  std::string text = spice::read_text(log);
+  int code = status == -1 ? -1 : (WIFEXITED(status) ? WEXITSTATUS(status) : 128);
+  if (code != 0)
+    throw std::runtime_error(fmt::format("OpenSTA exited with {}, see {}", code, log.string()));
+  return text;
+}
+
+// ----------------------------------------------------------------------------
+// OpenSTA output
+// ----------------------------------------------------------------------------
+namespace {
+
+bool read_number(const std::string& text, double& value) {
+  char* end = nullptr;
+  value = std::strtod(text.c_str(), &end);
+  return end != text.c_str() && *end == '\0' && std::isfinite(value);
+}
+
+std::vector<std::string> words_of(const std::string& line) {
+  std::istringstream in(line);
+  std::vector<std::string> words;
+  std::string word;
+  while (in >> word) words.push_back(word);
+  return words;
+}
+
+}  // namespace
+
+std::map<std::string, StaEdge> parse_sta_output(const std::string& log,
+                                                const std::string& source) {
+  std::map<std::string, StaEdge> edges;
+  std::map<std::string, int> path_lines, min_lines, report_lines;
+  std::string open_report;
+  int open_line = 0;
+
+  std::istringstream in(log);
+  std::string line;
+  int number = 0;
+  while (std::getline(in, line)) {
+    ++number;
+    std::string at = fmt::format("{}:{}", source, number);
+    if (line.find("Warning") != std::string::npos || line.find("Error") != std::string::npos)
+      throw std::runtime_error(fmt::format("{}: OpenSTA reported '{}'", at, line));
+    auto words = words_of(line);
+    if (words.empty()) continue;
+    const std::string& tag = words[0];
+
+    if (tag == "PATH" || tag == "PATH_MIN") {
+      double value = 0.0;
+      if (words.size() != 3 || (words[1] != "rise" && words[1] != "fall") ||
+          !read_number(words[2], value))
+        throw std::runtime_error(fmt::format("{}: garbled line '{}'", at, line));
+      auto& seen = tag == "PATH" ? path_lines : min_lines;
+      if (seen.count(words[1]))
+        throw std::runtime_error(fmt::format("{}: second {} {} line", at, tag, words[1]));
+      seen[words[1]] = number;
+      (tag == "PATH" ? edges[words[1]].delay : edges[words[1]].min_delay) = value;
+      continue;
+    }
+    if (tag == "BEGIN_REPORT") {
+      if (words.size() != 2 || (words[1] != "rise" && words[1] != "fall") ||
+          !open_report.empty() || report_lines.count(words[1]))
+        throw std::runtime_error(fmt::format("{}: unexpected '{}'", at, line));
+      open_report = words[1];
+      open_line = number;
+      report_lines[open_report] = number;
+      continue;
+    }
+    if (tag == "END_REPORT") {
+      if (words.size() != 2 || words[1] != open_report)
+        throw std::runtime_error(fmt::format("{}: unexpected '{}'", at, line));
+      open_report.clear();
+      continue;
+    }
+    if (open_report.empty()) continue;
+
+    // report row: [cap] slew delay time edge pin [(cell)]
+    auto marker = std::find_if(words.begin(), words.end(),
+                               [](const std::string& word) { return word == "^" || word == "v"; });
+    if (marker == words.end() || marker + 1 == words.end()) continue;
+    std::size_t count = marker - words.begin();
+    std::vector<double> numbers(count);
+    for (std::size_t i = 0; i < count; ++i)
+      if (!read_number(words[i], numbers[i]))
+        throw std::runtime_error(fmt::format("{}: garbled report row '{}'", at, line));
+    // the external delay row carries delay and time only
+    if (count < 3) continue;
+    if (count > 4) throw std::runtime_error(fmt::format("{}: garbled report row '{}'", at, line));
+    StaRow row;
+    row.pin   = *(marker + 1);
+    row.edge  = *marker == "^" ? "rise" : "fall";
+    row.cap   = count == 4 ? numbers[0] : -1.0;
+    row.slew  = numbers[count - 3];
+    row.delay = numbers[count - 2];
+    edges[open_report].rows.push_back(row);
+  }
+  if (!open_report.empty())
+    throw std::runtime_error(
+        fmt::format("{}:{}: report of {} is not closed", source, open_line, open_report));
+
+  for (const char* edge : {"rise", "fall"}) {
+    if (!path_lines.count(edge))
+      throw std::runtime_error(fmt::format("{}: no PATH {} line", source, edge));
+    if (!min_lines.count(edge))
+      throw std::runtime_error(fmt::format("{}: no PATH_MIN {} line", source, edge));
+    if (!report_lines.count(edge) || edges[edge].rows.empty())
+      throw std::runtime_error(fmt::format("{}: no report rows for {}", source, edge));
+  }
+  if (edges.size() != 2)
+    throw std::runtime_error(fmt::format("{}: edges other than rise and fall", source));
+  return edges;
+}
+
+// ----------------------------------------------------------------------------
+// Second calculation of the STA figure
+// ----------------------------------------------------------------------------
+namespace {
+
+const StaRow& find_row(const StaEdge& sta, const std::string& pin, const std::string& what) {
+  const StaRow* found = nullptr;
+  for (const auto& row : sta.rows)
+    if (row.pin == pin) {
+      if (found) throw std::runtime_error(fmt::format("{}: pin {} reported twice", what, pin));
+      found = &row;
+    }
+  if (!found) throw std::runtime_error(fmt::format("{}: no report row for {}", what, pin));
+  return *found;
+}
+
+std::string strip_blanks(std::string text) {
+  text.erase(std::remove_if(text.begin(), text.end(), [](char c) { return c == ' '; }),
+             text.end());
+  return text;
+}
+
+}  // namespace
+
+std::vector<StagePoint> stage_points(const PathSpec& spec, const std::vector<charz::ArcInfo>& arcs,
+                                     const StaEdge& sta, const std::string& input_edge) {
+  std::string what = fmt::format("{} {} input", spec.name, input_edge);
+  const StaRow& input = find_row(sta, spec.input, what);
+  if (input.edge != input_edge)
+    throw std::runtime_error(fmt::format("{}: input {} is reported as {}", what, spec.input,
+                                         input.edge));
+
+  std::vector<StagePoint> points;
+  double slew = input.slew;
+  for (std::size_t k = 0; k < spec.stages.size(); ++k) {
+    const PathStage& stage = spec.stages[k];
+    const StaRow& row = find_row(sta, stage.instance + "/" + stage.to, what);
+    std::string expected = stage_edge(arcs, k, input_edge);
+    if (row.edge != expected)
+      throw std::runtime_error(fmt::format("{}: {}/{} {}s, the arc {} gives {}", what,
+                                           stage.instance, stage.to, row.edge,
+                                           arcs[k].name, expected));
+    if (row.cap < 0.0)
+      throw std::runtime_error(fmt::format("{}: no load reported on {}/{}", what,
+                                           stage.instance, stage.to));
+    StagePoint point;
+    point.instance = stage.instance;
+    point.edge     = row.edge;
+    point.slew     = slew;
+    point.load     = row.cap;
+    point.delay    = row.delay;
+    point.out_slew = row.slew;
+    points.push_back(point);
+    slew = row.slew;
+  }
+  return points;
+}
+
+void look_up_tables(const PathSpec& spec, const std::vector<charz::ArcInfo>& arcs,
+                    const std::map<std::string, liberty::Cell>& cells,
+                    std::vector<StagePoint>& points) {
+  if (points.size() != spec.stages.size())
+    throw std::runtime_error(fmt::format("{}: {} stage points for {} stages", spec.name,
+                                         points.size(), spec.stages.size()));
+  for (std::size_t k = 0; k < points.size(); ++k) {
+    const PathStage& stage = spec.stages[k];
+    auto found = cells.find(stage.cell);
+    if (found == cells.end())
+      throw std::runtime_error(fmt::format("{}: cell {} is not among the written libraries",
+                                           spec.name, stage.cell));
+    const liberty::Pin* pin = found->second.find_pin(stage.to);
+    if (!pin)
+      throw std::runtime_error(fmt::format("{}: cell {} has no pin {}", spec.name, stage.cell,
+                                           stage.to));
+    const liberty::Timing* timing = nullptr;
+    for (const auto& group : pin->timing)
+      if (group.related_pin == stage.from &&
+          strip_blanks(group.when) == strip_blanks(arcs[k].when)) {
+        if (timing)
+          throw std::runtime_error(fmt::format("{}: {} has two timing groups {} -> {} when {}",
+                                               spec.name, stage.cell, stage.from, stage.to,
+                                               arcs[k].when));
+        timing = &group;
+      }
+    if (!timing)
+      throw std::runtime_error(fmt::format("{}: {} has no timing group {} -> {} when {}",
+                                           spec.name, stage.cell, stage.from, stage.to,
+                                           arcs[k].when));
+    const auto& table = points[k].edge == "rise" ? timing->cell_rise : timing->cell_fall;
+    if (!table)
+      throw std::runtime_error(fmt::format("{}: {} {} -> {} when {} has no cell_{} table",
+                                           spec.name, stage.cell, stage.from, stage.to,
+                                           arcs[k].when, points[k].edge));
+    const auto& slew_table =
+        points[k].edge == "rise" ? timing->rise_transition : timing->fall_transition;
+    if (!slew_table)
+      throw std::runtime_error(fmt::format("{}: {} {} -> {} when {} has no {}_transition table",
+                                           spec.name, stage.cell, stage.from, stage.to,
+                                           arcs[k].when, points[k].edge));
+    points[k].table = liberty::interpolate(*table, points[k].slew, points[k].load);
+    points[k].table_slew = liberty::interpolate(*slew_table, points[k].slew, points[k].load);
+  }
+}
+
+bool stage_sum_agrees(double path_delay, const std::vector<StagePoint>& points) {
+  double sum = 0.0;
+  for (const auto& point : points) sum += point.table;
+  double allowed = std::max(stage_sum_tolerance * std::fabs(path_delay), stage_sum_floor_ns);
+  return std::fabs(sum - path_delay) <= allowed;
+}
+
+bool stage_slews_agree(const std::vector<StagePoint>& points) {
+  for (const auto& point : points) {
+    double allowed = std::max(stage_sum_tolerance * point.table_slew, stage_sum_floor_ns);
+    if (std::fabs(point.out_slew - point.table_slew) > allowed) return false;
+  }
+  return !points.empty();
+}
+
+// ----------------------------------------------------------------------------
+// Gate
+// ----------------------------------------------------------------------------
+EdgeCheck compare_edge(const std::string& edge, double sta, double spice, double limit) {
+  if (!std::isfinite(sta) || !(sta > 0.0))
+    throw std::runtime_error(fmt::format("{}: STA delay {} is not a positive number", edge, sta));
+  if (!std::isfinite(spice) || !(spice > 0.0))
+    throw std::runtime_error(
+        fmt::format("{}: ngspice delay {} is not a positive number", edge, spice));
+  EdgeCheck check;
+  check.edge  = edge;
+  check.sta   = sta;
+  check.spice = spice;
+  check.error = (sta - spice) / spice;
+  check.pass  = std::fabs(check.error) <= limit;
+  return check;
+}
+
+}  // namespace peel::compare

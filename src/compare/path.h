@@ -1,0 +1,164 @@
+// ----------------------------------------------------------------------------
+// path.h : timed path, OpenSTA against ngspice
+// ----------------------------------------------------------------------------
+#pragma once
+
+#include <filesystem>
+#include <map>
+#include <string>
+#include <vector>
+
+#include "charz/arc_sim.h"
+#include "charz/arcs_file.h"
+#include "liberty/reader.h"
+#include "spice/ngspice.h"
+
+namespace peel::compare {
+
+namespace fs = std::filesystem;
+
+// ----------------------------------------------------------------------------
+// Path definition
+// ----------------------------------------------------------------------------
+struct PathStage {
+  std::string                instance;
+  std::string                cell;
+  std::string                from;      // input pin on the path
+  std::string                to;        // output pin on the path
+  std::map<std::string, int> sides;     // every other input, held at 0 or 1
+};
+
+struct PathSpec {
+  std::string            name;          // also the top module
+  fs::path               file;
+  fs::path               design;        // Verilog, relative to the project root
+  std::string            input;
+  std::string            output;
+  double                 slew = 0.0;    // ns, 20-80%
+  double                 load = 0.0;    // pF on the output
+  std::vector<PathStage> stages;
+};
+
+// throws naming the file and the missing or malformed item
+PathSpec read_path_spec(const fs::path& file);
+
+// net driving the path input of stage k, and the net stage k drives
+std::string stage_input_net(const PathSpec& spec, std::size_t k);
+std::string stage_output_net(const PathSpec& spec, std::size_t k);
+
+// top-level port that holds one side input, e.g. u1_S
+std::string side_port(const PathStage& stage, const std::string& pin);
+
+// side ports and levels in port order, "u1_A1 1 u1_S 0 ..."
+std::string case_list(const PathSpec& spec);
+
+// "u1 A0 Y ..." and "u1 A1 1 u1 S 0 ..." for the OpenSTA script
+std::string stage_list(const PathSpec& spec);
+std::string side_list(const PathSpec& spec);
+
+std::string path_verilog(const PathSpec& spec);
+
+// ----------------------------------------------------------------------------
+// Arcs of the path
+// ----------------------------------------------------------------------------
+// The discovered arc that each stage sensitises. Throws when the sides leave
+// an input open, name a pin the cell lacks, or match no arc.
+std::vector<charz::ArcInfo> path_arcs(const PathSpec& spec,
+                                      const std::map<std::string, charz::CellInfo>& cells);
+
+// output edge of stage k for an input edge at the path input
+std::string stage_edge(const std::vector<charz::ArcInfo>& arcs, std::size_t k,
+                       const std::string& input_edge);
+
+// ----------------------------------------------------------------------------
+// ngspice deck
+// ----------------------------------------------------------------------------
+struct PathDeckContext {
+  spice::Corner    corner;
+  charz::Thresholds thresholds;
+  fs::path         root;            // netlists are relative to it
+  fs::path         deck_template;   // decks/path.sp
+};
+
+// result keys rise and fall, input 50% to output 50% in seconds
+std::string path_deck(const PathSpec& spec, const std::map<std::string, charz::CellInfo>& cells,
+                      const std::vector<charz::ArcInfo>& arcs, const PathDeckContext& context);
+
+// ----------------------------------------------------------------------------
+// OpenSTA
+// ----------------------------------------------------------------------------
+// runs the script in folder with the path settings in the environment and
+// returns the log; throws when sta is missing or exits non-zero
+std::string run_sta(const PathSpec& spec, const std::vector<std::string>& libraries,
+                    const fs::path& folder, const fs::path& script_file);
+
+// one row of report_checks -fields {slew cap}
+struct StaRow {
+  std::string pin;
+  std::string edge;          // rise or fall
+  double      cap   = -1.0;  // pF, negative when the row has none
+  double      slew  = 0.0;   // ns
+  double      delay = 0.0;   // ns
+};
+
+struct StaEdge {
+  double              delay     = 0.0;  // ns, max arrival at the output
+  double              min_delay = 0.0;  // ns
+  std::vector<StaRow> rows;
+};
+
+// PATH, PATH_MIN and the report of each edge; throws naming the source and
+// line on a missing, repeated or garbled item, or on a Warning or Error line
+std::map<std::string, StaEdge> parse_sta_output(const std::string& log, const std::string& source);
+
+// ----------------------------------------------------------------------------
+// Second calculation of the STA figure
+// ----------------------------------------------------------------------------
+struct StagePoint {
+  std::string instance;
+  std::string edge;          // output edge
+  double      slew  = 0.0;   // ns at the stage input
+  double      load  = 0.0;   // pF on the stage output
+  double      delay = 0.0;   // ns as OpenSTA reports it
+  double      table = 0.0;   // ns from the written table
+  double      out_slew   = 0.0;  // ns on the stage output, as reported
+  double      table_slew = 0.0;  // ns from the written transition table
+};
+
+// Stage points of one input edge, checked against the edges the arcs give.
+// Throws when a row is missing or an edge is swapped.
+std::vector<StagePoint> stage_points(const PathSpec& spec, const std::vector<charz::ArcInfo>& arcs,
+                                     const StaEdge& sta, const std::string& input_edge);
+
+// fills table and table_slew from the timing group whose when matches the arc
+void look_up_tables(const PathSpec& spec, const std::vector<charz::ArcInfo>& arcs,
+                    const std::map<std::string, liberty::Cell>& cells,
+                    std::vector<StagePoint>& points);
+
+// ----------------------------------------------------------------------------
+// Gate
+// ----------------------------------------------------------------------------
+struct EdgeCheck {
+  std::string edge;
+  double      sta   = 0.0;   // ns
+  double      spice = 0.0;   // ns
+  double      error = 0.0;   // (sta - spice) / spice
+  bool        pass  = false;
+};
+
+constexpr double path_limit = 0.10;
+
+// throws on a non-positive or non-finite figure
+EdgeCheck compare_edge(const std::string& edge, double sta, double spice,
+                       double limit = path_limit);
+
+// relative tolerance of the table sum against the path figure, with a floor
+constexpr double stage_sum_tolerance = 0.005;
+constexpr double stage_sum_floor_ns  = 0.001;
+
+bool stage_sum_agrees(double path_delay, const std::vector<StagePoint>& points);
+
+// every reported output slew against its transition table, same tolerance
+bool stage_slews_agree(const std::vector<StagePoint>& points);
+
+}  // namespace peel::compare

@@ -1,0 +1,210 @@
+// ----------------------------------------------------------------------------
+// path_command.cpp : path subcommand, timed path gate
+// ----------------------------------------------------------------------------
+#include <algorithm>
+#include <cmath>
+#include <cstdlib>
+#include <exception>
+#include <iostream>
+#include <memory>
+#include <sstream>
+
+#include <fmt/format.h>
+
+#include "app/commands.h"
+#include "compare/path.h"
+
+namespace peel {
+
+namespace {
+
+namespace fs = std::filesystem;
+
+struct PathOptions {
+  std::string              corner;
+  std::vector<std::string> libraries;
+  std::string              report;
+  std::string              path_file = "tests/cases/paths/path3.json";
+  bool                     write_design = false;
+};
+
+struct Written {
+  std::map<std::string, liberty::Cell> cells;
+  std::map<std::string, std::string>   files;
+  std::map<std::string, liberty::Library> libraries;
+};
+
+// ----------------------------------------------------------------------------
+// Inputs
+// ----------------------------------------------------------------------------
+std::vector<std::string> default_libraries(const std::string& corner) {
+  std::vector<std::string> files;
+  fs::path folder = fs::path("lib") / corner;
+  if (fs::is_directory(folder))
+    for (const auto& entry : fs::directory_iterator(folder))
+      if (entry.path().extension() == ".lib") files.push_back(entry.path().string());
+  std::sort(files.begin(), files.end());
+  if (files.empty())
+    throw std::runtime_error(fmt::format("no written library under {}", folder.string()));
+  return files;
+}
+
+Written read_written(const std::vector<std::string>& files, const std::string& corner) {
+  Written written;
+  for (const auto& file : files) {
+    if (!fs::exists(file)) throw std::runtime_error("library not found: " + file);
+    liberty::Library library = liberty::Library::read_file(file);
+    std::string library_corner = library.operating_conditions().name;
+    if (library_corner != corner)
+      throw std::runtime_error(
+          fmt::format("{}: library of corner {}, not {}", file, library_corner, corner));
+    for (const auto& cell : library.cells()) {
+      if (written.cells.count(cell.name))
+        throw std::runtime_error(fmt::format("{}: cell {} is also in {}", file, cell.name,
+                                             written.files.at(cell.name)));
+      written.cells[cell.name] = cell;
+      written.files[cell.name] = file;
+    }
+    written.libraries.emplace(file, std::move(library));
+  }
+  return written;
+}
+
+// ----------------------------------------------------------------------------
+// Gate
+// ----------------------------------------------------------------------------
+bool run_path(const PathOptions& options) {
+  spice::Corner corner = spice::parse_corner(options.corner);
+  compare::PathSpec spec = compare::read_path_spec(options.path_file);
+
+  // design text follows the path file
+  std::string verilog = compare::path_verilog(spec);
+  if (options.write_design) {
+    spice::write_text(spec.design, verilog);
+    std::cout << "wrote " << spec.design.string() << "\n";
+  }
+  if (!fs::exists(spec.design))
+    throw std::runtime_error(fmt::format("netlist {} of {} not found", spec.design.string(),
+                                         spec.file.string()));
+  if (spice::read_text(spec.design) != verilog)
+    throw std::runtime_error(fmt::format(
+        "{} differs from the text generated from {}; rewrite it with --write-design",
+        spec.design.string(), spec.file.string()));
+
+  // written libraries must hold every cell of the path
+  std::vector<std::string> files =
+      options.libraries.empty() ? default_libraries(options.corner) : options.libraries;
+  Written written = read_written(files, options.corner);
+  std::vector<std::string> path_libraries;
+  std::map<std::string, charz::CellInfo> infos;
+  for (const auto& stage : spec.stages) {
+    if (!written.cells.count(stage.cell))
+      throw std::runtime_error(
+          fmt::format("cell {} of path {} is not among the written libraries of {}", stage.cell,
+                      spec.name, options.corner));
+    const std::string& file = written.files.at(stage.cell);
+    if (std::find(path_libraries.begin(), path_libraries.end(), file) == path_libraries.end())
+      path_libraries.push_back(file);
+    if (!infos.count(stage.cell))
+      infos[stage.cell] = charz::read_cell_info(fs::path("arcs") / (stage.cell + ".json"));
+  }
+  std::vector<charz::ArcInfo> arcs = compare::path_arcs(spec, infos);
+
+  fs::path folder = fs::path("build/path") / options.corner;
+
+  // OpenSTA, then the table sum as a second calculation
+  std::string log = compare::run_sta(spec, path_libraries, folder / "sta", "sta/timed_path.tcl");
+  auto sta = compare::parse_sta_output(log, (folder / "sta/sta.log").string());
+  std::ostringstream detail;
+  for (const char* edge : {"rise", "fall"}) {
+    const compare::StaEdge& result = sta.at(edge);
+    if (std::fabs(result.delay - result.min_delay) > 1e-6)
+      throw std::runtime_error(fmt::format(
+          "{} {}: OpenSTA min {} and max {} differ, so more than one arc per stage is enabled",
+          spec.name, edge, result.min_delay, result.delay));
+    auto points = compare::stage_points(spec, arcs, result, edge);
+    compare::look_up_tables(spec, arcs, written.cells, points);
+    double sum = 0.0;
+    for (const auto& point : points) {
+      detail << fmt::format("  {:<4}  {:<4}  {:>9.6f}  {:>9.6f}  {:>9.6f}  {:>9.6f}  {:>9.6f}  "
+                            "{:>9.6f}  {}\n",
+                            edge, point.instance, point.slew, point.load, point.delay,
+                            point.table, point.out_slew, point.table_slew, point.edge);
+      sum += point.table;
+    }
+    if (!compare::stage_slews_agree(points))
+      throw std::runtime_error(fmt::format(
+          "{} {}: an output slew OpenSTA reports differs from its transition table, so an arc "
+          "of another state reached the slew merge", spec.name, edge));
+    if (!compare::stage_sum_agrees(result.delay, points))
+      throw std::runtime_error(fmt::format(
+          "{} {}: OpenSTA path delay {:.6f} ns disagrees with the table sum {:.6f} ns",
+          spec.name, edge, result.delay, sum));
+  }
+
+  // ngspice on the extracted netlists
+  const liberty::Library& first = written.libraries.at(path_libraries.front());
+  compare::PathDeckContext context;
+  context.corner                 = corner;
+  context.thresholds.pct         = first.thresholds();
+  context.thresholds.slew_derate = first.slew_derate_from_library();
+  context.root                   = fs::current_path();
+  context.deck_template          = "decks/path.sp";
+  std::string deck = compare::path_deck(spec, infos, arcs, context);
+  spice::RunResult run = spice::run_deck(fs::absolute(folder / "spice"), deck);
+  auto spice_values = spice::parse_results(run, {"rise", "fall"});
+
+  // each edge within the limit
+  std::vector<compare::EdgeCheck> checks;
+  for (const char* edge : {"rise", "fall"})
+    checks.push_back(
+        compare::compare_edge(edge, sta.at(edge).delay, spice_values.at(edge) * 1e9));
+
+  std::ostringstream text;
+  text << fmt::format("timed path {} at {}\n", spec.name, options.corner);
+  text << fmt::format("slew {} ns, load {} pF, limit {:.0f}%\n", spec.slew, spec.load,
+                      100.0 * compare::path_limit);
+  text << "libraries:";
+  for (const auto& file : path_libraries) text << " " << file;
+  text << "\n\n";
+  text << "  edge  STA (ns)   ngspice (ns)  error     result\n";
+  bool pass = true;
+  for (const auto& check : checks) {
+    text << fmt::format("  {:<4}  {:>9.6f}  {:>12.6f}  {:>+7.2f}%  {}\n", check.edge, check.sta,
+                        check.spice, 100.0 * check.error, check.pass ? "pass" : "FAIL");
+    pass = pass && check.pass;
+  }
+  text << "\nstages as OpenSTA timed them, with the written table at the same point\n";
+  text << "  edge  inst  slew (ns)  load (pF)  STA (ns)   table (ns) out slew   table slew output\n";
+  text << detail.str();
+  text << "\n" << (pass ? "PASS" : "FAIL") << "\n";
+
+  std::cout << text.str();
+  if (!options.report.empty()) spice::write_text(options.report, text.str());
+  return pass;
+}
+
+}  // namespace
+
+void add_path_command(CLI::App& app, int& status) {
+  auto* cmd = app.add_subcommand("path", "timed path: OpenSTA against ngspice");
+  auto options = std::make_shared<PathOptions>();
+  cmd->add_option("--corner", options->corner, "corner name")->required();
+  cmd->add_option("--libs", options->libraries, "written Liberty files (default lib/CORNER)")
+      ->expected(1, -1);
+  cmd->add_option("--report", options->report, "text report");
+  cmd->add_option("--path", options->path_file, "path definition")->capture_default_str();
+  cmd->add_flag("--write-design", options->write_design,
+                "write the Verilog netlist from the path definition first");
+
+  cmd->callback([&status, options]() {
+    try {
+      status = run_path(*options) ? 0 : 1;
+    } catch (const std::exception& error) {
+      std::cerr << "peel-arcs path: error: " << error.what() << "\n";
+      status = 1;
+    }
+  });
+}
+
+}  // namespace peel

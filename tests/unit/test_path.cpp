@@ -1,0 +1,397 @@
+// ----------------------------------------------------------------------------
+// test_path.cpp : timed path gate, parsing and deck
+// ----------------------------------------------------------------------------
+#include <gtest/gtest.h>
+
+#include <cmath>
+#include <cstdlib>
+#include <functional>
+#include <filesystem>
+#include <fstream>
+#include <regex>
+#include <string>
+
+#include "compare/path.h"
+
+namespace fs = std::filesystem;
+using namespace peel;
+
+namespace {
+
+const fs::path root       = PEEL_ROOT;
+const fs::path path_file  = root / "tests/cases/paths/path3.json";
+const fs::path toy_lib    = root / "tests/cases/paths/toy_tt.lib";
+const fs::path toy_log    = root / "tests/cases/paths/sta_toy.log";
+
+std::string read(const fs::path& file) { return spice::read_text(file); }
+
+fs::path scratch(const std::string& name) {
+  fs::path folder = fs::temp_directory_path() / ("peel_path_test_" + name);
+  fs::remove_all(folder);
+  fs::create_directories(folder);
+  return folder;
+}
+
+std::map<std::string, charz::CellInfo> path_cells(const compare::PathSpec& spec) {
+  std::map<std::string, charz::CellInfo> cells;
+  for (const auto& stage : spec.stages)
+    cells[stage.cell] = charz::read_cell_info(root / "arcs" / (stage.cell + ".json"));
+  return cells;
+}
+
+// the spec with its design resolved against the source root
+compare::PathSpec load_spec() {
+  compare::PathSpec spec = compare::read_path_spec(path_file);
+  spec.design = root / spec.design;
+  return spec;
+}
+
+std::string replace(std::string text, const std::string& from, const std::string& to) {
+  auto at = text.find(from);
+  EXPECT_NE(at, std::string::npos) << from;
+  if (at != std::string::npos) text.replace(at, from.size(), to);
+  return text;
+}
+
+void expect_throw_naming(const std::function<void()>& action, const std::string& part) {
+  try {
+    action();
+    ADD_FAILURE() << "no exception, expected one naming '" << part << "'";
+  } catch (const std::exception& error) {
+    EXPECT_NE(std::string(error.what()).find(part), std::string::npos) << error.what();
+  }
+}
+
+}  // namespace
+
+// ----------------------------------------------------------------------------
+// 10% limit
+// ----------------------------------------------------------------------------
+TEST(PathGate, ElevenPercentSlowFails) {
+  EXPECT_FALSE(compare::compare_edge("rise", 1.11, 1.0).pass);
+  EXPECT_FALSE(compare::compare_edge("fall", 0.555, 0.5).pass);
+}
+
+TEST(PathGate, ElevenPercentFastFails) {
+  EXPECT_FALSE(compare::compare_edge("rise", 0.89, 1.0).pass);
+  EXPECT_FALSE(compare::compare_edge("fall", 0.445, 0.5).pass);
+}
+
+TEST(PathGate, NinePercentPassesBothWays) {
+  auto slow = compare::compare_edge("rise", 1.09, 1.0);
+  auto fast = compare::compare_edge("rise", 0.91, 1.0);
+  EXPECT_TRUE(slow.pass);
+  EXPECT_TRUE(fast.pass);
+  EXPECT_NEAR(slow.error, 0.09, 1e-12);
+  EXPECT_NEAR(fast.error, -0.09, 1e-12);
+}
+
+TEST(PathGate, ErrorIsRelativeToNgspice) {
+  // same pair of numbers, both orders: 1.11 / 1.0 misses, 1.0 / 1.11 is 9.9% fast
+  EXPECT_FALSE(compare::compare_edge("rise", 1.11, 1.0).pass);
+  EXPECT_TRUE(compare::compare_edge("rise", 1.0, 1.11).pass);
+}
+
+TEST(PathGate, NonPositiveFigureThrows) {
+  expect_throw_naming([] { compare::compare_edge("fall", 0.3, 0.0); }, "ngspice");
+  expect_throw_naming([] { compare::compare_edge("fall", -0.3, 0.3); }, "STA");
+  expect_throw_naming([] { compare::compare_edge("rise", 0.3, std::nan("")); }, "ngspice");
+}
+
+// ----------------------------------------------------------------------------
+// Path definition and design
+// ----------------------------------------------------------------------------
+TEST(PathSpec, ReadsPath3) {
+  auto spec = compare::read_path_spec(path_file);
+  ASSERT_EQ(spec.stages.size(), 3u);
+  EXPECT_EQ(spec.stages[1].cell, "sky130_fd_sc_hd__a2bb2o_1");
+  EXPECT_EQ(spec.stages[1].sides.at("B2"), 1);
+  EXPECT_DOUBLE_EQ(spec.slew, 0.1);
+  EXPECT_DOUBLE_EQ(spec.load, 0.01);
+  EXPECT_EQ(compare::stage_input_net(spec, 0), "IN");
+  EXPECT_EQ(compare::stage_output_net(spec, 0), "n1");
+  EXPECT_EQ(compare::stage_input_net(spec, 2), "n2");
+  EXPECT_EQ(compare::stage_output_net(spec, 2), "OUT");
+}
+
+TEST(PathSpec, DesignMatchesDefinition) {
+  auto spec = compare::read_path_spec(path_file);
+  EXPECT_EQ(compare::path_verilog(spec), read(root / spec.design));
+}
+
+TEST(PathSpec, BadDefinitionsThrow) {
+  fs::path folder = scratch("spec");
+  std::string good = read(path_file);
+  auto write = [&](const std::string& name, const std::string& text) {
+    fs::path file = folder / name;
+    spice::write_text(file, text);
+    return file;
+  };
+
+  fs::path no_load = write("no_load.json", replace(good, "\"load\": 0.01,", ""));
+  expect_throw_naming([&] { compare::read_path_spec(no_load); }, "no_load.json: missing 'load'");
+
+  fs::path bad_level = write("bad_level.json", replace(good, "\"B2\": 1", "\"B2\": 2"));
+  expect_throw_naming([&] { compare::read_path_spec(bad_level); }, "side B2 is not 0 or 1");
+
+  fs::path garbled = write("garbled.json", good.substr(0, good.size() / 2));
+  expect_throw_naming([&] { compare::read_path_spec(garbled); }, "garbled.json: not JSON");
+
+  std::string two = good;
+  auto last = two.rfind(",\n    {\"instance\": \"u3\"");
+  ASSERT_NE(last, std::string::npos);
+  two = two.substr(0, last) + "\n  ]\n}\n";
+  fs::path short_path = write("two.json", two);
+  expect_throw_naming([&] { compare::read_path_spec(short_path); }, "at least three stages");
+
+  expect_throw_naming([&] { compare::read_path_spec(folder / "absent.json"); }, "absent.json");
+}
+
+// ----------------------------------------------------------------------------
+// Arcs of the path
+// ----------------------------------------------------------------------------
+TEST(PathArcs, StagesPickTheSensitisedArc) {
+  auto spec = compare::read_path_spec(path_file);
+  auto arcs = compare::path_arcs(spec, path_cells(spec));
+  ASSERT_EQ(arcs.size(), 3u);
+  EXPECT_EQ(arcs[0].when, "A1&!S");
+  EXPECT_EQ(arcs[1].when, "!A2_N&!B1&B2");
+  EXPECT_EQ(arcs[2].when, "A1&!S");
+
+  // three inverting stages
+  EXPECT_EQ(compare::stage_edge(arcs, 0, "rise"), "fall");
+  EXPECT_EQ(compare::stage_edge(arcs, 1, "rise"), "rise");
+  EXPECT_EQ(compare::stage_edge(arcs, 2, "rise"), "fall");
+  EXPECT_EQ(compare::stage_edge(arcs, 2, "fall"), "rise");
+}
+
+TEST(PathArcs, OpenOrBlockingSideThrows) {
+  auto spec = compare::read_path_spec(path_file);
+  auto cells = path_cells(spec);
+
+  auto open = spec;
+  open.stages[1].sides.erase("B1");
+  expect_throw_naming([&] { compare::path_arcs(open, cells); }, "input B1 is left open");
+
+  // B1 = B2 = 1 holds X high, so no arc from A1_N
+  auto blocked = spec;
+  blocked.stages[1].sides["B1"] = 1;
+  expect_throw_naming([&] { compare::path_arcs(blocked, cells); }, "no arc A1_N -> X");
+
+  auto unknown = spec;
+  unknown.stages[0].sides["C"] = 0;
+  expect_throw_naming([&] { compare::path_arcs(unknown, cells); }, "side C is not an input");
+}
+
+// ----------------------------------------------------------------------------
+// ngspice deck
+// ----------------------------------------------------------------------------
+TEST(PathDeck, ChainNodesAndSideLevels) {
+  if (!std::getenv("PDK_ROOT")) setenv("PDK_ROOT", "/opt/pdk", 0);
+  auto spec = compare::read_path_spec(path_file);
+  auto cells = path_cells(spec);
+  auto arcs = compare::path_arcs(spec, cells);
+
+  compare::PathDeckContext context;
+  context.corner = spice::parse_corner("ss_n40C_1v60");
+  context.thresholds.pct = {50, 50, 50, 50, 20, 20, 80, 80};
+  context.thresholds.slew_derate = 1.0;
+  context.root = root;
+  context.deck_template = root / "decks/path.sp";
+  std::string deck = compare::path_deck(spec, cells, arcs, context);
+
+  // subckt port order of each extracted netlist
+  EXPECT_NE(deck.find("xu1 VNB VPB VPWR VGND u1_S IN u1_A1 n1 sky130_fd_sc_hd__mux2i_2\n"),
+            std::string::npos);
+  EXPECT_NE(deck.find("xu2 VNB VPB VGND VPWR u2_B1 n1 u2_A2_N n2 u2_B2 "
+                      "sky130_fd_sc_hd__a2bb2o_1\n"),
+            std::string::npos);
+  EXPECT_NE(deck.find("xu3 VNB VPB VPWR VGND u3_S n2 u3_A1 OUT sky130_fd_sc_hd__mux2i_2\n"),
+            std::string::npos);
+
+  // side levels
+  for (const char* line : {"v_u1_A1 u1_A1 0 {vdd}\n", "v_u1_S u1_S 0 0\n",
+                           "v_u2_A2_N u2_A2_N 0 0\n", "v_u2_B1 u2_B1 0 0\n",
+                           "v_u2_B2 u2_B2 0 {vdd}\n", "v_u3_A1 u3_A1 0 {vdd}\n",
+                           "v_u3_S u3_S 0 0\n"})
+    EXPECT_NE(deck.find(line), std::string::npos) << line;
+
+  // supplies once each
+  std::regex supply(R"(\nv_VPWR VPWR 0 \{vdd\}\n)");
+  EXPECT_EQ(std::distance(std::sregex_iterator(deck.begin(), deck.end(), supply),
+                          std::sregex_iterator()),
+            1);
+
+  // corner, ramp, load and the measured edges: rising input, falling output
+  EXPECT_NE(deck.find("sky130.lib.spice ss\n"), std::string::npos);
+  EXPECT_NE(deck.find(".temp -40\n"), std::string::npos);
+  EXPECT_NE(deck.find("vdd=1.6 slew=0.1n load=0.01p"), std::string::npos);
+  EXPECT_NE(deck.find("ramp={slew*1.66666667}"), std::string::npos);
+  EXPECT_NE(deck.find("cload OUT 0 {load}"), std::string::npos);
+  EXPECT_NE(deck.find("vin IN 0 pwl("), std::string::npos);
+  EXPECT_NE(deck.find("meas tran path_rise trig v(IN) val=0.8 td=0 rise=1 "
+                      "targ v(OUT) val=0.8 td=0 fall=1"),
+            std::string::npos);
+  EXPECT_NE(deck.find("meas tran path_fall trig v(IN) val=0.8"), std::string::npos);
+  EXPECT_NE(deck.find("targ v(OUT) val=0.8 td="), std::string::npos);
+  EXPECT_NE(deck.find("echo RESULT rise $&path_rise"), std::string::npos);
+  EXPECT_NE(deck.find("echo RESULT fall $&path_fall"), std::string::npos);
+  EXPECT_EQ(deck.find("{{"), std::string::npos);
+}
+
+// ----------------------------------------------------------------------------
+// OpenSTA output
+// ----------------------------------------------------------------------------
+TEST(PathSta, ParsesToyRun) {
+  auto edges = compare::parse_sta_output(read(toy_log), "sta_toy.log");
+  EXPECT_DOUBLE_EQ(edges.at("rise").delay, 0.306);
+  EXPECT_DOUBLE_EQ(edges.at("fall").delay, 0.4286);
+  EXPECT_DOUBLE_EQ(edges.at("fall").min_delay, 0.4286);
+  ASSERT_EQ(edges.at("rise").rows.size(), 5u);
+  const auto& row = edges.at("rise").rows[1];
+  EXPECT_EQ(row.pin, "u1/Y");
+  EXPECT_EQ(row.edge, "fall");
+  EXPECT_DOUBLE_EQ(row.cap, 0.0015);
+  EXPECT_DOUBLE_EQ(row.slew, 0.026);
+  EXPECT_DOUBLE_EQ(row.delay, 0.0775);
+}
+
+TEST(PathSta, GarbledPathLineThrows) {
+  std::string log = read(toy_log);
+  expect_throw_naming(
+      [&] { compare::parse_sta_output(replace(log, "PATH rise 0.306000", "PATH rise 0.30x6"),
+                                      "sta.log"); },
+      "sta.log:10: garbled line");
+  expect_throw_naming(
+      [&] { compare::parse_sta_output(replace(log, "PATH fall 0.428600", "PATH fall"),
+                                      "sta.log"); },
+      "garbled line 'PATH fall'");
+  expect_throw_naming(
+      [&] { compare::parse_sta_output(replace(log, "PATH fall 0.428600", "PATH fall inf"),
+                                      "sta.log"); },
+      "garbled line");
+}
+
+TEST(PathSta, MissingPathLineThrows) {
+  std::string log = read(toy_log);
+  expect_throw_naming(
+      [&] { compare::parse_sta_output(replace(log, "PATH fall 0.428600\n", ""), "sta.log"); },
+      "sta.log: no PATH fall line");
+  expect_throw_naming(
+      [&] { compare::parse_sta_output(replace(log, "PATH_MIN rise 0.306000\n", ""), "sta.log"); },
+      "no PATH_MIN rise line");
+  expect_throw_naming([&] { compare::parse_sta_output("", "empty.log"); }, "empty.log");
+}
+
+TEST(PathSta, WarningOrGarbledRowThrows) {
+  std::string log = read(toy_log);
+  expect_throw_naming(
+      [&] {
+        compare::parse_sta_output(replace(log, "PATH rise", "Warning 1: odd\nPATH rise"),
+                                  "sta.log");
+      },
+      "sta.log:10: OpenSTA reported");
+  expect_throw_naming(
+      [&] { compare::parse_sta_output(replace(log, "0.077500    0.077500 v u1/Y",
+                                              "0.07x500    0.077500 v u1/Y"),
+                                      "sta.log"); },
+      "garbled report row");
+  expect_throw_naming(
+      [&] { compare::parse_sta_output(replace(log, "PATH rise 0.306000", "PATH rise 0.306000\n"
+                                                                          "PATH rise 0.306000"),
+                                      "sta.log"); },
+      "second PATH rise line");
+}
+
+TEST(PathSta, SwappedEdgeThrows) {
+  auto spec = compare::read_path_spec(path_file);
+  auto arcs = compare::path_arcs(spec, path_cells(spec));
+  auto edges = compare::parse_sta_output(read(toy_log), "sta_toy.log");
+  EXPECT_EQ(compare::stage_points(spec, arcs, edges.at("rise"), "rise").size(), 3u);
+  expect_throw_naming([&] { compare::stage_points(spec, arcs, edges.at("rise"), "fall"); },
+                      "input IN is reported as rise");
+
+  // a stage that switches the wrong way
+  auto swapped = edges.at("rise");
+  swapped.rows[2].edge = "fall";
+  expect_throw_naming([&] { compare::stage_points(spec, arcs, swapped, "rise"); },
+                      "u2/X falls, the arc A1_N_X_2 gives rise");
+}
+
+// ----------------------------------------------------------------------------
+// Hand-check of one figure
+// ----------------------------------------------------------------------------
+// The toy library has linear tables, so bilinear lookup is exact. Rising IN:
+//   u1 A0->Y fall  0.05 + 0.2*0.1   + 5*0.0015  = 0.0775, slew 0.02 + 4*0.0015 = 0.026
+//   u2 A1_N->X rise 0.1 + 0.25*0.026 + 6*0.002 = 0.1185, slew 0.04 + 5*0.002  = 0.05
+//   u3 A0->Y fall  0.05 + 0.2*0.05  + 5*0.01    = 0.11
+// sum 0.306 ns. Falling IN gives 0.122 + 0.1358 + 0.1708 = 0.4286 ns. The arcs of
+// the other when state are three times as large, so a wrong arc shows.
+TEST(PathHandCheck, ToyPathMatchesHandSumAndTables) {
+  auto spec = load_spec();
+  auto arcs = compare::path_arcs(spec, path_cells(spec));
+  fs::path folder = scratch("sta");
+  std::string log = compare::run_sta(spec, {toy_lib.string()}, folder, root / "sta/timed_path.tcl");
+  auto edges = compare::parse_sta_output(log, (folder / "sta.log").string());
+  EXPECT_NEAR(edges.at("rise").delay, 0.306, 2e-6);
+  EXPECT_NEAR(edges.at("fall").delay, 0.4286, 2e-6);
+  EXPECT_NEAR(edges.at("rise").min_delay, edges.at("rise").delay, 2e-6);
+
+  auto library = liberty::Library::read_file(toy_lib.string());
+  std::map<std::string, liberty::Cell> cells;
+  for (const auto& cell : library.cells()) cells[cell.name] = cell;
+
+  for (const char* edge : {"rise", "fall"}) {
+    auto points = compare::stage_points(spec, arcs, edges.at(edge), edge);
+    compare::look_up_tables(spec, arcs, cells, points);
+    double sum = 0.0;
+    for (const auto& point : points) {
+      EXPECT_NEAR(point.table, point.delay, 2e-6) << edge << " " << point.instance;
+      EXPECT_NEAR(point.table_slew, point.out_slew, 2e-6) << edge << " " << point.instance;
+      sum += point.table;
+    }
+    EXPECT_NEAR(sum, edges.at(edge).delay, 1e-5) << edge;
+    EXPECT_TRUE(compare::stage_sum_agrees(edges.at(edge).delay, points)) << edge;
+    EXPECT_TRUE(compare::stage_slews_agree(points)) << edge;
+
+    // the slew of the other when arc, three times as large, must not agree
+    auto merged = points;
+    merged[0].out_slew *= 3.0;
+    EXPECT_FALSE(compare::stage_slews_agree(merged)) << edge;
+
+    // twice the figure, or the other edge's tables, must not agree
+    EXPECT_FALSE(compare::stage_sum_agrees(2.0 * edges.at(edge).delay, points)) << edge;
+    std::string other = std::string(edge) == "rise" ? "fall" : "rise";
+    EXPECT_FALSE(compare::stage_sum_agrees(edges.at(other).delay, points)) << edge;
+  }
+  EXPECT_NEAR(compare::stage_points(spec, arcs, edges.at("rise"), "rise")[1].slew, 0.026, 1e-9);
+}
+
+TEST(PathHandCheck, StageSumLimit) {
+  compare::StagePoint point;
+  point.table = 1.0;
+  EXPECT_TRUE(compare::stage_sum_agrees(1.004, {point}));
+  EXPECT_FALSE(compare::stage_sum_agrees(1.006, {point}));
+  EXPECT_FALSE(compare::stage_sum_agrees(0.994, {point}));
+  // below 0.2 ns the 1 ps floor rules
+  point.table = 0.1;
+  EXPECT_TRUE(compare::stage_sum_agrees(0.1009, {point}));
+  EXPECT_FALSE(compare::stage_sum_agrees(0.1011, {point}));
+}
+
+TEST(PathHandCheck, MissingWhenGroupThrows) {
+  auto spec = compare::read_path_spec(path_file);
+  auto arcs = compare::path_arcs(spec, path_cells(spec));
+  auto library = liberty::Library::read_file(toy_lib.string());
+  std::map<std::string, liberty::Cell> cells;
+  for (const auto& cell : library.cells()) cells[cell.name] = cell;
+  auto edges = compare::parse_sta_output(read(toy_log), "sta_toy.log");
+  auto points = compare::stage_points(spec, arcs, edges.at("rise"), "rise");
+
+  arcs[1].when = "!A2_N&B1&!B2";
+  expect_throw_naming([&] { compare::look_up_tables(spec, arcs, cells, points); },
+                      "no timing group A1_N -> X when !A2_N&B1&!B2");
+  cells.erase("sky130_fd_sc_hd__mux2i_2");
+  expect_throw_naming([&] { compare::look_up_tables(spec, arcs, cells, points); },
+                      "sky130_fd_sc_hd__mux2i_2 is not among the written libraries");
+}

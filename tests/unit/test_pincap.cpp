@@ -1,0 +1,190 @@
+// ----------------------------------------------------------------------------
+// test_pincap.cpp : pin capacitance from charge, and its summary
+// ----------------------------------------------------------------------------
+#include <algorithm>
+#include <cstdlib>
+#include <filesystem>
+#include <iostream>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+#include <gtest/gtest.h>
+#include <nlohmann/json.hpp>
+
+#include "charz/pincap.h"
+
+using namespace peel::charz;
+namespace fs = std::filesystem;
+
+namespace {
+
+const fs::path kRoot = PEEL_ROOT;
+
+class Scratch {
+ public:
+  Scratch() {
+    std::string pattern = (fs::temp_directory_path() / "peel-pincap-XXXXXX").string();
+    if (!mkdtemp(pattern.data())) throw std::runtime_error("cannot make a temp folder");
+    path_ = pattern;
+  }
+  ~Scratch() {
+    std::error_code ignored;
+    fs::remove_all(path_, ignored);
+  }
+  const fs::path& path() const { return path_; }
+
+ private:
+  fs::path path_;
+};
+
+CellInfo rc_cell() {
+  CellInfo cell;
+  cell.cell    = "peel_rc_pin";
+  cell.netlist = "tests/cases/charz/rc_pin_cell.spice";
+  cell.ports   = {{"VGND", "ground"},         {"VNB", "substrate_bias"}, {"VPB", "nwell_bias"},
+                  {"VPWR", "power"},          {"A", "input"},            {"Y", "output"}};
+  cell.inputs  = {"A"};
+  cell.outputs = {{"Y", "!A", "", "10"}};
+  return cell;
+}
+
+Thresholds kit_like_thresholds() {
+  Thresholds thresholds;
+  thresholds.pct.input_rise = thresholds.pct.input_fall = 50.0;
+  thresholds.pct.output_rise = thresholds.pct.output_fall = 50.0;
+  thresholds.pct.slew_lower_rise = thresholds.pct.slew_lower_fall = 20.0;
+  thresholds.pct.slew_upper_rise = thresholds.pct.slew_upper_fall = 80.0;
+  thresholds.slew_derate = 1.0;
+  return thresholds;
+}
+
+StateCharge charge(bool sensitising, double rise, double fall) {
+  StateCharge state;
+  state.sensitising = sensitising;
+  state.rise = rise;
+  state.fall = fall;
+  return state;
+}
+
+}  // namespace
+
+// ----------------------------------------------------------------------------
+// Charge through the real deck
+// ----------------------------------------------------------------------------
+// The rise window runs from t1 to t2 and the fall window from t2 to stop, so
+// the resistor adds to the rise charge for the whole held-high time and takes
+// from the fall charge for half the ramp only.
+TEST(PinCap, CapacitorAndResistorByHand) {
+  const double capacitance = 5e-3;     // pF
+  const double resistance  = 200e3;    // ohm
+  PinCapSetup setup;
+  setup.slew   = 0.6;                  // ns 20-80, so a 1 ns ramp
+  setup.settle = 2.0;
+
+  // window as the deck builds it: t1 = 0.05 ns, t2 = t1 + ramp + settle
+  const double ramp = setup.slew / 0.6;
+  const double held = ramp + setup.settle - 0.5 * ramp;     // ns of V over the rise window
+  const double rise = capacitance + held * 1e-9 / resistance * 1e12;
+  const double fall = capacitance - 0.5 * ramp * 1e-9 / resistance * 1e12;
+  ASSERT_NEAR(rise, 0.0175, 1e-12);
+  ASSERT_NEAR(fall, 0.0025, 1e-12);
+
+  Scratch scratch;
+  auto corner = peel::spice::parse_corner("tt_025C_1v80");
+  auto measured = measure_state(rc_cell(), "A", {}, corner, kit_like_thresholds(), setup,
+                                kRoot / "tests/cases/charz/rc_pin_cell.spice",
+                                kRoot / "decks/pincap.sp", scratch.path() / "state0");
+  std::cout << "pin A rise " << measured.rise << " pF (hand " << rise << "), fall "
+            << measured.fall << " pF (hand " << fall << ")\n";
+  EXPECT_NEAR(measured.rise, rise, 0.01 * rise);
+  EXPECT_NEAR(measured.fall, fall, 0.01 * fall);
+}
+
+TEST(PinCap, MissingNetlistThrows) {
+  Scratch scratch;
+  auto corner = peel::spice::parse_corner("tt_025C_1v80");
+  EXPECT_THROW(measure_state(rc_cell(), "A", {}, corner, kit_like_thresholds(), PinCapSetup{},
+                             scratch.path() / "no_such_cell.spice", kRoot / "decks/pincap.sp",
+                             scratch.path() / "state0"),
+               peel::spice::SimError);
+}
+
+TEST(PinCap, OpenSideInputThrows) {
+  Scratch scratch;
+  CellInfo cell = rc_cell();
+  cell.inputs.push_back("B");
+  auto corner = peel::spice::parse_corner("tt_025C_1v80");
+  EXPECT_THROW(measure_state(cell, "A", {}, corner, kit_like_thresholds(), PinCapSetup{},
+                             kRoot / "tests/cases/charz/rc_pin_cell.spice",
+                             kRoot / "decks/pincap.sp", scratch.path() / "state0"),
+               std::runtime_error);
+}
+
+// ----------------------------------------------------------------------------
+// Summary over states
+// ----------------------------------------------------------------------------
+TEST(PinCap, SummaryMeansSensitisingStatesOnly) {
+  // the non-sensitising state holds the lowest rise and the highest fall
+  std::vector<StateCharge> states = {charge(false, 0.001, 0.005), charge(true, 0.002, 0.003),
+                                     charge(true, 0.004, 0.001)};
+  for (int order = 0; order < 2; ++order) {
+    PinCap cap;
+    cap.pin = "A";
+    cap.states = states;
+    if (order) std::reverse(cap.states.begin(), cap.states.end());
+    summarise(cap);
+    EXPECT_DOUBLE_EQ(cap.rise, 0.003) << "order " << order;
+    EXPECT_DOUBLE_EQ(cap.fall, 0.002) << "order " << order;
+    EXPECT_DOUBLE_EQ(cap.capacitance, 0.0025) << "order " << order;
+    EXPECT_DOUBLE_EQ(cap.rise_low, 0.001) << "order " << order;
+    EXPECT_DOUBLE_EQ(cap.rise_high, 0.004) << "order " << order;
+    EXPECT_DOUBLE_EQ(cap.fall_low, 0.001) << "order " << order;
+    EXPECT_DOUBLE_EQ(cap.fall_high, 0.005) << "order " << order;
+  }
+}
+
+TEST(PinCap, SummaryWithoutSensitisingStateThrows) {
+  PinCap cap;
+  cap.pin = "A";
+  cap.states = {charge(false, 0.001, 0.002), charge(false, 0.003, 0.004)};
+  EXPECT_THROW(summarise(cap), std::runtime_error);
+  cap.states.clear();
+  EXPECT_THROW(summarise(cap), std::runtime_error);
+}
+
+TEST(PinCap, JsonRoundTrip) {
+  PinCap cap;
+  cap.pin = "A";
+  cap.states = {charge(true, 0.002, 0.003), charge(false, 0.001, 0.004)};
+  cap.states[0].state = {{"B", 1}};
+  cap.states[1].state = {{"B", 0}};
+  summarise(cap);
+  auto back = pin_cap_from_json(to_json(cap), "test");
+  EXPECT_EQ(back.pin, "A");
+  ASSERT_EQ(back.states.size(), 2u);
+  EXPECT_EQ(back.states[1].state.at("B"), 0);
+  EXPECT_FALSE(back.states[1].sensitising);
+  EXPECT_DOUBLE_EQ(back.rise, cap.rise);
+  EXPECT_DOUBLE_EQ(back.fall_high, cap.fall_high);
+}
+
+TEST(PinCap, MalformedJsonThrows) {
+  PinCap cap;
+  cap.pin = "A";
+  cap.states = {charge(true, 0.002, 0.003)};
+  summarise(cap);
+  auto good = to_json(cap);
+
+  auto no_states = good;
+  no_states.erase("states");
+  EXPECT_THROW(pin_cap_from_json(no_states, "test"), std::runtime_error);
+
+  auto word = good;
+  word["states"][0]["rise"] = "small";
+  EXPECT_THROW(pin_cap_from_json(word, "test"), std::runtime_error);
+
+  auto none_sensitising = good;
+  none_sensitising["states"][0]["sensitising"] = false;
+  EXPECT_THROW(pin_cap_from_json(none_sensitising, "test"), std::runtime_error);
+}

@@ -1,0 +1,47 @@
+# peel-arcs
+
+peel-arcs finds the timing arcs of a standard cell from its transistor netlist alone, characterises them in ngspice, and writes Liberty that OpenSTA and Yosys read. The netlists are re-extracted from the kit's layout with full R and C, so each arc's delay includes the cell's own wiring. The design is described in `doc/datasheet.rst`, and the review findings with the run that covers each are in `doc/design_review.rst`.
+
+## 1 Setting up a fresh machine
+
+Two commands set up a machine of the project's kind (Debian 13 with the EDA tools and the sky130A kit under `$PDK_ROOT`). Both must run as root, because `make deps` installs Debian packages.
+
+| purpose | command |
+|---|---|
+| build everything and run the main job on the default cells and corners | `make deps all` |
+| pass the tests | `make deps test` |
+
+The main job extracts all six cells, discovers their arcs, verifies and characterises the default cells (`sky130_fd_sc_hd__mux2i_2`, `sky130_fd_sc_hd__a2bb2o_1`) at `tt_025C_1v80` and `ss_n40C_1v60`, applies the kit-median gate, writes the passing cells under `lib/CORNER/`, merges each corner into `build/lib/peel_arcs__CORNER.lib`, and runs the unseen-point and timed-path gates. `CELLS`, `CORNERS` and `JOBS` can be set on the make command line.
+
+## 2 Tools
+
+The tools below are used where the machine has them. None is copied into the repository.
+
+| tool | use |
+|---|---|
+| Magic 8.3, netgen 1.5 | extraction and layout-versus-schematic match |
+| ngspice 45 | every simulation, one thread per run |
+| OpenSTA (`sta`) | reading the written Liberty, timing the fixed path |
+| `signoff` | the project's sign-off: `signoff run signoff/peel_arcs.toml` |
+| CMake, g++ 12, Eigen 3.4, Boost, GoogleTest, CLI11, nlohmann-json, fmt, gnuplot | build and tests, from Debian's packages |
+
+`signoff` is a tool that the project needs and does not build. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands on `signoff/pending` with its reason, and no release is made while that list holds a row.
+
+## 3 Commands
+
+The tool is one binary, `build/cmake/peel-arcs`, with the subcommands below.
+
+| subcommand | reads | writes |
+|---|---|---|
+| `discover NETLIST -o arcs/CELL.json` | extracted netlist | ports, roles, functions, arcs |
+| `verify arcs/CELL.json --corner C` | arcs, kit Liberty header | one deck per arc, toggle and hold verdicts |
+| `lib --cell CELL --corner C` | arcs, netlist, kit Liberty header | `build/charz/C/CELL/`, `build/cand/C/CELL.lib` |
+| `compare --kit KIT.lib --lib LIB ...` | written and shipped Liberty | kit-median report and histograms |
+| `publish --corner C ...` | comparison | `lib/C/CELL.lib` for passing cells, pending rows for the rest |
+| `unseen LIB ... --corner C` | written Liberty | direct simulation at unseen points |
+| `path --corner C` | written Liberty, netlists | OpenSTA against ngspice on a three-stage path |
+| `merge -o OUT LIB ...` | per-cell Liberty of one corner | one library per corner |
+
+## 4 Continuous integration
+
+`.ci/run` runs the test command, verifies the default cells, re-checks the committed Liberty against the three accuracy gates, re-characterises the CI sample (`sky130_fd_sc_hd__mux2i_2`) at every written corner, prints `signoff/pending` and runs `signoff run signoff/peel_arcs.toml`. It fails unless the verdict is `SIGNOFF PASS` or `SIGNOFF OPEN`, and whenever an accuracy gate is missed by a written model. Each step prints its wall time.

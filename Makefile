@@ -15,13 +15,13 @@ PEEL        := $(BUILD)/cmake/peel-arcs
 KIT_LIB      = $(PDK_ROOT)/$(KIT)/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__$(1).lib
 WRITTEN      = $(wildcard lib/$(1)/*.lib)
 
-.PHONY: deps all tool extract discover verify charz gates merge unseen path check test \
+.PHONY: deps all tool pending-check extract discover verify charz gates merge unseen path check test \
         rebuild-sample fault-when clean
 
 # ----------------------------------------------------------------------------
 # Main job: default cells and corners
 # ----------------------------------------------------------------------------
-all: extract discover verify charz gates merge unseen path
+all: extract discover verify charz gates pending-check merge unseen path
 
 # Debian packages of the build; the EDA tools and the kit come with the machine
 APT_PACKAGES := build-essential cmake make gawk libeigen3-dev libboost-dev libgtest-dev \
@@ -73,6 +73,14 @@ gates:
 	        --rows $(BUILD)/gates/$$corner.rows --report reports/kit_median_$$corner.txt || exit 1; \
 	done
 
+# every gate row must stand on signoff/pending
+pending-check:
+	@status=0; for rows in $(BUILD)/gates/*.rows; do \
+	    while read -r key reason; do \
+	        [ -z "$$key" ] && continue; \
+	        grep -q "^$$key " signoff/pending || { echo "not on signoff/pending: $$key $$reason"; status=1; }; \
+	    done < $$rows; done; exit $$status
+
 merge:
 	@mkdir -p $(BUILD)/lib
 	@for corner in $(CORNERS); do \
@@ -100,7 +108,7 @@ path:
 # Tests and CI sample
 # ----------------------------------------------------------------------------
 test check: tool extract discover
-	cd $(BUILD)/cmake && ctest --output-on-failure -j 2
+	cd $(BUILD)/cmake && ctest --output-on-failure -j $(JOBS)
 
 # the CI sample rebuilt at every written corner, for signoff's [[rebuilt]]
 rebuild-sample: discover

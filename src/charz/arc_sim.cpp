@@ -86,6 +86,41 @@ std::string side_lines(const CellInfo& cell, const std::map<std::string, int>& s
   return text;
 }
 
+std::map<std::string, std::string> cell_deck_keys(const CellInfo& cell,
+                                                  const spice::Corner& corner,
+                                                  const fs::path& netlist) {
+  return {{"CELL", cell.cell},
+          {"CORNER", corner.name},
+          {"MODELS", spice::models_line(corner)},
+          {"NETLIST", netlist.string()},
+          {"TEMP", spice_number(corner.temp)},
+          {"VDD", spice_number(corner.vdd)},
+          {"SUPPLIES", supply_lines(cell)},
+          {"PORTS", port_list(cell)}};
+}
+
+void level_lines(const CellInfo& cell, const std::string& skip, std::string& params,
+                 std::string& sources) {
+  for (const auto& input : cell.inputs) {
+    if (input == skip) continue;
+    params += fmt::format(".param level_{}=0\n", input);
+    sources += fmt::format("v_{0} {0} 0 {{vdd*level_{0}}}\n", input);
+  }
+}
+
+std::string level_alters(const CellInfo& cell, const std::map<std::string, int>& state,
+                         const std::string& skip) {
+  std::string text;
+  for (const auto& input : cell.inputs) {
+    if (input == skip) continue;
+    auto found = state.find(input);
+    if (found == state.end())
+      throw std::runtime_error(fmt::format("{}: state leaves input {} open", cell.cell, input));
+    text += fmt::format("alterparam level_{}={}\n", input, found->second);
+  }
+  return text;
+}
+
 namespace {
 
 std::string edge_word(const std::string& edge) { return edge == "rise" ? "rise" : "fall"; }
@@ -145,22 +180,13 @@ std::string arc_deck(const ArcContext& context, const std::vector<Point>& points
     }
   }
 
-  std::map<std::string, std::string> values = {
-      {"CELL", context.cell.cell},
-      {"ARC", arc.name},
-      {"CORNER", context.corner.name},
-      {"MODELS", spice::models_line(context.corner)},
-      {"NETLIST", context.netlist.string()},
-      {"TEMP", spice_number(context.corner.temp)},
-      {"VDD", spice_number(vdd)},
-      {"RAMP_PER_SLEW", spice_number(th.ramp_per_slew())},
-      {"SUPPLIES", supply_lines(context.cell)},
-      {"SIDES", side_lines(context.cell, arc.side, arc.related_pin)},
-      {"RELATED", arc.related_pin},
-      {"PORTS", port_list(context.cell)},
-      {"PIN", arc.pin},
-      {"CONTROL", control.str()},
-  };
+  auto values = cell_deck_keys(context.cell, context.corner, context.netlist);
+  values["ARC"]           = arc.name;
+  values["RAMP_PER_SLEW"] = spice_number(th.ramp_per_slew());
+  values["SIDES"]         = side_lines(context.cell, arc.side, arc.related_pin);
+  values["RELATED"]       = arc.related_pin;
+  values["PIN"]           = arc.pin;
+  values["CONTROL"]       = control.str();
   return spice::fill_template(spice::read_text(context.deck_template), values);
 }
 

@@ -75,4 +75,19 @@ std::string side_lines(const CellInfo& cell, const std::map<std::string, int>& s
                        const std::string& skip);
 std::string port_list(const CellInfo& cell);
 
+// keys every deck of a cell shares: CELL CORNER MODELS NETLIST TEMP VDD
+// SUPPLIES PORTS
+std::map<std::string, std::string> cell_deck_keys(const CellInfo& cell,
+                                                  const spice::Corner& corner,
+                                                  const std::filesystem::path& netlist);
+
+// inputs as sources at vdd * level_PIN, every input but `skip`; STATE_PARAMS
+// and STATE_SOURCES of a deck
+void level_lines(const CellInfo& cell, const std::string& skip, std::string& params,
+                 std::string& sources);
+
+// alterparam lines that set a state; an input the state leaves open throws
+std::string level_alters(const CellInfo& cell, const std::map<std::string, int>& state,
+                         const std::string& skip);
+
 }  // namespace peel::charz

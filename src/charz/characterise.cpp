@@ -9,6 +9,7 @@
 
 #include <fmt/format.h>
 
+#include "compare/limits.h"
 #include "liberty/interpolate.h"
 
 namespace peel::charz {
@@ -81,6 +82,20 @@ std::vector<Point> unseen_points(const std::vector<double>& slews,
 
 double table_value(const ArcResult& result, int figure, const Point& point) {
   return liberty::interpolate(result.tables[figure], point.slew, point.load);
+}
+
+UnseenLimits unseen_limits_from(const fs::path& limits_file) {
+  UnseenLimits limits;
+  limits.relative = compare::read_limit(limits_file.string(), "arc_error_pct") / 100.0;
+  limits.absolute = compare::read_limit(limits_file.string(), "arc_error_ps") / 1000.0;
+  return limits;
+}
+
+RefineLimits refine_limits_from(const UnseenLimits& limits) {
+  RefineLimits refine;
+  refine.relative = 0.5 * limits.relative;
+  refine.absolute = 0.5 * limits.absolute;
+  return refine;
 }
 
 bool unseen_pass(double simulated, double table, const UnseenLimits& limits, double& error) {

@@ -33,6 +33,11 @@ struct UnseenLimits {
   double absolute = 0.002;    // ns, arc_error_ps
 };
 
+// arc_error_pct and arc_error_ps of the locked limits file; refinement works
+// to half of each
+UnseenLimits unseen_limits_from(const std::filesystem::path& limits_file);
+RefineLimits refine_limits_from(const UnseenLimits& limits);
+
 struct UnseenPoint {
   Point   point;
   Figures simulated{};

@@ -26,6 +26,7 @@ struct LibOptions {
   std::string              out_dir;
   int                      jobs = 0;
   bool                     from_cache = false;
+  bool                     resume = false;
 };
 
 std::vector<std::string> cell_list(const LibOptions& options) {
@@ -55,6 +56,9 @@ int run_lib(const LibOptions& options) {
   job.out_dir = options.out_dir.empty() ? job.root / "build/cand" / options.corner
                                         : fs::path(options.out_dir);
   job.workers = options.jobs > 0 ? options.jobs : spice::default_workers();
+  job.resume  = options.resume;
+  job.unseen_limits = charz::unseen_limits_from(job.root / "signoff/peel_arcs.limits.toml");
+  job.refine_limits = charz::refine_limits_from(job.unseen_limits);
 
   if (!options.from_cache) charz::characterise_cells(job);
   auto summary = charz::write_cell_libraries(job);
@@ -79,6 +83,8 @@ void add_lib_command(CLI::App& app, int& status) {
   cmd->add_option("-j,--jobs", options->jobs, "ngspice workers (default: cores)");
   cmd->add_flag("--from-cache", options->from_cache,
                 "write Liberty from build/charz only, simulate nothing");
+  cmd->add_flag("--resume", options->resume,
+                "keep cached results and simulate only what is missing");
   cmd->callback([options, &status]() { status = run_lib(*options); });
 }
 

@@ -83,19 +83,23 @@ void characterise_cells(const LibraryJob& job) {
   Thresholds thresholds = kit_thresholds(kit);
   fs::path arc_template = job.root / "decks/arc.sp";
   fs::path pin_template = job.root / "decks/pincap.sp";
+  fs::path leakage_template = job.root / "decks/leakage.sp";
 
   std::vector<std::function<void()>> jobs;
   std::mutex print_mutex;
   for (const auto& cell : job.cells) {
     CellInfo info = load_cell(job, cell);
     fs::path folder = cache_dir(job, cell);
-    fs::remove_all(folder);
+    if (!job.resume) fs::remove_all(folder);
     fs::create_directories(folder);
+    auto cached = [&job, folder](const std::string& name) {
+      return job.resume && fs::exists(folder / name);
+    };
     fs::path netlist = fs::absolute(job.root / info.netlist);
     if (!fs::exists(netlist)) throw std::runtime_error("netlist missing: " + netlist.string());
 
     for (const auto& arc : info.arcs) {
-      if (arc.timing_type != "combinational") continue;
+      if (arc.timing_type != "combinational" || cached(arc.name + ".json")) continue;
       jobs.push_back([&, info, arc, folder, netlist]() {
         ArcContext context;
         context.cell = info;
@@ -114,7 +118,19 @@ void characterise_cells(const LibraryJob& job) {
                   << std::flush;
       });
     }
+    if (!cached("leakage.json")) {
+      jobs.push_back([&, info, folder, netlist]() {
+        auto states = measure_leakage(info, job.corner, netlist, leakage_template,
+                                      folder / "runs" / "leakage");
+        write_json(folder / "leakage.json", to_json(states));
+        std::lock_guard<std::mutex> lock(print_mutex);
+        std::cout << fmt::format("charz {} {} leakage: {} states\n", job.corner.name, cell,
+                                 states.size())
+                  << std::flush;
+      });
+    }
     for (const auto& input : info.inputs) {
+      if (cached("pin_" + input + ".json")) continue;
       jobs.push_back([&, info, input, folder, netlist]() {
         auto cap = measure_pin(info, input, job.corner, thresholds, job.pin_setup, netlist,
                                pin_template, folder / "runs" / ("pin_" + input));
@@ -134,10 +150,12 @@ void characterise_cells(const LibraryJob& job) {
 // ----------------------------------------------------------------------------
 liberty::Cell assemble_cell(const CellInfo& info, double area,
                             const std::vector<ArcResult>& arcs,
-                            const std::vector<PinCap>& pins) {
+                            const std::vector<PinCap>& pins,
+                            const std::vector<LeakageState>& leakage) {
   liberty::Cell cell;
   cell.name = info.cell;
   cell.area = area;
+  for (const auto& state : leakage) cell.leakage_power.push_back({state.power, state.when});
 
   for (const auto& cap : pins) {
     liberty::Pin pin;
@@ -210,6 +228,9 @@ LibrarySummary write_cell_libraries(const LibraryJob& job) {
       pins.push_back(pin_cap_from_json(read_json(path), path.string()));
     }
 
+    fs::path leakage_path = folder / "leakage.json";
+    auto leakage = leakage_from_json(read_json(leakage_path), leakage_path.string());
+
     liberty::Header header = kit.header();
     header.library = liberty::cell_library_name(job.corner.name, cell);
     header.corner = job.corner.name;
@@ -217,7 +238,7 @@ LibrarySummary write_cell_libraries(const LibraryJob& job) {
                                       job.plan.slew_points);
 
     double area = read_area(job.root / "ext" / (cell + ".area"));
-    auto model = assemble_cell(info, area, arcs, pins);
+    auto model = assemble_cell(info, area, arcs, pins, leakage);
     fs::create_directories(job.out_dir);
     spice::write_text(job.out_dir / (cell + ".lib"), liberty::write_library(header, {model}));
 

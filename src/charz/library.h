@@ -9,6 +9,7 @@
 
 #include "charz/arcs_file.h"
 #include "charz/characterise.h"
+#include "charz/leakage.h"
 #include "charz/pincap.h"
 #include "liberty/model.h"
 #include "liberty/reader.h"
@@ -22,6 +23,7 @@ struct LibraryJob {
   std::vector<std::string> cells;
   std::filesystem::path    out_dir;
   int                      workers = 1;
+  bool                     resume = false;   // keep cached results, simulate the rest
   GridPlan                 plan;
   RefineLimits             refine_limits;
   UnseenLimits             unseen_limits;
@@ -49,7 +51,8 @@ LibrarySummary write_cell_libraries(const LibraryJob& job);
 // one cell's Liberty model from its cached results
 liberty::Cell assemble_cell(const CellInfo& info, double area,
                             const std::vector<ArcResult>& arcs,
-                            const std::vector<PinCap>& pins);
+                            const std::vector<PinCap>& pins,
+                            const std::vector<LeakageState>& leakage);
 
 double read_area(const std::filesystem::path& path);
 

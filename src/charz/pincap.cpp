@@ -15,11 +15,13 @@ namespace fs = std::filesystem;
 using nlohmann::json;
 using spice::spice_number;
 
-StateCharge measure_state(const CellInfo& cell, const std::string& pin,
-                          const std::map<std::string, int>& state,
-                          const spice::Corner& corner, const Thresholds& thresholds,
-                          const PinCapSetup& setup, const fs::path& netlist,
-                          const fs::path& deck_template, const fs::path& folder) {
+std::vector<StateCharge> measure_states(const CellInfo& cell, const std::string& pin,
+                                        const std::vector<std::map<std::string, int>>& states,
+                                        const spice::Corner& corner,
+                                        const Thresholds& thresholds, const PinCapSetup& setup,
+                                        const fs::path& netlist, const fs::path& deck_template,
+                                        const fs::path& folder) {
+  if (states.empty()) throw std::runtime_error(cell.cell + " " + pin + ": no state to measure");
   double ramp = setup.slew * thresholds.ramp_per_slew();
   double t1 = 0.05;
   double t2 = t1 + ramp + setup.settle;
@@ -30,36 +32,63 @@ StateCharge measure_state(const CellInfo& cell, const std::string& pin,
   for (const auto& output : cell.outputs)
     loads += fmt::format("cload_{0} {0} 0 {1}p\n", output.name, spice_number(setup.load));
 
-  std::map<std::string, std::string> values = {
-      {"CELL", cell.cell},
-      {"PIN", pin},
-      {"CORNER", corner.name},
-      {"MODELS", spice::models_line(corner)},
-      {"NETLIST", netlist.string()},
-      {"TEMP", spice_number(corner.temp)},
-      {"VDD", spice_number(corner.vdd)},
-      {"RAMP", spice_number(ramp)},
-      {"T1", spice_number(t1)},
-      {"T2", spice_number(t2)},
-      {"STOP", spice_number(stop)},
-      {"STEP", spice_number(step)},
-      {"SUPPLIES", supply_lines(cell)},
-      {"SIDES", side_lines(cell, state, pin)},
-      {"PORTS", port_list(cell)},
-      {"LOADS", loads},
-  };
+  // state levels as parameters, stepped in one session
+  std::string params, sources, control;
+  level_lines(cell, pin, params, sources);
+  for (std::size_t k = 0; k < states.size(); ++k) {
+    control += fmt::format("* state {}\n", k);
+    control += level_alters(cell, states[k], pin);
+    control += fmt::format("reset\ntran {0}n {1}n 0 {0}n\n", spice_number(step),
+                           spice_number(stop));
+    control += fmt::format("meas tran qrise{} integ i(vpin) from={}n to={}n\n", k,
+                           spice_number(t1), spice_number(t2));
+    control += fmt::format("meas tran qfall{} integ i(vpin) from={}n to={}n\n", k,
+                           spice_number(t2), spice_number(stop));
+    control += fmt::format("echo RESULT s{0}_rise_charge $&qrise{0}\n", k);
+    control += fmt::format("echo RESULT s{0}_fall_charge $&qfall{0}\n", k);
+  }
+
+  auto values = cell_deck_keys(cell, corner, netlist);
+  values["PIN"]           = pin;
+  values["RAMP"]          = spice_number(ramp);
+  values["T1"]            = spice_number(t1);
+  values["T2"]            = spice_number(t2);
+  values["STATE_PARAMS"]  = params;
+  values["STATE_SOURCES"] = sources;
+  values["LOADS"]         = loads;
+  values["CONTROL"]       = control;
   std::string deck = spice::fill_template(spice::read_text(deck_template), values);
   auto run = spice::run_deck(folder, deck);
-  auto results = spice::parse_results(run, {"rise_charge", "fall_charge"});
 
-  StateCharge charge;
-  charge.state = state;
-  charge.rise = -results.at("rise_charge") / corner.vdd * 1e12;
-  charge.fall = results.at("fall_charge") / corner.vdd * 1e12;
-  if (!(charge.rise > 0.0) || !(charge.fall > 0.0))
-    throw spice::SimError(fmt::format("{} {}: non-positive pin charge in {}", cell.cell, pin,
-                                      folder.string()));
-  return charge;
+  std::vector<std::string> keys;
+  for (std::size_t k = 0; k < states.size(); ++k) {
+    keys.push_back(fmt::format("s{}_rise_charge", k));
+    keys.push_back(fmt::format("s{}_fall_charge", k));
+  }
+  auto results = spice::parse_results(run, keys);
+
+  std::vector<StateCharge> charges;
+  for (std::size_t k = 0; k < states.size(); ++k) {
+    StateCharge charge;
+    charge.state = states[k];
+    charge.rise = -results.at(fmt::format("s{}_rise_charge", k)) / corner.vdd * 1e12;
+    charge.fall = results.at(fmt::format("s{}_fall_charge", k)) / corner.vdd * 1e12;
+    if (!(charge.rise > 0.0) || !(charge.fall > 0.0))
+      throw spice::SimError(fmt::format("{} {}: non-positive pin charge in state {} in {}",
+                                        cell.cell, pin, k, folder.string()));
+    charges.push_back(charge);
+  }
+  return charges;
+}
+
+StateCharge measure_state(const CellInfo& cell, const std::string& pin,
+                          const std::map<std::string, int>& state,
+                          const spice::Corner& corner, const Thresholds& thresholds,
+                          const PinCapSetup& setup, const fs::path& netlist,
+                          const fs::path& deck_template, const fs::path& folder) {
+  return measure_states(cell, pin, {state}, corner, thresholds, setup, netlist, deck_template,
+                        folder)
+      .front();
 }
 
 namespace {
@@ -132,11 +161,13 @@ PinCap measure_pin(const CellInfo& cell, const std::string& pin, const spice::Co
 
   PinCap cap;
   cap.pin = pin;
+  std::vector<std::map<std::string, int>> levels;
+  for (const auto& state : states) levels.push_back(state.first);
+  auto charges = measure_states(cell, pin, levels, corner, thresholds, setup, netlist,
+                                deck_template, folder);
   for (std::size_t k = 0; k < states.size(); ++k) {
-    auto charge = measure_state(cell, pin, states[k].first, corner, thresholds, setup, netlist,
-                                deck_template, folder / fmt::format("state{}", k));
-    charge.sensitising = states[k].second;
-    cap.states.push_back(charge);
+    charges[k].sensitising = states[k].second;
+    cap.states.push_back(charges[k]);
   }
   summarise(cap);
   return cap;

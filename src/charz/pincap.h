@@ -45,6 +45,15 @@ StateCharge measure_state(const CellInfo& cell, const std::string& pin,
                           const std::filesystem::path& deck_template,
                           const std::filesystem::path& folder);
 
+// every state in one deck and one model load
+std::vector<StateCharge> measure_states(const CellInfo& cell, const std::string& pin,
+                                        const std::vector<std::map<std::string, int>>& states,
+                                        const spice::Corner& corner,
+                                        const Thresholds& thresholds, const PinCapSetup& setup,
+                                        const std::filesystem::path& netlist,
+                                        const std::filesystem::path& deck_template,
+                                        const std::filesystem::path& folder);
+
 // sensitising states of every arc from the pin, and every state that
 // switches no output, as a low end
 PinCap measure_pin(const CellInfo& cell, const std::string& pin, const spice::Corner& corner,

@@ -30,6 +30,7 @@ int run_unseen(const UnseenOptions& options) {
   job.root = fs::current_path();
   job.corner = spice::parse_corner(options.corner);
   job.workers = options.jobs > 0 ? options.jobs : spice::default_workers();
+  job.limits = charz::unseen_limits_from(job.root / "signoff/peel_arcs.limits.toml");
   auto results = charz::check_unseen(job, options.libraries);
 
   std::ostringstream text;

@@ -25,6 +25,7 @@ struct PathOptions {
   std::vector<std::string> libraries;
   std::string              report;
   std::string              path_file = "tests/cases/paths/path3.json";
+  std::string              arcs_folder = "arcs";
   bool                     write_design = false;
 };
 
@@ -106,7 +107,7 @@ bool run_path(const PathOptions& options) {
     if (std::find(path_libraries.begin(), path_libraries.end(), file) == path_libraries.end())
       path_libraries.push_back(file);
     if (!infos.count(stage.cell))
-      infos[stage.cell] = charz::read_cell_info(fs::path("arcs") / (stage.cell + ".json"));
+      infos[stage.cell] = charz::read_cell_info(fs::path(options.arcs_folder) / (stage.cell + ".json"));
   }
   std::vector<charz::ArcInfo> arcs = compare::path_arcs(spec, infos);
 
@@ -162,6 +163,7 @@ bool run_path(const PathOptions& options) {
 
   std::ostringstream text;
   text << fmt::format("timed path {} at {}\n", spec.name, options.corner);
+  text << fmt::format("made by: peel-arcs path --corner {}\n", options.corner);
   text << fmt::format("slew {} ns, load {} pF, limit {:.0f}%\n", spec.slew, spec.load,
                       100.0 * compare::path_limit);
   text << "libraries:";
@@ -194,6 +196,8 @@ void add_path_command(CLI::App& app, int& status) {
       ->expected(1, -1);
   cmd->add_option("--report", options->report, "text report");
   cmd->add_option("--path", options->path_file, "path definition")->capture_default_str();
+  cmd->add_option("--arcs", options->arcs_folder, "folder of discovered arcs")
+      ->capture_default_str();
   cmd->add_flag("--write-design", options->write_design,
                 "write the Verilog netlist from the path definition first");
 

@@ -4,6 +4,7 @@
 #include <fstream>
 #include <iostream>
 #include <sstream>
+#include <vector>
 
 #include <fmt/format.h>
 #include <nlohmann/json.hpp>
@@ -48,6 +49,7 @@ int run_publish(const PublishOptions& options) {
 
   fs::create_directories(options.library);
   std::ostringstream rows;
+  std::vector<std::string> misses;
   int written = 0;
 
   for (const auto& [cell, result] : compare.at("cells").items()) {
@@ -80,16 +82,26 @@ int run_publish(const PublishOptions& options) {
       }
     } else {
       fs::remove(target);
-      rows << fmt::format(
-          "peel_arcs:liberty:{}/{}/present  kit median {} over the 10% bound ({})\n", cell,
-          options.corner, median, options.report);
+      misses.push_back(fmt::format("{} {}", cell, median));
       std::cout << fmt::format("publish {} {}: left out, kit median {}\n", options.corner, cell,
                                median);
     }
   }
-  if (written == 0)
-    rows << fmt::format("peel_arcs:liberty:{}/present  no cell passes the kit median ({})\n",
-                        options.corner, options.report);
+  // a corner with no cell is dropped whole, and its row names every median
+  if (written == 0) {
+    std::string list;
+    for (const auto& miss : misses) list += (list.empty() ? "" : ", ") + miss;
+    rows << fmt::format(
+        "peel_arcs:liberty:{}/present  no cell passes the kit median bound of 10%: {} ({})\n",
+        options.corner, list, options.report);
+  } else {
+    for (const auto& miss : misses) {
+      std::string cell = miss.substr(0, miss.find(' '));
+      rows << fmt::format(
+          "peel_arcs:liberty:{}/{}/present  kit median {} over the 10% bound ({})\n", cell,
+          options.corner, miss.substr(miss.find(' ') + 1), options.report);
+    }
+  }
   spice::write_text(options.rows, rows.str());
   return 0;
 }

@@ -87,40 +87,27 @@ std::string verify_deck(const charz::CellInfo& cell, const charz::ArcInfo& arc,
   double stop = t2 + ramp + setup.settle;
   double step = std::max(1e-4, ramp / 10.0);
 
-  std::string params, sources, sensitise, block;
-  for (const auto& input : cell.inputs) {
-    if (input == arc.related_pin) continue;
-    params += fmt::format(".param level_{}=0\n", input);
-    sources += fmt::format("v_{0} {0} 0 {{vdd*level_{0}}}\n", input);
-    sensitise += fmt::format("alterparam level_{}={}\n", input, arc.side.at(input));
-    block += fmt::format("alterparam level_{}={}\n", input, blocking.at(input));
-  }
-  sensitise += "alterparam moving=1\n";
-  block += fmt::format("alterparam moving={}\n", moving ? 1 : 0);
+  std::string params, sources;
+  charz::level_lines(cell, arc.related_pin, params, sources);
+  std::string sensitise = charz::level_alters(cell, arc.side, arc.related_pin) +
+                          "alterparam moving=1\n";
+  std::string block = charz::level_alters(cell, blocking, arc.related_pin) +
+                      fmt::format("alterparam moving={}\n", moving ? 1 : 0);
 
-  std::map<std::string, std::string> values = {
-      {"CELL", cell.cell},
-      {"ARC", arc.name},
-      {"CORNER", corner.name},
-      {"MODELS", models_line(corner)},
-      {"NETLIST", netlist.string()},
-      {"TEMP", spice_number(corner.temp)},
-      {"VDD", spice_number(corner.vdd)},
-      {"RAMP", spice_number(ramp)},
-      {"T1", spice_number(t1)},
-      {"T2", spice_number(t2)},
-      {"STOP", spice_number(stop)},
-      {"STEP", spice_number(step)},
-      {"LOAD", spice_number(setup.load)},
-      {"STATE_PARAMS", params},
-      {"STATE_SOURCES", sources},
-      {"SUPPLIES", charz::supply_lines(cell)},
-      {"RELATED", arc.related_pin},
-      {"PORTS", charz::port_list(cell)},
-      {"PIN", arc.pin},
-      {"SENSITISE", sensitise},
-      {"BLOCK", block},
-  };
+  auto values = charz::cell_deck_keys(cell, corner, netlist);
+  values["ARC"]           = arc.name;
+  values["RAMP"]          = spice_number(ramp);
+  values["T1"]            = spice_number(t1);
+  values["T2"]            = spice_number(t2);
+  values["STOP"]          = spice_number(stop);
+  values["STEP"]          = spice_number(step);
+  values["LOAD"]          = spice_number(setup.load);
+  values["STATE_PARAMS"]  = params;
+  values["STATE_SOURCES"] = sources;
+  values["RELATED"]       = arc.related_pin;
+  values["PIN"]           = arc.pin;
+  values["SENSITISE"]     = sensitise;
+  values["BLOCK"]         = block;
   return fill_template(read_text(deck_template), values);
 }
 

@@ -21,7 +21,7 @@ namespace {
 const fs::path root       = PEEL_ROOT;
 const fs::path path_file  = root / "tests/cases/paths/path3.json";
 const fs::path toy_lib    = root / "tests/cases/paths/toy_tt.lib";
-const fs::path toy_log    = root / "tests/cases/paths/sta_toy.log";
+const fs::path toy_log    = root / "tests/cases/paths/sta_toy.txt";
 
 std::string read(const fs::path& file) { return spice::read_text(file); }
 
@@ -35,7 +35,7 @@ fs::path scratch(const std::string& name) {
 std::map<std::string, charz::CellInfo> path_cells(const compare::PathSpec& spec) {
   std::map<std::string, charz::CellInfo> cells;
   for (const auto& stage : spec.stages)
-    cells[stage.cell] = charz::read_cell_info(root / "arcs" / (stage.cell + ".json"));
+    cells[stage.cell] = charz::read_cell_info(root / "tests/cases/paths/arcs" / (stage.cell + ".json"));
   return cells;
 }
 
@@ -243,7 +243,7 @@ TEST(PathDeck, ChainNodesAndSideLevels) {
 // OpenSTA output
 // ----------------------------------------------------------------------------
 TEST(PathSta, ParsesToyRun) {
-  auto edges = compare::parse_sta_output(read(toy_log), "sta_toy.log");
+  auto edges = compare::parse_sta_output(read(toy_log), "sta_toy.txt");
   EXPECT_DOUBLE_EQ(edges.at("rise").delay, 0.306);
   EXPECT_DOUBLE_EQ(edges.at("fall").delay, 0.4286);
   EXPECT_DOUBLE_EQ(edges.at("fall").min_delay, 0.4286);
@@ -306,7 +306,7 @@ TEST(PathSta, WarningOrGarbledRowThrows) {
 TEST(PathSta, SwappedEdgeThrows) {
   auto spec = compare::read_path_spec(path_file);
   auto arcs = compare::path_arcs(spec, path_cells(spec));
-  auto edges = compare::parse_sta_output(read(toy_log), "sta_toy.log");
+  auto edges = compare::parse_sta_output(read(toy_log), "sta_toy.txt");
   EXPECT_EQ(compare::stage_points(spec, arcs, edges.at("rise"), "rise").size(), 3u);
   expect_throw_naming([&] { compare::stage_points(spec, arcs, edges.at("rise"), "fall"); },
                       "input IN is reported as rise");
@@ -385,7 +385,7 @@ TEST(PathHandCheck, MissingWhenGroupThrows) {
   auto library = liberty::Library::read_file(toy_lib.string());
   std::map<std::string, liberty::Cell> cells;
   for (const auto& cell : library.cells()) cells[cell.name] = cell;
-  auto edges = compare::parse_sta_output(read(toy_log), "sta_toy.log");
+  auto edges = compare::parse_sta_output(read(toy_log), "sta_toy.txt");
   auto points = compare::stage_points(spec, arcs, edges.at("rise"), "rise");
 
   arcs[1].when = "!A2_N&B1&!B2";
@@ -394,4 +394,14 @@ TEST(PathHandCheck, MissingWhenGroupThrows) {
   cells.erase("sky130_fd_sc_hd__mux2i_2");
   expect_throw_naming([&] { compare::look_up_tables(spec, arcs, cells, points); },
                       "sky130_fd_sc_hd__mux2i_2 is not among the written libraries");
+}
+
+TEST(PathHandCheck, NoArcHoldingStopsOpenSta) {
+  auto spec = load_spec();
+  spec.stages[0].sides["S"] = 1;
+  fs::path folder = scratch("sta_blocked");
+  expect_throw_naming(
+      [&] { compare::run_sta(spec, {toy_lib.string()}, folder, root / "sta/timed_path.tcl"); },
+      "OpenSTA exited with 1");
+  EXPECT_NE(read(folder / "sta.log").find("u1 A0 -> Y: 0 arcs hold"), std::string::npos);
 }

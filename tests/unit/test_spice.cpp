@@ -74,9 +74,9 @@ TEST(SpiceRun, UnknownModelThrows) {
   EXPECT_THROW(run_case(scratch, "spice_unknown_model.sp"), SimError);
 }
 
-// ngspice drops a malformed element line with a warning and exits 0, so the
-// run reads v(b) = 1 V from a circuit that has lost r2
-TEST(SpiceRun, DISABLED_DroppedElementLineThrows) {
+// ngspice drops a malformed element line with a warning and exits 0; the
+// runner must not take v(b) = 1 V from a circuit that has lost r2
+TEST(SpiceRun, DroppedElementLineThrows) {
   Scratch scratch;
   EXPECT_THROW(parse_results(run_case(scratch, "spice_ignored_line.sp"), {"vb"}), SimError);
 }

@@ -1,0 +1,632 @@
+.. ---------------------------------------------------------------------------
+.. datasheet.rst : peel-arcs datasheet
+.. ---------------------------------------------------------------------------
+
+===================
+peel-arcs datasheet
+===================
+
+1 Design
+========
+
+peel-arcs finds the timing arcs of a standard cell from its transistor netlist
+alone, characterises them in ngspice and writes Liberty that OpenSTA reads. The
+netlists are extracted again from the kit's layout with full R and C, so every
+delay includes the cell's own wiring. The tool is one C++17 binary,
+``build/cmake/peel-arcs``. Magic and netgen do the extraction, ngspice every
+simulation and OpenSTA the timed path. The sign-off is ``signoff``, which the
+project uses and does not build.
+
+The flow runs per cell and per corner. Each step reads the files of the step
+before it, so any step can be rerun alone. ``make all`` runs the steps in the
+order of the table below on the default cells (``CELLS``) and corners
+(``CORNERS``), with ``JOBS`` ngspice workers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 34 28 28
+
+   * - Step
+     - Command
+     - Reads
+     - Writes
+   * - extract
+     - ``make extract`` (``extract/extract.sh KIT CELL``)
+     - kit GDS and CDL, kit Magic and netgen setup
+     - ``ext/CELL.spice``, ``ext/CELL.area``, ``build/lvs/CELL.spice``,
+       ``build/lvs/CELL.log``
+   * - discover
+     - ``peel-arcs discover ext/CELL.spice -o arcs/CELL.json``
+     - extracted netlist
+     - ports, roles, functions, arcs and ``when`` states
+   * - verify
+     - ``peel-arcs verify arcs/CELL.json --corner C``
+     - arcs, kit Liberty header
+     - one deck per arc, toggle and hold verdicts
+   * - lib
+     - ``peel-arcs lib --cell CELL --corner C``
+     - arcs, netlist, kit Liberty header
+     - ``build/charz/C/CELL/``, ``build/cand/C/CELL.lib``
+   * - compare
+     - ``peel-arcs compare --kit KIT.lib --lib LIB ... --corner C``
+     - candidate and kit Liberty
+     - ``reports/kit_median_C.txt``, ``build/compare/C.json``
+   * - publish
+     - ``peel-arcs publish --corner C ...``
+     - comparison, candidates, cache
+     - ``lib/C/CELL.lib`` for passing cells, ``build/gates/C.rows``
+   * - merge
+     - ``peel-arcs merge -o build/lib/peel_arcs__C.lib LIB ...``
+     - written Liberty of one corner
+     - ``build/lib/peel_arcs__C.lib``
+   * - unseen
+     - ``peel-arcs unseen LIB ... --corner C``
+     - written Liberty, arcs, netlists
+     - ``reports/unseen_C.txt``
+   * - path
+     - ``peel-arcs path --corner C``
+     - written Liberty, arcs, netlists, ``tests/cases/paths/path3.json``
+     - ``reports/timed_path_C.txt``
+
+Every simulation is a deck file and one ``ngspice -b`` call in its own run
+folder, with one thread per run. A pool of workers (``-j``, by default the core
+count) runs the decks. A failed ``.measure``, a missing result or a non-zero
+exit of ngspice is an error of that deck and is never replaced by a default.
+
+2 Kit and cells
+===============
+
+The kit is sky130A, read where it lies under ``$PDK_ROOT``. Device models are
+loaded once per deck from ``libs.tech/combined/sky130.lib.spice`` at the
+corner's process. Delay and slew thresholds and ``slew_derate_from_library``
+come from the header of the kit Liberty of the same corner. No kit timing table
+is copied into the project.
+
+The six cells are listed below with the function that discovery gives and the
+number of arcs it finds. The default cells, mux2i_2 and a2bb2o_1, are
+characterised at ``tt_025C_1v80`` and ``ss_n40C_1v60``. The other four are
+extracted and discovered only.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 50 8 16
+
+   * - Cell
+     - Function as discovered
+     - Arcs
+     - Characterised
+   * - sky130_fd_sc_hd__a2bb2o_1
+     - ``X = (!A1_N&!A2_N) | (B1&B2)``
+     - 12
+     - yes
+   * - sky130_fd_sc_hd__mux2i_2
+     - ``Y = (!A0&!S) | (!A1&S)``
+     - 6
+     - yes
+   * - sky130_fd_sc_hd__fa_1
+     - ``COUT = (A&B) | (A&CIN) | (B&CIN)``,
+       ``SUM = (!A&!B&CIN) | (!A&B&!CIN) | (A&!B&!CIN) | (A&B&CIN)``
+     - 18
+     - no
+   * - sky130_fd_sc_hd__o311ai_4
+     - ``Y = !B1 | !C1 | (!A1&!A2&!A3)``
+     - 17
+     - no
+   * - sky130_fd_sc_hd__einvn_8
+     - ``Z = !A``, ``three_state = TE_B``
+     - 5
+     - no
+   * - sky130_fd_sc_hd__xnor3_1
+     - ``X = (!A&!B&!C) | (!A&B&C) | (A&!B&C) | (A&B&!C)``
+     - 12
+     - no
+
+3 Extraction
+============
+
+``make extract`` runs ``extract/extract.sh`` on each of the six cells. Magic
+reads the kit GDS in batch, runs ``extract all`` once and writes two netlists
+from it, as the table gives. The cell area is taken from the placement boundary
+and written to ``ext/CELL.area``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 44 32
+
+   * - File
+     - Magic settings
+     - Use
+   * - ``build/lvs/CELL.spice``
+     - ``ext2spice lvs``
+     - netgen match against the kit CDL
+   * - ``ext/CELL.spice``
+     - ``extresist all``, ``ext2spice cthresh 0``, ``ext2spice extresist on``
+     - every later step and signoff
+
+``extresist all`` is needed because Magic's default tolerance leaves most inner
+nets without resistors. Magic writes the capacitor cards in an order that varies
+from run to run, so ``extract/order_caps.awk`` sorts the two nodes of every
+card, sorts the cards by node pair and numbers them again. Two capacitors on
+one node pair stop the step.
+
+The kit CDL names its devices ``nfet_01v8`` and ``pfet_01v8_hvt`` on ``M``
+cards, which netgen treats as black boxes. ``extract/cdl_subckt.awk`` therefore
+copies the cell's subcircuit to ``build/lvs/CELL.cdl.spice`` with every ``M``
+card turned into an ``X`` card on the ``sky130_fd_pr__`` model. netgen then
+runs with the kit's setup file, and the step fails unless it prints "Circuits
+match uniquely". All six cells match. The full-RC netlist does not match by
+itself, because its resistors split nets, so the match is always made on the
+connectivity netlist.
+
+A kit that is not installed, a missing kit file or a cell that is not in the
+CDL stops the step with a message that names it. ``tests/shell/test_extract.sh``
+checks the messages for a wrong kit (``nokit``) and an unknown cell, and checks
+that a fresh extraction of mux2i_2 is byte-equal to the committed netlist.
+
+4 Discovery
+===========
+
+The netlist reader takes ``.subckt`` ports, ``X`` and ``M`` devices on
+``sky130_fd_pr__nfet*`` and ``pfet*`` models, ``R`` and ``C`` cards and ``+``
+continuations. An unknown card, a missing terminal or a model that is neither n
+nor p is an error that names the line. Nodes joined by resistors are merged
+into one net, so node names play no part.
+
+Port roles follow from connectivity alone, by the rules below. A port that
+these rules leave with no role, or with two, is rejected by name.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Role
+     - Rule
+   * - n-well bias
+     - the net on every pfet bulk
+   * - substrate bias
+     - the net on every nfet bulk
+   * - power
+     - a port net on pfet source or drain terminals only
+   * - ground
+     - a port net on nfet source or drain terminals only
+   * - input
+     - a port net on gates only
+   * - output
+     - a port net on source or drain terminals of both kinds
+
+Devices are grouped into channel-connected components with the rails as cut
+points, and the cell is solved at switch level for every input vector. A group
+of nets joined by on devices holds 1 when it reaches power only, 0 when it
+reaches ground only, and X when it reaches both. A port with no value is high
+impedance. Inner gates are evaluated again until nothing changes, which settles
+the pass-gate nodes of xnor3_1. An X on an output or a vector that does not
+settle is an error. The Liberty ``function`` is the sum of products of the
+on-set, and ``three_state`` is that of the high-impedance set.
+
+A side state of the other inputs sensitises an input to an output when the
+output differs between the two input levels. Each sensitising state is one arc
+with its own ``when``, ``sdf_cond`` and sense, and a blocking state under which
+the output holds and stays driven is stored with it. einvn_8's three-state arcs
+list only the input edge that enables or disables the output. Enable from TE_B
+is ``negative_unate`` and disable ``positive_unate``, as in the kit.
+
+The unit tests in ``tests/unit/test_logic.cpp`` and
+``tests/unit/test_logic_arcs.cpp`` give every truth table and every arc of the
+six cells and check the arc counts of section 2 (70 in total). Port roles are
+tested on all six cells and on two garbled netlists, one with a port of no role
+and one with a port of two roles.
+
+5 Verification
+==============
+
+``peel-arcs verify`` fills ``decks/verify.sp`` once per arc, so each arc loads
+the models once. The deck first applies the sensitising state and a rising then
+falling ramp on the related pin, and then the blocking state with the same ramp.
+An arc passes when the output crosses both 10% and 90% of the swing on each
+edge of the first run and stays within 10% of its rail throughout the second.
+The run settings are given in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Setting
+     - Value
+   * - input slew (20% to 80%)
+     - 100 ps
+   * - output load
+     - 5 fF
+   * - settle after each ramp
+     - 3 ns
+   * - corner
+     - ``tt_025C_1v80`` (``VERIFY_CORNER``)
+
+CI verifies the two characterised cells. A blocking run on a disabled
+three-state output must be judged by its current, which is not built, so
+einvn_8 A->Z is not verified yet.
+
+6 Characterisation
+==================
+
+6.1 Grid
+--------
+
+``peel-arcs lib`` gives each arc ``cell_rise``, ``cell_fall``,
+``rise_transition`` and ``fall_transition`` over input slew and output load,
+with both edges measured in one transient per point. A first sweep at 5 ps and
+the loads 0.5 fF and 80 fF fits a line to output slew and to delay against
+load. The last load is where the weaker edge's slew reaches 1.5 ns. The starting
+grid is set as below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 40 20
+
+   * - Axis
+     - Start
+     - End
+     - Spacing
+   * - input slew
+     - 5 ps
+     - 1.5 ns
+     - geometric, 7 points
+   * - output load
+     - 0.5 fF
+     - the last load of the first sweep
+     - geometric, 7 points
+
+The input is a ramp whose time between the slew thresholds is the slew,
+which matches the ``ramp`` driver waveform of the written header. Delay is
+measured at 50% of the supply, and slew between the header's thresholds scaled
+by its ``slew_derate_from_library``. Each arc runs one deck per stage (first
+sweep, starting grid, each refinement round, unseen points). Inside a deck the
+points are stepped by ``alterparam`` and ``reset`` in one ngspice session, so
+the models are loaded once per stage.
+
+6.2 Window, step and deck settings
+----------------------------------
+
+Each point gets its own window from the first sweep's estimates of output slew
+and delay at its load. The window rules are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 65
+
+   * - Quantity
+     - Rule
+   * - first edge
+     - starts at 20 ps
+   * - settle after each ramp
+     - 0.1 ns + 2 x delay estimate + 4 x output slew estimate
+   * - maximum step
+     - output slew estimate / 40, at least 0.1 ps
+   * - first sweep (no estimate yet)
+     - 10 ns settle, 2 ps maximum step
+
+The step follows the output edge rather than the input ramp, because ngspice
+places breakpoints at the ramp corners. A step tied to the input ramp over the
+whole window costs about ten times the run time.
+
+Every deck sets its integration method and tolerances explicitly. The values
+are listed per deck in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 24 58
+
+   * - Deck
+     - Analysis
+     - Options
+   * - ``arc.sp``
+     - transient per point
+     - ``method=gear reltol=1e-4 abstol=1e-14 vntol=1e-7 chgtol=1e-17 trtol=7``
+   * - ``path.sp``
+     - transient
+     - ``method=gear reltol=1e-4 abstol=1e-14 vntol=1e-7 chgtol=1e-17 trtol=7``
+   * - ``verify.sp``
+     - two transients
+     - ``method=gear reltol=1e-4 abstol=1e-14 vntol=1e-7 chgtol=1e-17``
+   * - ``pincap.sp``
+     - transient per state
+     - ``method=gear reltol=1e-4 abstol=1e-15 vntol=1e-7 chgtol=1e-18``
+   * - ``leakage.sp``
+     - operating point per state
+     - ``reltol=1e-6 abstol=1e-16 vntol=1e-9``
+
+With ngspice's defaults and one window for the whole grid, fa_1 CIN->COUT read
+8.8% slow at 5 ps and 0.5 fF (the design review, finding DR-9). The tests
+``CharzSim.ProjectStepDelaysMatchPicosecondStep`` and
+``CharzSim.ProjectStepSlewsMatchPicosecondStep`` simulate that arc (A=1, B=0)
+at ``tt_025C_1v80``, 5 ps and 0.5 fF with the project's step and with a 1 ps
+maximum step, and require agreement within 0.5%. Their run gave the figures
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Figure
+     - Project step (ps)
+     - 1 ps step (ps)
+     - Difference
+   * - cell_rise
+     - 124.155
+     - 124.148
+     - +0.006%
+   * - cell_fall
+     - 304.044
+     - 304.042
+     - +0.001%
+   * - rise_transition
+     - 38.348
+     - 38.314
+     - +0.088%
+   * - fall_transition
+     - 56.998
+     - 56.988
+     - +0.017%
+
+An earlier rule, the slower of the ramp and the slew estimate over 20, read
+rise_transition 1.14% high in the same test and was replaced.
+
+6.3 Refinement
+--------------
+
+After the starting grid, the midpoint of every axis interval is simulated at
+every grid line of the other axis and compared with the linear value of the
+table. An interval is split where the difference exceeds the larger of 2.5% of
+the simulated value and 1 ps. The picosecond floor is needed where a delay
+crosses zero. At most four rounds of insertion are made, followed by a closing
+test of the newest intervals. An arc with an interval still open fails, is left
+out of the Liberty and is listed with its worst interval.
+
+The tests ``CharzRefine.ZeroCrossingStopsWithFloor`` and
+``CharzRefine.ZeroCrossingWithoutFloorStopsAtRoundLimit`` use a table that
+crosses zero and carries a deterministic 0.3 ps ripple. With the 1 ps floor it
+converges within the round limit. Without the floor it stops after exactly four
+rounds with an interval open.
+
+After refinement, each arc is simulated directly at three unseen points: the
+centre of the middle interval on both axes, and the centre of the last interval
+on each axis with the middle interval of the other. An arc whose tables miss
+these points by more than 5% or 2 ps, whichever is larger, is left out of the
+Liberty. Section 8 gives the same gate as run on the written libraries.
+
+6.4 Pin capacitance
+-------------------
+
+Input capacitance is the charge drawn from an ideal ramp on the pin over the
+swing, divided by the supply. The ramp has a 50 ps slew and every output is
+loaded by 5 fF. The pin is measured in each sensitising state of its arcs, and
+rise and fall are averaged over those states. ``rise_capacitance`` and
+``fall_capacitance`` are written with ``capacitance`` as their mean. Each window
+runs until the cell settles (2 ns after each ramp), so rise and fall charge are
+equal up to leakage. States that switch no output are measured too and cached
+as the low end of the range, which is not written yet.
+
+The test ``PinCap.CapacitorAndResistorByHand`` runs the deck on a pin with
+5 fF and 200 kOhm to ground at a 0.6 ns slew. The resistor adds charge over the
+held-high time of the rise window and takes it away over half of the falling
+ramp. Its run gave a rise of 17.5004 fF against 17.5 fF by hand and a fall of
+2.49887 fF against 2.5 fF.
+
+6.5 Leakage
+-----------
+
+Leakage is an operating point at every input state, with the power taken from
+the VPWR and VPB sources. It is written as ``leakage_power`` per state with its
+``when``, and ``cell_leakage_power`` is the mean over the states. Internal power
+is not written yet.
+
+6.6 Cache
+---------
+
+Every result is kept in ``build/charz/CORNER/CELL/`` (``ARC.json``,
+``pin_PIN.json``, ``leakage.json`` and ``excluded.txt``) next to the decks that
+made it. ``peel-arcs lib --from-cache`` rewrites the Liberty from the cache
+without simulating, and ``--resume`` simulates only what is missing.
+
+7 Liberty
+=========
+
+``peel-arcs lib`` writes one whole library per cell and corner, named
+``peel_arcs__CORNER__CELL``. A cell that passes the kit median is copied to
+``lib/CORNER/CELL.lib``, and ``peel-arcs merge`` joins the cells of a corner
+under one header into ``build/lib/peel_arcs__CORNER.lib``. The merge rejects
+differing headers and a repeated cell. Numbers are printed with ``%.10g`` and
+the output is deterministic, so a rebuild can be compared byte for byte with
+the committed file. The contents are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 66
+
+   * - Item
+     - Source
+   * - units
+     - fixed (1ns, 1V, 1mA, 1nW, 1kohm, 1pf)
+   * - thresholds, ``slew_derate_from_library``
+     - kit Liberty of the same corner
+   * - ``normalized_driver_waveform``
+     - generated ``ramp`` over the starting slews
+   * - ``lu_table_template``
+     - one per table size, load index ``total_output_net_capacitance``
+   * - ``area``
+     - ``ext/CELL.area``
+   * - ``pg_pin`` groups
+     - VPWR, VGND, VPB, VNB
+   * - ``function``, ``three_state``
+     - discovery
+   * - pin ``capacitance``, ``rise_capacitance``, ``fall_capacitance``
+     - section 6.4
+   * - ``max_capacitance``
+     - last load of the first sweep
+   * - ``timing`` groups
+     - one per sensitising state, with ``when`` and ``sdf_cond``
+   * - ``leakage_power``, ``cell_leakage_power``
+     - section 6.5
+
+8 Accuracy gates
+================
+
+Three accuracy gates decide what is written. A model that misses a gate is left
+out of the library, and no gate is ever waived by a pending row. The gates are
+listed below with the command that runs each and the report it writes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 26 30 14 16
+
+   * - Gate
+     - Command
+     - Points
+     - Bound
+     - Report
+   * - kit median
+     - ``peel-arcs compare``, then ``peel-arcs publish`` (``make gates``)
+     - the kit's index points of the corner, per cell
+     - median absolute error of delays and slews at most 10%
+     - ``reports/kit_median_CORNER.txt``
+   * - unseen points
+     - ``peel-arcs unseen`` (``make unseen``)
+     - three per written table (section 6.3), simulated directly
+     - at most 5% or 2 ps, whichever is larger
+     - ``reports/unseen_CORNER.txt``
+   * - timed path
+     - ``peel-arcs path`` (``make path``)
+     - path3, both input edges
+     - within 10% of ngspice
+     - ``reports/timed_path_CORNER.txt``
+
+The kit median interpolates each written table at the kit's index points. A kit
+timing group without ``when`` is compared with the pointwise worst of the
+written arcs of the same pins and sense. Kit points outside the range of the
+written table, such as kit loads above the last load, are counted apart and
+left out of the median, as are kit values of exactly zero. The bound is
+``reference_extracted_pct`` of the locked limits. ``peel-arcs publish`` copies
+each cell at or under the bound into ``lib/CORNER/`` and writes a
+``peel_arcs:liberty:CELL/CORNER/present`` row with its median for every other
+cell to ``build/gates/CORNER.rows``. Arcs left out of a written cell get rows
+of their own.
+
+The timed path is mux2i_2 (A0 to Y), a2bb2o_1 (A1_N to X) and mux2i_2 (A0 to
+Y), driven by a 100 ps slew into 10 fF. OpenSTA times it on the written
+Liberty with every arc other than the one whose ``when`` holds disabled, and
+ngspice simulates the same path on the extracted netlists. The OpenSTA delay
+must also equal the sum of the table values at each stage.
+
+The measured figures are in the reports named above, which each rerun of the
+command rewrites. In CI the kit median is run again on the committed libraries
+and written to ``build/ci/``.
+
+9 Sign-off and CI
+=================
+
+``signoff/peel_arcs.toml`` includes the locked
+``signoff/peel_arcs.limits.toml``, which holds the bounds of the table below.
+It lists the cells with ``netlist = "ext/{cell}.spice"`` and a ``[[corner]]``
+per corner. A cell that is not written at a corner stands in
+``signoff/pending`` as ``peel_arcs:liberty:CELL/CORNER/present``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Limit
+     - Value
+     - Use
+   * - ``arc_error_pct``
+     - 5
+     - unseen points
+   * - ``arc_error_ps``
+     - 2
+     - unseen points
+   * - ``reference_extracted_pct``
+     - 10
+     - kit median on extracted netlists
+   * - ``reference_plain_pct``
+     - 25
+     - kit median on plain netlists
+
+``[[rebuilt]]`` compares the CI sample (mux2i_2), characterised again in CI
+into ``build/rebuilt/CORNER/``, with the committed file. The fault
+``tests/faults/inverted_when.patch`` inverts S in the ``when`` of mux2i_2
+A0_Y_0 during discovery. Its build (``make fault-when``) compiles a fresh tool
+in ``build/cmake-fault``, discovers mux2i_2 again and rewrites its Liberty from
+the cache. The ``[[fault]]`` entry names the signoff check that the trial run
+showed failing. mux2i_2 is in the CI sample, so its cache exists when the fault
+build runs.
+
+``.ci/run`` runs the steps below in order and prints the wall time of each. CI
+fails when a step fails.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 40 38
+
+   * - Step
+     - Command
+     - Fails when
+   * - tools
+     - presence of ngspice, magic, netgen, sta, yosys, signoff and the kit
+     - one is missing (CI stops)
+   * - tests
+     - ``make deps test``
+     - a unit or shell test fails
+   * - verify
+     - ``make verify``
+     - an arc of the default cells fails
+   * - kit_median
+     - ``peel-arcs compare`` on ``lib/CORNER/*.lib``
+     - a committed cell misses the bound
+   * - unseen
+     - ``make unseen``
+     - a written table misses an unseen point
+   * - timed_path
+     - ``make path``
+     - the path misses 10%
+   * - rebuild_sample
+     - ``make rebuild-sample``
+     - the sample cannot be characterised
+   * - signoff
+     - ``signoff run signoff/peel_arcs.toml``
+     - the verdict is neither ``SIGNOFF PASS`` nor ``SIGNOFF OPEN``
+   * - gates_not_pending
+     - search of ``signoff/pending``
+     - an accuracy gate stands on the list
+
+10 Open items
+=============
+
+Every part of the specification that this release does not meet stands in
+``signoff/pending`` with its reason. No release is made while that list holds a
+row. The rows fall into the groups below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Keys
+     - Not built yet
+   * - ``peel_arcs:liberty:CELL/CORNER/present``
+     - characterisation of fa_1, o311ai_4, xnor3_1 and einvn_8
+   * - ``threestate:arcs``, ``threestate:load_index``,
+       ``threestate:output_capacitance``, ``threestate:verify_blocking``,
+       ``threestate:input_capacitance``
+     - einvn_8 three-state arcs, load index by total net capacitance, C_Z,
+       verification by current and A capacitance with the output enabled
+   * - ``liberty:internal_power``, ``liberty:capacitance_range``,
+       ``energy:exact_bound``, ``capacitance:exact_bound``
+     - internal power, capacitance ranges and the project's own bounds on them
+   * - ``basis:cells``, ``mapping:yosys``
+     - basis cells and Yosys mapping
+   * - ``reduce:moments``, ``reduce:netlist``, ``reduce:wiring_share``
+     - Elmore, MNA moments, two-pole and pi models, reduced netlist and
+       playback, wiring share
+   * - ``spread:collocation``
+     - layer attribution, collocation and Monte Carlo
+   * - ``faults:elmore_full_resistance``, ``faults:two_pole_wrong_moments``
+     - the two reduction faults
+   * - ``release:flip_flops``
+     - flip-flops and oxide-breakdown leakage paths

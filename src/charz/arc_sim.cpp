@@ -73,16 +73,30 @@ std::string supply_lines(const CellInfo& cell) {
   return text;
 }
 
-std::string side_lines(const CellInfo& cell, const std::map<std::string, int>& state,
-                       const std::string& skip) {
-  std::string text;
+namespace {
+
+// level of every input but `skip`, in input order; an open input throws
+std::vector<std::pair<std::string, int>> state_levels(const CellInfo& cell,
+                                                      const std::map<std::string, int>& state,
+                                                      const std::string& skip) {
+  std::vector<std::pair<std::string, int>> levels;
   for (const auto& input : cell.inputs) {
     if (input == skip) continue;
     auto found = state.find(input);
     if (found == state.end())
       throw std::runtime_error(fmt::format("{}: state leaves input {} open", cell.cell, input));
-    text += fmt::format("v_{0} {0} 0 {1}\n", input, found->second ? "{vdd}" : "0");
+    levels.emplace_back(input, found->second);
   }
+  return levels;
+}
+
+}  // namespace
+
+std::string side_lines(const CellInfo& cell, const std::map<std::string, int>& state,
+                       const std::string& skip) {
+  std::string text;
+  for (const auto& [input, level] : state_levels(cell, state, skip))
+    text += fmt::format("v_{0} {0} 0 {1}\n", input, level ? "{vdd}" : "0");
   return text;
 }
 
@@ -111,13 +125,8 @@ void level_lines(const CellInfo& cell, const std::string& skip, std::string& par
 std::string level_alters(const CellInfo& cell, const std::map<std::string, int>& state,
                          const std::string& skip) {
   std::string text;
-  for (const auto& input : cell.inputs) {
-    if (input == skip) continue;
-    auto found = state.find(input);
-    if (found == state.end())
-      throw std::runtime_error(fmt::format("{}: state leaves input {} open", cell.cell, input));
-    text += fmt::format("alterparam level_{}={}\n", input, found->second);
-  }
+  for (const auto& [input, level] : state_levels(cell, state, skip))
+    text += fmt::format("alterparam level_{}={}\n", input, level);
   return text;
 }
 
@@ -193,7 +202,7 @@ std::string arc_deck(const ArcContext& context, const std::vector<Point>& points
 std::vector<Figures> simulate_arc(const ArcContext& context, const std::vector<Point>& points,
                                   const fs::path& folder) {
   std::string deck = arc_deck(context, points);
-  spice::RunResult run = spice::run_deck(folder, deck);
+  spice::RunResult run = spice::run_deck(folder, deck, spice::init_lines(context.corner));
 
   std::vector<std::string> keys;
   for (std::size_t k = 0; k < points.size(); ++k)

@@ -51,7 +51,7 @@ std::vector<LeakageState> measure_leakage(const CellInfo& cell, const spice::Cor
   values["STATE_SOURCES"] = sources;
   values["CONTROL"]       = control;
   std::string deck = spice::fill_template(spice::read_text(deck_template), values);
-  auto run = spice::run_deck(folder, deck);
+  auto run = spice::run_deck(folder, deck, spice::init_lines(corner));
 
   std::vector<std::string> keys;
   for (unsigned vector = 0; vector < count; ++vector)

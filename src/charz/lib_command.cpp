@@ -27,6 +27,7 @@ struct LibOptions {
   int                      jobs = 0;
   bool                     from_cache = false;
   bool                     resume = false;
+  std::string              models = "combined";
 };
 
 std::vector<std::string> cell_list(const LibOptions& options) {
@@ -52,8 +53,12 @@ int run_lib(const LibOptions& options) {
   charz::LibraryJob job;
   job.root    = fs::current_path();
   job.corner  = spice::parse_corner(options.corner);
+  job.corner.model_set = options.models;
   job.cells   = cell_list(options);
-  job.out_dir = options.out_dir.empty() ? job.root / "build/cand" / options.corner
+  // the model-set study keeps its own cache and candidates
+  std::string suffix = options.models == "combined" ? "" : "-" + options.models;
+  job.cache_root = "build/charz" + suffix;
+  job.out_dir = options.out_dir.empty() ? job.root / ("build/cand" + suffix) / options.corner
                                         : fs::path(options.out_dir);
   job.workers = options.jobs > 0 ? options.jobs : spice::default_workers();
   job.resume  = options.resume;
@@ -83,6 +88,9 @@ void add_lib_command(CLI::App& app, int& status) {
   cmd->add_option("-j,--jobs", options->jobs, "ngspice workers (default: cores)");
   cmd->add_flag("--from-cache", options->from_cache,
                 "write Liberty from build/charz only, simulate nothing");
+  cmd->add_option("--models", options->models,
+                  "model set: combined (the product), ngspice (model-set study only)")
+      ->check(CLI::IsMember({"combined", "ngspice"}));
   cmd->add_flag("--resume", options->resume,
                 "keep cached results and simulate only what is missing");
   cmd->callback([options, &status]() { status = run_lib(*options); });

@@ -40,7 +40,7 @@ Thresholds kit_thresholds(const liberty::Library& kit) {
 }
 
 fs::path cache_dir(const LibraryJob& job, const std::string& cell) {
-  return job.root / "build/charz" / job.corner.name / cell;
+  return job.root / job.cache_root / job.corner.name / cell;
 }
 
 double read_area(const fs::path& path) {

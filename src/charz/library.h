@@ -22,6 +22,7 @@ struct LibraryJob {
   spice::Corner            corner;
   std::vector<std::string> cells;
   std::filesystem::path    out_dir;
+  std::filesystem::path    cache_root = "build/charz";   // under root
   int                      workers = 1;
   bool                     resume = false;   // keep cached results, simulate the rest
   GridPlan                 plan;

@@ -58,7 +58,7 @@ std::vector<StateCharge> measure_states(const CellInfo& cell, const std::string&
   values["LOADS"]         = loads;
   values["CONTROL"]       = control;
   std::string deck = spice::fill_template(spice::read_text(deck_template), values);
-  auto run = spice::run_deck(folder, deck);
+  auto run = spice::run_deck(folder, deck, spice::init_lines(corner));
 
   std::vector<std::string> keys;
   for (std::size_t k = 0; k < states.size(); ++k) {

@@ -44,9 +44,16 @@ fs::path kit_root() {
 }
 
 std::string models_line(const Corner& corner) {
-  fs::path lib = kit_root() / "libs.tech/combined/sky130.lib.spice";
+  if (corner.model_set != "combined" && corner.model_set != "ngspice")
+    throw std::runtime_error("unknown model set '" + corner.model_set + "'");
+  fs::path lib = kit_root() / "libs.tech" / corner.model_set / "sky130.lib.spice";
   if (!fs::exists(lib)) throw std::runtime_error("model library not found: " + lib.string());
   return fmt::format(".lib {} {}", lib.string(), corner.process);
+}
+
+std::string init_lines(const Corner& corner) {
+  // the ngspice model set reads nf against W only in HSPICE mode
+  return corner.model_set == "ngspice" ? "set ngbehavior=hsa\nset ng_nomodcheck\n" : "";
 }
 
 // ----------------------------------------------------------------------------
@@ -94,11 +101,11 @@ std::string spice_number(double value) { return fmt::format("{:.9g}", value); }
 // ----------------------------------------------------------------------------
 // Runs
 // ----------------------------------------------------------------------------
-RunResult run_deck(const fs::path& folder, const std::string& deck) {
+RunResult run_deck(const fs::path& folder, const std::string& deck, const std::string& init) {
   fs::create_directories(folder);
   write_text(folder / "deck.sp", deck);
   // one thread per run, no user init file
-  write_text(folder / ".spiceinit", "set num_threads=1\n");
+  write_text(folder / ".spiceinit", "set num_threads=1\n" + init);
   fs::remove(folder / "run.log");
 
   std::string command = fmt::format(

@@ -29,6 +29,7 @@ struct Corner {
   std::string process;        // tt ss ff sf fs
   double      vdd  = 0.0;     // V
   double      temp = 0.0;     // degC
+  std::string model_set = "combined";   // combined, or ngspice for the model-set study
 };
 
 // tt_025C_1v80 -> {tt, 1.80, 25}; ss_n40C_1v60 -> {ss, 1.60, -40}
@@ -36,6 +37,9 @@ Corner parse_corner(const std::string& name);
 
 // model library line for one corner, loaded once per deck
 std::string models_line(const Corner& corner);
+
+// .spiceinit lines the corner's model set needs beyond one thread
+std::string init_lines(const Corner& corner);
 
 // kit root: $PDK_ROOT/sky130A, error when unset or missing
 fs::path kit_root();
@@ -60,7 +64,8 @@ struct RunResult {
 
 // writes deck.sp in folder and runs `ngspice -b deck.sp` there, one thread;
 // throws SimError when ngspice cannot start, exits non-zero or reports an error
-RunResult run_deck(const fs::path& folder, const std::string& deck);
+RunResult run_deck(const fs::path& folder, const std::string& deck,
+                   const std::string& init = "");
 
 // "RESULT key value" lines; every expected key must be present exactly once
 // with a finite number, else SimError naming the key and the folder

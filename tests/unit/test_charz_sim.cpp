@@ -14,6 +14,8 @@
 
 #include <fmt/format.h>
 #include <gtest/gtest.h>
+
+#include "scratch.h"
 #include <nlohmann/json.hpp>
 
 #include "charz/arcs_file.h"
@@ -32,22 +34,7 @@ namespace {
 
 const fs::path kRoot = PEEL_ROOT;
 
-class Scratch {
- public:
-  Scratch() {
-    std::string pattern = (fs::temp_directory_path() / "peel-charz-XXXXXX").string();
-    if (!mkdtemp(pattern.data())) throw std::runtime_error("cannot make a temp folder");
-    path_ = pattern;
-  }
-  ~Scratch() {
-    std::error_code ignored;
-    fs::remove_all(path_, ignored);
-  }
-  const fs::path& path() const { return path_; }
-
- private:
-  fs::path path_;
-};
+using Scratch = peel::testing::Scratch;
 
 // discovery through the logic API, read back as the lib step reads arcs/CELL.json
 CellInfo discovered_cell(const std::string& cell, const fs::path& folder) {

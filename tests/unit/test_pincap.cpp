@@ -10,6 +10,8 @@
 #include <vector>
 
 #include <gtest/gtest.h>
+
+#include "scratch.h"
 #include <nlohmann/json.hpp>
 
 #include "charz/pincap.h"
@@ -21,22 +23,7 @@ namespace {
 
 const fs::path kRoot = PEEL_ROOT;
 
-class Scratch {
- public:
-  Scratch() {
-    std::string pattern = (fs::temp_directory_path() / "peel-pincap-XXXXXX").string();
-    if (!mkdtemp(pattern.data())) throw std::runtime_error("cannot make a temp folder");
-    path_ = pattern;
-  }
-  ~Scratch() {
-    std::error_code ignored;
-    fs::remove_all(path_, ignored);
-  }
-  const fs::path& path() const { return path_; }
-
- private:
-  fs::path path_;
-};
+using Scratch = peel::testing::Scratch;
 
 CellInfo rc_cell() {
   CellInfo cell;

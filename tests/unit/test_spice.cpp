@@ -11,6 +11,8 @@
 
 #include <gtest/gtest.h>
 
+#include "scratch.h"
+
 #include "spice/ngspice.h"
 
 using namespace peel::spice;
@@ -20,23 +22,7 @@ namespace {
 
 const fs::path kCases = fs::path(PEEL_ROOT) / "tests/cases/charz";
 
-// own temp folder per test, removed on exit
-class Scratch {
- public:
-  Scratch() {
-    std::string pattern = (fs::temp_directory_path() / "peel-spice-XXXXXX").string();
-    if (!mkdtemp(pattern.data())) throw std::runtime_error("cannot make a temp folder");
-    path_ = pattern;
-  }
-  ~Scratch() {
-    std::error_code ignored;
-    fs::remove_all(path_, ignored);
-  }
-  const fs::path& path() const { return path_; }
-
- private:
-  fs::path path_;
-};
+using Scratch = peel::testing::Scratch;
 
 RunResult run_case(const Scratch& scratch, const std::string& deck) {
   return run_deck(scratch.path() / "run", read_text(kCases / deck));
@@ -222,4 +208,28 @@ TEST(SpicePool, NoErrorNoThrow) {
   std::vector<std::function<void()>> jobs(5, [&done]() { ++done; });
   EXPECT_NO_THROW(run_pool(jobs, 2));
   EXPECT_EQ(done.load(), 5);
+}
+
+// ----------------------------------------------------------------------------
+// Model sets
+// ----------------------------------------------------------------------------
+TEST(SpiceModels, CombinedIsTheDefault) {
+  auto corner = peel::spice::parse_corner("ss_n40C_1v60");
+  std::string line = peel::spice::models_line(corner);
+  EXPECT_NE(line.find("libs.tech/combined/sky130.lib.spice ss"), std::string::npos) << line;
+  EXPECT_EQ(peel::spice::init_lines(corner), "");
+}
+
+TEST(SpiceModels, StudySetNeedsHspiceMode) {
+  auto corner = peel::spice::parse_corner("tt_025C_1v80");
+  corner.model_set = "ngspice";
+  EXPECT_NE(peel::spice::models_line(corner).find("libs.tech/ngspice/sky130.lib.spice tt"),
+            std::string::npos);
+  EXPECT_NE(peel::spice::init_lines(corner).find("ngbehavior=hsa"), std::string::npos);
+}
+
+TEST(SpiceModels, UnknownSetThrows) {
+  auto corner = peel::spice::parse_corner("tt_025C_1v80");
+  corner.model_set = "nokit";
+  EXPECT_THROW(peel::spice::models_line(corner), std::runtime_error);
 }

@@ -15,7 +15,7 @@ PEEL        := $(BUILD)/cmake/peel-arcs
 KIT_LIB      = $(PDK_ROOT)/$(KIT)/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__$(1).lib
 WRITTEN      = $(wildcard lib/$(1)/*.lib)
 
-.PHONY: deps all tool pending-check extract discover verify charz gates merge unseen path check test \
+.PHONY: deps all tool pending-check model-study extract discover verify charz gates merge unseen path check test \
         rebuild-sample fault-when clean
 
 # ----------------------------------------------------------------------------
@@ -52,7 +52,9 @@ discover: tool
 # ----------------------------------------------------------------------------
 VERIFY_CORNER ?= tt_025C_1v80
 verify: discover
-	$(PEEL) verify $(foreach cell,$(CELLS),arcs/$(cell).json) --corner $(VERIFY_CORNER) -j $(JOBS)
+	@mkdir -p reports
+	$(PEEL) verify $(foreach cell,$(CELLS),arcs/$(cell).json) --corner $(VERIFY_CORNER) -j $(JOBS) \
+	    --report reports/verify_$(VERIFY_CORNER).txt
 
 charz: discover
 	@for corner in $(CORNERS); do \
@@ -103,6 +105,17 @@ path:
 	    if ls lib/$$corner/*.lib > /dev/null 2>&1; then \
 	        $(PEEL) path --corner $$corner --report reports/timed_path_$$corner.txt || exit 1; fi; \
 	done
+
+# the tt miss against the other model set of the kit, on the same netlists;
+# nothing from it is written to lib/
+STUDY_CORNER := tt_025C_1v80
+model-study: discover
+	$(PEEL) lib $(foreach cell,$(CELLS),--cell $(cell)) --corner $(STUDY_CORNER) \
+	    --models ngspice -j $(JOBS)
+	$(PEEL) compare --kit $(call KIT_LIB,$(STUDY_CORNER)) \
+	    --lib $(foreach cell,$(CELLS),$(BUILD)/cand-ngspice/$(STUDY_CORNER)/$(cell).lib) \
+	    --corner $(STUDY_CORNER) --report reports/model_study_$(STUDY_CORNER).txt \
+	    --json $(BUILD)/compare/model_study_$(STUDY_CORNER).json
 
 # ----------------------------------------------------------------------------
 # Tests and CI sample

@@ -3,6 +3,8 @@
 // ----------------------------------------------------------------------------
 #include "charz/arcs_file.h"
 
+#include "app/json_file.h"
+
 #include <fstream>
 #include <stdexcept>
 
@@ -52,14 +54,7 @@ std::map<std::string, int> state(const json& node, const std::string& where) {
 }  // namespace
 
 CellInfo read_cell_info(const std::filesystem::path& path) {
-  std::ifstream in(path);
-  if (!in) throw std::runtime_error("cannot read " + path.string());
-  json root;
-  try {
-    in >> root;
-  } catch (const json::exception& error) {
-    throw std::runtime_error(fmt::format("{}: not JSON ({})", path.string(), error.what()));
-  }
+  json root = read_json_file(path);
   const std::string where = path.string();
 
   CellInfo info;

@@ -3,6 +3,8 @@
 // ----------------------------------------------------------------------------
 #include "charz/library.h"
 
+#include "app/json_file.h"
+
 #include <algorithm>
 #include <fstream>
 #include <functional>
@@ -57,17 +59,6 @@ void write_json(const fs::path& path, const json& node) {
   spice::write_text(path, node.dump(1) + "\n");
 }
 
-json read_json(const fs::path& path) {
-  std::ifstream in(path);
-  if (!in) throw std::runtime_error("cannot read " + path.string());
-  try {
-    json node;
-    in >> node;
-    return node;
-  } catch (const json::exception& error) {
-    throw std::runtime_error(fmt::format("{}: not JSON ({})", path.string(), error.what()));
-  }
-}
 
 CellInfo load_cell(const LibraryJob& job, const std::string& cell) {
   return read_cell_info(job.root / "arcs" / (cell + ".json"));
@@ -217,7 +208,7 @@ LibrarySummary write_cell_libraries(const LibraryJob& job) {
         continue;
       }
       if (!fs::exists(path)) throw std::runtime_error("no cached result " + path.string());
-      arcs.push_back(arc_result_from_json(read_json(path), path.string()));
+      arcs.push_back(arc_result_from_json(read_json_file(path), path.string()));
       if (arcs.back().status != "ok")
         excluded.push_back(fmt::format("{} {}: {}", arc.name, arcs.back().status,
                                        arcs.back().error));
@@ -225,11 +216,11 @@ LibrarySummary write_cell_libraries(const LibraryJob& job) {
     std::vector<PinCap> pins;
     for (const auto& input : info.inputs) {
       fs::path path = folder / ("pin_" + input + ".json");
-      pins.push_back(pin_cap_from_json(read_json(path), path.string()));
+      pins.push_back(pin_cap_from_json(read_json_file(path), path.string()));
     }
 
     fs::path leakage_path = folder / "leakage.json";
-    auto leakage = leakage_from_json(read_json(leakage_path), leakage_path.string());
+    auto leakage = leakage_from_json(read_json_file(leakage_path), leakage_path.string());
 
     liberty::Header header = kit.header();
     header.library = liberty::cell_library_name(job.corner.name, cell);

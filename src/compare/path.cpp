@@ -3,6 +3,8 @@
 // ----------------------------------------------------------------------------
 #include "compare/path.h"
 
+#include "app/json_file.h"
+
 #include <algorithm>
 #include <cmath>
 #include <cstdlib>
@@ -48,14 +50,7 @@ void require_name(const std::string& name, const std::string& where) {
 }  // namespace
 
 PathSpec read_path_spec(const fs::path& file) {
-  std::ifstream in(file);
-  if (!in) throw std::runtime_error("cannot read " + file.string());
-  json root;
-  try {
-    in >> root;
-  } catch (const json::exception& error) {
-    throw std::runtime_error(fmt::format("{}: not JSON ({})", file.string(), error.what()));
-  }
+  json root = read_json_file(file);
   const std::string where = file.string();
 
   PathSpec spec;

@@ -10,6 +10,7 @@
 #include <nlohmann/json.hpp>
 
 #include "app/commands.h"
+#include "app/json_file.h"
 #include "spice/ngspice.h"
 
 namespace peel {
@@ -29,20 +30,9 @@ struct PublishOptions {
   std::string report;
 };
 
-json read_json(const std::string& path) {
-  std::ifstream in(path);
-  if (!in) throw std::runtime_error("cannot read " + path);
-  try {
-    json node;
-    in >> node;
-    return node;
-  } catch (const json::exception& error) {
-    throw std::runtime_error(fmt::format("{}: not JSON ({})", path, error.what()));
-  }
-}
 
 int run_publish(const PublishOptions& options) {
-  json compare = read_json(options.compare_json);
+  json compare = read_json_file(options.compare_json);
   if (!compare.contains("cells") || !compare.contains("corner") ||
       compare.at("corner") != options.corner)
     throw std::runtime_error(options.compare_json + ": not a comparison of " + options.corner);

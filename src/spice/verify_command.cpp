@@ -4,6 +4,7 @@
 #include <chrono>
 #include <iostream>
 #include <mutex>
+#include <sstream>
 
 #include <fmt/format.h>
 
@@ -20,6 +21,7 @@ namespace {
 struct VerifyOptions {
   std::vector<std::string> arc_files;
   std::string              corner;
+  std::string              report;
   int                      jobs = 0;
 };
 
@@ -59,6 +61,12 @@ int run_verify(const VerifyOptions& options) {
   }
   spice::run_pool(jobs, options.jobs > 0 ? options.jobs : spice::default_workers());
 
+  std::ostringstream text;
+  text << fmt::format("Verification, corner {}\n\nmade by: peel-arcs verify --corner {}",
+                      corner.name, corner.name);
+  for (const auto& file : options.arc_files) text << " " << file;
+  text << "\n\nThe output must pass 10% and 90% of the swing on both edges under the sensitising\n"
+          "state, and stay within 10% of its rail under the blocking state.\n\n";
   int failed = 0;
   for (const auto& item : items) {
     std::string verdict;
@@ -69,13 +77,14 @@ int run_verify(const VerifyOptions& options) {
       verdict = fmt::format("{}  {}", item.verdict.pass() ? "pass" : "FAIL", item.verdict.note);
       if (!item.verdict.pass()) ++failed;
     }
-    std::cout << fmt::format("verify {} {} {}: {}\n", corner.name, item.cell.cell, item.arc.name,
-                             verdict);
+    text << fmt::format("{} {}: {}\n", item.cell.cell, item.arc.name, verdict);
   }
   double seconds =
       std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
-  std::cout << fmt::format("verify: {} arcs, {} decks, {} failed, {:.1f} s\n", items.size(),
-                           items.size(), failed, seconds);
+  text << fmt::format("\n{} arcs, {} decks, {} failed, {:.0f} s\n", items.size(), items.size(),
+                      failed, seconds);
+  std::cout << text.str();
+  if (!options.report.empty()) spice::write_text(options.report, text.str());
   return failed ? 1 : 0;
 }
 
@@ -86,6 +95,7 @@ void add_verify_command(CLI::App& app, int& status) {
   auto* cmd = app.add_subcommand("verify", "check each arc toggles and is blocked in ngspice");
   cmd->add_option("arcs", options->arc_files, "arcs/CELL.json files")->required();
   cmd->add_option("--corner", options->corner, "kit corner")->required();
+  cmd->add_option("--report", options->report, "text report");
   cmd->add_option("-j,--jobs", options->jobs, "ngspice workers (default: cores)");
   cmd->callback([options, &status]() { status = run_verify(*options); });
 }

@@ -4,7 +4,9 @@
 KIT         ?= sky130A
 CELLS_ALL   := sky130_fd_sc_hd__a2bb2o_1 sky130_fd_sc_hd__mux2i_2 sky130_fd_sc_hd__fa_1 \
                sky130_fd_sc_hd__o311ai_4 sky130_fd_sc_hd__einvn_8 sky130_fd_sc_hd__xnor3_1
-CELLS       ?= sky130_fd_sc_hd__mux2i_2 sky130_fd_sc_hd__a2bb2o_1
+# einvn_8 waits for the three-state arcs
+CELLS       ?= sky130_fd_sc_hd__mux2i_2 sky130_fd_sc_hd__a2bb2o_1 sky130_fd_sc_hd__fa_1 \
+               sky130_fd_sc_hd__o311ai_4 sky130_fd_sc_hd__xnor3_1
 CORNERS     ?= tt_025C_1v80 ss_n40C_1v60
 # CI re-characterises this sample; the faulted cell is in it
 CI_CELLS    := sky130_fd_sc_hd__mux2i_2
@@ -51,9 +53,10 @@ discover: tool
 # Verification and characterisation
 # ----------------------------------------------------------------------------
 VERIFY_CORNER ?= tt_025C_1v80
+VERIFY_CELLS ?= $(CELLS)
 verify: discover
 	@mkdir -p reports
-	$(PEEL) verify $(foreach cell,$(CELLS),arcs/$(cell).json) --corner $(VERIFY_CORNER) -j $(JOBS) \
+	$(PEEL) verify $(foreach cell,$(VERIFY_CELLS),arcs/$(cell).json) --corner $(VERIFY_CORNER) -j $(JOBS) \
 	    --report reports/verify_$(VERIFY_CORNER).txt
 
 charz: discover
@@ -109,11 +112,12 @@ path:
 # the tt miss against the other model set of the kit, on the same netlists;
 # nothing from it is written to lib/
 STUDY_CORNER := tt_025C_1v80
+STUDY_CELLS  ?= sky130_fd_sc_hd__mux2i_2 sky130_fd_sc_hd__a2bb2o_1
 model-study: discover
-	$(PEEL) lib $(foreach cell,$(CELLS),--cell $(cell)) --corner $(STUDY_CORNER) \
+	$(PEEL) lib $(foreach cell,$(STUDY_CELLS),--cell $(cell)) --corner $(STUDY_CORNER) \
 	    --models ngspice -j $(JOBS)
 	$(PEEL) compare --kit $(call KIT_LIB,$(STUDY_CORNER)) \
-	    --lib $(foreach cell,$(CELLS),$(BUILD)/cand-ngspice/$(STUDY_CORNER)/$(cell).lib) \
+	    --lib $(foreach cell,$(STUDY_CELLS),$(BUILD)/cand-ngspice/$(STUDY_CORNER)/$(cell).lib) \
 	    --corner $(STUDY_CORNER) --report reports/model_study_$(STUDY_CORNER).txt \
 	    --json $(BUILD)/compare/model_study_$(STUDY_CORNER).json
 

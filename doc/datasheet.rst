@@ -82,10 +82,11 @@ corner's process. Delay and slew thresholds and ``slew_derate_from_library``
 come from the header of the kit Liberty of the same corner. No kit timing table
 is copied into the project.
 
-The six cells are listed below with the function that discovery gives and the
-number of arcs it finds. The default cells, mux2i_2 and a2bb2o_1, are
-characterised at ``tt_025C_1v80`` and ``ss_n40C_1v60``. The other four are
-extracted and discovered only.
+The six cells are listed below with the function that discovery gives, the
+number of arcs it finds, and whether a model of it is written. The five cells
+without a three-state output are characterised at ``tt_025C_1v80`` and
+``ss_n40C_1v60``, and einvn_8 is extracted and discovered only. A cell is
+written at a corner only where it passes the gates of section 8.
 
 .. list-table::
    :header-rows: 1
@@ -94,24 +95,24 @@ extracted and discovered only.
    * - Cell
      - Function as discovered
      - Arcs
-     - Characterised
+     - Written
    * - sky130_fd_sc_hd__a2bb2o_1
      - ``X = (!A1_N&!A2_N) | (B1&B2)``
      - 12
-     - yes
+     - ss
    * - sky130_fd_sc_hd__mux2i_2
      - ``Y = (!A0&!S) | (!A1&S)``
      - 6
-     - yes
+     - ss
    * - sky130_fd_sc_hd__fa_1
      - ``COUT = (A&B) | (A&CIN) | (B&CIN)``,
        ``SUM = (!A&!B&CIN) | (!A&B&!CIN) | (A&!B&!CIN) | (A&B&CIN)``
      - 18
-     - no
+     - no (kit median)
    * - sky130_fd_sc_hd__o311ai_4
      - ``Y = !B1 | !C1 | (!A1&!A2&!A3)``
      - 17
-     - no
+     - ss
    * - sky130_fd_sc_hd__einvn_8
      - ``Z = !A``, ``three_state = TE_B``
      - 5
@@ -119,7 +120,7 @@ extracted and discovered only.
    * - sky130_fd_sc_hd__xnor3_1
      - ``X = (!A&!B&!C) | (!A&B&C) | (A&!B&C) | (A&B&!C)``
      - 12
-     - no
+     - ss
 
 3 Extraction
 ============
@@ -518,7 +519,52 @@ must also equal the sum of the table values at each stage.
 
 The measured figures are in the reports named above, which each rerun of the
 command rewrites. In CI the kit median is run again on the committed libraries
-and written to ``build/ci/``.
+and written to ``build/ci/``. The medians of this release, from
+``make gates`` on the candidates of ``peel-arcs lib``, are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Cell
+     - ``ss_n40C_1v60``
+     - ``tt_025C_1v80``
+     - tt, ngspice models
+   * - sky130_fd_sc_hd__mux2i_2
+     - 6.0%, written
+     - 14.7%
+     - 6.8%
+   * - sky130_fd_sc_hd__a2bb2o_1
+     - 7.0%, written
+     - 14.2%
+     - 6.8%
+   * - sky130_fd_sc_hd__fa_1
+     - 12.5%
+     - TT_FA
+     - not run
+   * - sky130_fd_sc_hd__o311ai_4
+     - 6.8%, written
+     - TT_O311
+     - not run
+   * - sky130_fd_sc_hd__xnor3_1
+     - 7.4%, written
+     - TT_XNOR
+     - not run
+
+No cell passes at tt, so the tt corner is dropped whole and stands in
+``signoff/pending`` as ``peel_arcs:liberty:tt_025C_1v80/present``. The last
+column comes from ``make model-study``, which characterises the same extracted
+netlists with the kit's other model set (``libs.tech/ngspice``) and is never
+written as a model. Its medians of 6.8% show that the kit's tt tables track that
+model set, while the combined models that the project and signoff use read
+about 14% slow. fa_1 reads 12% to 20% fast in delay at ss, so it is left out
+there. At ss the last load, where the output slew reaches 1.5 ns, lies below the
+kit's largest loads, so about half of the kit's points fall outside the written
+tables and are counted apart (``outside`` in the report).
+
+The unseen-point run on the four written cells at ss (``make unseen``) made 564
+checks with none failed. The timed path at ss reads within 3.2% on both edges
+(``reports/timed_path_ss_n40C_1v60.txt``).
 
 9 Sign-off and CI
 =================
@@ -575,8 +621,8 @@ fails when a step fails.
      - ``make deps test``
      - a unit or shell test fails
    * - verify
-     - ``make verify``
-     - an arc of the default cells fails
+     - ``make verify`` on mux2i_2 and a2bb2o_1 at ``tt_025C_1v80``
+     - an arc fails
    * - kit_median
      - ``peel-arcs compare`` on ``lib/CORNER/*.lib``
      - a committed cell misses the bound
@@ -609,8 +655,10 @@ row. The rows fall into the groups below.
 
    * - Keys
      - Not built yet
-   * - ``peel_arcs:liberty:CELL/CORNER/present``
-     - characterisation of fa_1, o311ai_4, xnor3_1 and einvn_8
+   * - ``peel_arcs:liberty:CELL/CORNER/present``,
+       ``peel_arcs:liberty:CORNER/present``
+     - einvn_8 (three-state), fa_1 at ss (kit median), the tt corner (kit
+       median of every cell)
    * - ``threestate:arcs``, ``threestate:load_index``,
        ``threestate:output_capacitance``, ``threestate:verify_blocking``,
        ``threestate:input_capacitance``

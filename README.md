@@ -11,7 +11,9 @@ Two commands set up a machine of the project's kind (Debian 13 with the EDA tool
 | build everything and run the main job on the default cells and corners | `make deps all` |
 | pass the tests | `make deps test` |
 
-The main job extracts all six cells, discovers their arcs, verifies and characterises the default cells (`sky130_fd_sc_hd__mux2i_2`, `sky130_fd_sc_hd__a2bb2o_1`) at `tt_025C_1v80` and `ss_n40C_1v60`, applies the kit-median gate, writes the passing cells under `lib/CORNER/`, merges each corner into `build/lib/peel_arcs__CORNER.lib`, and runs the unseen-point and timed-path gates. `CELLS`, `CORNERS` and `JOBS` can be set on the make command line.
+The main job extracts all six cells, discovers their arcs, verifies and characterises the default cells at `tt_025C_1v80` and `ss_n40C_1v60`, applies the kit-median gate, writes the passing cells under `lib/CORNER/`, merges each corner into `build/lib/peel_arcs__CORNER.lib`, and runs the unseen-point and timed-path gates. The default cells are the five without a three-state output: `sky130_fd_sc_hd__mux2i_2`, `sky130_fd_sc_hd__a2bb2o_1`, `sky130_fd_sc_hd__fa_1`, `sky130_fd_sc_hd__o311ai_4` and `sky130_fd_sc_hd__xnor3_1`. On 8 cores the main job takes about two hours, most of it in the characterisation of fa_1 and o311ai_4. `CELLS`, `CORNERS` and `JOBS` can be set on the make command line.
+
+The written cells and corners, with the median error of each against the kit's tables, are listed in `reports/kit_median_CORNER.txt`. A cell or corner that misses a gate is left out and stands in `signoff/pending` with its measured figure.
 
 ## 2 Tools
 
@@ -42,6 +44,8 @@ The tool is one binary, `build/cmake/peel-arcs`, with the subcommands below.
 | `path --corner C` | written Liberty, netlists | OpenSTA against ngspice on a three-stage path |
 | `merge -o OUT LIB ...` | per-cell Liberty of one corner | one library per corner |
 
+`make model-study` characterises mux2i_2 and a2bb2o_1 at `tt_025C_1v80` with the kit's other model set (`libs.tech/ngspice`) into `build/cand-ngspice/` and compares them with the kit. It explains the tt miss and is never written as a model.
+
 ## 4 Continuous integration
 
-`.ci/run` runs the test command, verifies the default cells, re-checks the committed Liberty against the three accuracy gates, re-characterises the CI sample (`sky130_fd_sc_hd__mux2i_2`) at every written corner, prints `signoff/pending` and runs `signoff run signoff/peel_arcs.toml`. It fails unless the verdict is `SIGNOFF PASS` or `SIGNOFF OPEN`, and whenever an accuracy gate is missed by a written model. Each step prints its wall time.
+`.ci/run` runs the test command, verifies mux2i_2 and a2bb2o_1 at `tt_025C_1v80`, re-checks the committed Liberty against the three accuracy gates, re-characterises the CI sample (`sky130_fd_sc_hd__mux2i_2`) at every written corner, prints `signoff/pending` and runs `signoff run signoff/peel_arcs.toml`. It fails unless the verdict is `SIGNOFF PASS` or `SIGNOFF OPEN`, and whenever an accuracy gate is missed by a written model. Each step prints its wall time.

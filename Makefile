@@ -103,10 +103,13 @@ unseen:
 	            --report reports/unseen_$$corner.txt || exit 1; fi; \
 	done
 
+# fixed paths through the written cells
+PATHS := path3 path4
 path:
 	@for corner in $(CORNERS); do \
-	    if ls lib/$$corner/*.lib > /dev/null 2>&1; then \
-	        $(PEEL) path --corner $$corner --report reports/timed_path_$$corner.txt || exit 1; fi; \
+	    if ls lib/$$corner/*.lib > /dev/null 2>&1; then for name in $(PATHS); do \
+	        $(PEEL) path --corner $$corner --path tests/cases/paths/$$name.json \
+	            --report reports/timed_$${name}_$$corner.txt || exit 1; done; fi; \
 	done
 
 # the tt miss against the other model set of the kit, on the same netlists;

@@ -65,8 +65,8 @@ order of the table below on the default cells (``CELLS``) and corners
      - ``reports/unseen_C.txt``
    * - path
      - ``peel-arcs path --corner C``
-     - written Liberty, arcs, netlists, ``tests/cases/paths/path3.json``
-     - ``reports/timed_path_C.txt``
+     - written Liberty, arcs, netlists, ``tests/cases/paths/path3.json`` and ``path4.json``
+     - ``reports/timed_PATH_C.txt``
 
 Every simulation is a deck file and one ``ngspice -b`` call in its own run
 folder, with one thread per run. A pool of workers (``-j``, by default the core
@@ -496,9 +496,9 @@ listed below with the command that runs each and the report it writes.
      - ``reports/unseen_CORNER.txt``
    * - timed path
      - ``peel-arcs path`` (``make path``)
-     - path3, both input edges
+     - path3 and path4, both input edges
      - within 10% of ngspice
-     - ``reports/timed_path_CORNER.txt``
+     - ``reports/timed_PATH_CORNER.txt``
 
 The kit median interpolates each written table at the kit's index points. A kit
 timing group without ``when`` is compared with the pointwise worst of the
@@ -511,11 +511,15 @@ each cell at or under the bound into ``lib/CORNER/`` and writes a
 cell to ``build/gates/CORNER.rows``. Arcs left out of a written cell get rows
 of their own.
 
-The timed path is mux2i_2 (A0 to Y), a2bb2o_1 (A1_N to X) and mux2i_2 (A0 to
-Y), driven by a 100 ps slew into 10 fF. OpenSTA times it on the written
-Liberty with every arc other than the one whose ``when`` holds disabled, and
-ngspice simulates the same path on the extracted netlists. The OpenSTA delay
-must also equal the sum of the table values at each stage.
+Two fixed paths are timed. path3 is mux2i_2 (A0 to Y), a2bb2o_1 (A1_N to X)
+and mux2i_2 (A0 to Y), driven by a 100 ps slew into 10 fF. path4 is o311ai_4
+(A1 to Y), xnor3_1 (A to X), mux2i_2 (A1 to Y) and a2bb2o_1 (B1 to X), driven
+by a 200 ps slew into 5 fF. OpenSTA times each on the written Liberty with
+every arc other than the one whose ``when`` holds disabled, and ngspice
+simulates the same path on the extracted netlists. The OpenSTA delay must also
+equal the sum of the table values at each stage. A path whose cell is not
+written at a corner fails at that corner, so both paths need all four written
+cells.
 
 The measured figures are in the reports named above, which each rerun of the
 command rewrites. In CI the kit median is run again on the committed libraries
@@ -562,9 +566,10 @@ there. At ss the last load, where the output slew reaches 1.5 ns, lies below the
 kit's largest loads, so about half of the kit's points fall outside the written
 tables and are counted apart (``outside`` in the report).
 
-The unseen-point run on the four written cells at ss (``make unseen``) made 564
-checks with none failed. The timed path at ss reads within 3.2% on both edges
-(``reports/timed_path_ss_n40C_1v60.txt``).
+The unseen-point run on the four written cells at ss (``peel-arcs unseen``) made
+564 checks with none failed. At ss, path3 reads −3.2% rise and +1.3% fall, and
+path4 −3.4% rise and +0.4% fall (``make path``, ``reports/timed_path3_ss_n40C_1v60.txt`` and
+``reports/timed_path4_ss_n40C_1v60.txt``).
 
 9 Sign-off and CI
 =================

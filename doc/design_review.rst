@@ -92,7 +92,9 @@ part stands in ``signoff/pending`` under the key given.
        failing. The faulted cell, mux2i_2, is the CI sample, and
        ``make fault-when`` rewrites its Liberty from the cache.
      - ``[[fault]]`` entry ``inverted_when`` in ``signoff run``
-     - closed by ``signoff run`` with the ``[[fault]]`` entry
+     - closed by the ``signoff run`` of this release, whose ``faults`` check
+       passed 1 of 1 (the faulted copy fails
+       ``liberty:sky130_fd_sc_hd__mux2i_2/ss_n40C_1v60``)
    * - DR-7
      - ``[[rebuilt]]`` cannot compare a partial rebuild
      - A merged corner file of six cells never equals a rebuild of one cell.
@@ -100,8 +102,9 @@ part stands in ``signoff/pending`` under the key given.
      - Commit each cell and corner as its own whole library under
        ``lib/CORNER/``, and merge corner files for users only.
      - ``signoff run`` with ``[[rebuilt]]`` on mux2i_2
-     - closed by ``signoff run`` with ``[[rebuilt]]`` after CI's
-       rebuild_sample step
+     - closed by the ``signoff run`` of this release, whose ``rebuilt``
+       check passed 1 of 1 on mux2i_2 at ``ss_n40C_1v60`` after
+       ``make rebuild-sample``
    * - DR-8
      - One ngspice call per simulation breaks CI's time
      - Verify, playback and spread as single calls make 559 model loads,

@@ -163,7 +163,8 @@ bool run_path(const PathOptions& options) {
 
   std::ostringstream text;
   text << fmt::format("timed path {} at {}\n", spec.name, options.corner);
-  text << fmt::format("made by: peel-arcs path --corner {}\n", options.corner);
+  text << fmt::format("made by: peel-arcs path --corner {} --path {}\n", options.corner,
+                      spec.file.string());
   text << fmt::format("slew {} ns, load {} pF, limit {:.0f}%\n", spec.slew, spec.load,
                       100.0 * compare::path_limit);
   text << "libraries:";

@@ -544,15 +544,15 @@ and written to ``build/ci/``. The medians of this release, from
      - 6.8%
    * - sky130_fd_sc_hd__fa_1
      - 12.5%
-     - TT_FA
+     - 14.5%
      - not run
    * - sky130_fd_sc_hd__o311ai_4
      - 6.8%, written
-     - TT_O311
+     - 15.4%
      - not run
    * - sky130_fd_sc_hd__xnor3_1
      - 7.4%, written
-     - TT_XNOR
+     - 12.7%
      - not run
 
 No cell passes at tt, so the tt corner is dropped whole and stands in
@@ -561,7 +561,7 @@ column comes from ``make model-study``, which characterises the same extracted
 netlists with the kit's other model set (``libs.tech/ngspice``) and is never
 written as a model. Its medians of 6.8% show that the kit's tt tables track that
 model set, while the combined models that the project and signoff use read
-about 14% slow. fa_1 reads 12% to 20% fast in delay at ss, so it is left out
+13% to 15% away. fa_1 reads 12% to 20% fast in delay at ss, so it is left out
 there. At ss the last load, where the output slew reaches 1.5 ns, lies below the
 kit's largest loads, so about half of the kit's points fall outside the written
 tables and are counted apart (``outside`` in the report).

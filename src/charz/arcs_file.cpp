@@ -31,13 +31,7 @@ namespace {
 
 template <typename T>
 T field(const json& node, const char* key, const std::string& where) {
-  if (!node.is_object() || !node.contains(key))
-    throw std::runtime_error(fmt::format("{}: missing '{}'", where, key));
-  try {
-    return node.at(key).get<T>();
-  } catch (const json::exception&) {
-    throw std::runtime_error(fmt::format("{}: '{}' has the wrong type", where, key));
-  }
+  return json_field<T>(node, key, where);
 }
 
 std::map<std::string, int> state(const json& node, const std::string& where) {

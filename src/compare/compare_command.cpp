@@ -1,6 +1,7 @@
 // ----------------------------------------------------------------------------
 // compare_command.cpp : compare subcommand
 // ----------------------------------------------------------------------------
+#include <cstdlib>
 #include <exception>
 #include <filesystem>
 #include <fstream>
@@ -33,8 +34,17 @@ void write_text(const std::string& path, const std::string& text) {
   if (!out) throw std::runtime_error("cannot write " + path);
 }
 
+// the kit's folder as $PDK_ROOT, so that a report names no machine path
+std::string portable(const std::string& path) {
+  const char* root = std::getenv("PDK_ROOT");
+  if (!root || !*root) return path;
+  std::string prefix = std::string(root);
+  if (path.compare(0, prefix.size(), prefix) == 0) return "$PDK_ROOT" + path.substr(prefix.size());
+  return path;
+}
+
 std::string command_line(const CompareOptions& options) {
-  std::string line = "peel-arcs compare --kit " + options.kit + " --lib";
+  std::string line = "peel-arcs compare --kit " + portable(options.kit) + " --lib";
   for (const std::string& library : options.libraries) line += " " + library;
   line += " --corner " + options.corner + " --report " + options.report + " --json " + options.json;
   if (!options.png.empty()) line += " --png " + options.png;
@@ -49,7 +59,8 @@ void run_compare(const CompareOptions& options) {
   for (const std::string& path : options.libraries) ours.push_back(liberty::Library::read_file(path));
 
   compare::Comparison comparison = compare::compare_libraries(kit, ours, options.corner, bound);
-  compare::Sources sources{command_line(options), options.kit, options.libraries, options.limit_file};
+  compare::Sources sources{command_line(options), portable(options.kit), options.libraries,
+                           options.limit_file};
   write_text(options.report, compare::text_report(comparison, sources));
   write_text(options.json, compare::json_report(comparison, sources).dump(2) + "\n");
   if (!options.png.empty())

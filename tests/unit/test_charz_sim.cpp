@@ -15,7 +15,7 @@
 #include <fmt/format.h>
 #include <gtest/gtest.h>
 
-#include "scratch.h"
+#include "test_support.h"
 #include <nlohmann/json.hpp>
 
 #include "charz/arcs_file.h"
@@ -53,15 +53,7 @@ ArcInfo find_arc(const CellInfo& cell, const std::string& related, const std::st
       fmt::format("{}: no arc {} -> {} for that side state", cell.cell, related, pin));
 }
 
-Thresholds kit_like_thresholds() {
-  Thresholds thresholds;
-  thresholds.pct.input_rise = thresholds.pct.input_fall = 50.0;
-  thresholds.pct.output_rise = thresholds.pct.output_fall = 50.0;
-  thresholds.pct.slew_lower_rise = thresholds.pct.slew_lower_fall = 20.0;
-  thresholds.pct.slew_upper_rise = thresholds.pct.slew_upper_fall = 80.0;
-  thresholds.slew_derate = 1.0;
-  return thresholds;
-}
+using peel::testing::kit_like_thresholds;
 
 std::vector<Figures> sweep_of(double rise_near, double rise_far, double fall_near,
                               double fall_far) {

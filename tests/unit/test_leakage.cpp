@@ -7,7 +7,7 @@
 #include <gtest/gtest.h>
 #include <nlohmann/json.hpp>
 
-#include "scratch.h"
+#include "test_support.h"
 
 #include "charz/leakage.h"
 

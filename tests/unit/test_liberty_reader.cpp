@@ -5,6 +5,7 @@
 
 #include <chrono>
 #include <cstdlib>
+#include <stdexcept>
 #include <string>
 
 #include "liberty/reader.h"
@@ -18,7 +19,8 @@ const std::string fixture = std::string(PEEL_ROOT) + "/tests/fixtures/liberty/sk
 
 std::string kit_path(const std::string& corner) {
   const char* root = std::getenv("PDK_ROOT");
-  return std::string(root ? root : "/opt/pdk") + "/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__" + corner + ".lib";
+  if (!root || !*root) throw std::runtime_error("PDK_ROOT is not set");
+  return std::string(root) + "/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__" + corner + ".lib";
 }
 
 // line of the error, or 0 when nothing was thrown

@@ -3,6 +3,7 @@
 // ----------------------------------------------------------------------------
 #include <cstdlib>
 #include <sstream>
+#include <stdexcept>
 #include <string>
 
 #include <gtest/gtest.h>
@@ -18,7 +19,8 @@ const std::string kCases = kRoot + "/tests/cases/netlists/";
 
 std::string kit_cdl() {
   const char* pdk = std::getenv("PDK_ROOT");
-  return std::string(pdk ? pdk : "/opt/pdk") +
+  if (!pdk || !*pdk) throw std::runtime_error("PDK_ROOT is not set");
+  return std::string(pdk) +
          "/sky130A/libs.ref/sky130_fd_sc_hd/cdl/sky130_fd_sc_hd.cdl";
 }
 

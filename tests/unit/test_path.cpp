@@ -187,7 +187,7 @@ TEST(PathArcs, OpenOrBlockingSideThrows) {
 // ngspice deck
 // ----------------------------------------------------------------------------
 TEST(PathDeck, ChainNodesAndSideLevels) {
-  if (!std::getenv("PDK_ROOT")) setenv("PDK_ROOT", "/opt/pdk", 0);
+  ASSERT_NE(std::getenv("PDK_ROOT"), nullptr) << "PDK_ROOT is not set";
   auto spec = compare::read_path_spec(path_file);
   auto cells = path_cells(spec);
   auto arcs = compare::path_arcs(spec, cells);

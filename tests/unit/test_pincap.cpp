@@ -11,7 +11,7 @@
 
 #include <gtest/gtest.h>
 
-#include "scratch.h"
+#include "test_support.h"
 #include <nlohmann/json.hpp>
 
 #include "charz/pincap.h"
@@ -36,15 +36,7 @@ CellInfo rc_cell() {
   return cell;
 }
 
-Thresholds kit_like_thresholds() {
-  Thresholds thresholds;
-  thresholds.pct.input_rise = thresholds.pct.input_fall = 50.0;
-  thresholds.pct.output_rise = thresholds.pct.output_fall = 50.0;
-  thresholds.pct.slew_lower_rise = thresholds.pct.slew_lower_fall = 20.0;
-  thresholds.pct.slew_upper_rise = thresholds.pct.slew_upper_fall = 80.0;
-  thresholds.slew_derate = 1.0;
-  return thresholds;
-}
+using peel::testing::kit_like_thresholds;
 
 StateCharge charge(bool sensitising, double rise, double fall) {
   StateCharge state;

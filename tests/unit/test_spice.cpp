@@ -11,7 +11,7 @@
 
 #include <gtest/gtest.h>
 
-#include "scratch.h"
+#include "test_support.h"
 
 #include "spice/ngspice.h"
 

@@ -1,5 +1,5 @@
 // ----------------------------------------------------------------------------
-// scratch.h : temp folder per test, removed on exit
+// test_support.h : temp folders and kit-like thresholds
 // ----------------------------------------------------------------------------
 #pragma once
 
@@ -9,6 +9,8 @@
 #include <stdexcept>
 #include <string>
 #include <system_error>
+
+#include "charz/arc_sim.h"
 
 namespace peel::testing {
 
@@ -31,5 +33,16 @@ class Scratch {
  private:
   std::filesystem::path path_;
 };
+
+// thresholds of the kit's headers: 50% delays, 20-80% slews, derate 1
+inline peel::charz::Thresholds kit_like_thresholds() {
+  peel::charz::Thresholds thresholds;
+  thresholds.pct.input_rise = thresholds.pct.input_fall = 50.0;
+  thresholds.pct.output_rise = thresholds.pct.output_fall = 50.0;
+  thresholds.pct.slew_lower_rise = thresholds.pct.slew_lower_fall = 20.0;
+  thresholds.pct.slew_upper_rise = thresholds.pct.slew_upper_fall = 80.0;
+  thresholds.slew_derate = 1.0;
+  return thresholds;
+}
 
 }  // namespace peel::testing

@@ -307,7 +307,7 @@ and delay at its load. The window rules are given below.
 
 The step follows the output edge rather than the input ramp, because ngspice
 places breakpoints at the ramp corners. A step tied to the input ramp over the
-whole window costs about ten times the run time.
+whole window costs several times the run time.
 
 Every deck sets its integration method and tolerances explicitly. The values
 are listed per deck in the table below.
@@ -509,7 +509,8 @@ left out of the median, as are kit values of exactly zero. The bound is
 each cell at or under the bound into ``lib/CORNER/`` and writes a
 ``peel_arcs:liberty:CELL/CORNER/present`` row with its median for every other
 cell to ``build/gates/CORNER.rows``. Arcs left out of a written cell get rows
-of their own.
+of their own. ``make pending-check``, part of the main job, fails when a row of
+``build/gates/`` is missing from ``signoff/pending``.
 
 Two fixed paths are timed. path3 is mux2i_2 (A0 to Y), a2bb2o_1 (A1_N to X)
 and mux2i_2 (A0 to Y), driven by a 100 ps slew into 10 fF. path4 is o311ai_4

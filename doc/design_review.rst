@@ -114,9 +114,11 @@ part stands in ``signoff/pending`` under the key given.
        for characterisation, stepped decks for playback and spread, fault
        runs narrowed to one cell.
      - CI's wall time per step
-     - closed for verify and characterisation by CI's step times; open:
-       playback and spread not built yet, on signoff/pending as
-       ``reduce:netlist`` and ``spread:collocation``
+     - closed for verify and characterisation: a clean-clone ``.ci/run`` of
+       this release on 8 cores took 148 s for tests, 34 s for verify (18
+       decks), 82 s for unseen points, 128 s for the rebuilt sample and 88 s
+       for ``signoff run``; open: playback and spread not built yet, on
+       signoff/pending as ``reduce:netlist`` and ``spread:collocation``
    * - DR-9
      - Simulator defaults miss at 5 ps
      - With no maximum step and one 16 ns window, fa_1 CIN->COUT at 5 ps and
@@ -214,3 +216,18 @@ that the parts are built to them.
        sensitising states with every output loaded and averaged per edge,
        and non-switching states are kept as the low end. einvn_8's part waits
        for the three-state work (``threestate:input_capacitance``).
+
+3 Risk R1, the kit median
+=========================
+
+The architecture's risk R1 expected the tt corner to miss the kit median with
+the combined models. The runs of this release confirm it. At
+``tt_025C_1v80`` every characterised cell reads 12.7% to 15.4%
+(``reports/kit_median_tt_025C_1v80.txt``), so the corner is left out whole.
+``make model-study`` characterised mux2i_2 and a2bb2o_1 on the same extracted
+netlists with the kit's ngspice model set and read 6.8% for both
+(``reports/model_study_tt_025C_1v80.txt``), so the miss comes from the model
+set that the kit's tables track, not from the netlists or the method. At
+``ss_n40C_1v60`` mux2i_2, a2bb2o_1, o311ai_4 and xnor3_1 pass (6.0% to 7.4%)
+and fa_1 misses at 12.5% (``reports/kit_median_ss_n40C_1v60.txt``). The bound
+was not eased, and the misses stand on ``signoff/pending`` with their medians.

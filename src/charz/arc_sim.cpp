@@ -48,7 +48,7 @@ Window window_for(const Point& point, const SlewModel& model, const Thresholds& 
   window.stop = window.t2 + ramp + settle;
 
   // ramp corners are breakpoints, so the ceiling follows the output edge;
-  // a ceiling tied to the input ramp over the whole window costs 10x in run time
+  // a ceiling tied to the input ramp over the whole window costs several times the run time
   window.step = std::max(1e-4, output_slew / 40.0);
   return window;
 }

@@ -226,8 +226,8 @@ the combined models. The runs of this release confirm it. At
 (``reports/kit_median_tt_025C_1v80.txt``), so the corner is left out whole.
 ``make model-study`` characterised mux2i_2 and a2bb2o_1 on the same extracted
 netlists with the kit's ngspice model set and read 6.8% for both
-(``reports/model_study_tt_025C_1v80.txt``), so the miss comes from the model
-set that the kit's tables track, not from the netlists or the method. At
+(``reports/model_study_tt_025C_1v80.txt``), so the miss follows the model
+set that the kit's tables track rather than the netlists or the method. At
 ``ss_n40C_1v60`` mux2i_2, a2bb2o_1, o311ai_4 and xnor3_1 pass (6.0% to 7.4%)
 and fa_1 misses at 12.5% (``reports/kit_median_ss_n40C_1v60.txt``). The bound
 was not eased, and the misses stand on ``signoff/pending`` with their medians.

@@ -403,9 +403,8 @@ loaded by 5 fF. The pin is measured in each sensitising state of its arcs, and
 rise and fall are averaged over those states. ``rise_capacitance`` and
 ``fall_capacitance`` are written with ``capacitance`` as their mean. Each window
 runs until the cell settles (2 ns after each ramp), so rise and fall charge are
-equal up to leakage. States that switch no output are measured too, and
-``rise_capacitance_range`` and ``fall_capacitance_range`` give the lowest and
-highest value over every state measured.
+equal up to leakage. States that switch no output are measured too and cached
+as the low end of the range, which is not written yet.
 
 The test ``PinCap.CapacitorAndResistorByHand`` runs the deck on a pin with
 5 fF and 200 kOhm to ground at a 0.6 ns slew. The resistor adds charge over the
@@ -460,8 +459,7 @@ the committed file. The contents are listed below.
      - VPWR, VGND, VPB, VNB
    * - ``function``, ``three_state``
      - discovery
-   * - pin ``capacitance``, ``rise_capacitance``, ``fall_capacitance``,
-       ``rise_capacitance_range``, ``fall_capacitance_range``
+   * - pin ``capacitance``, ``rise_capacitance``, ``fall_capacitance``
      - section 6.4
    * - ``max_capacitance``
      - last load of the first sweep
@@ -672,9 +670,9 @@ row. The rows fall into the groups below.
        ``threestate:input_capacitance``
      - einvn_8 three-state arcs, load index by total net capacitance, C_Z,
        verification by current and A capacitance with the output enabled
-   * - ``liberty:internal_power``, ``energy:exact_bound``,
-       ``capacitance:exact_bound``
-     - internal power and the project's own bounds on energy and capacitance
+   * - ``liberty:internal_power``, ``liberty:capacitance_range``,
+       ``energy:exact_bound``, ``capacitance:exact_bound``
+     - internal power, capacitance ranges and the project's own bounds on them
    * - ``basis:cells``, ``mapping:yosys``
      - basis cells and Yosys mapping
    * - ``reduce:moments``, ``reduce:netlist``, ``reduce:wiring_share``

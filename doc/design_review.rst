@@ -214,8 +214,7 @@ that the parts are built to them.
        einvn_8's A has only a disabled one.
      - fixed for the characterised cells. Capacitance is measured in the
        sensitising states with every output loaded and averaged per edge,
-       and the non-switching states set the low end of the written
-       ``rise_capacitance_range`` and ``fall_capacitance_range``. einvn_8's part waits
+       and non-switching states are kept as the low end. einvn_8's part waits
        for the three-state work (``threestate:input_capacitance``).
 
 3 Risk R1, the kit median

@@ -155,8 +155,6 @@ liberty::Cell assemble_cell(const CellInfo& info, double area,
     pin.capacitance = cap.capacitance;
     pin.rise_capacitance = cap.rise;
     pin.fall_capacitance = cap.fall;
-    pin.rise_capacitance_range = std::make_pair(cap.rise_low, cap.rise_high);
-    pin.fall_capacitance_range = std::make_pair(cap.fall_low, cap.fall_high);
     cell.pins.push_back(pin);
   }
 

@@ -5,7 +5,6 @@
 #include <map>
 #include <optional>
 #include <string>
-#include <utility>
 #include <vector>
 
 namespace peel::liberty {
@@ -54,9 +53,6 @@ struct Pin {
   std::optional<double> capacitance;
   std::optional<double> rise_capacitance;
   std::optional<double> fall_capacitance;
-  // low and high over the states measured
-  std::optional<std::pair<double, double>> rise_capacitance_range;
-  std::optional<std::pair<double, double>> fall_capacitance_range;
   std::string function;
   std::string three_state;
   std::optional<double> max_transition;

@@ -592,17 +592,6 @@ Cell Library::convert_cell(const Group& group) const {
     if (!attribute) return std::nullopt;
     return number(*attribute);
   };
-  auto optional_range = [&](const Group& owner,
-                            const std::string& key) -> std::optional<std::pair<double, double>> {
-    const Attribute* attribute = owner.find(key);
-    if (!attribute) return std::nullopt;
-    double low = 0, high = 0;
-    if (!attribute->complex || attribute->values.size() != 2 ||
-        !parse_double(attribute->values[0], low) || !parse_double(attribute->values[1], high) ||
-        low > high)
-      throw LibertyError(file_, attribute->line, key + " is not a (low, high) pair");
-    return std::make_pair(low, high);
-  };
   auto optional_table = [&](const Group& owner, const std::string& key) -> std::optional<Table> {
     std::vector<const Group*> found = owner.children(key);
     if (found.empty()) return std::nullopt;
@@ -618,8 +607,6 @@ Cell Library::convert_cell(const Group& group) const {
     pin.capacitance = optional_number(*pin_group, "capacitance");
     pin.rise_capacitance = optional_number(*pin_group, "rise_capacitance");
     pin.fall_capacitance = optional_number(*pin_group, "fall_capacitance");
-    pin.rise_capacitance_range = optional_range(*pin_group, "rise_capacitance_range");
-    pin.fall_capacitance_range = optional_range(*pin_group, "fall_capacitance_range");
     pin.function = text(*pin_group, "function");
     pin.three_state = text(*pin_group, "three_state");
     pin.max_transition = optional_number(*pin_group, "max_transition");

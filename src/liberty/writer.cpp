@@ -249,12 +249,6 @@ void write_cell(Text& out, const Cell& cell) {
     if (pin.capacitance) out.attribute(3, "capacitance", format_number(*pin.capacitance));
     if (pin.rise_capacitance) out.attribute(3, "rise_capacitance", format_number(*pin.rise_capacitance));
     if (pin.fall_capacitance) out.attribute(3, "fall_capacitance", format_number(*pin.fall_capacitance));
-    if (pin.rise_capacitance_range)
-      out.line(3, "rise_capacitance_range (" + format_number(pin.rise_capacitance_range->first) +
-                      ", " + format_number(pin.rise_capacitance_range->second) + ");");
-    if (pin.fall_capacitance_range)
-      out.line(3, "fall_capacitance_range (" + format_number(pin.fall_capacitance_range->first) +
-                      ", " + format_number(pin.fall_capacitance_range->second) + ");");
     if (!pin.function.empty()) out.attribute(3, "function", quote(pin.function));
     if (!pin.three_state.empty()) out.attribute(3, "three_state", quote(pin.three_state));
     if (pin.max_transition) out.attribute(3, "max_transition", format_number(*pin.max_transition));

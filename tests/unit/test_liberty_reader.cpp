@@ -224,36 +224,6 @@ TEST(LibertyReader, BadTablesThrowWithTheirLine) {
   EXPECT_THROW(Library::read_text(short_row, "table.lib").cell("c"), LibertyError);
 }
 
-TEST(LibertyReader, CapacitanceRangeReadAndChecked) {
-  const std::string text =
-      "library (x) {\n"
-      "  cell (c) {\n"
-      "    area : 1;\n"
-      "    pin (A) {\n"
-      "      direction : input;\n"
-      "      rise_capacitance_range (0.001, 0.002);\n"
-      "    }\n"
-      "  }\n"
-      "}\n";
-  auto cell = Library::read_text(text, "range.lib").cell("c");
-  ASSERT_TRUE(cell.pins.at(0).rise_capacitance_range.has_value());
-  EXPECT_DOUBLE_EQ(cell.pins.at(0).rise_capacitance_range->first, 0.001);
-  EXPECT_DOUBLE_EQ(cell.pins.at(0).rise_capacitance_range->second, 0.002);
-  EXPECT_FALSE(cell.pins.at(0).fall_capacitance_range.has_value());
-
-  // low above high, one value, a word: each names its line
-  for (const char* bad : {"(0.003, 0.002)", "(0.001)", "(0.001, x)"}) {
-    std::string garbled = text;
-    garbled.replace(garbled.find("(0.001, 0.002)"), 14, bad);
-    try {
-      Library::read_text(garbled, "range.lib").cell("c");
-      FAIL() << "range " << bad << " was read";
-    } catch (const LibertyError& error) {
-      EXPECT_EQ(error.line(), 6) << bad;
-    }
-  }
-}
-
 TEST(LibertyReader, MissingHeaderFactThrows) {
   Library library = Library::read_text("library (bare) {\n  time_unit : \"1ns\";\n}\n", "bare.lib");
   EXPECT_DOUBLE_EQ(library.time_unit_ns(), 1.0);

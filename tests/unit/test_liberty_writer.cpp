@@ -47,11 +47,8 @@ lib::Cell sample_cell(const std::string& name) {
   cell.area = 3.7536;
   cell.leakage_power = {{0.0012, "!A&B"}, {0.0034, "A&B"}};
 
-  lib::Pin a{"A",          "input",      0.0017,      0.00175, 0.00165,
-             std::make_pair(0.0016, 0.0018), std::make_pair(0.0015, 0.0017),
-             "",           "",           1.5,         std::nullopt, {}, {}};
-  lib::Pin b{"B", "input", 0.0018, 0.0019, 0.0017, std::nullopt, std::nullopt,
-             "",  "",      1.5,    std::nullopt,   {}, {}};
+  lib::Pin a{"A", "input", 0.0017, 0.00175, 0.00165, "", "", 1.5, std::nullopt, {}, {}};
+  lib::Pin b{"B", "input", 0.0018, 0.0019, 0.0017, "", "", 1.5, std::nullopt, {}, {}};
   lib::Pin y;
   y.name = "Y";
   y.direction = "output";
@@ -152,8 +149,6 @@ TEST(LibertyWriter, RoundTrip) {
     EXPECT_EQ(pin.direction, written.direction);
     EXPECT_EQ(pin.capacitance, written.capacitance);
     EXPECT_EQ(pin.rise_capacitance, written.rise_capacitance);
-    EXPECT_EQ(pin.rise_capacitance_range, written.rise_capacitance_range);
-    EXPECT_EQ(pin.fall_capacitance_range, written.fall_capacitance_range);
     EXPECT_EQ(pin.fall_capacitance, written.fall_capacitance);
     EXPECT_EQ(pin.function, written.function);
     EXPECT_EQ(pin.max_transition, written.max_transition);

@@ -6,6 +6,7 @@
 #include <algorithm>
 #include <iostream>
 #include <mutex>
+#include <optional>
 #include <stdexcept>
 
 #include <fmt/format.h>
@@ -18,35 +19,39 @@ namespace peel::charz {
 
 namespace fs = std::filesystem;
 
+namespace {
+
+// line through the first and last load at the largest slew
+void fit_row(const liberty::Table& table, double& intercept, double& slope) {
+  if (table.index_2.size() < 2 || table.values.empty())
+    throw std::runtime_error("written table has fewer than two loads");
+  const auto& row = table.values.back();
+  double span = table.index_2.back() - table.index_2.front();
+  slope = (row.back() - row.front()) / span;
+  intercept = row.front() - slope * table.index_2.front();
+}
+
+// the larger intercept and slope of the two edges' tables
+void fit_edges(const std::optional<liberty::Table>& rise, const std::optional<liberty::Table>& fall,
+               const char* kind, double& intercept, double& slope) {
+  if (!rise || !fall)
+    throw std::runtime_error(std::string("written timing group lacks a ") + kind + " table");
+  double rise_intercept = 0.0, rise_slope = 0.0, fall_intercept = 0.0, fall_slope = 0.0;
+  fit_row(*rise, rise_intercept, rise_slope);
+  fit_row(*fall, fall_intercept, fall_slope);
+  intercept = std::max(rise_intercept, fall_intercept);
+  slope = std::max(rise_slope, fall_slope);
+}
+
+}  // namespace
+
 SlewModel model_from_timing(const liberty::Timing& timing) {
   SlewModel model;
   model.known = true;
-  bool first = true;
-  auto fit = [](const liberty::Table& table, double& intercept, double& slope) {
-    if (table.index_2.size() < 2 || table.values.empty())
-      throw std::runtime_error("written table has fewer than two loads");
-    const auto& row = table.values.back();
-    double span = table.index_2.back() - table.index_2.front();
-    slope = (row.back() - row.front()) / span;
-    intercept = row.front() - slope * table.index_2.front();
-  };
-  for (const auto* table : {&timing.rise_transition, &timing.fall_transition}) {
-    if (!*table) throw std::runtime_error("written timing group lacks a transition table");
-    double intercept = 0.0, slope = 0.0;
-    fit(**table, intercept, slope);
-    model.intercept = first ? intercept : std::max(model.intercept, intercept);
-    model.slope = first ? slope : std::max(model.slope, slope);
-    first = false;
-  }
-  first = true;
-  for (const auto* table : {&timing.cell_rise, &timing.cell_fall}) {
-    if (!*table) throw std::runtime_error("written timing group lacks a delay table");
-    double intercept = 0.0, slope = 0.0;
-    fit(**table, intercept, slope);
-    model.delay_intercept = first ? intercept : std::max(model.delay_intercept, intercept);
-    model.delay_slope = first ? slope : std::max(model.delay_slope, slope);
-    first = false;
-  }
+  fit_edges(timing.rise_transition, timing.fall_transition, "transition", model.intercept,
+            model.slope);
+  fit_edges(timing.cell_rise, timing.cell_fall, "delay", model.delay_intercept,
+            model.delay_slope);
   return model;
 }
 

@@ -2,6 +2,7 @@
 // arc_sim.cpp : arc transients over grid points
 // ----------------------------------------------------------------------------
 #include "charz/arc_sim.h"
+#include "spice/cell_deck.h"
 
 #include <algorithm>
 #include <cmath>
@@ -14,14 +15,6 @@ namespace peel::charz {
 
 namespace fs = std::filesystem;
 using spice::spice_number;
-
-double Thresholds::ramp_per_slew() const {
-  double span_rise = (pct.slew_upper_rise - pct.slew_lower_rise) / 100.0;
-  double span_fall = (pct.slew_upper_fall - pct.slew_lower_fall) / 100.0;
-  if (!(span_rise > 0.0) || std::fabs(span_rise - span_fall) > 1e-9)
-    throw std::runtime_error("slew thresholds differ between edges or are empty");
-  return slew_derate / span_rise;
-}
 
 // ----------------------------------------------------------------------------
 // Window
@@ -56,80 +49,6 @@ Window window_for(const Point& point, const SlewModel& model, const Thresholds& 
 // ----------------------------------------------------------------------------
 // Deck text
 // ----------------------------------------------------------------------------
-std::string port_list(const CellInfo& cell) {
-  std::string text;
-  for (const auto& port : cell.ports) text += (text.empty() ? "" : " ") + port.name;
-  return text;
-}
-
-std::string supply_lines(const CellInfo& cell) {
-  std::string text;
-  for (const auto& port : cell.ports) {
-    if (port.role == "power" || port.role == "nwell_bias")
-      text += fmt::format("v_{0} {0} 0 {{vdd}}\n", port.name);
-    else if (port.role == "ground" || port.role == "substrate_bias")
-      text += fmt::format("v_{0} {0} 0 0\n", port.name);
-  }
-  return text;
-}
-
-namespace {
-
-// level of every input but `skip`, in input order; an open input throws
-std::vector<std::pair<std::string, int>> state_levels(const CellInfo& cell,
-                                                      const std::map<std::string, int>& state,
-                                                      const std::string& skip) {
-  std::vector<std::pair<std::string, int>> levels;
-  for (const auto& input : cell.inputs) {
-    if (input == skip) continue;
-    auto found = state.find(input);
-    if (found == state.end())
-      throw std::runtime_error(fmt::format("{}: state leaves input {} open", cell.cell, input));
-    levels.emplace_back(input, found->second);
-  }
-  return levels;
-}
-
-}  // namespace
-
-std::string side_lines(const CellInfo& cell, const std::map<std::string, int>& state,
-                       const std::string& skip) {
-  std::string text;
-  for (const auto& [input, level] : state_levels(cell, state, skip))
-    text += fmt::format("v_{0} {0} 0 {1}\n", input, level ? "{vdd}" : "0");
-  return text;
-}
-
-std::map<std::string, std::string> cell_deck_keys(const CellInfo& cell,
-                                                  const spice::Corner& corner,
-                                                  const fs::path& netlist) {
-  return {{"CELL", cell.cell},
-          {"CORNER", corner.name},
-          {"MODELS", spice::models_line(corner)},
-          {"NETLIST", netlist.string()},
-          {"TEMP", spice_number(corner.temp)},
-          {"VDD", spice_number(corner.vdd)},
-          {"SUPPLIES", supply_lines(cell)},
-          {"PORTS", port_list(cell)}};
-}
-
-void level_lines(const CellInfo& cell, const std::string& skip, std::string& params,
-                 std::string& sources) {
-  for (const auto& input : cell.inputs) {
-    if (input == skip) continue;
-    params += fmt::format(".param level_{}=0\n", input);
-    sources += fmt::format("v_{0} {0} 0 {{vdd*level_{0}}}\n", input);
-  }
-}
-
-std::string level_alters(const CellInfo& cell, const std::map<std::string, int>& state,
-                         const std::string& skip) {
-  std::string text;
-  for (const auto& [input, level] : state_levels(cell, state, skip))
-    text += fmt::format("alterparam level_{}={}\n", input, level);
-  return text;
-}
-
 namespace {
 
 std::string edge_word(const std::string& edge) { return edge == "rise" ? "rise" : "fall"; }
@@ -189,10 +108,10 @@ std::string arc_deck(const ArcContext& context, const std::vector<Point>& points
     }
   }
 
-  auto values = cell_deck_keys(context.cell, context.corner, context.netlist);
+  auto values = spice::cell_deck_keys(context.cell, context.corner, context.netlist);
   values["ARC"]           = arc.name;
   values["RAMP_PER_SLEW"] = spice_number(th.ramp_per_slew());
-  values["SIDES"]         = side_lines(context.cell, arc.side, arc.related_pin);
+  values["SIDES"]         = spice::side_lines(context.cell, arc.side, arc.related_pin);
   values["RELATED"]       = arc.related_pin;
   values["PIN"]           = arc.pin;
   values["CONTROL"]       = control.str();

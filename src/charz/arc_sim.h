@@ -7,23 +7,12 @@
 #include <string>
 #include <vector>
 
-#include "charz/arcs_file.h"
+#include "logic/cell_file.h"
 #include "charz/grid.h"
 #include "liberty/model.h"
 #include "spice/ngspice.h"
 
 namespace peel::charz {
-
-// ----------------------------------------------------------------------------
-// Thresholds (percent of the swing), from the kit header of the corner
-// ----------------------------------------------------------------------------
-struct Thresholds {
-  liberty::Thresholds pct;
-  double              slew_derate = 1.0;
-
-  // full ramp time over library slew
-  double ramp_per_slew() const;
-};
 
 // ----------------------------------------------------------------------------
 // Timing window of one point
@@ -50,9 +39,9 @@ Window window_for(const Point& point, const SlewModel& model, const Thresholds& 
 // Arc deck
 // ----------------------------------------------------------------------------
 struct ArcContext {
-  CellInfo                     cell;
-  ArcInfo                      arc;
-  spice::Corner                corner;
+  logic::Cell                     cell;
+  logic::Arc                      arc;
+  Corner                corner;
   Thresholds                   thresholds;
   SlewModel                    slew_model;
   std::filesystem::path        netlist;       // absolute
@@ -68,26 +57,5 @@ std::string arc_deck(const ArcContext& context, const std::vector<Point>& points
 std::vector<Figures> simulate_arc(const ArcContext& context,
                                   const std::vector<Point>& points,
                                   const std::filesystem::path& folder);
-
-// supply, bias and side-input source lines for a state
-std::string supply_lines(const CellInfo& cell);
-std::string side_lines(const CellInfo& cell, const std::map<std::string, int>& state,
-                       const std::string& skip);
-std::string port_list(const CellInfo& cell);
-
-// keys every deck of a cell shares: CELL CORNER MODELS NETLIST TEMP VDD
-// SUPPLIES PORTS
-std::map<std::string, std::string> cell_deck_keys(const CellInfo& cell,
-                                                  const spice::Corner& corner,
-                                                  const std::filesystem::path& netlist);
-
-// inputs as sources at vdd * level_PIN, every input but `skip`; STATE_PARAMS
-// and STATE_SOURCES of a deck
-void level_lines(const CellInfo& cell, const std::string& skip, std::string& params,
-                 std::string& sources);
-
-// alterparam lines that set a state; an input the state leaves open throws
-std::string level_alters(const CellInfo& cell, const std::map<std::string, int>& state,
-                         const std::string& skip);
 
 }  // namespace peel::charz

@@ -9,7 +9,7 @@
 
 #include <fmt/format.h>
 
-#include "compare/limits.h"
+#include "base/limits.h"
 #include "liberty/interpolate.h"
 
 namespace peel::charz {
@@ -86,8 +86,8 @@ double table_value(const ArcResult& result, int figure, const Point& point) {
 
 UnseenLimits unseen_limits_from(const fs::path& limits_file) {
   UnseenLimits limits;
-  limits.relative = compare::read_limit(limits_file.string(), "arc_error_pct") / 100.0;
-  limits.absolute = compare::read_limit(limits_file.string(), "arc_error_ps") / 1000.0;
+  limits.relative = read_limit(limits_file.string(), "arc_error_pct") / 100.0;
+  limits.absolute = read_limit(limits_file.string(), "arc_error_ps") / 1000.0;
   return limits;
 }
 

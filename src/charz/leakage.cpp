@@ -2,6 +2,7 @@
 // leakage.cpp : static supply power at every input state
 // ----------------------------------------------------------------------------
 #include "charz/leakage.h"
+#include "spice/cell_deck.h"
 
 #include <stdexcept>
 
@@ -13,7 +14,7 @@ namespace fs = std::filesystem;
 using nlohmann::json;
 using spice::spice_number;
 
-std::string state_when(const CellInfo& cell, unsigned vector) {
+std::string state_when(const logic::Cell& cell, unsigned vector) {
   std::string text;
   for (std::size_t i = 0; i < cell.inputs.size(); ++i) {
     if (!text.empty()) text += "&";
@@ -22,16 +23,16 @@ std::string state_when(const CellInfo& cell, unsigned vector) {
   return text;
 }
 
-std::vector<LeakageState> measure_leakage(const CellInfo& cell, const spice::Corner& corner,
+std::vector<LeakageState> measure_leakage(const logic::Cell& cell, const Corner& corner,
                                           const fs::path& netlist, const fs::path& deck_template,
                                           const fs::path& folder) {
   std::string params, sources, control;
-  level_lines(cell, "", params, sources);
+  spice::level_lines(cell, "", params, sources);
 
   // supply sources at vdd, as supply_lines names them
   std::vector<std::string> supplies;
   for (const auto& port : cell.ports)
-    if (port.role == "power" || port.role == "nwell_bias") supplies.push_back("v_" + port.name);
+    if (port.role == logic::Role::power || port.role == logic::Role::nwell_bias) supplies.push_back("v_" + port.name);
   if (supplies.empty()) throw std::runtime_error(cell.cell + ": no supply port");
 
   unsigned count = 1u << cell.inputs.size();
@@ -46,7 +47,7 @@ std::vector<LeakageState> measure_leakage(const CellInfo& cell, const spice::Cor
     control += fmt::format("echo RESULT state{0}_power $&supply{0}\n", vector);
   }
 
-  auto values = cell_deck_keys(cell, corner, netlist);
+  auto values = spice::cell_deck_keys(cell, corner, netlist);
   values["STATE_PARAMS"]  = params;
   values["STATE_SOURCES"] = sources;
   values["CONTROL"]       = control;

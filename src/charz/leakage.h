@@ -21,10 +21,10 @@ struct LeakageState {
 };
 
 // Liberty `when` of a full input state, literals in input order
-std::string state_when(const CellInfo& cell, unsigned vector);
+std::string state_when(const logic::Cell& cell, unsigned vector);
 
 // one operating point per input state, in one deck
-std::vector<LeakageState> measure_leakage(const CellInfo& cell, const spice::Corner& corner,
+std::vector<LeakageState> measure_leakage(const logic::Cell& cell, const Corner& corner,
                                           const std::filesystem::path& netlist,
                                           const std::filesystem::path& deck_template,
                                           const std::filesystem::path& folder);

@@ -3,7 +3,7 @@
 // ----------------------------------------------------------------------------
 #include "charz/library.h"
 
-#include "app/json_file.h"
+#include "base/json_file.h"
 
 #include <algorithm>
 #include <fstream>
@@ -26,21 +26,6 @@ using nlohmann::json;
 // ----------------------------------------------------------------------------
 // Kit header
 // ----------------------------------------------------------------------------
-fs::path kit_liberty(const std::string& corner) {
-  fs::path path = spice::kit_root() /
-                  fmt::format("libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__{}.lib", corner);
-  if (!fs::exists(path))
-    throw std::runtime_error(fmt::format("the kit ships no Liberty for corner {}", corner));
-  return path;
-}
-
-Thresholds kit_thresholds(const liberty::Library& kit) {
-  Thresholds thresholds;
-  thresholds.pct = kit.thresholds();
-  thresholds.slew_derate = kit.slew_derate_from_library();
-  return thresholds;
-}
-
 fs::path cache_dir(const LibraryJob& job, const std::string& cell) {
   return job.root / job.cache_root / job.corner.name / cell;
 }
@@ -60,8 +45,8 @@ void write_json(const fs::path& path, const json& node) {
 }
 
 
-CellInfo load_cell(const LibraryJob& job, const std::string& cell) {
-  return read_cell_info(job.root / "arcs" / (cell + ".json"));
+logic::Cell load_cell(const LibraryJob& job, const std::string& cell) {
+  return logic::read_cell(job.root / "arcs" / (cell + ".json"));
 }
 
 }  // namespace
@@ -79,7 +64,7 @@ void characterise_cells(const LibraryJob& job) {
   std::vector<std::function<void()>> jobs;
   std::mutex print_mutex;
   for (const auto& cell : job.cells) {
-    CellInfo info = load_cell(job, cell);
+    logic::Cell info = load_cell(job, cell);
     fs::path folder = cache_dir(job, cell);
     if (!job.resume) fs::remove_all(folder);
     fs::create_directories(folder);
@@ -139,7 +124,7 @@ void characterise_cells(const LibraryJob& job) {
 // ----------------------------------------------------------------------------
 // Liberty
 // ----------------------------------------------------------------------------
-liberty::Cell assemble_cell(const CellInfo& info, double area,
+liberty::Cell assemble_cell(const logic::Cell& info, double area,
                             const std::vector<ArcResult>& arcs,
                             const std::vector<PinCap>& pins,
                             const std::vector<LeakageState>& leakage) {
@@ -196,7 +181,7 @@ LibrarySummary write_cell_libraries(const LibraryJob& job) {
   std::ostringstream text;
 
   for (const auto& cell : job.cells) {
-    CellInfo info = load_cell(job, cell);
+    logic::Cell info = load_cell(job, cell);
     fs::path folder = cache_dir(job, cell);
 
     std::vector<ArcResult> arcs;

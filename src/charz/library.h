@@ -7,7 +7,7 @@
 #include <string>
 #include <vector>
 
-#include "charz/arcs_file.h"
+#include "logic/cell_file.h"
 #include "charz/characterise.h"
 #include "charz/leakage.h"
 #include "charz/pincap.h"
@@ -19,7 +19,7 @@ namespace peel::charz {
 
 struct LibraryJob {
   std::filesystem::path    root;        // project root
-  spice::Corner            corner;
+  Corner            corner;
   std::vector<std::string> cells;
   std::filesystem::path    out_dir;
   std::filesystem::path    cache_root = "build/charz";   // under root
@@ -36,10 +36,6 @@ struct LibrarySummary {
   int         failed_cells = 0;
 };
 
-// shipped Liberty of the corner, read for its header only
-std::filesystem::path kit_liberty(const std::string& corner);
-Thresholds            kit_thresholds(const liberty::Library& kit);
-
 std::filesystem::path cache_dir(const LibraryJob& job, const std::string& cell);
 
 // simulates every arc and input pin of every cell into the cache
@@ -50,7 +46,7 @@ void characterise_cells(const LibraryJob& job);
 LibrarySummary write_cell_libraries(const LibraryJob& job);
 
 // one cell's Liberty model from its cached results
-liberty::Cell assemble_cell(const CellInfo& info, double area,
+liberty::Cell assemble_cell(const logic::Cell& info, double area,
                             const std::vector<ArcResult>& arcs,
                             const std::vector<PinCap>& pins,
                             const std::vector<LeakageState>& leakage);

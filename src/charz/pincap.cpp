@@ -2,6 +2,7 @@
 // pincap.cpp : input pin capacitance from charge
 // ----------------------------------------------------------------------------
 #include "charz/pincap.h"
+#include "spice/cell_deck.h"
 
 #include <algorithm>
 #include <set>
@@ -15,9 +16,9 @@ namespace fs = std::filesystem;
 using nlohmann::json;
 using spice::spice_number;
 
-std::vector<StateCharge> measure_states(const CellInfo& cell, const std::string& pin,
+std::vector<StateCharge> measure_states(const logic::Cell& cell, const std::string& pin,
                                         const std::vector<std::map<std::string, int>>& states,
-                                        const spice::Corner& corner,
+                                        const Corner& corner,
                                         const Thresholds& thresholds, const PinCapSetup& setup,
                                         const fs::path& netlist, const fs::path& deck_template,
                                         const fs::path& folder) {
@@ -34,10 +35,10 @@ std::vector<StateCharge> measure_states(const CellInfo& cell, const std::string&
 
   // state levels as parameters, stepped in one session
   std::string params, sources, control;
-  level_lines(cell, pin, params, sources);
+  spice::level_lines(cell, pin, params, sources);
   for (std::size_t k = 0; k < states.size(); ++k) {
     control += fmt::format("* state {}\n", k);
-    control += level_alters(cell, states[k], pin);
+    control += spice::level_alters(cell, states[k], pin);
     control += fmt::format("reset\ntran {0}n {1}n 0 {0}n\n", spice_number(step),
                            spice_number(stop));
     control += fmt::format("meas tran qrise{} integ i(vpin) from={}n to={}n\n", k,
@@ -48,7 +49,7 @@ std::vector<StateCharge> measure_states(const CellInfo& cell, const std::string&
     control += fmt::format("echo RESULT s{0}_fall_charge $&qfall{0}\n", k);
   }
 
-  auto values = cell_deck_keys(cell, corner, netlist);
+  auto values = spice::cell_deck_keys(cell, corner, netlist);
   values["PIN"]           = pin;
   values["RAMP"]          = spice_number(ramp);
   values["T1"]            = spice_number(t1);
@@ -81,9 +82,9 @@ std::vector<StateCharge> measure_states(const CellInfo& cell, const std::string&
   return charges;
 }
 
-StateCharge measure_state(const CellInfo& cell, const std::string& pin,
+StateCharge measure_state(const logic::Cell& cell, const std::string& pin,
                           const std::map<std::string, int>& state,
-                          const spice::Corner& corner, const Thresholds& thresholds,
+                          const Corner& corner, const Thresholds& thresholds,
                           const PinCapSetup& setup, const fs::path& netlist,
                           const fs::path& deck_template, const fs::path& folder) {
   return measure_states(cell, pin, {state}, corner, thresholds, setup, netlist, deck_template,
@@ -93,7 +94,7 @@ StateCharge measure_state(const CellInfo& cell, const std::string& pin,
 
 namespace {
 
-std::map<std::string, int> state_of(const CellInfo& cell, unsigned vector,
+std::map<std::string, int> state_of(const logic::Cell& cell, unsigned vector,
                                     const std::string& skip) {
   std::map<std::string, int> state;
   for (std::size_t i = 0; i < cell.inputs.size(); ++i)
@@ -102,7 +103,7 @@ std::map<std::string, int> state_of(const CellInfo& cell, unsigned vector,
 }
 
 // no output changes when the pin toggles in this state
-bool switches_nothing(const CellInfo& cell, unsigned vector, std::size_t pin_bit) {
+bool switches_nothing(const logic::Cell& cell, unsigned vector, std::size_t pin_bit) {
   unsigned low = vector & ~(1u << pin_bit);
   unsigned high = vector | (1u << pin_bit);
   for (const auto& output : cell.outputs)
@@ -137,7 +138,7 @@ void summarise(PinCap& cap) {
   cap.capacitance = 0.5 * (cap.rise + cap.fall);
 }
 
-PinCap measure_pin(const CellInfo& cell, const std::string& pin, const spice::Corner& corner,
+PinCap measure_pin(const logic::Cell& cell, const std::string& pin, const Corner& corner,
                    const Thresholds& thresholds, const PinCapSetup& setup,
                    const fs::path& netlist, const fs::path& deck_template,
                    const fs::path& folder) {

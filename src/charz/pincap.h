@@ -38,17 +38,17 @@ struct PinCap {
 };
 
 // charge per state: rise = -Q(t1..t2) / vdd, fall = Q(t2..stop) / vdd
-StateCharge measure_state(const CellInfo& cell, const std::string& pin,
+StateCharge measure_state(const logic::Cell& cell, const std::string& pin,
                           const std::map<std::string, int>& state,
-                          const spice::Corner& corner, const Thresholds& thresholds,
+                          const Corner& corner, const Thresholds& thresholds,
                           const PinCapSetup& setup, const std::filesystem::path& netlist,
                           const std::filesystem::path& deck_template,
                           const std::filesystem::path& folder);
 
 // every state in one deck and one model load
-std::vector<StateCharge> measure_states(const CellInfo& cell, const std::string& pin,
+std::vector<StateCharge> measure_states(const logic::Cell& cell, const std::string& pin,
                                         const std::vector<std::map<std::string, int>>& states,
-                                        const spice::Corner& corner,
+                                        const Corner& corner,
                                         const Thresholds& thresholds, const PinCapSetup& setup,
                                         const std::filesystem::path& netlist,
                                         const std::filesystem::path& deck_template,
@@ -56,7 +56,7 @@ std::vector<StateCharge> measure_states(const CellInfo& cell, const std::string&
 
 // sensitising states of every arc from the pin, and every state that
 // switches no output, as a low end
-PinCap measure_pin(const CellInfo& cell, const std::string& pin, const spice::Corner& corner,
+PinCap measure_pin(const logic::Cell& cell, const std::string& pin, const Corner& corner,
                    const Thresholds& thresholds, const PinCapSetup& setup,
                    const std::filesystem::path& netlist,
                    const std::filesystem::path& deck_template,

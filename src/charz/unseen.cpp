@@ -55,9 +55,9 @@ SlewModel model_from_timing(const liberty::Timing& timing) {
   return model;
 }
 
-const ArcInfo& arc_for_timing(const CellInfo& cell, const std::string& pin,
+const logic::Arc& arc_for_timing(const logic::Cell& cell, const std::string& pin,
                               const liberty::Timing& timing) {
-  const ArcInfo* found = nullptr;
+  const logic::Arc* found = nullptr;
   for (const auto& arc : cell.arcs) {
     if (arc.pin != pin || arc.related_pin != timing.related_pin ||
         arc.timing_type != timing.timing_type || arc.when != timing.when)
@@ -90,7 +90,7 @@ std::vector<UnseenRow> check_unseen(const UnseenJob& job,
   for (const auto& path : libraries) {
     auto library = liberty::Library::read_file(path);
     for (const auto& cell : library.cells()) {
-      CellInfo info = read_cell_info(job.root / "arcs" / (cell.name + ".json"));
+      logic::Cell info = logic::read_cell(job.root / "arcs" / (cell.name + ".json"));
       for (const auto& pin : cell.pins) {
         for (const auto& timing : pin.timing) {
           Task task;

@@ -15,7 +15,7 @@ namespace peel::charz {
 
 struct UnseenJob {
   std::filesystem::path root;
-  spice::Corner         corner;
+  Corner         corner;
   int                   workers = 1;
   UnseenLimits          limits;
 };
@@ -36,7 +36,7 @@ struct UnseenRow {
 SlewModel model_from_timing(const liberty::Timing& timing);
 
 // the arc of a discovered cell that a written timing group stands for
-const ArcInfo& arc_for_timing(const CellInfo& cell, const std::string& pin,
+const logic::Arc& arc_for_timing(const logic::Cell& cell, const std::string& pin,
                               const liberty::Timing& timing);
 
 std::vector<UnseenRow> check_unseen(const UnseenJob& job,

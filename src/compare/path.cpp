@@ -3,7 +3,7 @@
 // ----------------------------------------------------------------------------
 #include "compare/path.h"
 
-#include "app/json_file.h"
+#include "base/json_file.h"
 
 #include <algorithm>
 #include <cmath>
@@ -19,6 +19,7 @@
 #include <nlohmann/json.hpp>
 
 #include "liberty/interpolate.h"
+#include "spice/cell_deck.h"
 
 namespace peel::compare {
 
@@ -169,15 +170,15 @@ std::string path_verilog(const PathSpec& spec) {
 // ----------------------------------------------------------------------------
 // Arcs of the path
 // ----------------------------------------------------------------------------
-std::vector<charz::ArcInfo> path_arcs(const PathSpec& spec,
-                                      const std::map<std::string, charz::CellInfo>& cells) {
-  std::vector<charz::ArcInfo> arcs;
+std::vector<logic::Arc> path_arcs(const PathSpec& spec,
+                                      const std::map<std::string, logic::Cell>& cells) {
+  std::vector<logic::Arc> arcs;
   for (const auto& stage : spec.stages) {
     auto found = cells.find(stage.cell);
     if (found == cells.end())
       throw std::runtime_error(fmt::format("{}: no arcs of cell {} (instance {})",
                                            spec.file.string(), stage.cell, stage.instance));
-    const charz::CellInfo& cell = found->second;
+    const logic::Cell& cell = found->second;
     std::string where = fmt::format("{} {} ({})", spec.file.string(), stage.instance, cell.cell);
 
     for (const auto& [pin, level] : stage.sides)
@@ -187,7 +188,7 @@ std::vector<charz::ArcInfo> path_arcs(const PathSpec& spec,
       if (input != stage.from && !stage.sides.count(input))
         throw std::runtime_error(fmt::format("{}: input {} is left open", where, input));
 
-    const charz::ArcInfo* match = nullptr;
+    const logic::Arc* match = nullptr;
     for (const auto& arc : cell.arcs)
       if (arc.related_pin == stage.from && arc.pin == stage.to && arc.side == stage.sides)
         match = &arc;
@@ -203,7 +204,7 @@ std::vector<charz::ArcInfo> path_arcs(const PathSpec& spec,
   return arcs;
 }
 
-std::string stage_edge(const std::vector<charz::ArcInfo>& arcs, std::size_t k,
+std::string stage_edge(const std::vector<logic::Arc>& arcs, std::size_t k,
                        const std::string& input_edge) {
   if (input_edge != "rise" && input_edge != "fall")
     throw std::runtime_error("edge '" + input_edge + "' is neither rise nor fall");
@@ -220,8 +221,8 @@ std::string stage_edge(const std::vector<charz::ArcInfo>& arcs, std::size_t k,
 // ----------------------------------------------------------------------------
 // ngspice deck
 // ----------------------------------------------------------------------------
-std::string path_deck(const PathSpec& spec, const std::map<std::string, charz::CellInfo>& cells,
-                      const std::vector<charz::ArcInfo>& arcs, const PathDeckContext& context) {
+std::string path_deck(const PathSpec& spec, const std::map<std::string, logic::Cell>& cells,
+                      const std::vector<logic::Arc>& arcs, const PathDeckContext& context) {
   const auto& pct = context.thresholds.pct;
   double vdd = context.corner.vdd;
   double ramp = spec.slew * context.thresholds.ramp_per_slew();
@@ -231,8 +232,8 @@ std::string path_deck(const PathSpec& spec, const std::map<std::string, charz::C
   std::string includes;
   std::set<std::string> included;
   for (const auto& stage : spec.stages) {
-    const charz::CellInfo& cell = cells.at(stage.cell);
-    std::istringstream lines(charz::supply_lines(cell));
+    const logic::Cell& cell = cells.at(stage.cell);
+    std::istringstream lines(spice::supply_lines(cell));
     std::string line;
     while (std::getline(lines, line))
       if (std::find(supply_list.begin(), supply_list.end(), line) == supply_list.end())
@@ -253,14 +254,14 @@ std::string path_deck(const PathSpec& spec, const std::map<std::string, charz::C
   std::string instances;
   for (std::size_t k = 0; k < spec.stages.size(); ++k) {
     const PathStage& stage = spec.stages[k];
-    const charz::CellInfo& cell = cells.at(stage.cell);
+    const logic::Cell& cell = cells.at(stage.cell);
     for (const auto& [pin, level] : stage.sides)
       sides += fmt::format("v_{0} {0} 0 {1}\n", side_port(stage, pin), level ? "{vdd}" : "0");
 
     std::string nodes;
     for (const auto& port : cell.ports) {
       std::string node;
-      if (port.role == "input") {
+      if (port.role == logic::Role::input) {
         if (port.name == stage.from)
           node = stage_input_net(spec, k);
         else if (stage.sides.count(port.name))
@@ -268,7 +269,7 @@ std::string path_deck(const PathSpec& spec, const std::map<std::string, charz::C
         else
           throw std::runtime_error(fmt::format("{} {}: input {} is left open", spec.name,
                                                stage.instance, port.name));
-      } else if (port.role == "output") {
+      } else if (port.role == logic::Role::output) {
         node = port.name == stage.to ? stage_output_net(spec, k)
                                      : side_port(stage, port.name);
       } else {
@@ -498,7 +499,7 @@ std::string strip_blanks(std::string text) {
 
 }  // namespace
 
-std::vector<StagePoint> stage_points(const PathSpec& spec, const std::vector<charz::ArcInfo>& arcs,
+std::vector<StagePoint> stage_points(const PathSpec& spec, const std::vector<logic::Arc>& arcs,
                                      const StaEdge& sta, const std::string& input_edge) {
   std::string what = fmt::format("{} {} input", spec.name, input_edge);
   const StaRow& input = find_row(sta, spec.input, what);
@@ -532,7 +533,7 @@ std::vector<StagePoint> stage_points(const PathSpec& spec, const std::vector<cha
   return points;
 }
 
-void look_up_tables(const PathSpec& spec, const std::vector<charz::ArcInfo>& arcs,
+void look_up_tables(const PathSpec& spec, const std::vector<logic::Arc>& arcs,
                     const std::map<std::string, liberty::Cell>& cells,
                     std::vector<StagePoint>& points) {
   if (points.size() != spec.stages.size())

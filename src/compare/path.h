@@ -9,7 +9,7 @@
 #include <vector>
 
 #include "charz/arc_sim.h"
-#include "charz/arcs_file.h"
+#include "logic/cell_file.h"
 #include "liberty/reader.h"
 #include "spice/ngspice.h"
 
@@ -63,26 +63,26 @@ std::string path_verilog(const PathSpec& spec);
 // ----------------------------------------------------------------------------
 // The discovered arc that each stage sensitises. Throws when the sides leave
 // an input open, name a pin the cell lacks, or match no arc.
-std::vector<charz::ArcInfo> path_arcs(const PathSpec& spec,
-                                      const std::map<std::string, charz::CellInfo>& cells);
+std::vector<logic::Arc> path_arcs(const PathSpec& spec,
+                                      const std::map<std::string, logic::Cell>& cells);
 
 // output edge of stage k for an input edge at the path input
-std::string stage_edge(const std::vector<charz::ArcInfo>& arcs, std::size_t k,
+std::string stage_edge(const std::vector<logic::Arc>& arcs, std::size_t k,
                        const std::string& input_edge);
 
 // ----------------------------------------------------------------------------
 // ngspice deck
 // ----------------------------------------------------------------------------
 struct PathDeckContext {
-  spice::Corner    corner;
-  charz::Thresholds thresholds;
+  Corner    corner;
+  Thresholds thresholds;
   fs::path         root;            // netlists are relative to it
   fs::path         deck_template;   // decks/path.sp
 };
 
 // result keys rise and fall, input 50% to output 50% in seconds
-std::string path_deck(const PathSpec& spec, const std::map<std::string, charz::CellInfo>& cells,
-                      const std::vector<charz::ArcInfo>& arcs, const PathDeckContext& context);
+std::string path_deck(const PathSpec& spec, const std::map<std::string, logic::Cell>& cells,
+                      const std::vector<logic::Arc>& arcs, const PathDeckContext& context);
 
 // ----------------------------------------------------------------------------
 // OpenSTA
@@ -127,11 +127,11 @@ struct StagePoint {
 
 // Stage points of one input edge, checked against the edges the arcs give.
 // Throws when a row is missing or an edge is swapped.
-std::vector<StagePoint> stage_points(const PathSpec& spec, const std::vector<charz::ArcInfo>& arcs,
+std::vector<StagePoint> stage_points(const PathSpec& spec, const std::vector<logic::Arc>& arcs,
                                      const StaEdge& sta, const std::string& input_edge);
 
 // fills table and table_slew from the timing group whose when matches the arc
-void look_up_tables(const PathSpec& spec, const std::vector<charz::ArcInfo>& arcs,
+void look_up_tables(const PathSpec& spec, const std::vector<logic::Arc>& arcs,
                     const std::map<std::string, liberty::Cell>& cells,
                     std::vector<StagePoint>& points);
 

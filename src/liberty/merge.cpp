@@ -31,8 +31,8 @@ std::vector<std::string> header_differences(const Header& first, const Header& s
   number("operating process", first.operating_conditions.process, second.operating_conditions.process);
   number("operating temperature", first.operating_conditions.temperature, second.operating_conditions.temperature);
 
-  const Thresholds& a = first.thresholds;
-  const Thresholds& b = second.thresholds;
+  const ThresholdPct& a = first.thresholds;
+  const ThresholdPct& b = second.thresholds;
   number("input_threshold_pct_rise", a.input_rise, b.input_rise);
   number("input_threshold_pct_fall", a.input_fall, b.input_fall);
   number("output_threshold_pct_rise", a.output_rise, b.output_rise);

@@ -7,6 +7,8 @@
 #include <string>
 #include <vector>
 
+#include "base/thresholds.h"
+
 namespace peel::liberty {
 
 // ----------------------------------------------------------------------------
@@ -81,18 +83,6 @@ struct OperatingConditions {
   double temperature = 0;
 };
 
-// percent of the swing
-struct Thresholds {
-  double input_rise = 0;
-  double input_fall = 0;
-  double output_rise = 0;
-  double output_fall = 0;
-  double slew_lower_rise = 0;
-  double slew_lower_fall = 0;
-  double slew_upper_rise = 0;
-  double slew_upper_fall = 0;
-};
-
 struct Header {
   std::string library;
   std::string corner;
@@ -100,7 +90,7 @@ struct Header {
   double nom_temperature = 0;
   double nom_process = 0;
   OperatingConditions operating_conditions;
-  Thresholds thresholds;
+  ThresholdPct thresholds;
   double slew_derate = 0;
   double default_max_transition = 0;
   std::map<std::string, double> voltage_map;

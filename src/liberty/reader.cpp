@@ -462,8 +462,8 @@ double Library::voltage_of(const std::string& supply) const {
   return found->second;
 }
 
-Thresholds Library::thresholds() const {
-  Thresholds thresholds;
+ThresholdPct Library::thresholds() const {
+  ThresholdPct thresholds;
   thresholds.input_rise = header_number("input_threshold_pct_rise");
   thresholds.input_fall = header_number("input_threshold_pct_fall");
   thresholds.output_rise = header_number("output_threshold_pct_rise");
@@ -657,6 +657,13 @@ std::string cell_library_name(const std::string& corner, const std::string& cell
   const std::string prefix = "sky130_fd_sc_hd__";
   std::string shortname = cell.rfind(prefix, 0) == 0 ? cell.substr(prefix.size()) : cell;
   return corner_library_name(corner) + "__" + shortname;
+}
+
+Thresholds kit_thresholds(const Library& kit) {
+  Thresholds thresholds;
+  thresholds.pct         = kit.thresholds();
+  thresholds.slew_derate = kit.slew_derate_from_library();
+  return thresholds;
 }
 
 }  // namespace peel::liberty

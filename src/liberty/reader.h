@@ -81,7 +81,7 @@ class Library {
   OperatingConditions operating_conditions() const;
   std::map<std::string, double> voltage_map() const;
   double voltage_of(const std::string& supply) const;
-  Thresholds thresholds() const;
+  ThresholdPct thresholds() const;
   double slew_derate_from_library() const;
   double default_max_transition() const;
   std::vector<double> driver_waveform_slews() const;
@@ -105,5 +105,8 @@ class Library {
   std::string file_;
   Group root_;
 };
+
+// delay and slew thresholds with the slew derate, from a library's header
+Thresholds kit_thresholds(const Library& kit);
 
 }  // namespace peel::liberty

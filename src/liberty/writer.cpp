@@ -100,7 +100,7 @@ class Text {
 // ----------------------------------------------------------------------------
 void write_header(Text& out, const Header& header, const std::set<std::pair<size_t, size_t>>& delay_sizes,
                   const std::set<std::pair<size_t, size_t>>& power_sizes) {
-  const Thresholds& t = header.thresholds;
+  const ThresholdPct& t = header.thresholds;
   out.open(0, "library", quote(header.library));
   out.attribute(1, "delay_model", quote("table_lookup"));
   out.attribute(1, "time_unit", quote("1ns"));

@@ -73,7 +73,7 @@ namespace {
 Assignment side_of(const std::vector<std::string>& inputs, size_t skip, unsigned vector) {
   Assignment side;
   for (size_t i = 0; i < inputs.size(); ++i)
-    if (i != skip) side.emplace_back(inputs[i], (vector >> i) & 1u);
+    if (i != skip) side.emplace(inputs[i], (vector >> i) & 1u);
   return side;
 }
 
@@ -126,8 +126,8 @@ std::vector<Arc> find_arcs(const std::vector<std::string>& inputs, const std::st
         const bool positive = high == '1';
         arc.timing_type = "combinational";
         arc.timing_sense = positive ? "positive_unate" : "negative_unate";
-        arc.output_edge = {{"rise", positive ? "rise" : "fall"},
-                           {"fall", positive ? "fall" : "rise"}};
+        arc.output_on_rise = positive ? "rise" : "fall";
+        arc.output_on_fall = positive ? "fall" : "rise";
         combinational.push_back(arc);
         continue;
       }
@@ -138,14 +138,15 @@ std::vector<Arc> find_arcs(const std::vector<std::string>& inputs, const std::st
       Arc enable = arc;
       enable.timing_type = "three_state_enable";
       enable.timing_sense = enable_rises ? "positive_unate" : "negative_unate";
-      enable.output_edge = {{enable_rises ? "rise" : "fall", edge_of_level(level)}};
+      (enable_rises ? enable.output_on_rise : enable.output_on_fall) = edge_of_level(level);
       enables.push_back(enable);
 
       // leaving 1 for Z is a fall, leaving 0 a rise
       Arc disable = arc;
       disable.timing_type = "three_state_disable";
       disable.timing_sense = enable_rises ? "negative_unate" : "positive_unate";
-      disable.output_edge = {{enable_rises ? "fall" : "rise", level == '1' ? "fall" : "rise"}};
+      (enable_rises ? disable.output_on_fall : disable.output_on_rise) =
+          level == '1' ? "fall" : "rise";
       disables.push_back(disable);
     }
 
@@ -162,6 +163,18 @@ std::vector<Arc> find_arcs(const std::vector<std::string>& inputs, const std::st
 // ----------------------------------------------------------------------------
 // Whole cell
 // ----------------------------------------------------------------------------
+Role Cell::role_of(const std::string& port) const {
+  for (const Port& info : ports)
+    if (info.name == port) return info.role;
+  throw LogicError(fmt::format("{}: no port {}", cell, port));
+}
+
+const OutputFunction& Cell::output(const std::string& name) const {
+  for (const OutputFunction& info : outputs)
+    if (info.name == name) return info;
+  throw LogicError(fmt::format("{}: no output {}", cell, name));
+}
+
 Discovery discover(const netlist::Netlist& netlist) {
   Discovery result;
   result.cell = netlist.cell;
@@ -225,7 +238,8 @@ nlohmann::json to_json(const Discovery& discovery, const netlist::Netlist& netli
   root["arcs"] = nlohmann::json::array();
   for (const Arc& arc : discovery.arcs) {
     nlohmann::json edges = nlohmann::json::object();
-    for (const auto& [input_edge, output_edge] : arc.output_edge) edges[input_edge] = output_edge;
+    if (!arc.output_on_rise.empty()) edges["rise"] = arc.output_on_rise;
+    if (!arc.output_on_fall.empty()) edges["fall"] = arc.output_on_fall;
     root["arcs"].push_back({
         {"name", arc.name},
         {"related_pin", arc.related_pin},

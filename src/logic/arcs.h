@@ -2,9 +2,9 @@
 // arcs.h : functions, timing arcs and arc file
 // ----------------------------------------------------------------------------
 #pragma once
+#include <map>
 #include <optional>
 #include <string>
-#include <utility>
 #include <vector>
 
 #include <nlohmann/json.hpp>
@@ -13,7 +13,8 @@
 
 namespace peel::logic {
 
-using Assignment = std::vector<std::pair<std::string, int>>;  // input, 0 or 1
+// input name to 0 or 1, in name order as inputs are
+using Assignment = std::map<std::string, int>;
 
 struct OutputFunction {
   std::string name;
@@ -34,7 +35,9 @@ struct Arc {
   std::optional<Assignment> blocking;
   bool blocking_disables = false;
   bool hold_input = false;
-  std::vector<std::pair<std::string, std::string>> output_edge;  // input edge, output edge
+  // output edge for each related-pin edge; a three-state arc fills one
+  std::string output_on_rise;
+  std::string output_on_fall;
 };
 
 // ----------------------------------------------------------------------------
@@ -64,14 +67,22 @@ std::string sdf_text(const Assignment& side);
 // ----------------------------------------------------------------------------
 // Whole cell
 // ----------------------------------------------------------------------------
-struct Discovery {
+// as discovered, and as characterisation reads it back from arcs/CELL.json
+struct Cell {
   std::string cell;
   std::string netlist;
   std::vector<Port> ports;
   std::vector<std::string> inputs;
   std::vector<OutputFunction> outputs;
-  std::vector<Ccc> cccs;
   std::vector<Arc> arcs;
+
+  // throw naming the cell when absent
+  Role role_of(const std::string& port) const;
+  const OutputFunction& output(const std::string& name) const;
+};
+
+struct Discovery : Cell {
+  std::vector<Ccc> cccs;
 };
 
 Discovery discover(const netlist::Netlist& netlist);

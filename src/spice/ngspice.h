@@ -10,6 +10,8 @@
 #include <string>
 #include <vector>
 
+#include "base/corner.h"
+
 namespace peel::spice {
 
 namespace fs = std::filesystem;
@@ -22,27 +24,13 @@ struct SimError : std::runtime_error {
 };
 
 // ----------------------------------------------------------------------------
-// Corner
+// Models
 // ----------------------------------------------------------------------------
-struct Corner {
-  std::string name;           // kit corner, e.g. tt_025C_1v80
-  std::string process;        // tt ss ff sf fs
-  double      vdd  = 0.0;     // V
-  double      temp = 0.0;     // degC
-  std::string model_set = "combined";   // combined, or ngspice for the model-set study
-};
-
-// tt_025C_1v80 -> {tt, 1.80, 25}; ss_n40C_1v60 -> {ss, 1.60, -40}
-Corner parse_corner(const std::string& name);
-
 // model library line for one corner, loaded once per deck
 std::string models_line(const Corner& corner);
 
 // .spiceinit lines the corner's model set needs beyond one thread
 std::string init_lines(const Corner& corner);
-
-// kit root: $PDK_ROOT/sky130A, error when unset or missing
-fs::path kit_root();
 
 // ----------------------------------------------------------------------------
 // Templates

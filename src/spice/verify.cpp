@@ -9,12 +9,15 @@
 
 #include <fmt/format.h>
 
+#include "spice/cell_deck.h"
+#include "spice/ngspice.h"
+
 namespace peel::spice {
 
 namespace fs = std::filesystem;
 
-char output_value(const charz::CellInfo& cell, const std::string& output,
-                  const std::map<std::string, int>& state) {
+char output_value(const logic::Cell& cell, const std::string& output,
+                  const logic::Assignment& state) {
   unsigned vector = 0;
   for (std::size_t i = 0; i < cell.inputs.size(); ++i) {
     auto found = state.find(cell.inputs[i]);
@@ -47,8 +50,8 @@ VerifyVerdict judge(const std::string& arc, const VerifyLevels& levels, double v
   return verdict;
 }
 
-std::string verify_deck(const charz::CellInfo& cell, const charz::ArcInfo& arc,
-                        const Corner& corner, const charz::Thresholds& thresholds,
+std::string verify_deck(const logic::Cell& cell, const logic::Arc& arc,
+                        const Corner& corner, const Thresholds& thresholds,
                         const VerifySetup& setup, const fs::path& netlist,
                         const fs::path& deck_template, double& rail) {
   if (arc.blocking_disables)
@@ -88,13 +91,13 @@ std::string verify_deck(const charz::CellInfo& cell, const charz::ArcInfo& arc,
   double step = std::max(1e-4, ramp / 10.0);
 
   std::string params, sources;
-  charz::level_lines(cell, arc.related_pin, params, sources);
-  std::string sensitise = charz::level_alters(cell, arc.side, arc.related_pin) +
+  spice::level_lines(cell, arc.related_pin, params, sources);
+  std::string sensitise = spice::level_alters(cell, arc.side, arc.related_pin) +
                           "alterparam moving=1\n";
-  std::string block = charz::level_alters(cell, blocking, arc.related_pin) +
+  std::string block = spice::level_alters(cell, blocking, arc.related_pin) +
                       fmt::format("alterparam moving={}\n", moving ? 1 : 0);
 
-  auto values = charz::cell_deck_keys(cell, corner, netlist);
+  auto values = spice::cell_deck_keys(cell, corner, netlist);
   values["ARC"]           = arc.name;
   values["RAMP"]          = spice_number(ramp);
   values["T1"]            = spice_number(t1);
@@ -111,8 +114,8 @@ std::string verify_deck(const charz::CellInfo& cell, const charz::ArcInfo& arc,
   return fill_template(read_text(deck_template), values);
 }
 
-VerifyVerdict verify_arc(const charz::CellInfo& cell, const charz::ArcInfo& arc,
-                         const Corner& corner, const charz::Thresholds& thresholds,
+VerifyVerdict verify_arc(const logic::Cell& cell, const logic::Arc& arc,
+                         const Corner& corner, const Thresholds& thresholds,
                          const VerifySetup& setup, const fs::path& netlist,
                          const fs::path& deck_template, const fs::path& folder) {
   double rail = 0.0;

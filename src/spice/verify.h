@@ -7,8 +7,9 @@
 #include <string>
 #include <vector>
 
-#include "charz/arc_sim.h"
-#include "charz/arcs_file.h"
+#include "base/corner.h"
+#include "base/thresholds.h"
+#include "logic/arcs.h"
 
 namespace peel::spice {
 
@@ -35,21 +36,21 @@ struct VerifyVerdict {
 };
 
 // output value under a full input state, from the truth table
-char output_value(const charz::CellInfo& cell, const std::string& output,
-                  const std::map<std::string, int>& state);
+char output_value(const logic::Cell& cell, const std::string& output,
+                  const logic::Assignment& state);
 
 // judges the measured levels; a toggle must pass 10% and 90% of the swing
 // on both edges, a hold must stay within 10% of the rail
 VerifyVerdict judge(const std::string& arc, const VerifyLevels& levels, double vdd,
                     double rail, const VerifySetup& setup);
 
-std::string verify_deck(const charz::CellInfo& cell, const charz::ArcInfo& arc,
-                        const Corner& corner, const charz::Thresholds& thresholds,
+std::string verify_deck(const logic::Cell& cell, const logic::Arc& arc,
+                        const Corner& corner, const Thresholds& thresholds,
                         const VerifySetup& setup, const std::filesystem::path& netlist,
                         const std::filesystem::path& deck_template, double& rail);
 
-VerifyVerdict verify_arc(const charz::CellInfo& cell, const charz::ArcInfo& arc,
-                         const Corner& corner, const charz::Thresholds& thresholds,
+VerifyVerdict verify_arc(const logic::Cell& cell, const logic::Arc& arc,
+                         const Corner& corner, const Thresholds& thresholds,
                          const VerifySetup& setup, const std::filesystem::path& netlist,
                          const std::filesystem::path& deck_template,
                          const std::filesystem::path& folder);

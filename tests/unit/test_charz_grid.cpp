@@ -12,6 +12,7 @@
 
 #include "charz/grid.h"
 
+using namespace peel;
 using namespace peel::charz;
 
 namespace {

@@ -18,7 +18,7 @@
 #include "test_support.h"
 #include <nlohmann/json.hpp>
 
-#include "charz/arcs_file.h"
+#include "logic/cell_file.h"
 #include "charz/characterise.h"
 #include "charz/library.h"
 #include "liberty/reader.h"
@@ -26,6 +26,7 @@
 #include "netlist/netlist.h"
 #include "spice/ngspice.h"
 
+using namespace peel;
 using namespace peel::charz;
 namespace fs = std::filesystem;
 using nlohmann::json;
@@ -37,15 +38,15 @@ const fs::path kRoot = PEEL_ROOT;
 using Scratch = peel::testing::Scratch;
 
 // discovery through the logic API, read back as the lib step reads arcs/CELL.json
-CellInfo discovered_cell(const std::string& cell, const fs::path& folder) {
+logic::Cell discovered_cell(const std::string& cell, const fs::path& folder) {
   auto netlist = peel::netlist::read_netlist((kRoot / "ext" / (cell + ".spice")).string());
   auto discovery = peel::logic::discover(netlist);
   fs::path file = folder / (cell + ".json");
   peel::spice::write_text(file, peel::logic::to_json(discovery, netlist).dump(1) + "\n");
-  return read_cell_info(file);
+  return logic::read_cell(file);
 }
 
-ArcInfo find_arc(const CellInfo& cell, const std::string& related, const std::string& pin,
+logic::Arc find_arc(const logic::Cell& cell, const std::string& related, const std::string& pin,
                  const std::map<std::string, int>& side) {
   for (const auto& arc : cell.arcs)
     if (arc.related_pin == related && arc.pin == pin && arc.side == side) return arc;
@@ -114,9 +115,9 @@ StepRuns simulate_step_runs() {
   ArcContext context;
   context.cell   = discovered_cell("sky130_fd_sc_hd__fa_1", scratch.path());
   context.arc    = find_arc(context.cell, "CIN", "COUT", {{"A", 1}, {"B", 0}});
-  context.corner = peel::spice::parse_corner("tt_025C_1v80");
-  auto kit = peel::liberty::Library::read_file(kit_liberty(context.corner.name).string());
-  context.thresholds    = kit_thresholds(kit);
+  context.corner = peel::parse_corner("tt_025C_1v80");
+  auto kit = peel::liberty::Library::read_file(peel::kit_liberty(context.corner.name).string());
+  context.thresholds    = liberty::kit_thresholds(kit);
   context.netlist       = kRoot / "ext/sky130_fd_sc_hd__fa_1.spice";
   context.deck_template = kRoot / "decks/arc.sp";
 
@@ -185,7 +186,7 @@ TEST(CharzSim, StepCapReachesTheDeck) {
   ArcContext context;
   context.cell   = discovered_cell("sky130_fd_sc_hd__fa_1", scratch.path());
   context.arc    = find_arc(context.cell, "CIN", "COUT", {{"A", 1}, {"B", 0}});
-  context.corner = peel::spice::parse_corner("tt_025C_1v80");
+  context.corner = peel::parse_corner("tt_025C_1v80");
   context.thresholds    = kit_like_thresholds();
   context.netlist       = kRoot / "ext/sky130_fd_sc_hd__fa_1.spice";
   context.deck_template = kRoot / "decks/arc.sp";

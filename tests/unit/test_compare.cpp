@@ -5,8 +5,8 @@
 
 #include <algorithm>
 
+#include "base/limits.h"
 #include "compare/compare.h"
-#include "compare/limits.h"
 
 namespace cmp = peel::compare;
 namespace lib = peel::liberty;
@@ -229,17 +229,17 @@ TEST(CompareCell, NoComparablePointIsNoPass) {
 // Limits file
 // ----------------------------------------------------------------------------
 TEST(CompareLimits, ReadsTheKeyUnderLimits) {
-  EXPECT_DOUBLE_EQ(cmp::read_limit(cases + "limits_ok.toml", "reference_extracted_pct"), 10);
-  EXPECT_DOUBLE_EQ(cmp::read_limit(std::string(PEEL_ROOT) + "/signoff/peel_arcs.limits.toml", "reference_extracted_pct"), 10);
+  EXPECT_DOUBLE_EQ(peel::read_limit(cases + "limits_ok.toml", "reference_extracted_pct"), 10);
+  EXPECT_DOUBLE_EQ(peel::read_limit(std::string(PEEL_ROOT) + "/signoff/peel_arcs.limits.toml", "reference_extracted_pct"), 10);
 }
 
 TEST(CompareLimits, MissingKeyOrFileThrows) {
   try {
-    cmp::read_limit(cases + "limits_no_key.toml", "reference_extracted_pct");
+    peel::read_limit(cases + "limits_no_key.toml", "reference_extracted_pct");
     FAIL() << "a missing key was read";
   } catch (const std::runtime_error& error) {
     EXPECT_NE(std::string(error.what()).find("reference_extracted_pct"), std::string::npos);
     EXPECT_NE(std::string(error.what()).find("limits_no_key.toml"), std::string::npos);
   }
-  EXPECT_THROW(cmp::read_limit(cases + "none.toml", "reference_extracted_pct"), std::runtime_error);
+  EXPECT_THROW(peel::read_limit(cases + "none.toml", "reference_extracted_pct"), std::runtime_error);
 }

@@ -11,22 +11,25 @@
 
 #include "charz/leakage.h"
 
+using namespace peel;
 using namespace peel::charz;
+using peel::logic::Role;
 namespace fs = std::filesystem;
 
 namespace {
 
 const fs::path kRoot = PEEL_ROOT;
 
-CellInfo leak_cell() {
-  CellInfo cell;
+logic::Cell leak_cell() {
+  logic::Cell cell;
   cell.cell    = "peel_leak";
   cell.netlist = "tests/cases/charz/leak_cell.spice";
-  cell.ports   = {{"VGND", "ground"}, {"VNB", "substrate_bias"}, {"VPB", "nwell_bias"},
-                  {"VPWR", "power"},  {"A", "input"},            {"B", "input"},
-                  {"Y", "output"}};
+  cell.ports   = {{"VGND", -1, Role::ground}, {"VNB", -1, Role::substrate_bias},
+                  {"VPB", -1, Role::nwell_bias}, {"VPWR", -1, Role::power},
+                  {"A", -1, Role::input},       {"B", -1, Role::input},
+                  {"Y", -1, Role::output}};
   cell.inputs  = {"A", "B"};
-  cell.outputs = {{"Y", "0", "", "0000"}};
+  cell.outputs = {{"Y", "0000", "0", ""}};
   return cell;
 }
 
@@ -38,7 +41,7 @@ CellInfo leak_cell() {
 // V^2/R from VPWR and VPB: A low 1.8^2 (1/1M + 1/10M), A high adds 1.8^2/2M
 TEST(Leakage, ResistorCellByHand) {
   peel::testing::Scratch scratch("peel-leakage");
-  auto corner = peel::spice::parse_corner("tt_025C_1v80");
+  auto corner = peel::parse_corner("tt_025C_1v80");
   auto states = measure_leakage(leak_cell(), corner, kRoot / "tests/cases/charz/leak_cell.spice",
                                 kRoot / "decks/leakage.sp", scratch.path());
   ASSERT_EQ(states.size(), 4u);
@@ -57,7 +60,7 @@ TEST(Leakage, ResistorCellByHand) {
 
 TEST(Leakage, MissingNetlistThrows) {
   peel::testing::Scratch scratch("peel-leakage");
-  auto corner = peel::spice::parse_corner("tt_025C_1v80");
+  auto corner = peel::parse_corner("tt_025C_1v80");
   EXPECT_THROW(measure_leakage(leak_cell(), corner, scratch.path() / "no_such_cell.spice",
                                kRoot / "decks/leakage.sp", scratch.path() / "run"),
                peel::spice::SimError);
@@ -65,9 +68,10 @@ TEST(Leakage, MissingNetlistThrows) {
 
 TEST(Leakage, NoSupplyPortThrows) {
   peel::testing::Scratch scratch("peel-leakage");
-  CellInfo cell = leak_cell();
-  cell.ports = {{"VGND", "ground"}, {"A", "input"}, {"B", "input"}, {"Y", "output"}};
-  auto corner = peel::spice::parse_corner("tt_025C_1v80");
+  logic::Cell cell = leak_cell();
+  cell.ports = {{"VGND", -1, Role::ground}, {"A", -1, Role::input},
+                {"B", -1, Role::input},     {"Y", -1, Role::output}};
+  auto corner = peel::parse_corner("tt_025C_1v80");
   EXPECT_THROW(measure_leakage(cell, corner, kRoot / "tests/cases/charz/leak_cell.spice",
                                kRoot / "decks/leakage.sp", scratch.path()),
                std::runtime_error);

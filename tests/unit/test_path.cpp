@@ -32,10 +32,10 @@ fs::path scratch(const std::string& name) {
   return folder;
 }
 
-std::map<std::string, charz::CellInfo> path_cells(const compare::PathSpec& spec) {
-  std::map<std::string, charz::CellInfo> cells;
+std::map<std::string, logic::Cell> path_cells(const compare::PathSpec& spec) {
+  std::map<std::string, logic::Cell> cells;
   for (const auto& stage : spec.stages)
-    cells[stage.cell] = charz::read_cell_info(root / "tests/cases/paths/arcs" / (stage.cell + ".json"));
+    cells[stage.cell] = logic::read_cell(root / "tests/cases/paths/arcs" / (stage.cell + ".json"));
   return cells;
 }
 
@@ -193,7 +193,7 @@ TEST(PathDeck, ChainNodesAndSideLevels) {
   auto arcs = compare::path_arcs(spec, cells);
 
   compare::PathDeckContext context;
-  context.corner = spice::parse_corner("ss_n40C_1v60");
+  context.corner = parse_corner("ss_n40C_1v60");
   context.thresholds.pct = {50, 50, 50, 50, 20, 20, 80, 80};
   context.thresholds.slew_derate = 1.0;
   context.root = root;

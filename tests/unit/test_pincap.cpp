@@ -16,7 +16,9 @@
 
 #include "charz/pincap.h"
 
+using namespace peel;
 using namespace peel::charz;
+using peel::logic::Role;
 namespace fs = std::filesystem;
 
 namespace {
@@ -25,14 +27,15 @@ const fs::path kRoot = PEEL_ROOT;
 
 using Scratch = peel::testing::Scratch;
 
-CellInfo rc_cell() {
-  CellInfo cell;
+logic::Cell rc_cell() {
+  logic::Cell cell;
   cell.cell    = "peel_rc_pin";
   cell.netlist = "tests/cases/charz/rc_pin_cell.spice";
-  cell.ports   = {{"VGND", "ground"},         {"VNB", "substrate_bias"}, {"VPB", "nwell_bias"},
-                  {"VPWR", "power"},          {"A", "input"},            {"Y", "output"}};
+  cell.ports   = {{"VGND", -1, Role::ground},    {"VNB", -1, Role::substrate_bias},
+                  {"VPB", -1, Role::nwell_bias}, {"VPWR", -1, Role::power},
+                  {"A", -1, Role::input},       {"Y", -1, Role::output}};
   cell.inputs  = {"A"};
-  cell.outputs = {{"Y", "!A", "", "10"}};
+  cell.outputs = {{"Y", "10", "!A", ""}};
   return cell;
 }
 
@@ -70,7 +73,7 @@ TEST(PinCap, CapacitorAndResistorByHand) {
   ASSERT_NEAR(fall, 0.0025, 1e-12);
 
   Scratch scratch;
-  auto corner = peel::spice::parse_corner("tt_025C_1v80");
+  auto corner = peel::parse_corner("tt_025C_1v80");
   auto measured = measure_state(rc_cell(), "A", {}, corner, kit_like_thresholds(), setup,
                                 kRoot / "tests/cases/charz/rc_pin_cell.spice",
                                 kRoot / "decks/pincap.sp", scratch.path() / "state0");
@@ -82,7 +85,7 @@ TEST(PinCap, CapacitorAndResistorByHand) {
 
 TEST(PinCap, MissingNetlistThrows) {
   Scratch scratch;
-  auto corner = peel::spice::parse_corner("tt_025C_1v80");
+  auto corner = peel::parse_corner("tt_025C_1v80");
   EXPECT_THROW(measure_state(rc_cell(), "A", {}, corner, kit_like_thresholds(), PinCapSetup{},
                              scratch.path() / "no_such_cell.spice", kRoot / "decks/pincap.sp",
                              scratch.path() / "state0"),
@@ -91,9 +94,9 @@ TEST(PinCap, MissingNetlistThrows) {
 
 TEST(PinCap, OpenSideInputThrows) {
   Scratch scratch;
-  CellInfo cell = rc_cell();
+  logic::Cell cell = rc_cell();
   cell.inputs.push_back("B");
-  auto corner = peel::spice::parse_corner("tt_025C_1v80");
+  auto corner = peel::parse_corner("tt_025C_1v80");
   EXPECT_THROW(measure_state(cell, "A", {}, corner, kit_like_thresholds(), PinCapSetup{},
                              kRoot / "tests/cases/charz/rc_pin_cell.spice",
                              kRoot / "decks/pincap.sp", scratch.path() / "state0"),

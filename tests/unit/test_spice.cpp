@@ -16,6 +16,7 @@
 #include "spice/ngspice.h"
 
 using namespace peel::spice;
+using peel::parse_corner;
 namespace fs = std::filesystem;
 
 namespace {
@@ -214,14 +215,14 @@ TEST(SpicePool, NoErrorNoThrow) {
 // Model sets
 // ----------------------------------------------------------------------------
 TEST(SpiceModels, CombinedIsTheDefault) {
-  auto corner = peel::spice::parse_corner("ss_n40C_1v60");
+  auto corner = peel::parse_corner("ss_n40C_1v60");
   std::string line = peel::spice::models_line(corner);
   EXPECT_NE(line.find("libs.tech/combined/sky130.lib.spice ss"), std::string::npos) << line;
   EXPECT_EQ(peel::spice::init_lines(corner), "");
 }
 
 TEST(SpiceModels, StudySetNeedsHspiceMode) {
-  auto corner = peel::spice::parse_corner("tt_025C_1v80");
+  auto corner = peel::parse_corner("tt_025C_1v80");
   corner.model_set = "ngspice";
   EXPECT_NE(peel::spice::models_line(corner).find("libs.tech/ngspice/sky130.lib.spice tt"),
             std::string::npos);
@@ -229,7 +230,7 @@ TEST(SpiceModels, StudySetNeedsHspiceMode) {
 }
 
 TEST(SpiceModels, UnknownSetThrows) {
-  auto corner = peel::spice::parse_corner("tt_025C_1v80");
+  auto corner = peel::parse_corner("tt_025C_1v80");
   corner.model_set = "nokit";
   EXPECT_THROW(peel::spice::models_line(corner), std::runtime_error);
 }

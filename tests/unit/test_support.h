@@ -10,7 +10,7 @@
 #include <string>
 #include <system_error>
 
-#include "charz/arc_sim.h"
+#include "base/thresholds.h"
 
 namespace peel::testing {
 
@@ -35,8 +35,8 @@ class Scratch {
 };
 
 // thresholds of the kit's headers: 50% delays, 20-80% slews, derate 1
-inline peel::charz::Thresholds kit_like_thresholds() {
-  peel::charz::Thresholds thresholds;
+inline peel::Thresholds kit_like_thresholds() {
+  peel::Thresholds thresholds;
   thresholds.pct.input_rise = thresholds.pct.input_fall = 50.0;
   thresholds.pct.output_rise = thresholds.pct.output_fall = 50.0;
   thresholds.pct.slew_lower_rise = thresholds.pct.slew_lower_fall = 20.0;

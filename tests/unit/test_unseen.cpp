@@ -7,6 +7,7 @@
 
 #include "charz/unseen.h"
 
+using namespace peel;
 using namespace peel::charz;
 
 namespace {
@@ -33,17 +34,17 @@ peel::liberty::Timing timing_with(double rise_low, double rise_high, double fall
   return timing;
 }
 
-CellInfo two_arc_cell() {
-  CellInfo cell;
+logic::Cell two_arc_cell() {
+  logic::Cell cell;
   cell.cell   = "peel_test";
   cell.inputs = {"A", "B"};
-  ArcInfo first;
+  logic::Arc first;
   first.name        = "A_Y_0";
   first.related_pin = "A";
   first.pin         = "Y";
   first.timing_type = "combinational";
   first.when        = "!B";
-  ArcInfo second = first;
+  logic::Arc second = first;
   second.name = "A_Y_1";
   second.when = "B";
   cell.arcs = {first, second};
@@ -86,7 +87,7 @@ TEST(UnseenModel, MissingOrShortTableThrows) {
 // Arc match by pins, type and when
 // ----------------------------------------------------------------------------
 TEST(UnseenArc, MatchesByWhen) {
-  CellInfo cell = two_arc_cell();
+  logic::Cell cell = two_arc_cell();
   auto timing = timing_with(0.1, 0.2, 0.1, 0.2);
   EXPECT_EQ(arc_for_timing(cell, "Y", timing).name, "A_Y_0");
   timing.when = "B";
@@ -94,7 +95,7 @@ TEST(UnseenArc, MatchesByWhen) {
 }
 
 TEST(UnseenArc, NoneOrTwoThrow) {
-  CellInfo cell = two_arc_cell();
+  logic::Cell cell = two_arc_cell();
   auto timing = timing_with(0.1, 0.2, 0.1, 0.2);
   timing.when = "!A";
   EXPECT_THROW(arc_for_timing(cell, "Y", timing), std::runtime_error);

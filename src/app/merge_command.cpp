@@ -2,12 +2,12 @@
 // merge_command.cpp : merge subcommand
 // ----------------------------------------------------------------------------
 #include <exception>
-#include <filesystem>
-#include <fstream>
 #include <iostream>
 
 #include "app/commands.h"
+#include "base/writable.h"
 #include "liberty/merge.h"
+#include "spice/ngspice.h"
 
 namespace peel {
 
@@ -20,13 +20,8 @@ void add_merge_command(CLI::App& app, int& status) {
 
   cmd->callback([&status, output, inputs]() {
     try {
-      std::string text = liberty::merge_libraries(*inputs);
-      std::filesystem::path path(*output);
-      if (path.has_parent_path()) std::filesystem::create_directories(path.parent_path());
-      std::ofstream out(path, std::ios::binary);
-      out << text;
-      out.close();
-      if (!out) throw std::runtime_error("cannot write " + *output);
+      check_writable_file(*output);
+      spice::write_text(*output, liberty::merge_libraries(*inputs));
     } catch (const std::exception& error) {
       std::cerr << "peel-arcs merge: " << error.what() << "\n";
       status = 1;

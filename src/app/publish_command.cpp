@@ -10,7 +10,8 @@
 #include <nlohmann/json.hpp>
 
 #include "app/commands.h"
-#include "app/json_file.h"
+#include "base/writable.h"
+#include "base/json_file.h"
 #include "spice/ngspice.h"
 
 namespace peel {
@@ -32,6 +33,8 @@ struct PublishOptions {
 
 
 int run_publish(const PublishOptions& options) {
+  check_writable_file(options.rows);
+  check_writable_folder(options.library);
   json compare = read_json_file(options.compare_json);
   if (!compare.contains("cells") || !compare.contains("corner") ||
       compare.at("corner") != options.corner)

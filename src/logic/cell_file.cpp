@@ -1,30 +1,24 @@
 // ----------------------------------------------------------------------------
-// arcs_file.cpp : discovered cell and arcs, as read back
+// cell_file.cpp : discovered cell read back from its arc file
 // ----------------------------------------------------------------------------
-#include "charz/arcs_file.h"
+#include "logic/cell_file.h"
 
-#include "app/json_file.h"
-
-#include <fstream>
 #include <stdexcept>
 
 #include <fmt/format.h>
 #include <nlohmann/json.hpp>
 
-namespace peel::charz {
+#include "base/json_file.h"
+
+namespace peel::logic {
 
 using nlohmann::json;
 
-std::string CellInfo::role_of(const std::string& port) const {
-  for (const auto& info : ports)
-    if (info.name == port) return info.role;
-  throw std::runtime_error(fmt::format("{}: no port {}", cell, port));
-}
-
-const OutputInfo& CellInfo::output(const std::string& name) const {
-  for (const auto& info : outputs)
-    if (info.name == name) return info;
-  throw std::runtime_error(fmt::format("{}: no output {}", cell, name));
+Role role_from_name(const std::string& name) {
+  for (Role role : {Role::power, Role::ground, Role::nwell_bias, Role::substrate_bias,
+                    Role::input, Role::output})
+    if (name == role_name(role)) return role;
+  throw std::runtime_error(fmt::format("unknown port role '{}'", name));
 }
 
 namespace {
@@ -34,8 +28,8 @@ T field(const json& node, const char* key, const std::string& where) {
   return json_field<T>(node, key, where);
 }
 
-std::map<std::string, int> state(const json& node, const std::string& where) {
-  std::map<std::string, int> values;
+Assignment state(const json& node, const std::string& where) {
+  Assignment values;
   if (!node.is_object()) throw std::runtime_error(where + ": state is not an object");
   for (const auto& [pin, value] : node.items()) {
     if (!value.is_number_integer() || (value != 0 && value != 1))
@@ -47,30 +41,39 @@ std::map<std::string, int> state(const json& node, const std::string& where) {
 
 }  // namespace
 
-CellInfo read_cell_info(const std::filesystem::path& path) {
+Cell read_cell(const std::filesystem::path& path) {
   json root = read_json_file(path);
   const std::string where = path.string();
 
-  CellInfo info;
+  Cell info;
   info.cell    = field<std::string>(root, "cell", where);
   info.netlist = field<std::string>(root, "netlist", where);
   info.inputs  = field<std::vector<std::string>>(root, "inputs", where);
 
-  for (const auto& port : field<json>(root, "ports", where))
-    info.ports.push_back({field<std::string>(port, "name", where + " ports"),
-                          field<std::string>(port, "role", where + " ports")});
+  // port nets are the netlist's, so none is known here
+  for (const auto& node : field<json>(root, "ports", where)) {
+    Port port;
+    port.name = field<std::string>(node, "name", where + " ports");
+    port.net  = -1;
+    try {
+      port.role = role_from_name(field<std::string>(node, "role", where + " ports"));
+    } catch (const std::runtime_error& error) {
+      throw std::runtime_error(fmt::format("{} port {}: {}", where, port.name, error.what()));
+    }
+    info.ports.push_back(port);
+  }
 
-  for (const auto& output : field<json>(root, "outputs", where)) {
-    OutputInfo out;
-    out.name        = field<std::string>(output, "name", where + " outputs");
-    out.function    = field<std::string>(output, "function", where + " outputs");
-    out.three_state = field<std::string>(output, "three_state", where + " outputs");
-    out.truth       = field<std::string>(output, "truth", where + " outputs");
+  for (const auto& node : field<json>(root, "outputs", where)) {
+    OutputFunction out;
+    out.name        = field<std::string>(node, "name", where + " outputs");
+    out.function    = field<std::string>(node, "function", where + " outputs");
+    out.three_state = field<std::string>(node, "three_state", where + " outputs");
+    out.truth       = field<std::string>(node, "truth", where + " outputs");
     info.outputs.push_back(out);
   }
 
   for (const auto& node : field<json>(root, "arcs", where)) {
-    ArcInfo arc;
+    Arc arc;
     arc.name = field<std::string>(node, "name", where + " arcs");
     const std::string at = where + " arc " + arc.name;
     arc.related_pin       = field<std::string>(node, "related_pin", at);
@@ -84,6 +87,7 @@ CellInfo read_cell_info(const std::filesystem::path& path) {
     arc.hold_input        = field<bool>(node, "hold_input", at);
     json blocking = field<json>(node, "blocking", at);
     if (!blocking.is_null()) arc.blocking = state(blocking, at);
+
     // a three-state arc lists only the input edge that enables or disables
     json edges = field<json>(node, "output_edge", at);
     bool both = arc.timing_type == "combinational";
@@ -102,4 +106,4 @@ CellInfo read_cell_info(const std::filesystem::path& path) {
   return info;
 }
 
-}  // namespace peel::charz
+}  // namespace peel::logic

@@ -3,13 +3,13 @@
 // ----------------------------------------------------------------------------
 #include <cstdlib>
 #include <exception>
-#include <filesystem>
-#include <fstream>
 #include <iostream>
 
 #include "app/commands.h"
+#include "base/limits.h"
+#include "base/writable.h"
 #include "compare/compare.h"
-#include "compare/limits.h"
+#include "spice/ngspice.h"
 
 namespace peel {
 
@@ -24,15 +24,6 @@ struct CompareOptions {
   std::string png;
   std::string limit_file = "signoff/peel_arcs.limits.toml";
 };
-
-void write_text(const std::string& path, const std::string& text) {
-  std::filesystem::path file(path);
-  if (file.has_parent_path()) std::filesystem::create_directories(file.parent_path());
-  std::ofstream out(file, std::ios::binary);
-  out << text;
-  out.close();
-  if (!out) throw std::runtime_error("cannot write " + path);
-}
 
 // the kit's folder as $PDK_ROOT, so that a report names no machine path
 std::string portable(const std::string& path) {
@@ -53,7 +44,10 @@ std::string command_line(const CompareOptions& options) {
 }
 
 void run_compare(const CompareOptions& options) {
-  double bound = compare::read_limit(options.limit_file, "reference_extracted_pct");
+  check_writable_file(options.report);
+  check_writable_file(options.json);
+  if (!options.png.empty()) check_writable_folder(options.png);
+  double bound = read_limit(options.limit_file, "reference_extracted_pct");
   liberty::Library kit = liberty::Library::read_file(options.kit);
   std::vector<liberty::Library> ours;
   for (const std::string& path : options.libraries) ours.push_back(liberty::Library::read_file(path));
@@ -61,8 +55,8 @@ void run_compare(const CompareOptions& options) {
   compare::Comparison comparison = compare::compare_libraries(kit, ours, options.corner, bound);
   compare::Sources sources{command_line(options), portable(options.kit), options.libraries,
                            options.limit_file};
-  write_text(options.report, compare::text_report(comparison, sources));
-  write_text(options.json, compare::json_report(comparison, sources).dump(2) + "\n");
+  spice::write_text(options.report, compare::text_report(comparison, sources));
+  spice::write_text(options.json, compare::json_report(comparison, sources).dump(2) + "\n");
   if (!options.png.empty())
     for (const compare::CellResult& cell : comparison.cells) compare::write_png(cell, options.png);
 

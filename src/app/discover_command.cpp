@@ -8,6 +8,7 @@
 #include <memory>
 
 #include "app/commands.h"
+#include "base/writable.h"
 #include "logic/arcs.h"
 #include "netlist/netlist.h"
 
@@ -22,6 +23,7 @@ struct DiscoverOptions {
 };
 
 int run_discover(const DiscoverOptions& options) {
+  check_writable_file(options.output);
   const netlist::Netlist netlist = netlist::read_netlist(options.netlist, options.cell);
   const logic::Discovery discovery = logic::discover(netlist);
   const nlohmann::json json = logic::to_json(discovery, netlist);

@@ -8,6 +8,7 @@
 #include <fmt/format.h>
 
 #include "app/commands.h"
+#include "base/writable.h"
 #include "charz/library.h"
 #include "charz/unseen.h"
 
@@ -28,9 +29,11 @@ int run_unseen(const UnseenOptions& options) {
   auto start = std::chrono::steady_clock::now();
   charz::UnseenJob job;
   job.root = fs::current_path();
-  job.corner = spice::parse_corner(options.corner);
+  job.corner = parse_corner(options.corner);
   job.workers = options.jobs > 0 ? options.jobs : spice::default_workers();
   job.limits = charz::unseen_limits_from(job.root / "signoff/peel_arcs.limits.toml");
+  if (!options.report.empty()) check_writable_file(options.report);
+  check_writable_folder(job.root / "build/unseen" / job.corner.name);
   auto results = charz::check_unseen(job, options.libraries);
 
   std::ostringstream text;

@@ -9,6 +9,7 @@
 #include <fmt/format.h>
 
 #include "app/commands.h"
+#include "base/writable.h"
 #include "charz/characterise.h"
 #include "charz/library.h"
 #include "charz/pincap.h"
@@ -52,7 +53,7 @@ int run_lib(const LibOptions& options) {
   auto start = std::chrono::steady_clock::now();
   charz::LibraryJob job;
   job.root    = fs::current_path();
-  job.corner  = spice::parse_corner(options.corner);
+  job.corner  = parse_corner(options.corner);
   job.corner.model_set = options.models;
   job.cells   = cell_list(options);
   // the model-set study keeps its own cache and candidates
@@ -64,6 +65,8 @@ int run_lib(const LibOptions& options) {
   job.resume  = options.resume;
   job.unseen_limits = charz::unseen_limits_from(job.root / "signoff/peel_arcs.limits.toml");
   job.refine_limits = charz::refine_limits_from(job.unseen_limits);
+  check_writable_folder(job.out_dir);
+  check_writable_folder(job.root / job.cache_root / job.corner.name);
 
   if (!options.from_cache) charz::characterise_cells(job);
   auto summary = charz::write_cell_libraries(job);

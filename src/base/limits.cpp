@@ -1,7 +1,7 @@
 // ----------------------------------------------------------------------------
 // limits.cpp : locked sign-off limits file
 // ----------------------------------------------------------------------------
-#include "compare/limits.h"
+#include "base/limits.h"
 
 #include <cerrno>
 #include <cmath>
@@ -9,7 +9,7 @@
 #include <fstream>
 #include <stdexcept>
 
-namespace peel::compare {
+namespace peel {
 
 namespace {
 
@@ -56,4 +56,4 @@ double read_limit(const std::string& path, const std::string& key) {
   throw std::runtime_error(path + ": no " + key + " under [limits]");
 }
 
-}  // namespace peel::compare
+}  // namespace peel

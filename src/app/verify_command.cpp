@@ -9,6 +9,7 @@
 #include <fmt/format.h>
 
 #include "app/commands.h"
+#include "base/writable.h"
 #include "charz/library.h"
 #include "spice/verify.h"
 
@@ -27,21 +28,23 @@ struct VerifyOptions {
 
 int run_verify(const VerifyOptions& options) {
   auto start = std::chrono::steady_clock::now();
-  auto corner = spice::parse_corner(options.corner);
-  auto kit = liberty::Library::read_file(charz::kit_liberty(corner.name).string());
-  auto thresholds = charz::kit_thresholds(kit);
+  auto corner = parse_corner(options.corner);
   fs::path root = fs::current_path();
+  if (!options.report.empty()) check_writable_file(options.report);
+  check_writable_folder(root / "build/verify" / corner.name);
+  auto kit = liberty::Library::read_file(kit_liberty(corner.name).string());
+  auto thresholds = liberty::kit_thresholds(kit);
   spice::VerifySetup setup;
 
   struct Item {
-    charz::CellInfo cell;
-    charz::ArcInfo  arc;
+    logic::Cell cell;
+    logic::Arc  arc;
     spice::VerifyVerdict verdict;
     std::string error;
   };
   std::vector<Item> items;
   for (const auto& file : options.arc_files) {
-    auto cell = charz::read_cell_info(file);
+    auto cell = logic::read_cell(file);
     for (const auto& arc : cell.arcs) items.push_back({cell, arc, {}, ""});
   }
 

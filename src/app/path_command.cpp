@@ -12,6 +12,7 @@
 #include <fmt/format.h>
 
 #include "app/commands.h"
+#include "base/writable.h"
 #include "compare/path.h"
 
 namespace peel {
@@ -75,8 +76,12 @@ Written read_written(const std::vector<std::string>& files, const std::string& c
 // Gate
 // ----------------------------------------------------------------------------
 bool run_path(const PathOptions& options) {
-  spice::Corner corner = spice::parse_corner(options.corner);
+  Corner corner = parse_corner(options.corner);
   compare::PathSpec spec = compare::read_path_spec(options.path_file);
+  fs::path folder = fs::path("build/path") / options.corner;
+  if (!options.report.empty()) check_writable_file(options.report);
+  if (options.write_design) check_writable_file(spec.design);
+  check_writable_folder(folder);
 
   // design text follows the path file
   std::string verilog = compare::path_verilog(spec);
@@ -97,7 +102,7 @@ bool run_path(const PathOptions& options) {
       options.libraries.empty() ? default_libraries(options.corner) : options.libraries;
   Written written = read_written(files, options.corner);
   std::vector<std::string> path_libraries;
-  std::map<std::string, charz::CellInfo> infos;
+  std::map<std::string, logic::Cell> infos;
   for (const auto& stage : spec.stages) {
     if (!written.cells.count(stage.cell))
       throw std::runtime_error(
@@ -107,11 +112,9 @@ bool run_path(const PathOptions& options) {
     if (std::find(path_libraries.begin(), path_libraries.end(), file) == path_libraries.end())
       path_libraries.push_back(file);
     if (!infos.count(stage.cell))
-      infos[stage.cell] = charz::read_cell_info(fs::path(options.arcs_folder) / (stage.cell + ".json"));
+      infos[stage.cell] = logic::read_cell(fs::path(options.arcs_folder) / (stage.cell + ".json"));
   }
-  std::vector<charz::ArcInfo> arcs = compare::path_arcs(spec, infos);
-
-  fs::path folder = fs::path("build/path") / options.corner;
+  std::vector<logic::Arc> arcs = compare::path_arcs(spec, infos);
 
   // OpenSTA, then the table sum as a second calculation
   std::string log = compare::run_sta(spec, path_libraries, folder / "sta", "sta/timed_path.tcl");

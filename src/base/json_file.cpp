@@ -1,7 +1,7 @@
 // ----------------------------------------------------------------------------
 // json_file.cpp : JSON files read with named errors
 // ----------------------------------------------------------------------------
-#include "app/json_file.h"
+#include "base/json_file.h"
 
 #include <fstream>
 #include <stdexcept>

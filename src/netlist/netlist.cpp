@@ -240,12 +240,25 @@ void Reader::device(const Card& card) {
   for (int t = 0; t < 4; ++t) device.pieces[t] = piece(tokens[1 + t]);
 
   // sizes
+  // Unused parameters may hold words (topography=normal), but none may be
+  // empty, because a cut card loses its values first.
   double mult = 1.0;
+  bool has_width = false;
+  bool has_length = false;
   for (size_t i = positional; i < tokens.size(); ++i) {
     const std::string& token = tokens[i];
     const size_t equals = token.find('=');
+    if (equals == std::string::npos)
+      fail(card.line, fmt::format("device {} has {} among its parameters, expected name=value",
+                                  device.name, token));
     const std::string key = lower(token.substr(0, equals));
     const std::string text = token.substr(equals + 1);
+    if (key.empty())
+      fail(card.line, fmt::format("device {} has a parameter without a name ({})", device.name,
+                                  token));
+    if (text.empty())
+      fail(card.line, fmt::format("device {} has no value for {}", device.name, key));
+
     double* target = key == "w"      ? &device.width
                      : key == "l"    ? &device.length
                      : key == "m"    ? &device.multiplier
@@ -254,7 +267,16 @@ void Reader::device(const Card& card) {
     if (!target) continue;
     if (!parse_spice_number(text, *target))
       fail(card.line, fmt::format("device {} has a bad value {}", device.name, token));
+    if (*target <= 0.0)
+      fail(card.line, fmt::format("device {} has {}, sizes must be positive", device.name, token));
+    has_width = has_width || key == "w";
+    has_length = has_length || key == "l";
   }
+  if (!has_width || !has_length)
+    fail(card.line, fmt::format("device {} gives no {}", device.name,
+                                !has_width && !has_length ? "w or l"
+                                : has_width               ? "l"
+                                                          : "w"));
   device.multiplier *= mult;
   device.line = card.line;
   netlist_.devices.push_back(device);

@@ -223,3 +223,68 @@ TEST(NetlistReader, KitCdlLibraryByName) {
   // the whole library has many subcircuits, so a name is required
   EXPECT_NE(error_of(kit_cdl()).find("second subcircuit"), std::string::npos);
 }
+
+// ----------------------------------------------------------------------------
+// Cut and damaged device cards
+// ----------------------------------------------------------------------------
+TEST(NetlistReader, CardCutAfterModelNamesLine) {
+  const std::string message = error_of(kCases + "cut_after_model.spice");
+  EXPECT_NE(message.find("cut_after_model.spice:4:"), std::string::npos) << message;
+  EXPECT_NE(message.find("device X1 gives no w or l"), std::string::npos) << message;
+}
+
+TEST(NetlistReader, LengthMissingNamesLine) {
+  const std::string message = error_of(kCases + "no_length.spice");
+  EXPECT_NE(message.find("no_length.spice:3:"), std::string::npos) << message;
+  EXPECT_NE(message.find("device X0 gives no l"), std::string::npos) << message;
+}
+
+// The empty pd= sits on continuation line 6, and the error names line 5,
+// where the card starts.
+TEST(NetlistReader, EmptyValueNamesCardLine) {
+  const std::string message = error_of(kCases + "empty_value.spice");
+  EXPECT_NE(message.find("empty_value.spice:5:"), std::string::npos) << message;
+  EXPECT_NE(message.find("device MMIP1 has no value for pd"), std::string::npos) << message;
+}
+
+TEST(NetlistReader, ZeroWidthNamesLine) {
+  const std::string message = error_of(kCases + "zero_width.spice");
+  EXPECT_NE(message.find("zero_width.spice:4:"), std::string::npos) << message;
+  EXPECT_NE(message.find("device X1 has w=0"), std::string::npos) << message;
+}
+
+TEST(NetlistReader, DamagedParametersNameLine) {
+  auto card = [](const std::string& line) {
+    return ".subckt x A Y VGND VNB VPB VPWR\n"
+           "X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15\n" +
+           line + "\n.ends\n";
+  };
+  const std::string device = "X1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt ";
+
+  // one line cut inside its parameters
+  std::string message = error_of_text(card(device + "w=1 l=0.15 ad=0.26 pd="));
+  EXPECT_NE(message.find("inline.spice:3: device X1 has no value for pd"), std::string::npos)
+      << message;
+
+  // negative length, width only, a bare word, a value with no name
+  message = error_of_text(card(device + "w=1 l=-0.15"));
+  EXPECT_NE(message.find("inline.spice:3: device X1 has l=-0.15, sizes must be positive"),
+            std::string::npos)
+      << message;
+  message = error_of_text(card(device + "w=1"));
+  EXPECT_NE(message.find("inline.spice:3: device X1 gives no l"), std::string::npos) << message;
+  message = error_of_text(card(device + "w=1 l=0.15 pd"));
+  EXPECT_NE(message.find("inline.spice:3: device X1 has pd among its parameters"),
+            std::string::npos)
+      << message;
+  message = error_of_text(card(device + "w=1 l=0.15 =0.26"));
+  EXPECT_NE(message.find("inline.spice:3: device X1 has a parameter without a name"),
+            std::string::npos)
+      << message;
+
+  // words in unused parameters stay allowed
+  std::istringstream in(card(device + "w=1 l=0.15 topography=normal sa=0.265"));
+  const Netlist netlist = parse_netlist(in, "inline.spice");
+  ASSERT_EQ(netlist.devices.size(), 2u);
+  EXPECT_DOUBLE_EQ(netlist.devices[1].width, 1.0);
+}

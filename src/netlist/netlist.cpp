@@ -221,7 +221,8 @@ void Reader::device(const Card& card) {
   device.name = tokens[0];
   device.model = tokens[positional - 1];
   std::string base = lower(device.model);
-  if (base.rfind("sky130_fd_pr__", 0) == 0) base.erase(0, 14);
+  for (const std::string prefix : {"sky130_fd_pr__", "special_"})
+    if (base.rfind(prefix, 0) == 0) base.erase(0, prefix.size());
   if (base.rfind("nfet", 0) == 0)
     device.channel = Channel::n;
   else if (base.rfind("pfet", 0) == 0)

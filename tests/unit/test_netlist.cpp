@@ -288,3 +288,45 @@ TEST(NetlistReader, DamagedParametersNameLine) {
   ASSERT_EQ(netlist.devices.size(), 2u);
   EXPECT_DOUBLE_EQ(netlist.devices[1].width, 1.0);
 }
+
+// ----------------------------------------------------------------------------
+// Special latch devices
+// ----------------------------------------------------------------------------
+TEST(NetlistReader, SpecialModelsReadAsNAndP) {
+  const Netlist netlist = read_netlist(kCases + "special_models.spice");
+  ASSERT_EQ(netlist.devices.size(), 4u);
+  EXPECT_EQ(netlist.devices[0].model, "sky130_fd_pr__special_nfet_01v8");
+  EXPECT_EQ(netlist.devices[0].channel, Channel::n);
+  EXPECT_EQ(netlist.devices[1].model, "sky130_fd_pr__special_pfet_01v8_hvt");
+  EXPECT_EQ(netlist.devices[1].channel, Channel::p);
+  EXPECT_EQ(netlist.devices[2].channel, Channel::n);
+  EXPECT_EQ(netlist.devices[3].channel, Channel::p);
+  EXPECT_DOUBLE_EQ(netlist.devices[3].width, 0.36);
+
+  // a special model that is neither stays refused
+  const std::string message = error_of_text(
+      ".subckt x A Y VGND VNB\n"
+      "X0 Y A VGND VNB sky130_fd_pr__special_mimcap w=1 l=1\n"
+      ".ends\n");
+  EXPECT_NE(message.find("inline.spice:2:"), std::string::npos) << message;
+  EXPECT_NE(message.find("neither nfet nor pfet"), std::string::npos) << message;
+}
+
+TEST(NetlistReader, KitCdlSpecialModels) {
+  // dlrtp_1 holds the library's only special_pfet_01v8_hvt devices
+  auto count = [](const Netlist& netlist, const std::string& model, Channel channel) {
+    int found = 0;
+    for (const Device& device : netlist.devices) {
+      if (device.model != model) continue;
+      EXPECT_EQ(device.channel, channel) << netlist.cell << " " << device.name;
+      ++found;
+    }
+    return found;
+  };
+  const Netlist dlrtp = read_netlist(kit_cdl(), "sky130_fd_sc_hd__dlrtp_1");
+  EXPECT_EQ(count(dlrtp, "special_pfet_01v8_hvt", Channel::p), 2);
+
+  const Netlist dlxtp = read_netlist(kit_cdl(), "sky130_fd_sc_hd__dlxtp_1");
+  EXPECT_EQ(dlxtp.devices.size(), 18u);
+  EXPECT_EQ(count(dlxtp, "special_nfet_01v8", Channel::n), 3);
+}

@@ -40,11 +40,16 @@ Solver::Solver(const netlist::Netlist& netlist, const std::vector<Port>& ports)
   if (power_nets_.empty() || ground_nets_.empty())
     throw LogicError(fmt::format("{}: no power or no ground port", netlist.path));
 
-  // 2^k sweeps, k inner nets
   int inner = 0;
   for (const auto& net : netlist.nets)
     if (net.ports.empty()) ++inner;
-  sweep_limit_ = inner >= 30 ? INT_MAX : std::max(2, 1 << inner);
+  sweep_limit_ = max_sweeps(inner);
+}
+
+// 2^k + 1 sweeps for k inner nets, the last one confirming that nothing changed
+int max_sweeps(int inner_nets) {
+  if (inner_nets >= 30) return INT_MAX;
+  return (1 << std::max(0, inner_nets)) + 1;
 }
 
 std::vector<char> Solver::solve_nets(unsigned vector) const {

@@ -46,4 +46,7 @@ class Solver {
   int sweep_limit_ = 1;
 };
 
+// sweep limit for k inner nets, INT_MAX from k = 30 on
+int max_sweeps(int inner_nets);
+
 }  // namespace peel::logic

@@ -1,6 +1,7 @@
 // ----------------------------------------------------------------------------
 // test_logic.cpp : port roles, CCCs and switch-level solving
 // ----------------------------------------------------------------------------
+#include <climits>
 #include <functional>
 #include <map>
 #include <sstream>
@@ -261,4 +262,65 @@ TEST(LogicSolver, EightInputsSolvedNineRejected) {
   const auto ports = assign_roles(nine);
   const std::string message = message_of([&] { Solver too_many(nine, ports); });
   EXPECT_NE(message.find("9 inputs, at most 8"), std::string::npos) << message;
+}
+
+// ----------------------------------------------------------------------------
+// Sweep limit
+// ----------------------------------------------------------------------------
+namespace {
+
+// inverter chain from A through the named nets, each a stage output
+std::string chain_text(const std::vector<std::string>& stages, const std::string& ports) {
+  std::ostringstream text;
+  text << ".subckt chain A " << ports << " VGND VNB VPB VPWR\n";
+  std::string in = "A";
+  for (size_t i = 0; i < stages.size(); ++i) {
+    text << "XN" << i << " " << stages[i] << " " << in
+         << " VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15\n";
+    text << "XP" << i << " " << stages[i] << " " << in
+         << " VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15\n";
+    in = stages[i];
+  }
+  text << ".ends\n";
+  return text.str();
+}
+
+}  // namespace
+
+TEST(LogicSolver, SweepLimitFormula) {
+  EXPECT_EQ(max_sweeps(0), 2);
+  EXPECT_EQ(max_sweeps(1), 3);
+  EXPECT_EQ(max_sweeps(2), 5);
+  EXPECT_EQ(max_sweeps(29), (1 << 29) + 1);
+  EXPECT_EQ(max_sweeps(30), INT_MAX);
+  EXPECT_EQ(max_sweeps(200), INT_MAX);
+}
+
+// A buffer needs one sweep per stage and one to confirm, exactly 2^1 + 1.
+TEST(LogicSolver, OneInnerNetSettlesAtLimit) {
+  const Netlist netlist = parse(chain_text({"mid", "Y"}, "Y"));
+  const Solver solver(netlist, assign_roles(netlist));
+  EXPECT_EQ(solver.sweep_limit(), 3);
+  EXPECT_EQ(solver.truth_tables(), std::vector<std::string>{"01"});
+}
+
+// Output ports are not inner nets, so a chain through them runs one sweep
+// past the limit.
+TEST(LogicSolver, OneSweepPastLimitFails) {
+  const Netlist buffered = parse(chain_text({"mid", "Y", "Z"}, "Y Z"));
+  const Solver with_inner(buffered, assign_roles(buffered));
+  EXPECT_EQ(with_inner.sweep_limit(), 3);
+  std::string message = message_of([&] { with_inner.solve(0); });
+  EXPECT_NE(message.find("vector 0 does not settle in 3 sweeps"), std::string::npos) << message;
+
+  const Netlist direct = parse(chain_text({"Y", "Z"}, "Y Z"));
+  const Solver without_inner(direct, assign_roles(direct));
+  EXPECT_EQ(without_inner.sweep_limit(), 2);
+  message = message_of([&] { without_inner.solve(1); });
+  EXPECT_NE(message.find("vector 1 does not settle in 2 sweeps"), std::string::npos) << message;
+
+  // one stage fewer settles
+  const Netlist shorter = parse(chain_text({"Y"}, "Y"));
+  EXPECT_EQ(Solver(shorter, assign_roles(shorter)).truth_tables(),
+            std::vector<std::string>{"10"});
 }

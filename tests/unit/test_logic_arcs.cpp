@@ -2,7 +2,9 @@
 // test_logic_arcs.cpp : functions, arcs and the arc file
 // ----------------------------------------------------------------------------
 #include <chrono>
+#include <cstdlib>
 #include <map>
+#include <stdexcept>
 #include <string>
 #include <vector>
 
@@ -337,4 +339,38 @@ TEST(LogicJson, SixCellsUnderBudget) {
   const double seconds =
       std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
   EXPECT_LT(seconds, 0.5);
+}
+
+// ----------------------------------------------------------------------------
+// Kit CDL cells
+// ----------------------------------------------------------------------------
+namespace {
+
+Netlist kit_cell(const std::string& name) {
+  const char* pdk = std::getenv("PDK_ROOT");
+  if (!pdk || !*pdk) throw std::runtime_error("PDK_ROOT is not set");
+  const std::string cdl =
+      std::string(pdk) + "/sky130A/libs.ref/sky130_fd_sc_hd/cdl/sky130_fd_sc_hd.cdl";
+  return read_netlist(cdl, "sky130_fd_sc_hd__" + name);
+}
+
+}  // namespace
+
+// two inverter stages around one inner net
+TEST(LogicKitCells, Buffers) {
+  for (const std::string name : {"buf_1", "buf_2", "clkbuf_1"}) {
+    const Discovery discovery = discover(kit_cell(name));
+    EXPECT_EQ(discovery.inputs, std::vector<std::string>{"A"}) << name;
+    ASSERT_EQ(discovery.outputs.size(), 1u) << name;
+    EXPECT_EQ(discovery.outputs[0].name, "X") << name;
+    EXPECT_EQ(discovery.outputs[0].truth, "01") << name;
+    EXPECT_EQ(discovery.outputs[0].function, "A") << name;
+    ASSERT_EQ(discovery.arcs.size(), 1u) << name;
+    const Arc& arc = discovery.arcs[0];
+    EXPECT_EQ(arc.related_pin, "A") << name;
+    EXPECT_EQ(arc.pin, "X") << name;
+    EXPECT_EQ(arc.timing_type, "combinational") << name;
+    EXPECT_EQ(arc.timing_sense, kPos) << name;
+    EXPECT_EQ(arc.when, "") << name;
+  }
 }

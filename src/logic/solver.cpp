@@ -7,6 +7,9 @@
 #include <climits>
 
 #include <fmt/format.h>
+#include <fmt/ranges.h>
+
+#include "logic/feedback.h"
 
 namespace peel::logic {
 
@@ -44,6 +47,11 @@ Solver::Solver(const netlist::Netlist& netlist, const std::vector<Port>& ports)
   for (const auto& net : netlist.nets)
     if (net.ports.empty()) ++inner;
   sweep_limit_ = max_sweeps(inner);
+
+  for (const auto& loop : feedback_loops(netlist, find_cccs(netlist, ports)))
+    feedback_nets_.insert(feedback_nets_.end(), loop.begin(), loop.end());
+  std::sort(feedback_nets_.begin(), feedback_nets_.end(),
+            [&](int a, int b) { return netlist.nets[a].name < netlist.nets[b].name; });
 }
 
 // 2^k + 1 sweeps for k inner nets, the last one confirming that nothing changed
@@ -53,13 +61,18 @@ int max_sweeps(int inner_nets) {
 }
 
 std::vector<char> Solver::solve_nets(unsigned vector) const {
+  return settle(vector, std::vector<char>(netlist_.nets.size(), kUnknown), {});
+}
+
+std::vector<char> Solver::settle(unsigned vector, std::vector<char> value,
+                                 const std::vector<int>& held) const {
   const int count = static_cast<int>(netlist_.nets.size());
-  std::vector<char> value(count, kUnknown);
   std::vector<bool> fixed(count, false);
   auto fix = [&](int net, char state) {
     value[net] = state;
     fixed[net] = true;
   };
+  for (int net : held) fixed[net] = true;
   for (int net : power_nets_) fix(net, kOne);
   for (int net : ground_nets_) fix(net, kZero);
   for (size_t i = 0; i < input_nets_.size(); ++i)
@@ -139,12 +152,55 @@ std::string Solver::solve(unsigned vector) const {
     if (state == kConflict)
       throw LogicError(fmt::format("{}: vector {} drives output {} to both rails",
                                    netlist_.path, vector, output_names_[k]));
+    if (state == kUnknown && holds_state(vector, value)) {
+      std::vector<std::string> names;
+      for (int net : feedback_nets_) names.push_back(netlist_.nets[net].name);
+      throw LogicError(fmt::format(
+          "{}: {} stores state and is not supported yet (vector {} settles only through "
+          "feedback nets {})",
+          netlist_.path, netlist_.cell, vector, fmt::join(names, ", ")));
+    }
     if (state == kUnknown)
       throw LogicError(fmt::format("{}: vector {} does not settle output {}", netlist_.path,
                                    vector, output_names_[k]));
     result.push_back(state);
   }
   return result;
+}
+
+// ----------------------------------------------------------------------------
+// Stored state
+// ----------------------------------------------------------------------------
+// Loops are checked only when a vector leaves an output unknown, because
+// pass-gate stages such as the one in xnor3_1 gate their own CCC and must
+// still solve as before.
+bool Solver::holds_state(unsigned vector, const std::vector<char>& solved) const {
+  if (feedback_nets_.empty()) return false;
+
+  // Every feedback net still unknown is held in turn, each hold settled
+  // before the next, and then all are released. Stored state settles from
+  // both levels into two different states. An oscillator runs out of sweeps,
+  // and a loop that only confuses the solver settles the same either way.
+  std::vector<std::vector<char>> settled;
+  for (char level : {kZero, kOne}) {
+    try {
+      std::vector<char> value = solved;
+      std::vector<int> held;
+      for (int net : feedback_nets_) {
+        if (value[net] != kUnknown) continue;
+        value[net] = level;
+        held.push_back(net);
+        value = settle(vector, value, held);
+      }
+      value = settle(vector, value, {});
+      for (int net : output_nets_)
+        if (value[net] == kUnknown || value[net] == kConflict) return false;
+      settled.push_back(std::move(value));
+    } catch (const LogicError&) {
+      return false;
+    }
+  }
+  return settled[0] != settled[1];
 }
 
 std::vector<std::string> Solver::truth_tables() const {

@@ -34,8 +34,14 @@ class Solver {
   std::vector<std::string> truth_tables() const;
 
   int sweep_limit() const { return sweep_limit_; }
+  const std::vector<int>& feedback_nets() const { return feedback_nets_; }  // by name
 
  private:
+  // from a start state; held nets keep their start level like the rails
+  std::vector<char> settle(unsigned vector, std::vector<char> value,
+                           const std::vector<int>& held) const;
+  bool holds_state(unsigned vector, const std::vector<char>& solved) const;
+
   const netlist::Netlist& netlist_;
   std::vector<std::string> input_names_;
   std::vector<int> input_nets_;
@@ -44,6 +50,7 @@ class Solver {
   std::vector<int> power_nets_;
   std::vector<int> ground_nets_;
   int sweep_limit_ = 1;
+  std::vector<int> feedback_nets_;
 };
 
 // sweep limit for k inner nets, INT_MAX from k = 30 on

@@ -10,6 +10,7 @@
 
 #include <gtest/gtest.h>
 
+#include "logic/feedback.h"
 #include "logic/roles.h"
 #include "logic/solver.h"
 #include "netlist/netlist.h"
@@ -323,4 +324,65 @@ TEST(LogicSolver, OneSweepPastLimitFails) {
   const Netlist shorter = parse(chain_text({"Y"}, "Y"));
   EXPECT_EQ(Solver(shorter, assign_roles(shorter)).truth_tables(),
             std::vector<std::string>{"10"});
+}
+
+// ----------------------------------------------------------------------------
+// Feedback loops and stored state
+// ----------------------------------------------------------------------------
+namespace {
+
+std::vector<std::vector<std::string>> loop_names(const Netlist& netlist) {
+  std::vector<std::vector<std::string>> names;
+  for (const auto& loop : feedback_loops(netlist, find_cccs(netlist, assign_roles(netlist)))) {
+    names.emplace_back();
+    for (int net : loop) names.back().push_back(netlist.nets[net].name);
+  }
+  return names;
+}
+
+}  // namespace
+
+// The pass-gate stage of xnor3_1 gates its own CCC with the inner XOR net.
+// That loop holds no state, and every vector settles without looking at it.
+TEST(LogicFeedback, SixCellLoops) {
+  const std::map<std::string, std::vector<std::vector<std::string>>> expected{
+      {"a2bb2o_1", {}}, {"mux2i_2", {}}, {"fa_1", {}}, {"o311ai_4", {}}, {"einvn_8", {}},
+      {"xnor3_1", {{"a_841_297.n0"}}},
+  };
+  for (const auto& [name, loops] : expected) {
+    const Netlist netlist = cell(name);
+    EXPECT_EQ(loop_names(netlist), loops) << name;
+    EXPECT_EQ(Solver(netlist, assign_roles(netlist)).feedback_nets().size(),
+              loops.empty() ? 0u : 1u)
+        << name;
+  }
+}
+
+// The ring is a loop that never holds a level, so it keeps the solver's message.
+TEST(LogicFeedback, RingIsALoopWithoutState) {
+  const Netlist netlist = read_netlist(kCases + "ring.spice");
+  EXPECT_EQ(loop_names(netlist),
+            (std::vector<std::vector<std::string>>{{"Y", "a", "b"}}));
+  const Solver solver(netlist, assign_roles(netlist));
+  const std::string message = message_of([&] { solver.solve(1); });
+  EXPECT_NE(message.find("vector 1 does not settle output Y"), std::string::npos) << message;
+  EXPECT_EQ(message.find("stores state"), std::string::npos) << message;
+}
+
+TEST(LogicFeedback, NandLatchStoresState) {
+  const Netlist netlist = read_netlist(kCases + "nand_latch.spice");
+  EXPECT_EQ(loop_names(netlist), (std::vector<std::vector<std::string>>{{"Q", "Q_N"}}));
+
+  // inputs R_N S_N; both high holds the last state
+  const Solver solver(netlist, assign_roles(netlist));
+  EXPECT_EQ(solver.outputs(), (std::vector<std::string>{"Q", "Q_N"}));
+  EXPECT_EQ(solver.solve(0), "11");
+  EXPECT_EQ(solver.solve(1), "10");
+  EXPECT_EQ(solver.solve(2), "01");
+  const std::string message = message_of([&] { solver.solve(3); });
+  EXPECT_NE(message.find("nand_latch stores state and is not supported yet"), std::string::npos)
+      << message;
+  EXPECT_NE(message.find("vector 3 settles only through feedback nets Q, Q_N)"),
+            std::string::npos)
+      << message;
 }

@@ -374,3 +374,51 @@ TEST(LogicKitCells, Buffers) {
     EXPECT_EQ(arc.when, "") << name;
   }
 }
+
+TEST(LogicKitCells, LatchesAndFlopRefused) {
+  const std::map<std::string, std::string> expected{
+      {"dlxtp_1", "feedback nets M0, m1)"},
+      {"dlxtn_1", "feedback nets M0, m1)"},
+      {"dfxtp_1", "feedback nets M0, M1, S0, S1)"},
+  };
+  for (const auto& [name, nets] : expected) {
+    const Netlist netlist = kit_cell(name);
+    std::string message = "no error";
+    try {
+      discover(netlist);
+    } catch (const LogicError& e) {
+      message = e.what();
+    }
+    EXPECT_NE(message.find("sky130_fd_sc_hd__" + name + " stores state and is not supported yet"),
+              std::string::npos)
+        << message;
+    EXPECT_NE(message.find(nets), std::string::npos) << message;
+    EXPECT_EQ(message.find("does not settle"), std::string::npos) << message;
+  }
+}
+
+// inner inverters on the selects, special_nfet pass devices in mux4_2
+TEST(LogicKitCells, InnerInvertersNotRefused) {
+  const std::map<std::string, std::string> expected{
+      {"mux4_2", "(A0&!S0&!S1) | (A1&S0&!S1) | (A2&!S0&S1) | (A3&S0&S1)"},
+      {"mux2_1", "(A0&!S) | (A1&S)"},
+      {"and2_1", "(A&B)"},
+  };
+  for (const auto& [name, function] : expected) {
+    const Discovery discovery = discover(kit_cell(name));
+    ASSERT_EQ(discovery.outputs.size(), 1u) << name;
+    EXPECT_EQ(discovery.outputs[0].function, function) << name;
+  }
+  EXPECT_EQ(discover(kit_cell("mux4_2")).arcs.size(), 64u);
+}
+
+TEST(LogicKitCells, RingKeepsSolverMessage) {
+  const Netlist netlist = read_netlist(kRoot + "/tests/cases/netlists/ring.spice");
+  std::string message = "no error";
+  try {
+    discover(netlist);
+  } catch (const LogicError& e) {
+    message = e.what();
+  }
+  EXPECT_NE(message.find("vector 1 does not settle output Y"), std::string::npos) << message;
+}

@@ -30,8 +30,23 @@ fi
 
 run=$root/build/extract/$cell
 lvs_dir=$root/build/lvs
+netlist=$root/ext/$cell.spice
+area=$root/ext/$cell.area
 mkdir -p "$run" "$lvs_dir" "$root/ext"
 rm -f "$run"/*
+
+# The netlist and area are written in the run folder and moved into ext/
+# only after netgen's unique match.
+# A failed extraction removes ext/CELL.spice and ext/CELL.area, committed
+# ones too, so that no later step reads a netlist the kit no longer matches.
+remove_stale() {
+    local status=$?
+    if (( status != 0 )) && [[ -e $netlist || -e $area ]]; then
+        rm -f "$netlist" "$area"
+        echo "extract: ext/$cell.spice and ext/$cell.area removed" >&2
+    fi
+}
+trap remove_stale EXIT
 
 # magic
 PEEL_GDS=$gds PEEL_CELL=$cell PEEL_OUT=$run \
@@ -44,8 +59,7 @@ if ! grep -q "extract: done $cell" "$run/magic.log"; then
 fi
 
 # capacitor lines are put in a fixed order: Magic's order varies run to run
-awk -f "$root/extract/order_caps.awk" "$run/$cell.rc.spice" > "$root/ext/$cell.spice"
-cp "$run/$cell.area" "$root/ext/$cell.area"
+awk -f "$root/extract/order_caps.awk" "$run/$cell.rc.spice" > "$run/$cell.spice"
 cp "$run/$cell.lvs.spice" "$lvs_dir/$cell.spice"
 
 # netgen against the mapped CDL
@@ -60,4 +74,6 @@ if ! grep -q "Circuits match uniquely" "$lvs_dir/$cell.log"; then
     echo "extract: netgen finds no unique match for $cell, see build/lvs/$cell.log" >&2
     exit 1
 fi
+mv -f "$run/$cell.area" "$area"
+mv -f "$run/$cell.spice" "$netlist"
 echo "extract: $cell matched, ext/$cell.spice written"

@@ -1,6 +1,7 @@
 # ----------------------------------------------------------------------------
 # Makefile : peel-arcs flow
 # ----------------------------------------------------------------------------
+# GNU make 4.4 or later: .NOTINTERMEDIATE, .NOTPARALLEL with prerequisites
 KIT         ?= sky130A
 CELLS_ALL   := sky130_fd_sc_hd__a2bb2o_1 sky130_fd_sc_hd__mux2i_2 sky130_fd_sc_hd__fa_1 \
                sky130_fd_sc_hd__o311ai_4 sky130_fd_sc_hd__einvn_8 sky130_fd_sc_hd__xnor3_1
@@ -16,14 +17,20 @@ BUILD       := build
 PEEL        := $(BUILD)/cmake/peel-arcs
 KIT_LIB      = $(PDK_ROOT)/$(KIT)/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__$(1).lib
 WRITTEN      = $(wildcard lib/$(1)/*.lib)
+WRITTEN_CELLS := $(sort $(basename $(notdir $(wildcard lib/*/*.lib))))
+# under make -j, deps installs the packages before anything is built
+DEPS_FIRST  := $(filter deps,$(MAKECMDGOALS))
 
 .PHONY: deps all tool pending-check model-study extract discover verify charz gates merge unseen path check test \
-        rebuild-sample fault-when clean
+        rebuild-sample fault-when clean FORCE
+.NOTINTERMEDIATE: ext/%.spice ext/%.area arcs/%.json
 
 # ----------------------------------------------------------------------------
 # Main job: default cells and corners
 # ----------------------------------------------------------------------------
+# the steps run one after another; make -j runs the work inside each step
 all: extract discover verify charz gates pending-check merge unseen path
+.NOTPARALLEL: all
 
 # Debian packages of the build; the EDA tools and the kit come with the machine
 APT_PACKAGES := build-essential cmake make gawk libeigen3-dev libboost-dev libgtest-dev \
@@ -34,39 +41,56 @@ deps:
 	@for tool in ngspice magic netgen sta yosys signoff; do \
 	    command -v $$tool > /dev/null || { echo "missing tool: $$tool"; exit 1; }; done
 
-tool:
+# every step that runs the binary names it, so cmake runs once a make and
+# rebuilds what changed
+$(PEEL): FORCE | $(DEPS_FIRST)
 	cmake -S . -B $(BUILD)/cmake -DCMAKE_BUILD_TYPE=Release -Wno-dev > /dev/null
 	cmake --build $(BUILD)/cmake -j $(JOBS)
+
+tool: $(PEEL)
 
 # ----------------------------------------------------------------------------
 # Extraction and discovery
 # ----------------------------------------------------------------------------
-extract:
-	@for cell in $(CELLS_ALL); do extract/extract.sh $(KIT) $$cell || exit 1; done
+# all six cells, or CELLS when it is set on the command line or environment
+ARC_CELLS    = $(if $(filter file,$(origin CELLS)),$(CELLS_ALL),$(CELLS))
+EXTRACT_FILES := extract/extract.sh extract/extract.tcl extract/lvs.tcl extract/cdl_subckt.awk \
+                 extract/order_caps.awk
+# Committed netlists carry checkout times, so a netlist is extracted only when
+# it is missing or when extract, all, test or check is asked for; a rerun
+# writes the same bytes (shell.test_extract checks it).
+REEXTRACT   := $(if $(filter extract all test check,$(or $(MAKECMDGOALS),all)),FORCE)
 
-discover: tool
-	@mkdir -p arcs
-	@for cell in $(CELLS_ALL); do \
-	    $(PEEL) discover ext/$$cell.spice -o arcs/$$cell.json || exit 1; done
+extract: $(ARC_CELLS:%=ext/%.spice)
+
+ext/%.spice ext/%.area: $(REEXTRACT) | $(EXTRACT_FILES) $(DEPS_FIRST)
+	extract/extract.sh $(KIT) $*
+
+discover: $(ARC_CELLS:%=arcs/%.json)
+
+arcs/%.json: ext/%.spice $(PEEL)
+	@mkdir -p $(@D)
+	$(PEEL) discover $< -o $@
 
 # ----------------------------------------------------------------------------
 # Verification and characterisation
 # ----------------------------------------------------------------------------
 VERIFY_CORNER ?= tt_025C_1v80
 VERIFY_CELLS ?= $(CELLS)
-verify: discover
+verify: $(VERIFY_CELLS:%=arcs/%.json) $(PEEL)
 	@mkdir -p reports
 	$(PEEL) verify $(foreach cell,$(VERIFY_CELLS),arcs/$(cell).json) --corner $(VERIFY_CORNER) -j $(JOBS) \
 	    --report reports/verify_$(VERIFY_CORNER).txt
 
-charz: discover
+charz: $(CELLS:%=arcs/%.json) $(CELLS:%=ext/%.area) $(PEEL)
 	@for corner in $(CORNERS); do \
 	    $(PEEL) lib $(foreach cell,$(CELLS),--cell $(cell)) --corner $$corner -j $(JOBS) || exit 1; done
 
 # ----------------------------------------------------------------------------
 # Gates: kit median decides what is written
 # ----------------------------------------------------------------------------
-gates:
+# gates reads charz's candidates but does not rerun charz; all orders the two
+gates: $(PEEL)
 	@mkdir -p $(BUILD)/compare $(BUILD)/gates reports
 	@for corner in $(CORNERS); do \
 	    $(PEEL) compare --kit $(call KIT_LIB,$$corner) \
@@ -86,7 +110,7 @@ pending-check:
 	        grep -q "^$$key " signoff/pending || { echo "not on signoff/pending: $$key $$reason"; status=1; }; \
 	    done < $$rows; done; exit $$status
 
-merge:
+merge: $(PEEL)
 	@mkdir -p $(BUILD)/lib
 	@for corner in $(CORNERS); do \
 	    files="$$(ls lib/$$corner/*.lib 2> /dev/null)"; \
@@ -95,7 +119,7 @@ merge:
 	done
 
 # unseen points and the timed path on every written corner
-unseen:
+unseen: $(WRITTEN_CELLS:%=arcs/%.json) $(PEEL)
 	@for corner in $(CORNERS); do \
 	    files="$$(ls lib/$$corner/*.lib 2> /dev/null)"; \
 	    if [ -n "$$files" ]; then \
@@ -104,8 +128,9 @@ unseen:
 	done
 
 # fixed paths through the written cells
-PATHS := path3 path4
-path:
+PATHS       := path3 path4
+PATH_CELLS  := $(sort $(shell grep -ho '"cell": *"[^"]*"' $(PATHS:%=tests/cases/paths/%.json) | cut -d'"' -f4))
+path: $(PATH_CELLS:%=arcs/%.json) $(PEEL)
 	@for corner in $(CORNERS); do \
 	    if ls lib/$$corner/*.lib > /dev/null 2>&1; then for name in $(PATHS); do \
 	        $(PEEL) path --corner $$corner --path tests/cases/paths/$$name.json \
@@ -116,7 +141,7 @@ path:
 # nothing from it is written to lib/
 STUDY_CORNER := tt_025C_1v80
 STUDY_CELLS  ?= sky130_fd_sc_hd__mux2i_2 sky130_fd_sc_hd__a2bb2o_1
-model-study: discover
+model-study: $(STUDY_CELLS:%=arcs/%.json) $(STUDY_CELLS:%=ext/%.area) $(PEEL)
 	$(PEEL) lib $(foreach cell,$(STUDY_CELLS),--cell $(cell)) --corner $(STUDY_CORNER) \
 	    --models ngspice -j $(JOBS)
 	$(PEEL) compare --kit $(call KIT_LIB,$(STUDY_CORNER)) \
@@ -127,11 +152,13 @@ model-study: discover
 # ----------------------------------------------------------------------------
 # Tests and CI sample
 # ----------------------------------------------------------------------------
-test check: tool extract discover
+# the tests read the netlists of all six cells and their discovery is part of
+# the test, whatever CELLS is
+test check: $(PEEL) $(CELLS_ALL:%=ext/%.spice) $(CELLS_ALL:%=arcs/%.json)
 	cd $(BUILD)/cmake && ctest --output-on-failure -j $(JOBS)
 
 # the CI sample rebuilt at every written corner, for signoff's [[rebuilt]]
-rebuild-sample: discover
+rebuild-sample: $(CI_CELLS:%=arcs/%.json) $(CI_CELLS:%=ext/%.area) $(PEEL)
 	@for corner in $(CORNERS); do \
 	    if ls lib/$$corner/*.lib > /dev/null 2>&1; then \
 	        $(PEEL) lib $(foreach cell,$(CI_CELLS),--cell $(cell)) --corner $$corner \

@@ -72,6 +72,49 @@ Every simulation is a deck file and one ``ngspice -b`` call in its own run
 folder, with one thread per run. A pool of workers (``-j``, by default the core
 count) runs the decks. A failed ``.measure``, a missing result or a non-zero
 exit of ngspice is an error of that deck and is never replaced by a default.
+Every output path a command is given (report, JSON, Liberty folder, rows) and
+its own run folder are checked writable before the first simulation, so a bad
+path fails at once rather than after the runs. ``tests/shell/test_output_paths.sh``
+gives each command an output under a plain file and checks that it fails with
+no simulator call.
+
+``make extract`` and ``make discover`` cover the six cells, or exactly the
+cells named in ``CELLS`` when it is set on the command line. Each netlist and
+arc file has its own file rule (``arcs/%.json`` from ``ext/%.spice`` and the
+binary), and every step that runs the binary names it as a prerequisite, so no
+step uses a stale build and ``make -j`` runs cmake once.
+
+The sources are arranged in layers, and a folder includes only folders below
+it. The order, from the bottom, is given in the table below.
+``tests/shell/test_layers.sh`` checks every include against it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 84
+
+   * - Folder
+     - Contents
+   * - ``base``
+     - corners and kit paths, thresholds, limits file, JSON reading, output
+       path checks
+   * - ``netlist``
+     - SPICE and CDL reader
+   * - ``logic``
+     - port roles, CCCs, switch-level solver, functions, arcs, the cell and
+       arc model and its file
+   * - ``liberty``
+     - Liberty model, reader, writer, interpolation, merge
+   * - ``spice``
+     - deck filling, ngspice runs, result parsing, verification
+   * - ``charz``
+     - grids, refinement, measurements, Liberty assembly, unseen points
+   * - ``compare``
+     - kit comparison, timed path
+   * - ``app``
+     - the command line and its subcommands
+
+One model of a cell, its ports and its arcs (``logic::Cell``) is written by
+discovery and read back from ``arcs/CELL.json`` by every later step.
 
 2 Kit and cells
 ===============
@@ -153,11 +196,22 @@ one node pair stop the step.
 The kit CDL names its devices ``nfet_01v8`` and ``pfet_01v8_hvt`` on ``M``
 cards, which netgen treats as black boxes. ``extract/cdl_subckt.awk`` therefore
 copies the cell's subcircuit to ``build/lvs/CELL.cdl.spice`` with every ``M``
-card turned into an ``X`` card on the ``sky130_fd_pr__`` model. netgen then
-runs with the kit's setup file, and the step fails unless it prints "Circuits
-match uniquely". All six cells match. The full-RC netlist does not match by
-itself, because its resistors split nets, so the match is always made on the
-connectivity netlist.
+card turned into an ``X`` card on the ``sky130_fd_pr__`` model. The latch
+devices ``special_nfet_01v8`` and ``special_pfet_01v8_hvt`` are mapped the same
+way, and a card on any other model stops the copy. netgen then runs with the
+kit's setup file, and the step fails unless it prints "Circuits match
+uniquely". All six cells match, and so do dlxtp_1, dlrtp_1 and mux4_2, which
+use the latch devices (``tests/shell/test_extract_latches.sh``). The full-RC
+netlist does not match by itself, because its resistors split nets, so the
+match is always made on the connectivity netlist.
+
+Both netlists and the area are written in the run folder
+``build/extract/CELL/`` and moved into ``ext/`` only after the unique match. A
+failed extraction removes ``ext/CELL.spice`` and ``ext/CELL.area``, committed
+ones too, so that no later step reads a netlist that the kit's schematic no
+longer matches. ``tests/shell/test_extract_no_match.sh`` damages a copy of the
+CDL mapping so that one device is lost and checks that netgen's failure leaves
+no netlist in ``ext/``.
 
 A kit that is not installed, a missing kit file or a cell that is not in the
 CDL stops the step with a message that names it. ``tests/shell/test_extract.sh``
@@ -168,10 +222,15 @@ that a fresh extraction of mux2i_2 is byte-equal to the committed netlist.
 ===========
 
 The netlist reader takes ``.subckt`` ports, ``X`` and ``M`` devices on
-``sky130_fd_pr__nfet*`` and ``pfet*`` models, ``R`` and ``C`` cards and ``+``
+``sky130_fd_pr__nfet*`` and ``pfet*`` models (``special_nfet_01v8`` and
+``special_pfet_01v8_hvt`` read as n and p), ``R`` and ``C`` cards and ``+``
 continuations. An unknown card, a missing terminal or a model that is neither n
-nor p is an error that names the line. Nodes joined by resistors are merged
-into one net, so node names play no part.
+nor p is an error that names the line. So is a device without ``w`` or ``l``,
+a size that is not positive, and a parameter with no value (``pd=`` at the end
+of a cut line), because a cut card loses its values first. An error on a
+continued card names the card's first line. Parameters the reader does not use
+may hold words (``topography=normal`` in the kit CDL). Nodes joined by
+resistors are merged into one net, so node names play no part.
 
 Port roles follow from connectivity alone, by the rules below. A port that
 these rules leave with no role, or with two, is rejected by name.
@@ -201,8 +260,29 @@ of nets joined by on devices holds 1 when it reaches power only, 0 when it
 reaches ground only, and X when it reaches both. A port with no value is high
 impedance. Inner gates are evaluated again until nothing changes, which settles
 the pass-gate nodes of xnor3_1. An X on an output or a vector that does not
-settle is an error. The Liberty ``function`` is the sum of products of the
-on-set, and ``three_state`` is that of the high-impedance set.
+settle in 2^k + 1 sweeps (k inner nets, the last sweep confirming that nothing
+changed) is an error. With one inner net a two-stage buffer needs all three, so
+buf_1, buf_2 and clkbuf_1 discover as X = A with one positive-unate arc. The
+Liberty ``function`` is the sum of products of the on-set, and ``three_state``
+is that of the high-impedance set.
+
+A cell that stores state is refused with that reason and its feedback nets
+named. When a vector leaves an output unknown, the nets on loops of the CCC
+graph (a CCC whose output reaches its own gates through other CCCs) are held at
+0 and then at 1 and released. If both starts settle with driven outputs into
+two different states, the cell stores state. dlxtp_1 and dlxtn_1 are refused
+naming ``M0, m1``, and dfxtp_1 naming ``M0, M1, S0, S1``. The loop check runs
+only on a failed vector, because the pass-gate stage of xnor3_1 gates its own
+CCC and is a loop of the graph. A ring oscillator runs out of sweeps and keeps
+the solver's message. ``peel-arcs discover`` over the 437 subcircuits of the
+kit CDL (run of 2026-12-20 on this release) discovered 325, refused 69 as
+storing state (every flip-flop, latch, clock gate and lpflow_inputisolatch_1,
+and no combinational cell) and stopped on 43 others. Of those, 32 have a port
+with no role (fill, tap, decap, diode, bleeder, keep-alive power and one level
+shifter), 6 are level shifters with a port of two roles, 3 hold resistor cards
+on models, and macro_sparecell holds sub-cell instances. fah_1 fails with "does
+not settle output COUT", a limit of the switch-level solver on its pass-gate
+adder and not stored state.
 
 A side state of the other inputs sensitises an input to an output when the
 output differs between the two input levels. Each sensitising state is one arc

@@ -9,6 +9,7 @@
 #include "liberty/merge.h"
 #include "liberty/reader.h"
 #include "liberty/writer.h"
+#include "test_support.h"
 
 namespace lib = peel::liberty;
 
@@ -96,13 +97,6 @@ void expect_table(const std::optional<lib::Table>& read, const std::optional<lib
   for (size_t i = 0; i < written->values.size(); ++i)
     for (size_t j = 0; j < written->values[i].size(); ++j)
       EXPECT_NEAR(read->values[i][j], written->values[i][j], 1e-9 * std::abs(written->values[i][j]));
-}
-
-std::filesystem::path scratch(const std::string& name) {
-  auto folder = std::filesystem::temp_directory_path() / ("peel_liberty_" + name);
-  std::filesystem::remove_all(folder);
-  std::filesystem::create_directories(folder);
-  return folder;
 }
 
 void write_file(const std::filesystem::path& path, const std::string& text) {
@@ -224,7 +218,8 @@ TEST(LibertyWriter, BadInputThrows) {
 // Merge
 // ----------------------------------------------------------------------------
 TEST(LibertyMerge, TwoCellsOneHeader) {
-  auto folder = scratch("merge");
+  peel::testing::Scratch scratch("peel-liberty-merge");
+  const auto& folder = scratch.path();
   write_file(folder / "a.lib", lib::write_library(sample_header("nand2_1"), {sample_cell("sky130_fd_sc_hd__nand2_1")}));
   write_file(folder / "b.lib", lib::write_library(sample_header("nand2_2"), {sample_cell("sky130_fd_sc_hd__nand2_2")}));
 
@@ -236,7 +231,8 @@ TEST(LibertyMerge, TwoCellsOneHeader) {
 }
 
 TEST(LibertyMerge, DifferingHeadersThrow) {
-  auto folder = scratch("merge_differ");
+  peel::testing::Scratch scratch("peel-liberty-merge-differ");
+  const auto& folder = scratch.path();
   lib::Header other = sample_header("nand2_2");
   other.thresholds.slew_upper_fall = 70;
   write_file(folder / "a.lib", lib::write_library(sample_header("nand2_1"), {sample_cell("sky130_fd_sc_hd__nand2_1")}));
@@ -252,7 +248,8 @@ TEST(LibertyMerge, DifferingHeadersThrow) {
 }
 
 TEST(LibertyMerge, RepeatedCellAndForeignNameThrow) {
-  auto folder = scratch("merge_repeat");
+  peel::testing::Scratch scratch("peel-liberty-merge-repeat");
+  const auto& folder = scratch.path();
   write_file(folder / "a.lib", lib::write_library(sample_header("nand2_1"), {sample_cell("sky130_fd_sc_hd__nand2_1")}));
   EXPECT_THROW(lib::merge_libraries({(folder / "a.lib").string(), (folder / "a.lib").string()}), std::runtime_error);
 

@@ -12,6 +12,7 @@
 #include <string>
 
 #include "compare/path.h"
+#include "test_support.h"
 
 namespace fs = std::filesystem;
 using namespace peel;
@@ -24,13 +25,6 @@ const fs::path toy_lib    = root / "tests/cases/paths/toy_tt.lib";
 const fs::path toy_log    = root / "tests/cases/paths/sta_toy.txt";
 
 std::string read(const fs::path& file) { return spice::read_text(file); }
-
-fs::path scratch(const std::string& name) {
-  fs::path folder = fs::temp_directory_path() / ("peel_path_test_" + name);
-  fs::remove_all(folder);
-  fs::create_directories(folder);
-  return folder;
-}
 
 std::map<std::string, logic::Cell> path_cells(const compare::PathSpec& spec) {
   std::map<std::string, logic::Cell> cells;
@@ -120,7 +114,8 @@ TEST(PathSpec, DesignMatchesDefinition) {
 }
 
 TEST(PathSpec, BadDefinitionsThrow) {
-  fs::path folder = scratch("spec");
+  peel::testing::Scratch scratch("peel-path-spec");
+  const fs::path& folder = scratch.path();
   std::string good = read(path_file);
   auto write = [&](const std::string& name, const std::string& text) {
     fs::path file = folder / name;
@@ -330,7 +325,8 @@ TEST(PathSta, SwappedEdgeThrows) {
 TEST(PathHandCheck, ToyPathMatchesHandSumAndTables) {
   auto spec = load_spec();
   auto arcs = compare::path_arcs(spec, path_cells(spec));
-  fs::path folder = scratch("sta");
+  peel::testing::Scratch scratch("peel-path-sta");
+  const fs::path& folder = scratch.path();
   std::string log = compare::run_sta(spec, {toy_lib.string()}, folder, root / "sta/timed_path.tcl");
   auto edges = compare::parse_sta_output(log, (folder / "sta.log").string());
   EXPECT_NEAR(edges.at("rise").delay, 0.306, 2e-6);
@@ -399,7 +395,8 @@ TEST(PathHandCheck, MissingWhenGroupThrows) {
 TEST(PathHandCheck, NoArcHoldingStopsOpenSta) {
   auto spec = load_spec();
   spec.stages[0].sides["S"] = 1;
-  fs::path folder = scratch("sta_blocked");
+  peel::testing::Scratch scratch("peel-path-sta-blocked");
+  const fs::path& folder = scratch.path();
   expect_throw_naming(
       [&] { compare::run_sta(spec, {toy_lib.string()}, folder, root / "sta/timed_path.tcl"); },
       "OpenSTA exited with 1");

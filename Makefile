@@ -22,7 +22,7 @@ WRITTEN_CELLS := $(sort $(basename $(notdir $(wildcard lib/*/*.lib))))
 DEPS_FIRST  := $(filter deps,$(MAKECMDGOALS))
 
 .PHONY: deps all tool pending-check model-study extract discover verify charz gates merge unseen path check test \
-        rebuild-sample fault-when clean FORCE
+        rebuild-sample fault-when bench clean FORCE
 .NOTINTERMEDIATE: ext/%.spice ext/%.area arcs/%.json
 
 # ----------------------------------------------------------------------------
@@ -148,6 +148,25 @@ model-study: $(STUDY_CELLS:%=arcs/%.json) $(STUDY_CELLS:%=ext/%.area) $(PEEL)
 	    --lib $(foreach cell,$(STUDY_CELLS),$(BUILD)/cand-ngspice/$(STUDY_CORNER)/$(cell).lib) \
 	    --corner $(STUDY_CORNER) --report reports/model_study_$(STUDY_CORNER).txt \
 	    --json $(BUILD)/compare/model_study_$(STUDY_CORNER).json
+
+# ----------------------------------------------------------------------------
+# Runner benchmark
+# ----------------------------------------------------------------------------
+# batch decks against sessions, each cell from an empty cache; no time gates
+BENCH_CELLS  := sky130_fd_sc_hd__mux2i_2 sky130_fd_sc_hd__fa_1
+BENCH_CORNER := ss_n40C_1v60
+bench: $(BENCH_CELLS:%=arcs/%.json) $(BENCH_CELLS:%=ext/%.area) $(PEEL)
+	@rm -rf $(BUILD)/bench && mkdir -p $(BUILD)/bench
+	@for runner in batch session; do for cell in $(BENCH_CELLS); do \
+	    $(PEEL) lib --cell $$cell --corner $(BENCH_CORNER) --runner $$runner -j $(JOBS) \
+	        --cache-root $(BUILD)/bench/$$runner/charz --out $(BUILD)/bench/$$runner/lib \
+	        --stats $(BUILD)/bench/$$runner/$$cell.json > $(BUILD)/bench/$$runner.$$cell.log \
+	        || { tail -5 $(BUILD)/bench/$$runner.$$cell.log; exit 1; }; done; done
+	$(PEEL) bench $(foreach runner,batch session,$(BENCH_CELLS:%=$(BUILD)/bench/$(runner)/%.json)) \
+	    $(foreach cell,$(BENCH_CELLS),--lib $(BUILD)/bench/batch/lib/$(cell).lib \
+	                                  --lib $(BUILD)/bench/session/lib/$(cell).lib) \
+	    --run "run of $$(date -u +%Y-%m-%d) at commit $$(git rev-parse --short HEAD), $(JOBS) workers, $$(nproc) cores" \
+	    --report reports/bench_characterisation.txt
 
 # ----------------------------------------------------------------------------
 # Tests and CI sample

@@ -2,7 +2,6 @@
 // arc_sim.cpp : arc transients over grid points
 // ----------------------------------------------------------------------------
 #include "charz/arc_sim.h"
-#include "spice/cell_deck.h"
 
 #include <algorithm>
 #include <cmath>
@@ -10,6 +9,9 @@
 #include <stdexcept>
 
 #include <fmt/format.h>
+
+#include "spice/cell_deck.h"
+#include "spice/ngspice.h"
 
 namespace peel::charz {
 
@@ -47,100 +49,73 @@ Window window_for(const Point& point, const SlewModel& model, const Thresholds& 
 }
 
 // ----------------------------------------------------------------------------
-// Deck text
+// Arc points
 // ----------------------------------------------------------------------------
-namespace {
-
-std::string edge_word(const std::string& edge) { return edge == "rise" ? "rise" : "fall"; }
-
-}  // namespace
-
-std::string arc_deck(const ArcContext& context, const std::vector<Point>& points) {
+spice::PointText arc_point(const ArcContext& context, const Point& point) {
   const auto& arc = context.arc;
-  const auto& th  = context.thresholds;
-  double vdd = context.corner.vdd;
+  const auto& pct = context.thresholds.pct;
+  const double vdd = context.corner.vdd;
+  if (arc.output_on_rise.empty() || arc.output_on_fall.empty())
+    throw std::runtime_error(fmt::format("{} {}: {} arcs are not characterised yet",
+                                         context.cell.cell, arc.name, arc.timing_type));
 
-  std::ostringstream control;
-  for (std::size_t k = 0; k < points.size(); ++k) {
-    const Point& point = points[k];
-    Window window = window_for(point, context.slew_model, th);
-    double step = window.step;
-    if (context.max_step_cap > 0.0) step = std::min(step, context.max_step_cap);
+  Window window = window_for(point, context.slew_model, context.thresholds);
+  double step = window.step;
+  if (context.max_step_cap > 0.0) step = std::min(step, context.max_step_cap);
 
-    control << fmt::format("* point {} slew {} ns load {} pF\n", k, spice_number(point.slew),
-                           spice_number(point.load));
-    control << fmt::format("alterparam slew={}n\nalterparam load={}p\n", spice_number(point.slew),
-                           spice_number(point.load));
-    control << fmt::format("alterparam t1={}n\nalterparam t2={}n\nreset\n",
-                           spice_number(window.t1), spice_number(window.t2));
-    control << fmt::format("tran {}n {}n 0 {}n\n", spice_number(step), spice_number(window.stop),
-                           spice_number(step));
+  std::map<std::string, std::string> fields = {
+      {"ARC", arc.name},
+      {"RELATED", arc.related_pin},
+      {"PIN", arc.pin},
+      {"LEVELS", spice::input_alters(context.cell, arc.side, arc.related_pin)},
+      {"LOADS", spice::load_alters(context.cell, {{arc.pin, point.load}})}};
+  std::map<std::string, double> numbers = {
+      {"SLEW", point.slew},       {"LOAD", point.load},
+      {"T1", window.t1},          {"T2", window.t2},
+      {"STEP", step},             {"STOP", window.stop},
+      {"T2_SECONDS", window.t2 * 1e-9},
+      {"INPUT_RISE", pct.input_rise / 100.0 * vdd},
+      {"INPUT_FALL", pct.input_fall / 100.0 * vdd}};
 
-    // edge one: related pin rises; edge two: it falls
-    struct Edge {
-      const char* input;
-      std::string output;
-      double      from;
-      double      input_pct;
-      int         index;
-    };
-    Edge edges[2] = {{"rise", arc.output_on_rise, 0.0, th.pct.input_rise, 1},
-                     {"fall", arc.output_on_fall, window.t2, th.pct.input_fall, 2}};
-    for (const auto& edge : edges) {
-      bool out_rise = edge.output == "rise";
-      double out_pct = out_rise ? th.pct.output_rise : th.pct.output_fall;
-      double lower = (out_rise ? th.pct.slew_lower_rise : th.pct.slew_lower_fall) / 100.0 * vdd;
-      double upper = (out_rise ? th.pct.slew_upper_rise : th.pct.slew_upper_fall) / 100.0 * vdd;
-      std::string delay_key = fmt::format("p{}_{}", k, out_rise ? "cell_rise" : "cell_fall");
-      std::string slew_key =
-          fmt::format("p{}_{}", k, out_rise ? "rise_transition" : "fall_transition");
-      std::string from = spice_number(edge.from * 1e-9);
-      control << fmt::format(
-          "meas tran d{0} trig v({1}) val={2} td={3} {4}=1 targ v({5}) val={6} td={3} {7}=1\n",
-          edge.index, arc.related_pin, spice_number(edge.input_pct / 100.0 * vdd), from,
-          edge.input, arc.pin, spice_number(out_pct / 100.0 * vdd), edge_word(edge.output));
-      control << fmt::format(
-          "meas tran s{0} trig v({1}) val={2} td={3} {4}=1 targ v({1}) val={5} td={3} {4}=1\n",
-          edge.index, arc.pin, spice_number(out_rise ? lower : upper), from,
-          edge_word(edge.output), spice_number(out_rise ? upper : lower));
-      control << fmt::format("echo RESULT {} $&d{}\n", delay_key, edge.index);
-      control << fmt::format("echo RESULT {} $&s{}\n", slew_key, edge.index);
-    }
+  // edge one follows the related pin's rise, edge two its fall
+  int index = 1;
+  for (const std::string& edge : {arc.output_on_rise, arc.output_on_fall}) {
+    const bool rise = edge == "rise";
+    const double lower = (rise ? pct.slew_lower_rise : pct.slew_lower_fall) / 100.0 * vdd;
+    const double upper = (rise ? pct.slew_upper_rise : pct.slew_upper_fall) / 100.0 * vdd;
+    const std::string suffix = fmt::format("_{}", index++);
+    fields["EDGE" + suffix]       = edge;
+    fields["DELAY" + suffix]      = rise ? "cell_rise" : "cell_fall";
+    fields["TRANSITION" + suffix] = rise ? "rise_transition" : "fall_transition";
+    numbers["OUTPUT" + suffix]    = (rise ? pct.output_rise : pct.output_fall) / 100.0 * vdd;
+    numbers["SLEW_FROM" + suffix] = rise ? lower : upper;
+    numbers["SLEW_TO" + suffix]   = rise ? upper : lower;
   }
 
-  auto values = spice::cell_deck_keys(context.cell, context.corner, context.netlist);
-  values["ARC"]           = arc.name;
-  values["RAMP_PER_SLEW"] = spice_number(th.ramp_per_slew());
-  values["SIDES"]         = spice::side_lines(context.cell, arc.side, arc.related_pin);
-  values["RELATED"]       = arc.related_pin;
-  values["PIN"]           = arc.pin;
-  values["CONTROL"]       = control.str();
-  return spice::fill_template(spice::read_text(context.deck_template), values);
+  std::vector<std::string> keys;
+  for (int figure = 0; figure < FIGURE_COUNT; ++figure) keys.push_back(figure_name(figure));
+  std::string label = fmt::format("{} {} slew {} load {}", context.cell.cell, arc.name,
+                                  spice::spice_number(point.slew),
+                                  spice::spice_number(point.load));
+  return spice::fill_point(label, context.point_template, fields, numbers, keys);
 }
 
 std::vector<Figures> simulate_arc(const ArcContext& context, const std::vector<Point>& points,
-                                  const fs::path& folder) {
-  std::string deck = arc_deck(context, points);
-  spice::RunResult run = spice::run_deck(folder, deck, spice::init_lines(context.corner));
+                                  const std::string& batch) {
+  if (!context.runner) throw std::logic_error("arc simulation without a point runner");
+  std::vector<spice::PointText> texts;
+  for (const auto& point : points) texts.push_back(arc_point(context, point));
+  auto results = context.runner->run(texts, batch);
 
-  std::vector<std::string> keys;
-  for (std::size_t k = 0; k < points.size(); ++k)
-    for (int figure = 0; figure < FIGURE_COUNT; ++figure)
-      keys.push_back(fmt::format("p{}_{}", k, figure_name(figure)));
-  auto values = spice::parse_results(run, keys);
-
-  std::vector<Figures> figures(points.size());
   // library slew = measured threshold time / derate
-  double derate = context.thresholds.slew_derate;
+  std::vector<Figures> figures(points.size());
+  const double derate = context.thresholds.slew_derate;
   for (std::size_t k = 0; k < points.size(); ++k) {
     for (int figure = 0; figure < FIGURE_COUNT; ++figure) {
-      double seconds = values.at(fmt::format("p{}_{}", k, figure_name(figure)));
-      double ns = seconds * 1e9;
+      double ns = results[k].values.at(figure_name(figure)) * 1e9;
       if (figure == RISE_TRANSITION || figure == FALL_TRANSITION) {
         if (!(ns > 0.0))
-          throw spice::SimError(fmt::format("{} {}: non-positive slew at point {} in {}",
-                                            context.cell.cell, context.arc.name, k,
-                                            folder.string()));
+          throw spice::SimError(fmt::format("{}: non-positive slew", texts[k].label));
         ns /= derate;
       }
       figures[k][figure] = ns;

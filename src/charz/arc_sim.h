@@ -7,10 +7,11 @@
 #include <string>
 #include <vector>
 
-#include "logic/cell_file.h"
+#include "base/corner.h"
+#include "base/thresholds.h"
 #include "charz/grid.h"
-#include "liberty/model.h"
-#include "spice/ngspice.h"
+#include "logic/arcs.h"
+#include "spice/session.h"
 
 namespace peel::charz {
 
@@ -36,26 +37,24 @@ struct Window {
 Window window_for(const Point& point, const SlewModel& model, const Thresholds& thresholds);
 
 // ----------------------------------------------------------------------------
-// Arc deck
+// Arc points
 // ----------------------------------------------------------------------------
 struct ArcContext {
-  logic::Cell                     cell;
-  logic::Arc                      arc;
-  Corner                corner;
-  Thresholds                   thresholds;
-  SlewModel                    slew_model;
-  std::filesystem::path        netlist;       // absolute
-  std::filesystem::path        deck_template; // decks/arc.sp
-  double                       max_step_cap = 0.0;  // ns, 0 for none (tests)
+  logic::Cell          cell;
+  logic::Arc           arc;
+  Corner               corner;
+  Thresholds           thresholds;
+  SlewModel            slew_model;
+  spice::PointRunner*  runner = nullptr;
+  std::string          point_template;      // decks/point_arc.sp without its banner
+  double               max_step_cap = 0.0;  // ns, 0 for none (tests)
 };
 
-// deck text for a list of points; result keys p<k>_<figure>
-std::string arc_deck(const ArcContext& context, const std::vector<Point>& points);
+// commands of one grid point; its keys are the four figure names
+spice::PointText arc_point(const ArcContext& context, const Point& point);
 
-// runs the deck in folder and returns the figures per point, in ns;
-// any failed measurement throws
-std::vector<Figures> simulate_arc(const ArcContext& context,
-                                  const std::vector<Point>& points,
-                                  const std::filesystem::path& folder);
+// figures per point in ns, slews over the derate; any failed point throws
+std::vector<Figures> simulate_arc(const ArcContext& context, const std::vector<Point>& points,
+                                  const std::string& batch);
 
 }  // namespace peel::charz

@@ -50,15 +50,23 @@ SlewModel fit_sweep(const std::vector<Figures>& figures, const GridPlan& plan,
   return model;
 }
 
-SlewModel first_sweep(const ArcContext& context, const GridPlan& plan, const fs::path& folder,
-                      double& last_load, int& transients) {
+SlewModel first_sweep(const ArcContext& context, const GridPlan& plan, double& last_load,
+                      int& simulated) {
   std::vector<Point> points = {{plan.first_slew, plan.sweep_loads[0]},
                                {plan.first_slew, plan.sweep_loads[1]}};
   ArcContext sweep = context;
   sweep.slew_model = SlewModel{};
-  auto figures = simulate_arc(sweep, points, folder);
-  transients += static_cast<int>(points.size());
+  auto figures = simulate_arc(sweep, points, context.arc.name + "/sweep");
+  simulated += static_cast<int>(points.size());
   return fit_sweep(figures, plan, context.cell.cell + " " + context.arc.name, last_load);
+}
+
+GridPlan screen_plan() {
+  GridPlan plan;
+  plan.slew_points = 3;
+  plan.load_points = 3;
+  plan.screen      = true;
+  return plan;
 }
 
 // ----------------------------------------------------------------------------
@@ -113,8 +121,7 @@ bool unseen_pass(double simulated, double table, const UnseenLimits& limits, dou
 // One arc
 // ----------------------------------------------------------------------------
 ArcResult characterise_arc(const ArcContext& context, const GridPlan& plan,
-                           const RefineLimits& refine_limits, const UnseenLimits& unseen_limits,
-                           const fs::path& folder) {
+                           const RefineLimits& refine_limits, const UnseenLimits& unseen_limits) {
   ArcResult result;
   result.cell   = context.cell.cell;
   result.arc    = context.arc.name;
@@ -124,24 +131,34 @@ ArcResult characterise_arc(const ArcContext& context, const GridPlan& plan,
   try {
     // sweep and starting grid
     ArcContext arc_context = context;
-    arc_context.slew_model =
-        first_sweep(context, plan, folder / "sweep", result.last_load, result.transients);
+    arc_context.slew_model = first_sweep(context, plan, result.last_load, result.points);
     result.slew_model = arc_context.slew_model;
-    result.decks++;
+    result.stages++;
 
     auto slews = geometric(plan.first_slew, plan.last_slew, plan.slew_points);
     auto loads = geometric(plan.first_load, result.last_load, plan.load_points);
 
-    // refinement
+    // refinement, or the grid alone for a screen
     PointMap points;
     int stage = 0;
     Simulator simulate = [&](const std::vector<Point>& wanted, PointMap& into) {
-      auto figures = simulate_arc(arc_context, wanted, folder / fmt::format("stage{}", stage++));
-      result.decks++;
-      result.transients += static_cast<int>(wanted.size());
+      auto figures =
+          simulate_arc(arc_context, wanted, fmt::format("{}/stage{}", context.arc.name, stage++));
+      result.stages++;
+      result.points += static_cast<int>(wanted.size());
       for (std::size_t k = 0; k < wanted.size(); ++k) into[wanted[k]] = figures[k];
     };
-    result.refine = refine(slews, loads, points, simulate, refine_limits);
+    if (plan.screen) {
+      std::vector<Point> grid;
+      for (double slew : slews)
+        for (double load : loads) grid.push_back({slew, load});
+      simulate(grid, points);
+      result.refine.slews = slews;
+      result.refine.loads = loads;
+      result.refine.converged = true;
+    } else {
+      result.refine = refine(slews, loads, points, simulate, refine_limits);
+    }
     result.slews = result.refine.slews;
     result.loads = result.refine.loads;
 
@@ -165,11 +182,16 @@ ArcResult characterise_arc(const ArcContext& context, const GridPlan& plan,
       return result;
     }
 
+    if (plan.screen) {
+      result.status = "ok";
+      return result;
+    }
+
     // unseen points, simulated directly
     auto unseen = unseen_points(result.slews, result.loads);
-    auto figures = simulate_arc(arc_context, unseen, folder / "unseen");
-    result.decks++;
-    result.transients += static_cast<int>(unseen.size());
+    auto figures = simulate_arc(arc_context, unseen, context.arc.name + "/unseen");
+    result.stages++;
+    result.points += static_cast<int>(unseen.size());
     bool all_pass = true;
     for (std::size_t k = 0; k < unseen.size(); ++k) {
       UnseenPoint check;
@@ -236,8 +258,8 @@ json to_json(const ArcResult& result) {
   node["corner"]     = result.corner;
   node["status"]     = result.status;
   node["error"]      = result.error;
-  node["decks"]      = result.decks;
-  node["transients"] = result.transients;
+  node["stages"]     = result.stages;
+  node["points"]     = result.points;
   node["last_load"]  = result.last_load;
   node["slew_model"] = {{"intercept", result.slew_model.intercept},
                         {"slope", result.slew_model.slope},

@@ -26,7 +26,11 @@ struct GridPlan {
   double target_slew  = 1.5;      // ns, output slew at the last load
   int    load_points  = 7;
   double sweep_loads[2] = {0.0005, 0.08}; // pF, first sweep
+  bool   screen      = false;     // grid only: no refinement, no unseen points
 };
+
+// 3x3 over the starting grid's ends, no refinement
+GridPlan screen_plan();
 
 struct UnseenLimits {
   double relative = 0.05;     // arc_error_pct
@@ -59,8 +63,8 @@ struct ArcResult {
   std::vector<double>      loads;
   liberty::Table           tables[FIGURE_COUNT];   // values [slew][load], ns
   std::vector<UnseenPoint> unseen;
-  int                      decks = 0;
-  int                      transients = 0;
+  int                      stages = 0;    // runner calls: sweep, grid, refinement rounds, unseen
+  int                      points = 0;
 };
 
 // slew model a + b * load from the two sweep points; the weaker edge (the
@@ -69,8 +73,8 @@ SlewModel fit_sweep(const std::vector<Figures>& figures, const GridPlan& plan,
                     const std::string& name, double& last_load);
 
 // first sweep: output slew against load at the first slew, fitted a + b * load
-SlewModel first_sweep(const ArcContext& context, const GridPlan& plan,
-                      const std::filesystem::path& folder, double& last_load, int& transients);
+SlewModel first_sweep(const ArcContext& context, const GridPlan& plan, double& last_load,
+                      int& points);
 
 // unseen points: centres of an inner interval in both axes and of the last
 // interval in each axis
@@ -84,8 +88,7 @@ double table_value(const ArcResult& result, int figure, const Point& point);
 bool unseen_pass(double simulated, double table, const UnseenLimits& limits, double& error);
 
 ArcResult characterise_arc(const ArcContext& context, const GridPlan& plan,
-                           const RefineLimits& refine_limits, const UnseenLimits& unseen_limits,
-                           const std::filesystem::path& folder);
+                           const RefineLimits& refine_limits, const UnseenLimits& unseen_limits);
 
 nlohmann::json to_json(const ArcResult& result);
 ArcResult      arc_result_from_json(const nlohmann::json& node, const std::string& where);

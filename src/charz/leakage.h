@@ -23,11 +23,11 @@ struct LeakageState {
 // Liberty `when` of a full input state, literals in input order
 std::string state_when(const logic::Cell& cell, unsigned vector);
 
-// one operating point per input state, in one deck
+// one operating point per input state; the template is decks/point_leakage.sp
+// without its banner
 std::vector<LeakageState> measure_leakage(const logic::Cell& cell, const Corner& corner,
-                                          const std::filesystem::path& netlist,
-                                          const std::filesystem::path& deck_template,
-                                          const std::filesystem::path& folder);
+                                          spice::PointRunner& runner,
+                                          const std::string& point_template);
 
 nlohmann::json            to_json(const std::vector<LeakageState>& states);
 std::vector<LeakageState> leakage_from_json(const nlohmann::json& node, const std::string& where);

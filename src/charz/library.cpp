@@ -17,6 +17,7 @@
 
 #include "liberty/reader.h"
 #include "liberty/writer.h"
+#include "spice/cell_deck.h"
 
 namespace peel::charz {
 
@@ -52,64 +53,99 @@ logic::Cell load_cell(const LibraryJob& job, const std::string& cell) {
 }  // namespace
 
 // ----------------------------------------------------------------------------
+// Runners
+// ----------------------------------------------------------------------------
+std::unique_ptr<spice::PointRunner> cell_runner(const std::string& kind, const logic::Cell& cell,
+                                                const Corner& corner,
+                                                const Thresholds& thresholds,
+                                                const fs::path& root, const fs::path& cache,
+                                                int workers) {
+  fs::path netlist = fs::absolute(root / cell.netlist);
+  if (!fs::exists(netlist)) throw std::runtime_error("netlist missing: " + netlist.string());
+  std::string circuit = spice::session_circuit(cell, corner, thresholds, netlist,
+                                               spice::read_text(root / "decks/session.sp"));
+  if (kind == "batch")
+    return std::make_unique<spice::BatchRunner>(circuit, spice::init_lines(corner),
+                                                cache / "runs");
+  if (kind != "session") throw std::runtime_error("unknown runner '" + kind + "'");
+  spice::SessionSetup setup;
+  setup.circuit = circuit;
+  setup.init    = spice::init_lines(corner);
+  setup.folder  = cache / "runs";
+  setup.cache   = cache / "points";
+  setup.workers = workers;
+  return std::make_unique<spice::SessionPool>(setup);
+}
+
+void add_stats(spice::RunnerStats& total, const spice::RunnerStats& more) {
+  total.model_loads      += more.model_loads;
+  total.points_simulated += more.points_simulated;
+  total.points_cached    += more.points_cached;
+  total.worker_deaths    += more.worker_deaths;
+  total.tran_seconds     += more.tran_seconds;
+  total.largest_rss_kb    = std::max(total.largest_rss_kb, more.largest_rss_kb);
+}
+
+// ----------------------------------------------------------------------------
 // Simulation
 // ----------------------------------------------------------------------------
-void characterise_cells(const LibraryJob& job) {
+spice::RunnerStats characterise_cells(const LibraryJob& job) {
   auto kit = liberty::Library::read_file(kit_liberty(job.corner.name).string());
   Thresholds thresholds = kit_thresholds(kit);
-  fs::path arc_template = job.root / "decks/arc.sp";
-  fs::path pin_template = job.root / "decks/pincap.sp";
-  fs::path leakage_template = job.root / "decks/leakage.sp";
-
-  std::vector<std::function<void()>> jobs;
+  std::string arc_template = spice::point_template(job.root / "decks/point_arc.sp");
+  std::string pin_template = spice::point_template(job.root / "decks/point_pincap.sp");
+  std::string leakage_template = spice::point_template(job.root / "decks/point_leakage.sp");
+  spice::RunnerStats total;
   std::mutex print_mutex;
+
   for (const auto& cell : job.cells) {
     logic::Cell info = load_cell(job, cell);
     fs::path folder = cache_dir(job, cell);
-    if (!job.resume) fs::remove_all(folder);
     fs::create_directories(folder);
-    auto cached = [&job, folder](const std::string& name) {
-      return job.resume && fs::exists(folder / name);
-    };
-    fs::path netlist = fs::absolute(job.root / info.netlist);
-    if (!fs::exists(netlist)) throw std::runtime_error("netlist missing: " + netlist.string());
+    auto runner = cell_runner(job.runner, info, job.corner, thresholds, job.root, folder,
+                              job.workers);
 
+    // every arc, pin and the leakage of the cell at once; a session pool
+    // shares its workers among them, the batch runner runs a deck per stage
+    std::vector<std::function<void()>> jobs;
     for (const auto& arc : info.arcs) {
-      if (arc.timing_type != "combinational" || cached(arc.name + ".json")) continue;
-      jobs.push_back([&, info, arc, folder, netlist]() {
+      if (arc.timing_type != "combinational") continue;
+      jobs.push_back([&, info, arc, folder]() {
         ArcContext context;
-        context.cell = info;
-        context.arc = arc;
-        context.corner = job.corner;
-        context.thresholds = thresholds;
-        context.netlist = netlist;
-        context.deck_template = arc_template;
-        auto result = characterise_arc(context, job.plan, job.refine_limits, job.unseen_limits,
-                                       folder / "runs" / arc.name);
+        context.cell           = info;
+        context.arc            = arc;
+        context.corner         = job.corner;
+        context.thresholds     = thresholds;
+        context.runner         = runner.get();
+        context.point_template = arc_template;
+        auto result = characterise_arc(context, job.plan, job.refine_limits, job.unseen_limits);
         write_json(folder / (arc.name + ".json"), to_json(result));
         std::lock_guard<std::mutex> lock(print_mutex);
-        std::cout << fmt::format("charz {} {} {}: {} ({} decks, {} transients, {}x{} grid)\n",
-                                 job.corner.name, cell, arc.name, result.status, result.decks,
-                                 result.transients, result.slews.size(), result.loads.size())
+        std::cout << fmt::format("charz {} {} {}: {} ({} stages, {} points, {}x{} grid)\n",
+                                 job.corner.name, cell, arc.name, result.status, result.stages,
+                                 result.points, result.slews.size(), result.loads.size())
                   << std::flush;
       });
     }
-    if (!cached("leakage.json")) {
-      jobs.push_back([&, info, folder, netlist]() {
-        auto states = measure_leakage(info, job.corner, netlist, leakage_template,
-                                      folder / "runs" / "leakage");
-        write_json(folder / "leakage.json", to_json(states));
-        std::lock_guard<std::mutex> lock(print_mutex);
-        std::cout << fmt::format("charz {} {} leakage: {} states\n", job.corner.name, cell,
-                                 states.size())
-                  << std::flush;
-      });
-    }
+    jobs.push_back([&, info, folder]() {
+      auto states = measure_leakage(info, job.corner, *runner, leakage_template);
+      write_json(folder / "leakage.json", to_json(states));
+      std::lock_guard<std::mutex> lock(print_mutex);
+      std::cout << fmt::format("charz {} {} leakage: {} states\n", job.corner.name, cell,
+                               states.size())
+                << std::flush;
+    });
     for (const auto& input : info.inputs) {
-      if (cached("pin_" + input + ".json")) continue;
-      jobs.push_back([&, info, input, folder, netlist]() {
-        auto cap = measure_pin(info, input, job.corner, thresholds, job.pin_setup, netlist,
-                               pin_template, folder / "runs" / ("pin_" + input));
+      jobs.push_back([&, info, input, folder]() {
+        PinJob pin;
+        pin.cell           = info;
+        pin.pin            = input;
+        pin.corner         = job.corner;
+        pin.thresholds     = thresholds;
+        pin.setup          = job.pin_setup;
+        pin.runner         = runner.get();
+        pin.point_template = pin_template;
+        auto cap = measure_pin(pin);
         write_json(folder / ("pin_" + input + ".json"), to_json(cap));
         std::lock_guard<std::mutex> lock(print_mutex);
         std::cout << fmt::format("charz {} {} pin {}: rise {:.5f} fall {:.5f} pF\n",
@@ -117,8 +153,12 @@ void characterise_cells(const LibraryJob& job) {
                   << std::flush;
       });
     }
+    const int threads = job.runner == "batch" ? job.workers : static_cast<int>(jobs.size());
+    spice::run_pool(jobs, threads);
+    if (auto* pool = dynamic_cast<spice::SessionPool*>(runner.get())) pool->close();
+    add_stats(total, runner->stats());
   }
-  spice::run_pool(jobs, job.workers);
+  return total;
 }
 
 // ----------------------------------------------------------------------------

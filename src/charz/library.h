@@ -4,6 +4,7 @@
 #pragma once
 
 #include <filesystem>
+#include <memory>
 #include <string>
 #include <vector>
 
@@ -14,6 +15,7 @@
 #include "liberty/model.h"
 #include "liberty/reader.h"
 #include "spice/ngspice.h"
+#include "spice/session.h"
 
 namespace peel::charz {
 
@@ -24,7 +26,7 @@ struct LibraryJob {
   std::filesystem::path    out_dir;
   std::filesystem::path    cache_root = "build/charz";   // under root
   int                      workers = 1;
-  bool                     resume = false;   // keep cached results, simulate the rest
+  std::string              runner = "session";   // or batch, one deck per stage (benchmark)
   GridPlan                 plan;
   RefineLimits             refine_limits;
   UnseenLimits             unseen_limits;
@@ -38,8 +40,21 @@ struct LibrarySummary {
 
 std::filesystem::path cache_dir(const LibraryJob& job, const std::string& cell);
 
-// simulates every arc and input pin of every cell into the cache
-void characterise_cells(const LibraryJob& job);
+// simulates every arc and input pin of every cell into the cache, one cell
+// after another, each on its own runner; returns the runners' counts
+spice::RunnerStats characterise_cells(const LibraryJob& job);
+
+// a cell's runner: a session pool whose points are cached in cache/points,
+// or the batch runner; workers and transcripts go to cache/runs
+std::unique_ptr<spice::PointRunner> cell_runner(const std::string& kind, const logic::Cell& cell,
+                                                const Corner& corner,
+                                                const Thresholds& thresholds,
+                                                const std::filesystem::path& root,
+                                                const std::filesystem::path& cache,
+                                                int workers);
+
+// counts of two runners added, the largest resident size kept
+void add_stats(spice::RunnerStats& total, const spice::RunnerStats& more);
 
 // one Liberty library per cell from the cache; arcs that are not ok are left
 // out and listed in excluded.txt of the cell's cache folder

@@ -2,7 +2,6 @@
 // pincap.cpp : input pin capacitance from charge
 // ----------------------------------------------------------------------------
 #include "charz/pincap.h"
-#include "spice/cell_deck.h"
 
 #include <algorithm>
 #include <set>
@@ -10,86 +9,53 @@
 
 #include <fmt/format.h>
 
+#include "spice/cell_deck.h"
+#include "spice/ngspice.h"
+
 namespace peel::charz {
 
 namespace fs = std::filesystem;
 using nlohmann::json;
-using spice::spice_number;
 
-std::vector<StateCharge> measure_states(const logic::Cell& cell, const std::string& pin,
-                                        const std::vector<std::map<std::string, int>>& states,
-                                        const Corner& corner,
-                                        const Thresholds& thresholds, const PinCapSetup& setup,
-                                        const fs::path& netlist, const fs::path& deck_template,
-                                        const fs::path& folder) {
-  if (states.empty()) throw std::runtime_error(cell.cell + " " + pin + ": no state to measure");
-  double ramp = setup.slew * thresholds.ramp_per_slew();
+std::vector<StateCharge> measure_states(const PinJob& job,
+                                        const std::vector<std::map<std::string, int>>& states) {
+  const auto& cell = job.cell;
+  if (states.empty()) throw std::runtime_error(cell.cell + " " + job.pin + ": no state to measure");
+  if (!job.runner) throw std::logic_error("pin capacitance without a point runner");
+  double ramp = job.setup.slew * job.thresholds.ramp_per_slew();
   double t1 = 0.05;
-  double t2 = t1 + ramp + setup.settle;
-  double stop = t2 + ramp + setup.settle;
+  double t2 = t1 + ramp + job.setup.settle;
+  double stop = t2 + ramp + job.setup.settle;
   double step = std::max(1e-4, std::min(ramp / 20.0, stop / 4000.0));
 
-  std::string loads;
-  for (const auto& output : cell.outputs)
-    loads += fmt::format("cload_{0} {0} 0 {1}p\n", output.name, spice_number(setup.load));
+  std::map<std::string, double> loads;
+  for (const auto& output : cell.outputs) loads[output.name] = job.setup.load;
 
-  // state levels as parameters, stepped in one session
-  std::string params, sources, control;
-  spice::level_lines(cell, pin, params, sources);
+  std::vector<spice::PointText> points;
   for (std::size_t k = 0; k < states.size(); ++k) {
-    control += fmt::format("* state {}\n", k);
-    control += spice::level_alters(cell, states[k], pin);
-    control += fmt::format("reset\ntran {0}n {1}n 0 {0}n\n", spice_number(step),
-                           spice_number(stop));
-    control += fmt::format("meas tran qrise{} integ i(vpin) from={}n to={}n\n", k,
-                           spice_number(t1), spice_number(t2));
-    control += fmt::format("meas tran qfall{} integ i(vpin) from={}n to={}n\n", k,
-                           spice_number(t2), spice_number(stop));
-    control += fmt::format("echo RESULT s{0}_rise_charge $&qrise{0}\n", k);
-    control += fmt::format("echo RESULT s{0}_fall_charge $&qfall{0}\n", k);
+    std::map<std::string, std::string> fields = {
+        {"PIN", job.pin},
+        {"LEVELS", spice::input_alters(cell, states[k], job.pin)},
+        {"LOADS", spice::load_alters(cell, loads)}};
+    std::map<std::string, double> numbers = {
+        {"SLEW", job.setup.slew}, {"T1", t1}, {"T2", t2}, {"STEP", step}, {"STOP", stop}};
+    points.push_back(spice::fill_point(fmt::format("{} pin {} state {}", cell.cell, job.pin, k),
+                                       job.point_template, fields, numbers,
+                                       {"rise_charge", "fall_charge"}));
   }
-
-  auto values = spice::cell_deck_keys(cell, corner, netlist);
-  values["PIN"]           = pin;
-  values["RAMP"]          = spice_number(ramp);
-  values["T1"]            = spice_number(t1);
-  values["T2"]            = spice_number(t2);
-  values["STATE_PARAMS"]  = params;
-  values["STATE_SOURCES"] = sources;
-  values["LOADS"]         = loads;
-  values["CONTROL"]       = control;
-  std::string deck = spice::fill_template(spice::read_text(deck_template), values);
-  auto run = spice::run_deck(folder, deck, spice::init_lines(corner));
-
-  std::vector<std::string> keys;
-  for (std::size_t k = 0; k < states.size(); ++k) {
-    keys.push_back(fmt::format("s{}_rise_charge", k));
-    keys.push_back(fmt::format("s{}_fall_charge", k));
-  }
-  auto results = spice::parse_results(run, keys);
+  auto results = job.runner->run(points, "pin_" + job.pin);
 
   std::vector<StateCharge> charges;
   for (std::size_t k = 0; k < states.size(); ++k) {
     StateCharge charge;
     charge.state = states[k];
-    charge.rise = -results.at(fmt::format("s{}_rise_charge", k)) / corner.vdd * 1e12;
-    charge.fall = results.at(fmt::format("s{}_fall_charge", k)) / corner.vdd * 1e12;
+    charge.rise = -results[k].values.at("rise_charge") / job.corner.vdd * 1e12;
+    charge.fall = results[k].values.at("fall_charge") / job.corner.vdd * 1e12;
     if (!(charge.rise > 0.0) || !(charge.fall > 0.0))
-      throw spice::SimError(fmt::format("{} {}: non-positive pin charge in state {} in {}",
-                                        cell.cell, pin, k, folder.string()));
+      throw spice::SimError(fmt::format("{}: non-positive pin charge", points[k].label));
     charges.push_back(charge);
   }
   return charges;
-}
-
-StateCharge measure_state(const logic::Cell& cell, const std::string& pin,
-                          const std::map<std::string, int>& state,
-                          const Corner& corner, const Thresholds& thresholds,
-                          const PinCapSetup& setup, const fs::path& netlist,
-                          const fs::path& deck_template, const fs::path& folder) {
-  return measure_states(cell, pin, {state}, corner, thresholds, setup, netlist, deck_template,
-                        folder)
-      .front();
 }
 
 namespace {
@@ -138,10 +104,9 @@ void summarise(PinCap& cap) {
   cap.capacitance = 0.5 * (cap.rise + cap.fall);
 }
 
-PinCap measure_pin(const logic::Cell& cell, const std::string& pin, const Corner& corner,
-                   const Thresholds& thresholds, const PinCapSetup& setup,
-                   const fs::path& netlist, const fs::path& deck_template,
-                   const fs::path& folder) {
+PinCap measure_pin(const PinJob& job) {
+  const auto& cell = job.cell;
+  const auto& pin = job.pin;
   auto position = std::find(cell.inputs.begin(), cell.inputs.end(), pin);
   if (position == cell.inputs.end())
     throw std::runtime_error(fmt::format("{}: {} is not an input", cell.cell, pin));
@@ -164,8 +129,7 @@ PinCap measure_pin(const logic::Cell& cell, const std::string& pin, const Corner
   cap.pin = pin;
   std::vector<std::map<std::string, int>> levels;
   for (const auto& state : states) levels.push_back(state.first);
-  auto charges = measure_states(cell, pin, levels, corner, thresholds, setup, netlist,
-                                deck_template, folder);
+  auto charges = measure_states(job, levels);
   for (std::size_t k = 0; k < states.size(); ++k) {
     charges[k].sensitising = states[k].second;
     cap.states.push_back(charges[k]);

@@ -11,6 +11,7 @@
 #include <nlohmann/json.hpp>
 
 #include "charz/arc_sim.h"
+#include "spice/session.h"
 
 namespace peel::charz {
 
@@ -37,30 +38,24 @@ struct PinCap {
   double fall_low = 0.0, fall_high = 0.0;
 };
 
-// charge per state: rise = -Q(t1..t2) / vdd, fall = Q(t2..stop) / vdd
-StateCharge measure_state(const logic::Cell& cell, const std::string& pin,
-                          const std::map<std::string, int>& state,
-                          const Corner& corner, const Thresholds& thresholds,
-                          const PinCapSetup& setup, const std::filesystem::path& netlist,
-                          const std::filesystem::path& deck_template,
-                          const std::filesystem::path& folder);
+// the pin, its states and where they run
+struct PinJob {
+  logic::Cell         cell;
+  std::string         pin;
+  Corner              corner;
+  Thresholds          thresholds;
+  PinCapSetup         setup;
+  spice::PointRunner* runner = nullptr;
+  std::string         point_template;   // decks/point_pincap.sp without its banner
+};
 
-// every state in one deck and one model load
-std::vector<StateCharge> measure_states(const logic::Cell& cell, const std::string& pin,
-                                        const std::vector<std::map<std::string, int>>& states,
-                                        const Corner& corner,
-                                        const Thresholds& thresholds, const PinCapSetup& setup,
-                                        const std::filesystem::path& netlist,
-                                        const std::filesystem::path& deck_template,
-                                        const std::filesystem::path& folder);
+// charge per state, one point each: rise = -Q(t1..t2) / vdd, fall = Q(t2..stop) / vdd
+std::vector<StateCharge> measure_states(const PinJob& job,
+                                        const std::vector<std::map<std::string, int>>& states);
 
 // sensitising states of every arc from the pin, and every state that
 // switches no output, as a low end
-PinCap measure_pin(const logic::Cell& cell, const std::string& pin, const Corner& corner,
-                   const Thresholds& thresholds, const PinCapSetup& setup,
-                   const std::filesystem::path& netlist,
-                   const std::filesystem::path& deck_template,
-                   const std::filesystem::path& folder);
+PinCap measure_pin(const PinJob& job);
 
 // mean of the sensitising states per edge; throws when there is none
 void summarise(PinCap& cap);

@@ -14,6 +14,7 @@
 #include "charz/library.h"
 #include "liberty/interpolate.h"
 #include "liberty/reader.h"
+#include "spice/cell_deck.h"
 
 namespace peel::charz {
 
@@ -78,12 +79,14 @@ std::vector<UnseenRow> check_unseen(const UnseenJob& job,
   auto kit = liberty::Library::read_file(kit_liberty(job.corner.name).string());
   Thresholds thresholds = kit_thresholds(kit);
 
+  std::string arc_template = spice::point_template(job.root / "decks/point_arc.sp");
+
   struct Task {
-    ArcContext          context;
-    std::vector<Point>  points;
-    liberty::Timing     timing;
+    ArcContext             context;
+    std::vector<Point>     points;
+    liberty::Timing        timing;
     std::vector<UnseenRow> rows;
-    std::string         error;
+    std::string            error;
   };
   std::vector<Task> tasks;
 
@@ -99,8 +102,7 @@ std::vector<UnseenRow> check_unseen(const UnseenJob& job,
           task.context.corner = job.corner;
           task.context.thresholds = thresholds;
           task.context.slew_model = model_from_timing(timing);
-          task.context.netlist = fs::absolute(job.root / info.netlist);
-          task.context.deck_template = job.root / "decks/arc.sp";
+          task.context.point_template = arc_template;
           if (!timing.cell_rise) throw std::runtime_error(path + ": timing group without cell_rise");
           task.points = unseen_points(timing.cell_rise->index_1, timing.cell_rise->index_2);
           task.timing = timing;
@@ -110,48 +112,62 @@ std::vector<UnseenRow> check_unseen(const UnseenJob& job,
     }
   }
 
-  std::vector<std::function<void()>> jobs;
-  for (auto& task : tasks) {
-    jobs.push_back([&task, &job]() {
-      fs::path folder = job.root / "build/unseen" / job.corner.name / task.context.cell.cell /
-                        task.context.arc.name;
-      const std::optional<liberty::Table>* tables[FIGURE_COUNT] = {
-          &task.timing.cell_rise, &task.timing.cell_fall, &task.timing.rise_transition,
-          &task.timing.fall_transition};
-      try {
-        auto figures = simulate_arc(task.context, task.points, folder);
-        for (std::size_t k = 0; k < task.points.size(); ++k) {
-          for (int figure = 0; figure < FIGURE_COUNT; ++figure) {
-            UnseenRow row;
-            row.cell = task.context.cell.cell;
-            row.arc = task.context.arc.name;
-            row.point = task.points[k];
-            row.table = figure_name(figure);
-            if (!*tables[figure]) throw std::runtime_error("missing table " + row.table);
-            row.written = liberty::interpolate(**tables[figure], row.point.slew, row.point.load);
-            row.simulated = figures[k][figure];
-            double error = 0.0;
-            row.pass = unseen_pass(row.simulated, row.written, job.limits, error);
-            bool absolute = job.limits.absolute >= job.limits.relative * std::abs(row.simulated);
-            row.error_text = absolute ? fmt::format("{:.2f} ps", error * 1e3)
-                                      : fmt::format("{:.2f} %", error * 100.0);
-            task.rows.push_back(row);
+  // one session pool per cell, its arcs at once
+  std::vector<std::string> cells;
+  for (const auto& task : tasks)
+    if (std::find(cells.begin(), cells.end(), task.context.cell.cell) == cells.end())
+      cells.push_back(task.context.cell.cell);
+  for (const auto& cell : cells) {
+    std::vector<Task*> mine;
+    for (auto& task : tasks)
+      if (task.context.cell.cell == cell) mine.push_back(&task);
+    auto runner = cell_runner("session", mine.front()->context.cell, job.corner, thresholds,
+                              job.root, job.root / "build/unseen" / job.corner.name / cell,
+                              job.workers);
+
+    std::vector<std::function<void()>> jobs;
+    for (Task* pointer : mine) {
+      Task& task = *pointer;
+      task.context.runner = runner.get();
+      jobs.push_back([&task, &job]() {
+        const std::optional<liberty::Table>* tables[FIGURE_COUNT] = {
+            &task.timing.cell_rise, &task.timing.cell_fall, &task.timing.rise_transition,
+            &task.timing.fall_transition};
+        try {
+          auto figures = simulate_arc(task.context, task.points, task.context.arc.name);
+          for (std::size_t k = 0; k < task.points.size(); ++k) {
+            for (int figure = 0; figure < FIGURE_COUNT; ++figure) {
+              UnseenRow row;
+              row.cell = task.context.cell.cell;
+              row.arc = task.context.arc.name;
+              row.point = task.points[k];
+              row.table = figure_name(figure);
+              if (!*tables[figure]) throw std::runtime_error("missing table " + row.table);
+              row.written = liberty::interpolate(**tables[figure], row.point.slew, row.point.load);
+              row.simulated = figures[k][figure];
+              double error = 0.0;
+              row.pass = unseen_pass(row.simulated, row.written, job.limits, error);
+              bool absolute = job.limits.absolute >= job.limits.relative * std::abs(row.simulated);
+              row.error_text = absolute ? fmt::format("{:.2f} ps", error * 1e3)
+                                        : fmt::format("{:.2f} %", error * 100.0);
+              task.rows.push_back(row);
+            }
           }
+        } catch (const std::exception& error) {
+          UnseenRow row;
+          row.cell = task.context.cell.cell;
+          row.arc = task.context.arc.name;
+          row.table = "all";
+          row.error_text = "no result";
+          row.pass = false;
+          task.rows = {row};
+          task.error = error.what();
+          std::cerr << fmt::format("unseen {} {}: {}\n", row.cell, row.arc, error.what());
         }
-      } catch (const std::exception& error) {
-        UnseenRow row;
-        row.cell = task.context.cell.cell;
-        row.arc = task.context.arc.name;
-        row.table = "all";
-        row.error_text = "no result";
-        row.pass = false;
-        task.rows = {row};
-        task.error = error.what();
-        std::cerr << fmt::format("unseen {} {}: {}\n", row.cell, row.arc, error.what());
-      }
-    });
+      });
+    }
+    spice::run_pool(jobs, static_cast<int>(jobs.size()));
   }
-  spice::run_pool(jobs, job.workers);
 
   std::vector<UnseenRow> rows;
   for (const auto& task : tasks) rows.insert(rows.end(), task.rows.begin(), task.rows.end());

@@ -3,6 +3,10 @@
 // ----------------------------------------------------------------------------
 #include "spice/cell_deck.h"
 
+#include <algorithm>
+#include <cctype>
+#include <cmath>
+#include <sstream>
 #include <stdexcept>
 #include <utility>
 #include <vector>
@@ -87,6 +91,107 @@ std::string level_alters(const logic::Cell& cell, const logic::Assignment& state
   std::string text;
   for (const auto& [input, level] : state_levels(cell, state, skip))
     text += fmt::format("alterparam level_{}={}\n", input, level);
+  return text;
+}
+
+// ----------------------------------------------------------------------------
+// Session circuit
+// ----------------------------------------------------------------------------
+std::string pin_param(const std::string& prefix, const std::string& pin) {
+  std::string name = prefix + "_" + pin;
+  for (char& c : name) c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
+  return name;
+}
+
+std::string session_circuit(const logic::Cell& cell, const Corner& corner,
+                            const Thresholds& thresholds, const fs::path& netlist,
+                            const std::string& circuit_template) {
+  std::string input_params, load_params, sources, loads, saves;
+  for (const auto& input : cell.inputs) {
+    const std::string lo = pin_param("lo", input), hi = pin_param("hi", input);
+    input_params += fmt::format(".param {}=0 {}=0\n", lo, hi);
+    sources += fmt::format(
+        "v_{0} {0} 0 pwl(0 {{vdd*{1}}} {{t1}} {{vdd*{1}}} {{t1+ramp}} {{vdd*{2}}} {{t2}} {{vdd*{2}}} "
+        "{{t2+ramp}} {{vdd*{1}}})\n",
+        input, lo, hi);
+  }
+  for (const auto& output : cell.outputs) {
+    const std::string load = pin_param("load", output.name);
+    load_params += fmt::format(".param {}=0\n", load);
+    loads += fmt::format("c_{0} {0} 0 {{{1}}}\n", output.name, load);
+  }
+  for (const auto& port : cell.ports) saves += fmt::format(" v({})", port.name);
+  for (const auto& port : cell.ports) {
+    using logic::Role;
+    if (port.role != Role::output) saves += fmt::format(" i(v_{})", port.name);
+  }
+
+  auto values = cell_deck_keys(cell, corner, netlist);
+  values["RAMP_PER_SLEW"] = spice_number(thresholds.ramp_per_slew());
+  values["INPUT_PARAMS"]  = input_params;
+  values["LOAD_PARAMS"]   = load_params;
+  values["INPUT_SOURCES"] = sources;
+  values["LOADS"]         = loads;
+  values["SAVES"]         = saves.substr(1);
+  return fill_template(circuit_template, values);
+}
+
+std::string input_alters(const logic::Cell& cell, const logic::Assignment& state,
+                         const std::string& moving) {
+  if (!moving.empty() &&
+      std::find(cell.inputs.begin(), cell.inputs.end(), moving) == cell.inputs.end())
+    throw std::runtime_error(fmt::format("{}: {} is not an input", cell.cell, moving));
+  std::string text;
+  for (const auto& input : cell.inputs) {
+    int lo = 0, hi = 1;
+    if (input != moving) {
+      auto found = state.find(input);
+      if (found == state.end())
+        throw std::runtime_error(fmt::format("{}: state leaves input {} open", cell.cell, input));
+      lo = hi = found->second;
+    }
+    text += fmt::format("alterparam {}={}\nalterparam {}={}\n", pin_param("lo", input), lo,
+                        pin_param("hi", input), hi);
+  }
+  return text;
+}
+
+std::string load_alters(const logic::Cell& cell, const std::map<std::string, double>& loads) {
+  std::string text;
+  for (const auto& output : cell.outputs) {
+    auto found = loads.find(output.name);
+    double load = found == loads.end() ? 0.0 : found->second;
+    if (!std::isfinite(load) || load < 0.0)
+      throw std::runtime_error(fmt::format("{}: load {} on {}", cell.cell, load, output.name));
+    text += fmt::format("alterparam {}={}p\n", pin_param("load", output.name), spice_number(load));
+  }
+  for (const auto& entry : loads) cell.output(entry.first);
+  return text;
+}
+
+std::string supply_currents(const logic::Cell& cell) {
+  std::string sum;
+  for (const auto& port : cell.ports)
+    if (port.role == logic::Role::power || port.role == logic::Role::nwell_bias)
+      sum += (sum.empty() ? "" : " + ") + fmt::format("i(v_{})", port.name);
+  if (sum.empty()) throw std::runtime_error(cell.cell + ": no supply port");
+  return sum;
+}
+
+std::string point_template(const fs::path& path) {
+  std::istringstream lines(read_text(path));
+  std::string text, line;
+  int rules = 0;
+  bool banner = true;
+  while (std::getline(lines, line)) {
+    if (banner && rules < 2 && line.rfind("*", 0) == 0) {
+      if (line.rfind("* ---", 0) == 0) ++rules;
+      continue;
+    }
+    banner = false;
+    text += line + "\n";
+  }
+  if (rules != 2) throw std::runtime_error(path.string() + ": point template without its banner");
   return text;
 }
 

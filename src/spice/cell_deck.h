@@ -8,6 +8,7 @@
 #include <string>
 
 #include "base/corner.h"
+#include "base/thresholds.h"
 #include "logic/arcs.h"
 
 namespace peel::spice {
@@ -32,5 +33,33 @@ void level_lines(const logic::Cell& cell, const std::string& skip, std::string& 
 // alterparam lines that set a state; an input the state leaves open throws
 std::string level_alters(const logic::Cell& cell, const logic::Assignment& state,
                          const std::string& skip);
+
+// ----------------------------------------------------------------------------
+// Session circuit
+// ----------------------------------------------------------------------------
+// parameter of a pin in the session circuit, lower case: lo_a0, load_y
+std::string pin_param(const std::string& prefix, const std::string& pin);
+
+// decks/session.sp filled for one cell: every input a ramp between lo_PIN
+// and hi_PIN, every output a load_PIN capacitor, only port nodes and source
+// currents saved
+std::string session_circuit(const logic::Cell& cell, const Corner& corner,
+                            const Thresholds& thresholds,
+                            const std::filesystem::path& netlist,
+                            const std::string& circuit_template);
+
+// alterparam lines for every input: `moving` goes 0 to 1 and back, every
+// other input holds its level in `state`; an input left open throws
+std::string input_alters(const logic::Cell& cell, const logic::Assignment& state,
+                         const std::string& moving);
+
+// alterparam lines for every output load in pF, 0 where `loads` has none
+std::string load_alters(const logic::Cell& cell, const std::map<std::string, double>& loads);
+
+// sum of the currents of the sources at vdd: i(v_VPWR) + i(v_VPB)
+std::string supply_currents(const logic::Cell& cell);
+
+// a point template without its ruled banner
+std::string point_template(const std::filesystem::path& path);
 
 }  // namespace peel::spice

@@ -24,6 +24,7 @@
 #include "liberty/reader.h"
 #include "logic/arcs.h"
 #include "netlist/netlist.h"
+#include "spice/cell_deck.h"
 #include "spice/ngspice.h"
 
 using namespace peel;
@@ -114,18 +115,21 @@ StepRuns simulate_step_runs() {
   Scratch scratch;
   ArcContext context;
   context.cell   = discovered_cell("sky130_fd_sc_hd__fa_1", scratch.path());
+  context.cell.netlist = "ext/sky130_fd_sc_hd__fa_1.spice";
   context.arc    = find_arc(context.cell, "CIN", "COUT", {{"A", 1}, {"B", 0}});
   context.corner = peel::parse_corner("tt_025C_1v80");
   auto kit = peel::liberty::Library::read_file(peel::kit_liberty(context.corner.name).string());
-  context.thresholds    = liberty::kit_thresholds(kit);
-  context.netlist       = kRoot / "ext/sky130_fd_sc_hd__fa_1.spice";
-  context.deck_template = kRoot / "decks/arc.sp";
+  context.thresholds     = liberty::kit_thresholds(kit);
+  context.point_template = peel::spice::point_template(kRoot / "decks/point_arc.sp");
+  auto runner = cell_runner("session", context.cell, context.corner, context.thresholds, kRoot,
+                            scratch.path(), 2);
+  context.runner = runner.get();
 
   // slew model from the first sweep, as characterise_arc does
   GridPlan plan;
   double last_load = 0.0;
-  int transients = 0;
-  context.slew_model = first_sweep(context, plan, scratch.path() / "sweep", last_load, transients);
+  int points = 0;
+  context.slew_model = first_sweep(context, plan, last_load, points);
   if (!context.slew_model.known || !(last_load > plan.first_load))
     throw std::runtime_error("first sweep gave no slew model");
 
@@ -134,8 +138,8 @@ StepRuns simulate_step_runs() {
   fine.max_step_cap = 0.001;
   std::vector<Figures> project, reference;
   peel::spice::run_pool(
-      {[&]() { project = simulate_arc(context, {point}, scratch.path() / "project"); },
-       [&]() { reference = simulate_arc(fine, {point}, scratch.path() / "fine"); }},
+      {[&]() { project = simulate_arc(context, {point}, "project"); },
+       [&]() { reference = simulate_arc(fine, {point}, "fine"); }},
       2);
   if (project.size() != 1 || reference.size() != 1)
     throw std::runtime_error("a step run returned no point");
@@ -181,23 +185,22 @@ TEST(CharzSim, ProjectStepSlewsMatchPicosecondStep) {
   expect_within_half_percent(runs, FALL_TRANSITION);
 }
 
-TEST(CharzSim, StepCapReachesTheDeck) {
+TEST(CharzSim, StepCapReachesThePoint) {
   Scratch scratch;
   ArcContext context;
   context.cell   = discovered_cell("sky130_fd_sc_hd__fa_1", scratch.path());
   context.arc    = find_arc(context.cell, "CIN", "COUT", {{"A", 1}, {"B", 0}});
   context.corner = peel::parse_corner("tt_025C_1v80");
-  context.thresholds    = kit_like_thresholds();
-  context.netlist       = kRoot / "ext/sky130_fd_sc_hd__fa_1.spice";
-  context.deck_template = kRoot / "decks/arc.sp";
+  context.thresholds     = kit_like_thresholds();
+  context.point_template = peel::spice::point_template(kRoot / "decks/point_arc.sp");
   context.slew_model.intercept = 0.2;
   context.slew_model.slope     = 10.0;
   context.slew_model.known     = true;
 
   // output slew 0.205 ns gives a 5.1 ps step, which the cap lowers to 1 ps
-  EXPECT_EQ(arc_deck(context, {{0.005, 0.0005}}).find("tran 0.001n"), std::string::npos);
+  EXPECT_EQ(arc_point(context, {0.005, 0.0005}).text.find("tran 0.001n"), std::string::npos);
   context.max_step_cap = 0.001;
-  EXPECT_NE(arc_deck(context, {{0.005, 0.0005}}).find("tran 0.001n"), std::string::npos);
+  EXPECT_NE(arc_point(context, {0.005, 0.0005}).text.find("tran 0.001n"), std::string::npos);
 }
 
 // ----------------------------------------------------------------------------

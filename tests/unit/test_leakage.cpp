@@ -9,7 +9,9 @@
 
 #include "test_support.h"
 
+#include "charz/library.h"
 #include "charz/leakage.h"
+#include "spice/cell_deck.h"
 
 using namespace peel;
 using namespace peel::charz;
@@ -33,6 +35,10 @@ logic::Cell leak_cell() {
   return cell;
 }
 
+std::string leakage_template() {
+  return peel::spice::point_template(kRoot / "decks/point_leakage.sp");
+}
+
 }  // namespace
 
 // ----------------------------------------------------------------------------
@@ -42,8 +48,9 @@ logic::Cell leak_cell() {
 TEST(Leakage, ResistorCellByHand) {
   peel::testing::Scratch scratch("peel-leakage");
   auto corner = peel::parse_corner("tt_025C_1v80");
-  auto states = measure_leakage(leak_cell(), corner, kRoot / "tests/cases/charz/leak_cell.spice",
-                                kRoot / "decks/leakage.sp", scratch.path());
+  auto runner = cell_runner("session", leak_cell(), corner, peel::testing::kit_like_thresholds(),
+                            kRoot, scratch.path(), 1);
+  auto states = measure_leakage(leak_cell(), corner, *runner, leakage_template());
   ASSERT_EQ(states.size(), 4u);
 
   double low  = 1.8 * 1.8 * (1.0 / 1e6 + 1.0 / 10e6) * 1e9;    // nW
@@ -60,10 +67,12 @@ TEST(Leakage, ResistorCellByHand) {
 
 TEST(Leakage, MissingNetlistThrows) {
   peel::testing::Scratch scratch("peel-leakage");
+  logic::Cell cell = leak_cell();
+  cell.netlist = (scratch.path() / "no_such_cell.spice").string();
   auto corner = peel::parse_corner("tt_025C_1v80");
-  EXPECT_THROW(measure_leakage(leak_cell(), corner, scratch.path() / "no_such_cell.spice",
-                               kRoot / "decks/leakage.sp", scratch.path() / "run"),
-               peel::spice::SimError);
+  EXPECT_THROW(cell_runner("session", cell, corner, peel::testing::kit_like_thresholds(), kRoot,
+                           scratch.path(), 1),
+               std::runtime_error);
 }
 
 TEST(Leakage, NoSupplyPortThrows) {
@@ -72,9 +81,10 @@ TEST(Leakage, NoSupplyPortThrows) {
   cell.ports = {{"VGND", -1, Role::ground}, {"A", -1, Role::input},
                 {"B", -1, Role::input},     {"Y", -1, Role::output}};
   auto corner = peel::parse_corner("tt_025C_1v80");
-  EXPECT_THROW(measure_leakage(cell, corner, kRoot / "tests/cases/charz/leak_cell.spice",
-                               kRoot / "decks/leakage.sp", scratch.path()),
-               std::runtime_error);
+  auto runner = cell_runner("session", cell, corner, peel::testing::kit_like_thresholds(), kRoot,
+                            scratch.path(), 1);
+  EXPECT_THROW(measure_leakage(cell, corner, *runner, leakage_template()), std::runtime_error);
+  EXPECT_EQ(runner->stats().model_loads, 0);
 }
 
 // ----------------------------------------------------------------------------

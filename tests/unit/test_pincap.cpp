@@ -14,7 +14,9 @@
 #include "test_support.h"
 #include <nlohmann/json.hpp>
 
+#include "charz/library.h"
 #include "charz/pincap.h"
+#include "spice/cell_deck.h"
 
 using namespace peel;
 using namespace peel::charz;
@@ -40,6 +42,16 @@ logic::Cell rc_cell() {
 }
 
 using peel::testing::kit_like_thresholds;
+
+PinJob pin_job(const logic::Cell& cell) {
+  PinJob job;
+  job.cell           = cell;
+  job.pin            = "A";
+  job.corner         = peel::parse_corner("tt_025C_1v80");
+  job.thresholds     = kit_like_thresholds();
+  job.point_template = peel::spice::point_template(kRoot / "decks/point_pincap.sp");
+  return job;
+}
 
 StateCharge charge(bool sensitising, double rise, double fall) {
   StateCharge state;
@@ -73,10 +85,12 @@ TEST(PinCap, CapacitorAndResistorByHand) {
   ASSERT_NEAR(fall, 0.0025, 1e-12);
 
   Scratch scratch;
-  auto corner = peel::parse_corner("tt_025C_1v80");
-  auto measured = measure_state(rc_cell(), "A", {}, corner, kit_like_thresholds(), setup,
-                                kRoot / "tests/cases/charz/rc_pin_cell.spice",
-                                kRoot / "decks/pincap.sp", scratch.path() / "state0");
+  PinJob job = pin_job(rc_cell());
+  job.setup = setup;
+  auto runner = cell_runner("session", job.cell, job.corner, job.thresholds, kRoot,
+                            scratch.path(), 1);
+  job.runner = runner.get();
+  auto measured = measure_states(job, {{}}).front();
   std::cout << "pin A rise " << measured.rise << " pF (hand " << rise << "), fall "
             << measured.fall << " pF (hand " << fall << ")\n";
   EXPECT_NEAR(measured.rise, rise, 0.01 * rise);
@@ -85,22 +99,23 @@ TEST(PinCap, CapacitorAndResistorByHand) {
 
 TEST(PinCap, MissingNetlistThrows) {
   Scratch scratch;
-  auto corner = peel::parse_corner("tt_025C_1v80");
-  EXPECT_THROW(measure_state(rc_cell(), "A", {}, corner, kit_like_thresholds(), PinCapSetup{},
-                             scratch.path() / "no_such_cell.spice", kRoot / "decks/pincap.sp",
-                             scratch.path() / "state0"),
-               peel::spice::SimError);
+  logic::Cell cell = rc_cell();
+  cell.netlist = (scratch.path() / "no_such_cell.spice").string();
+  PinJob job = pin_job(cell);
+  EXPECT_THROW(cell_runner("session", cell, job.corner, job.thresholds, kRoot, scratch.path(), 1),
+               std::runtime_error);
 }
 
+// the open input is found while the point is filled, before any run
 TEST(PinCap, OpenSideInputThrows) {
   Scratch scratch;
   logic::Cell cell = rc_cell();
   cell.inputs.push_back("B");
-  auto corner = peel::parse_corner("tt_025C_1v80");
-  EXPECT_THROW(measure_state(cell, "A", {}, corner, kit_like_thresholds(), PinCapSetup{},
-                             kRoot / "tests/cases/charz/rc_pin_cell.spice",
-                             kRoot / "decks/pincap.sp", scratch.path() / "state0"),
-               std::runtime_error);
+  PinJob job = pin_job(cell);
+  auto runner = cell_runner("session", cell, job.corner, job.thresholds, kRoot, scratch.path(), 1);
+  job.runner = runner.get();
+  EXPECT_THROW(measure_states(job, {{}}), std::runtime_error);
+  EXPECT_EQ(runner->stats().model_loads, 0);
 }
 
 // ----------------------------------------------------------------------------

@@ -109,6 +109,7 @@ class SessionPool : public PointRunner {
  private:
   struct Worker;
   struct Task;
+  struct Call;
 
   void serve(int index);
 
@@ -116,10 +117,13 @@ class SessionPool : public PointRunner {
   std::string                            key_prefix_;
   mutable std::mutex                     mutex_;
   std::condition_variable                wake_;
+  std::condition_variable                finished_;
+  std::mutex                             close_mutex_;
   std::deque<std::shared_ptr<Task>>      queue_;
   std::vector<std::thread>               threads_;
   int                                    idle_ = 0;
   bool                                   stopping_ = false;
+  std::string                            load_error_;
   RunnerStats                            stats_;
 };
 

@@ -590,8 +590,8 @@ TEST(SessionPool, ThreadsShareTwoWorkers) {
 
   auto stats = pool.stats();
   EXPECT_EQ(stats.points_simulated, 12);
-  EXPECT_GE(stats.model_loads, 1);
-  EXPECT_LE(stats.model_loads, 2);
+  EXPECT_EQ(stats.model_loads, 2);
+  EXPECT_TRUE(fs::exists(scratch.path() / "shared/worker1/transcript.sp"));
   pool.close();
   EXPECT_TRUE(ngspice_under(scratch.path()).empty());
 }

@@ -68,10 +68,12 @@ order of the table below on the default cells (``CELLS``) and corners
      - written Liberty, arcs, netlists, ``tests/cases/paths/path3.json`` and ``path4.json``
      - ``reports/timed_PATH_C.txt``
 
-Every simulation is a deck file and one ``ngspice -b`` call in its own run
-folder, with one thread per run. A pool of workers (``-j``, by default the core
-count) runs the decks. A failed ``.measure``, a missing result or a non-zero
-exit of ngspice is an error of that deck and is never replaced by a default.
+Characterisation, pin capacitance, leakage and the unseen-point gate run on
+persistent ngspice sessions (section 6.6). Verification and the timed path
+run one deck file per arc or path, each an ``ngspice -b`` call in its own run
+folder. Every ngspice process runs one thread. A failed ``.measure``, a
+missing result, an error line or a non-zero exit of ngspice fails the point or
+deck and is never replaced by a default.
 Every output path a command is given (report, JSON, Liberty folder, rows) and
 its own run folder are checked writable before the first simulation, so a bad
 path fails at once rather than after the runs. ``tests/shell/test_output_paths.sh``
@@ -359,10 +361,13 @@ grid is set as below.
 The input is a ramp whose time between the slew thresholds is the slew,
 which matches the ``ramp`` driver waveform of the written header. Delay is
 measured at 50% of the supply, and slew between the header's thresholds scaled
-by its ``slew_derate_from_library``. Each arc runs one deck per stage (first
-sweep, starting grid, each refinement round, unseen points). Inside a deck the
-points are stepped by ``alterparam`` and ``reset`` in one ngspice session, so
-the models are loaded once per stage.
+by its ``slew_derate_from_library``. An arc asks for its points in stages
+(first sweep, starting grid, each refinement round, unseen points), and each
+stage's points run on the cell's session pool (section 6.6).
+
+``peel-arcs lib --screen`` runs a 3x3 grid over the starting grid's ends with
+no refinement and no unseen points, into ``build/charz-screen/`` and
+``build/cand-screen/``.
 
 6.2 Window, step and deck settings
 ----------------------------------
@@ -389,17 +394,19 @@ The step follows the output edge rather than the input ramp, because ngspice
 places breakpoints at the ramp corners. A step tied to the input ramp over the
 whole window costs several times the run time.
 
-Every deck sets its integration method and tolerances explicitly. The values
-are listed per deck in the table below.
+Every deck and point template sets its integration method and tolerances
+explicitly. A point template sets them after ``reset``, because ``reset``
+restores the circuit's own options. The values are listed per template in the
+table below.
 
 .. list-table::
    :header-rows: 1
-   :widths: 18 24 58
+   :widths: 22 24 54
 
-   * - Deck
+   * - Template
      - Analysis
      - Options
-   * - ``arc.sp``
+   * - ``point_arc.sp``
      - transient per point
      - ``method=gear reltol=1e-4 abstol=1e-14 vntol=1e-7 chgtol=1e-17 trtol=7``
    * - ``path.sp``
@@ -408,10 +415,10 @@ are listed per deck in the table below.
    * - ``verify.sp``
      - two transients
      - ``method=gear reltol=1e-4 abstol=1e-14 vntol=1e-7 chgtol=1e-17``
-   * - ``pincap.sp``
+   * - ``point_pincap.sp``
      - transient per state
-     - ``method=gear reltol=1e-4 abstol=1e-15 vntol=1e-7 chgtol=1e-18``
-   * - ``leakage.sp``
+     - ``method=gear reltol=1e-4 abstol=1e-15 vntol=1e-7 chgtol=1e-18 trtol=7``
+   * - ``point_leakage.sp``
      - operating point per state
      - ``reltol=1e-6 abstol=1e-16 vntol=1e-9``
 
@@ -420,8 +427,9 @@ With ngspice's defaults and one window for the whole grid, fa_1 CIN->COUT read
 ``CharzSim.ProjectStepDelaysMatchPicosecondStep`` and
 ``CharzSim.ProjectStepSlewsMatchPicosecondStep`` simulate that arc (A=1, B=0)
 at ``tt_025C_1v80``, 5 ps and 0.5 fF with the project's step and with a 1 ps
-maximum step, and require agreement within 0.5%. Their run gave the figures
-below.
+maximum step, and require agreement within 0.5%. They run on a session pool,
+and their run of 2026-12-20 gave the figures below, the same to the printed
+digit as the batch decks of the first release.
 
 .. list-table::
    :header-rows: 1
@@ -486,7 +494,7 @@ runs until the cell settles (2 ns after each ramp), so rise and fall charge are
 equal up to leakage. States that switch no output are measured too and cached
 as the low end of the range, which is not written yet.
 
-The test ``PinCap.CapacitorAndResistorByHand`` runs the deck on a pin with
+The test ``PinCap.CapacitorAndResistorByHand`` runs the point template on a pin with
 5 fF and 200 kOhm to ground at a 0.6 ns slew. The resistor adds charge over the
 held-high time of the rise window and takes it away over half of the falling
 ramp. Its run gave a rise of 17.5004 fF against 17.5 fF by hand and a fall of
@@ -498,15 +506,69 @@ ramp. Its run gave a rise of 17.5004 fF against 17.5 fF by hand and a fall of
 Leakage is an operating point at every input state, with the power taken from
 the VPWR and VPB sources. It is written as ``leakage_power`` per state with its
 ``when``, and ``cell_leakage_power`` is the mean over the states. Internal power
-is not written yet.
+is not written yet. At ``ss_n40C_1v60`` the supply current of a state is set
+by ngspice's gmin rather than by the devices (mux2i_2 with every input low
+draws 12.8 pW at the default gmin and 8.8 fW at ``gmin=1e-15``), so the
+written figure is that floor. It stands on ``signoff/pending`` as
+``leakage:gmin_floor`` (design review, finding DR-30).
 
-6.6 Cache
----------
+6.6 Sessions and cache
+----------------------
 
-Every result is kept in ``build/charz/CORNER/CELL/`` (``ARC.json``,
-``pin_PIN.json``, ``leakage.json`` and ``excluded.txt``) next to the decks that
-made it. ``peel-arcs lib --from-cache`` rewrites the Liberty from the cache
-without simulating, and ``--resume`` simulates only what is missing.
+A job is one cell at one corner. Its pool holds up to ``-j`` workers, each one
+``ngspice -p`` process with one thread that holds the cell's session circuit
+(``decks/session.sp``) with the models loaded once. A worker starts when
+points wait and none is free. Every input of the circuit is a ramp from
+``lo_PIN`` to ``hi_PIN`` at t1 and back at t2, and every output carries a
+``load_PIN`` capacitor. The arcs, pins and leakage states of the cell run at
+once, and any worker runs any point. A point is the text of one of the
+templates below with its values filled in. It sets every parameter of the
+circuit, so a point's figures do not depend on what ran before it on its
+worker.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 74
+
+   * - Template
+     - Point
+   * - ``point_arc.sp``
+     - one grid point of an arc: the related pin rises at t1 and falls at
+       t2, the arc's output carries the load and the other outputs none, four
+       ``meas`` lines give both delays and both slews
+   * - ``point_pincap.sp``
+     - one state of an input pin: charge drawn by the pin's source over each
+       edge, every output loaded
+   * - ``point_leakage.sp``
+     - one input state: an operating point and the power from the supplies
+
+Each point ends with ``destroy all`` and a marker that the runner adds, and
+its results are read back before the arc picks its next points. Both output
+streams are read. An error line, a warning, a parameter that is not found or
+ngspice's ``y/n`` prompt fails the point, and the worker is killed by its
+process id and replaced. Every value is checked finite before it is sent, and
+an arc point needs a positive slew, a load of at least 0 and a window longer
+than its ramps. A worker that dies, or that prints no line for 900 s, is
+replaced and its point runs once more, and a second death fails the arc. A
+point fails when it prints more than 20000 lines.
+
+Every command goes to the worker's transcript,
+``build/charz/CORNER/CELL/runs/workerK/transcript.sp``, after the circuit. A
+closed transcript is a batch deck, and ``ngspice -b transcript.sp`` run in that
+folder prints the same figures (``SessionPool.TranscriptReplaysInBatch``).
+
+Each point's result is cached in ``build/charz/CORNER/CELL/points/`` under a
+key of the circuit text, with every included file replaced by a hash of its
+contents, the ``.spiceinit`` lines, the ngspice version and the point text.
+A rerun simulates nothing, and a killed run resumes where it stopped. The
+arc, pin and leakage results are kept in the same folder (``ARC.json``,
+``pin_PIN.json``, ``leakage.json`` and ``excluded.txt``), and
+``peel-arcs lib --from-cache`` rewrites the Liberty from them without
+simulating. ``tests/shell/test_lib_sessions.sh`` screens mux2i_2 at
+``ss_n40C_1v60`` with one worker and with eight, reruns it on a full cache, and
+kills a run once a third of its points are cached and resumes it. The four
+Liberty files must be byte-equal, the rerun must simulate nothing, and the
+resumed run must both reuse and simulate points.
 
 7 Liberty
 =========

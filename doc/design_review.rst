@@ -231,3 +231,195 @@ set that the kit's tables track rather than the netlists or the method. At
 ``ss_n40C_1v60`` mux2i_2, a2bb2o_1, o311ai_4 and xnor3_1 pass (6.0% to 7.4%)
 and fa_1 misses at 12.5% (``reports/kit_median_ss_n40C_1v60.txt``). The bound
 was not eased, and the misses stand on ``signoff/pending`` with their medians.
+
+4 Findings of the session and corner review
+============================================
+
+The review of the change to every kit corner and persistent ngspice sessions
+raised DR-14 to DR-18. The session runner closes DR-14 and DR-17. The other
+three concern the corner work, which is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 8 34 30
+
+   * - Id
+     - Title
+     - Severity
+     - Covered by
+     - Status
+   * - DR-14
+     - A session point can hang or pass on the previous circuit
+     - high
+     - ``SessionFill.NanFailsBeforeSending``,
+       ``SessionPool.RawNanFailsAndTheNextPointRunsOnAFreshWorker``,
+       ``SessionPool.UnknownParameterFails``,
+       ``SessionPool.FailedMeasureFails``,
+       ``SessionPool.KilledWorkerIsReplacedAndThePointRetried``,
+       ``SessionPool.WorkerKilledTwiceFailsThePoint``,
+       ``SessionPool.WatchdogFailsASilentPoint``
+     - closed by the tests named
+   * - DR-15
+     - The corner budget was under-counted
+     - medium
+     - the screen report of every kit corner
+     - open: the corner screen is not built yet
+   * - DR-16
+     - CI on two cores cannot repeat every step at every written corner
+     - medium
+     - the two-core CI time
+     - open: more corners are not written yet, and the two-core run is not
+       measured
+   * - DR-17
+     - Session memory grows with every transient
+     - medium
+     - ``destroy all`` ends every point template, the session circuit saves
+       port voltages and source currents only, and the benchmark reports the
+       largest worker's resident size after a full fa_1 corner
+     - closed by ``make bench`` (section 5)
+   * - DR-18
+     - Corner parameters cannot come from ``operating_conditions`` alone
+     - medium
+     - a corner-parsing test over all sixteen kit names and ``nokit``
+     - open: the process is still taken from the corner name alone, and
+       voltage and temperature from the name as well
+
+5 Findings of the session runner review
+=======================================
+
+Before the session runner was built, its design (architecture section 13)
+and the change's own parts were worked through in two reviews, and the
+findings below were raised. Each was checked on this machine, and the design
+was changed where the table says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 16 28 6 24 20
+
+   * - Id
+     - Title
+     - Failing case
+     - Severity
+     - Fix and covering test
+     - Status
+   * - DR-19
+     - Parameters and options persist between points
+     - A point that sends only what changed ran at 20 fF after a point that
+       set it and read tf 44% high. An ``option`` line sent before
+       ``reset`` is lost, because ``reset`` restores the circuit's options
+       (mux2i_2 cell_fall 46.0 ps against 46.3 ps).
+     - high
+     - Every point sets every parameter of the session circuit (slew, t1,
+       t2, lo and hi of every input, the load of every output) and sets its
+       options after ``reset``.
+       ``CharzSession.PointAfterAnotherEqualsFresh``
+     - closed
+   * - DR-20
+     - A cache key taken from text serves stale figures
+     - A netlist edited under the same name gave the same key and a 4.5%
+       different tf. Absolute paths in the key would miss the cache in a
+       copied tree.
+     - high
+     - The key is the circuit text with every ``.include`` and ``.lib``
+       replaced by a hash of the file and of what it includes in turn, the
+       ``.spiceinit`` lines and the ngspice version, then the point text
+       without its marker. Entries are written under a temporary name and
+       renamed, and a failed point is never stored.
+       ``SessionCache.ChangedIncludeMissesTheCache``,
+       ``SessionCache.KeyFollowsFileContentsNotPaths``,
+       ``SessionCache.GarbledFileThrowsNamingIt``
+     - closed
+   * - DR-21
+     - A watchdog that fails a point changes what is written
+     - An expiry under load would leave an arc out of the Liberty.
+     - medium
+     - An expiry counts as a worker death: the point runs once more on a
+       fresh process, and only a second death fails the arc, which is then
+       left out and listed. The watchdog allows 900 s with no output line.
+       ``SessionPool.WatchdogFailsASilentPoint``
+     - closed, with the caveat that two expiries of 900 s each still leave
+       the arc out
+   * - DR-22
+     - Output line counts vary with timing and cell size
+     - Every ``tran`` printed the initial node table, about 140 lines for
+       mux2i_2, and progress lines end in a bare carriage return.
+     - medium
+     - ``.options noinit`` in the session circuit, and only lines ended by a
+       newline count toward the limit of 20000.
+       ``SessionPool.LineLimitFailsALoudPoint``
+     - closed
+   * - DR-23
+     - A skipped ``alterparam`` shows only on stderr
+     - ``alterparam nosuch=3`` prints its error on stderr and the point then
+       runs on the old value to a valid marker.
+     - medium
+     - Both streams are read, stderr is drained once the marker arrives,
+       and any error line fails the point and replaces the worker.
+       ``SessionPool.UnknownParameterFails``
+     - closed
+   * - DR-24
+     - Session commands are taken as typed
+     - In a session ``alterparam lo_A0=1`` failed with "parameter not found",
+       because only a deck file is lowered to lower case. A comment line
+       holding ``!A&!B`` failed with "event not found" from the line
+       editor's history expansion.
+     - medium
+     - Parameter names of the session circuit are lower case, and no point
+       text holds a ``!``.
+       ``Leakage.ResistorCellByHand`` runs the leakage template in a session
+     - closed
+   * - DR-25
+     - ``reset`` on every point costs more than the aim allows
+     - 15 points spent 2.20 CPU-s for 1.11 s inside ``tran`` with ``reset``,
+       and 1.21 CPU-s with ``alter`` and no ``reset``.
+     - high
+     - Not changed. ``reset`` rebuilds the circuit, so a point's figures do
+       not depend on what the worker ran before it, which the byte-equal
+       Liberty for any worker count rests on. The benchmark reports the
+       ratio that results.
+     - open: the ratio misses its aim of 1.3 (section 6)
+   * - DR-26
+     - A failed measure can shift a value onto another name
+     - ``echo RESULT $&q $&qd`` with the first measure failed printed one
+       number.
+     - high
+     - Each result is echoed on its own line with its name, the point must
+       print exactly its set of names, and stderr is read to its end.
+       ``SessionParse.BadOutputsThrow``, ``SessionPool.FailedMeasureFails``
+     - closed
+   * - DR-27
+     - Saving only supply currents breaks the pin charge
+     - With ``.save`` of supply currents only, the charge measure failed
+       with "no such vector as i(va0)".
+     - medium
+     - The session circuit saves every port voltage and the current of every
+       source on a port that is not an output.
+       ``PinCap.CapacitorAndResistorByHand`` runs on a session
+     - closed
+   * - DR-28
+     - A finite value can still be a wrong one
+     - ``slew=0`` ran with only a warning about non-increasing PWL times, and
+       a negative load stalled the transient.
+     - medium
+     - Arc points need a slew above 0, a load of at least 0 and a window
+       longer than its ramps, checked before anything is sent, and a warning
+       inside a point fails it.
+       ``CharzSim.ZeroSlewOrNegativeLoadRefusedBeforeSending``,
+       ``SessionPool.WarningFailsThePoint``
+     - closed
+   * - DR-29
+     - ``echo`` prints six significant digits
+     - ``meas`` held 1.091085e-10 and ``echo`` printed 1.09109E-10.
+     - low
+     - Kept, so that session and batch figures equal those of the first
+       release. Six digits are about 1 fs at 100 ps, far inside every bound.
+       ``SessionPool.TranscriptReplaysInBatch`` compares the printed strings.
+     - accepted
+   * - DR-30
+     - Leakage at ss_n40C_1v60 is set by gmin
+     - mux2i_2 with every input low drew 12.8 pW with ngspice's default
+       gmin, 8.8 fW with ``gmin=1e-15`` and 24.8 nW with ``gmin=1e-18``.
+     - medium
+     - Not fixed in this change, which keeps the leakage figures of the
+       first release.
+     - open: on ``signoff/pending`` as ``leakage:gmin_floor``

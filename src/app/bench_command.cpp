@@ -31,6 +31,7 @@ struct BenchRow {
   int         workers = 0;
   double      wall = 0.0;
   double      core = 0.0;
+  double      own = 0.0;
   double      tran = 0.0;
   int         loads = 0;
   int         points = 0;
@@ -48,6 +49,7 @@ BenchRow read_row(const std::string& file) {
   row.workers = json_field<int>(node, "workers", file);
   row.wall    = json_field<double>(node, "wall_seconds", file);
   row.core    = json_field<double>(node, "core_seconds", file);
+  row.own     = json_field<double>(node, "self_seconds", file);
   row.tran    = json_field<double>(node, "tran_seconds", file);
   row.loads   = json_field<int>(node, "model_loads", file);
   row.points  = json_field<int>(node, "points_simulated", file);
@@ -71,17 +73,18 @@ int run_bench(const BenchOptions& options) {
   text << "Each cell is characterised at ss_n40C_1v60 from an empty cache by each runner\n"
           "with the same point templates. The batch runner writes one deck per stage and\n"
           "loads the models in each; a session pool loads them once per worker. Core-seconds\n"
-          "are the user and system time of the lib command and every ngspice it ran. Time in\n"
-          "tran is the sum of ngspice's transient analysis times. The ratio is core-seconds\n"
+          "are the user and system time of the lib command and every ngspice it ran, and own\n"
+          "seconds those of the lib command alone. Time in tran is the sum of ngspice's\n"
+          "transient analysis times. The ratio is core-seconds\n"
           "over time in tran, everything included (loads, refinement, unseen points,\n"
           "capacitance and leakage); its aim is at most 1.3. The resident size is that of the\n"
           "largest session worker at its end; a batch run keeps no worker.\n\n";
-  text << fmt::format("{:<26} {:<8} {:>4} {:>9} {:>10} {:>9} {:>7} {:>7} {:>6} {:>10}\n", "cell",
-                      "runner", "-j", "wall s", "core-s", "tran s", "points", "loads", "ratio",
-                      "worker MB");
+  text << fmt::format("{:<26} {:<8} {:>3} {:>8} {:>9} {:>7} {:>9} {:>7} {:>6} {:>6} {:>10}\n",
+                      "cell", "runner", "-j", "wall s", "core-s", "own s", "tran s", "points",
+                      "loads", "ratio", "worker MB");
   for (const auto& row : rows)
-    text << fmt::format("{:<26} {:<8} {:>4} {:>9.1f} {:>10.1f} {:>9.1f} {:>7} {:>7} {:>6.2f} {:>10}\n",
-                        row.cell, row.runner, row.workers, row.wall, row.core, row.tran,
+    text << fmt::format("{:<26} {:<8} {:>3} {:>8.1f} {:>9.1f} {:>7.1f} {:>9.1f} {:>7} {:>6} {:>6.2f} {:>10}\n",
+                        row.cell, row.runner, row.workers, row.wall, row.core, row.own, row.tran,
                         row.points, row.loads, row.core / row.tran,
                         row.runner == "session" ? fmt::format("{:.0f}", row.rss_kb / 1024.0)
                                                 : std::string("none"));

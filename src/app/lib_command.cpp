@@ -37,17 +37,13 @@ struct LibOptions {
   bool                     screen = false;
 };
 
-// user and system time of this process and its reaped children: every
+// user and system time of this process or of its reaped children: every
 // ngspice worker and batch run is waited for before the figures are read
-double cpu_seconds() {
-  double total = 0.0;
-  for (int who : {RUSAGE_SELF, RUSAGE_CHILDREN}) {
-    rusage usage{};
-    getrusage(who, &usage);
-    total += usage.ru_utime.tv_sec + usage.ru_utime.tv_usec * 1e-6 + usage.ru_stime.tv_sec +
-             usage.ru_stime.tv_usec * 1e-6;
-  }
-  return total;
+double cpu_seconds(int who) {
+  rusage usage{};
+  getrusage(who, &usage);
+  return usage.ru_utime.tv_sec + usage.ru_utime.tv_usec * 1e-6 + usage.ru_stime.tv_sec +
+         usage.ru_stime.tv_usec * 1e-6;
 }
 
 std::vector<std::string> cell_list(const LibOptions& options) {
@@ -90,14 +86,16 @@ int run_lib(const LibOptions& options) {
   check_writable_folder(job.root / job.cache_root / job.corner.name);
   if (!options.stats_file.empty()) check_writable_file(options.stats_file);
 
-  const double cpu_before = cpu_seconds();
+  const double self_before = cpu_seconds(RUSAGE_SELF);
+  const double children_before = cpu_seconds(RUSAGE_CHILDREN);
   spice::RunnerStats stats;
   if (!options.from_cache) stats = charz::characterise_cells(job);
   auto summary = charz::write_cell_libraries(job);
 
   const double seconds =
       std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
-  const double core_seconds = cpu_seconds() - cpu_before;
+  const double self_seconds = cpu_seconds(RUSAGE_SELF) - self_before;
+  const double core_seconds = self_seconds + cpu_seconds(RUSAGE_CHILDREN) - children_before;
   std::cout << summary.text;
   std::cout << fmt::format(
       "lib: {} cells at {} in {:.1f} s, {} runner, {} model loads, {} points simulated, {} "
@@ -111,6 +109,7 @@ int run_lib(const LibOptions& options) {
                            {"workers", job.workers},
                            {"wall_seconds", seconds},
                            {"core_seconds", core_seconds},
+                           {"self_seconds", self_seconds},
                            {"tran_seconds", stats.tran_seconds},
                            {"model_loads", stats.model_loads},
                            {"points_simulated", stats.points_simulated},

@@ -59,9 +59,18 @@ spice::PointText arc_point(const ArcContext& context, const Point& point) {
     throw std::runtime_error(fmt::format("{} {}: {} arcs are not characterised yet",
                                          context.cell.cell, arc.name, arc.timing_type));
 
+  // a zero slew or a window shorter than its ramps runs with only a warning
+  if (!(point.slew > 0.0) || !(point.load >= 0.0))
+    throw std::runtime_error(fmt::format("{} {}: point at slew {} ns and load {} pF",
+                                         context.cell.cell, arc.name, point.slew, point.load));
   Window window = window_for(point, context.slew_model, context.thresholds);
   double step = window.step;
   if (context.max_step_cap > 0.0) step = std::min(step, context.max_step_cap);
+  const double ramp = point.slew * context.thresholds.ramp_per_slew();
+  if (!(step > 0.0) || !(window.t2 > window.t1 + ramp) || !(window.stop > window.t2 + ramp))
+    throw std::runtime_error(fmt::format("{} {}: window {}..{}..{} ns is shorter than its ramps",
+                                         context.cell.cell, arc.name, window.t1, window.t2,
+                                         window.stop));
 
   std::map<std::string, std::string> fields = {
       {"ARC", arc.name},

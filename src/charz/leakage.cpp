@@ -23,6 +23,18 @@ std::string state_when(const logic::Cell& cell, unsigned vector) {
   return text;
 }
 
+namespace {
+
+// "A=0 B=1": a session passes `!` to the shell's history expansion
+std::string state_levels(const logic::Cell& cell, unsigned vector) {
+  std::string text;
+  for (std::size_t i = 0; i < cell.inputs.size(); ++i)
+    text += fmt::format("{}{}={}", text.empty() ? "" : " ", cell.inputs[i], (vector >> i) & 1u);
+  return text;
+}
+
+}  // namespace
+
 std::vector<LeakageState> measure_leakage(const logic::Cell& cell, const Corner& corner,
                                           spice::PointRunner& runner,
                                           const std::string& point_template) {
@@ -37,13 +49,13 @@ std::vector<LeakageState> measure_leakage(const logic::Cell& cell, const Corner&
       states[vector].state[cell.inputs[i]] = (vector >> i) & 1u;
     states[vector].when = state_when(cell, vector);
     std::map<std::string, std::string> fields = {
-        {"STATE", states[vector].when},
+        {"STATE", state_levels(cell, vector)},
         {"LEVELS", spice::input_alters(cell, states[vector].state, "")},
         {"LOADS", spice::load_alters(cell, {})},
         {"SUPPLY_CURRENTS", supplies}};
     std::map<std::string, double> numbers = {
         {"SLEW", 0.1}, {"T1", 0.02}, {"T2", 1.0}, {"VDD", corner.vdd}};
-    points.push_back(spice::fill_point(fmt::format("{} leakage {}", cell.cell, states[vector].when),
+    points.push_back(spice::fill_point(fmt::format("{} leakage {}", cell.cell, state_levels(cell, vector)),
                                        point_template, fields, numbers, {"power"}));
   }
   auto results = runner.run(points, "leakage");

@@ -159,6 +159,11 @@ bool is_error_line(const std::string& line) {
   return std::regex_search(line, pattern);
 }
 
+bool is_warning_line(const std::string& line) {
+  static const std::regex pattern(R"(^\s*(Warning|WARNING|warning))");
+  return std::regex_search(line, pattern);
+}
+
 // ----------------------------------------------------------------------------
 // Processes
 // ----------------------------------------------------------------------------
@@ -700,7 +705,9 @@ struct SessionPool::Worker {
         return true;
       }
       if (is_prompt(line.text)) return false;
-      if (is_error_line(line.text)) {
+      // a warning in a point means it ran on something other than what was
+      // sent, such as a PWL with non-increasing times
+      if (is_error_line(line.text) || (keep_lines && is_warning_line(line.text))) {
         result.ending  = Ending::error;
         result.message = fmt::format("ngspice reported '{}'", line.text);
         return true;

@@ -203,6 +203,23 @@ TEST(CharzSim, StepCapReachesThePoint) {
   EXPECT_NE(arc_point(context, {0.005, 0.0005}).text.find("tran 0.001n"), std::string::npos);
 }
 
+// ngspice runs a zero slew or a negative load with a warning at most, so
+// neither may reach it
+TEST(CharzSim, ZeroSlewOrNegativeLoadRefusedBeforeSending) {
+  Scratch scratch;
+  ArcContext context;
+  context.cell   = discovered_cell("sky130_fd_sc_hd__mux2i_2", scratch.path());
+  context.arc    = context.cell.arcs.front();
+  context.corner = peel::parse_corner("ss_n40C_1v60");
+  context.thresholds     = kit_like_thresholds();
+  context.point_template = peel::spice::point_template(kRoot / "decks/point_arc.sp");
+  EXPECT_NO_THROW(arc_point(context, {0.005, 0.0005}));
+  EXPECT_THROW(arc_point(context, {0.0, 0.0005}), std::runtime_error);
+  EXPECT_THROW(arc_point(context, {-0.005, 0.0005}), std::runtime_error);
+  EXPECT_THROW(arc_point(context, {0.005, -1e-6}), std::runtime_error);
+  EXPECT_THROW(arc_point(context, {std::nan(""), 0.0005}), std::runtime_error);
+}
+
 // ----------------------------------------------------------------------------
 // Window
 // ----------------------------------------------------------------------------
@@ -445,4 +462,49 @@ TEST(CharzResult, MalformedFileThrows) {
   ASSERT_TRUE(in) << path;
   json node = json::parse(in);
   EXPECT_THROW(arc_result_from_json(node, path.string()), std::runtime_error);
+}
+
+// ----------------------------------------------------------------------------
+// Session points
+// ----------------------------------------------------------------------------
+// A point sets every parameter and its options after reset, so what ran on
+// the worker before it cannot change its figures.
+TEST(CharzSession, PointAfterAnotherEqualsFresh) {
+  Scratch scratch;
+  logic::Cell cell = discovered_cell("sky130_fd_sc_hd__mux2i_2", scratch.path());
+  cell.netlist = "ext/sky130_fd_sc_hd__mux2i_2.spice";
+  Corner corner = peel::parse_corner("ss_n40C_1v60");
+  Thresholds thresholds = kit_like_thresholds();
+
+  auto setup_in = [&](const std::string& name) {
+    peel::spice::SessionSetup setup;
+    setup.circuit = peel::spice::session_circuit(
+        cell, corner, thresholds, kRoot / cell.netlist,
+        peel::spice::read_text(kRoot / "decks/session.sp"));
+    setup.folder  = scratch.path() / name;
+    setup.workers = 1;
+    return setup;
+  };
+  auto context_of = [&](const std::string& related, const std::map<std::string, int>& side,
+                        peel::spice::PointRunner& runner) {
+    ArcContext context;
+    context.cell   = cell;
+    context.arc    = find_arc(cell, related, "Y", side);
+    context.corner = corner;
+    context.thresholds     = thresholds;
+    context.runner         = &runner;
+    context.point_template = peel::spice::point_template(kRoot / "decks/point_arc.sp");
+    context.slew_model     = {0.05, 8.0, 0.05, 4.0, true};
+    return context;
+  };
+
+  peel::spice::SessionPool fresh(setup_in("fresh"));
+  auto alone = simulate_arc(context_of("A0", {{"A1", 0}, {"S", 0}}, fresh), {{0.1, 0.01}}, "P");
+
+  peel::spice::SessionPool used(setup_in("used"));
+  simulate_arc(context_of("S", {{"A0", 1}, {"A1", 0}}, used), {{1.5, 0.05}}, "Q");
+  auto after = simulate_arc(context_of("A0", {{"A1", 0}, {"S", 0}}, used), {{0.1, 0.01}}, "P");
+  for (int figure = 0; figure < FIGURE_COUNT; ++figure)
+    EXPECT_EQ(alone[0][figure], after[0][figure]) << figure_name(figure);
+  EXPECT_EQ(used.stats().model_loads, 1);
 }

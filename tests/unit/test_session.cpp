@@ -290,6 +290,19 @@ TEST(SessionPool, FailedMeasureFails) {
   EXPECT_EQ(pool.stats().points_simulated, 0);
 }
 
+// tr=0 gives a PWL with two equal times, which ngspice runs after a warning
+TEST(SessionPool, WarningFailsThePoint) {
+  Scratch scratch;
+  SessionPool pool(rc_setup(scratch.path() / "pool"));
+  std::string text = "alterparam tr=0\nreset\ntran 1p 10n\n" + kMeasure;
+  try {
+    pool.run({raw_point("flat", text)}, "p");
+    ADD_FAILURE() << "a point with a warning gave a result";
+  } catch (const SimError& error) {
+    EXPECT_TRUE(contains(error.what(), "arning")) << error.what();
+  }
+}
+
 TEST(SessionPool, MissingResultFailsButKeepsTheWorker) {
   Scratch scratch;
   SessionPool pool(rc_setup(scratch.path() / "pool"));

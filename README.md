@@ -37,12 +37,15 @@ The tool is one binary, `build/cmake/peel-arcs`, with the subcommands below.
 |---|---|---|
 | `discover NETLIST -o arcs/CELL.json` | extracted netlist | ports, roles, functions, arcs |
 | `verify arcs/CELL.json --corner C` | arcs, kit Liberty header | one deck per arc, toggle and hold verdicts |
-| `lib --cell CELL --corner C` | arcs, netlist, kit Liberty header | `build/charz/C/CELL/`, `build/cand/C/CELL.lib` |
+| `lib --cell CELL --corner C` | arcs, netlist, kit Liberty header | `build/charz/C/CELL/` (results, point cache, session transcripts), `build/cand/C/CELL.lib` |
 | `compare --kit KIT.lib --lib LIB ...` | written and shipped Liberty | kit-median report and histograms |
 | `publish --corner C ...` | comparison | `lib/C/CELL.lib` for passing cells, pending rows for the rest |
 | `unseen LIB ... --corner C` | written Liberty | direct simulation at unseen points |
 | `path --corner C` | written Liberty, netlists | OpenSTA against ngspice on a three-stage path |
 | `merge -o OUT LIB ...` | per-cell Liberty of one corner | one library per corner |
+| `bench STATS ... --report R` | `lib --stats` files of the benchmark | `reports/bench_characterisation.txt` |
+
+Characterisation runs on persistent ngspice sessions, one pool of `-j` workers per cell and corner, each worker holding the cell's circuit with the models loaded once. Every point is cached under `build/charz/CORNER/CELL/points/`, so a rerun simulates nothing and a killed run resumes. `lib --screen` runs a 3x3 grid with no refinement. `make bench` characterises mux2i_2 and fa_1 at `ss_n40C_1v60` with the batch decks of the first release and with sessions, from empty caches, and writes `reports/bench_characterisation.txt`.
 
 `make model-study` characterises mux2i_2 and a2bb2o_1 at `tt_025C_1v80` with the kit's other model set (`libs.tech/ngspice`) into `build/cand-ngspice/` and compares them with the kit. It explains the tt miss and is never written as a model.
 

@@ -159,10 +159,6 @@ bool is_error_line(const std::string& line) {
   return std::regex_search(line, pattern);
 }
 
-bool is_warning_line(const std::string& line) {
-  static const std::regex pattern(R"(^\s*(Warning|WARNING|warning))");
-  return std::regex_search(line, pattern);
-}
 
 // ----------------------------------------------------------------------------
 // Processes
@@ -483,6 +479,16 @@ void write_cache(const fs::path& file, const std::vector<std::string>& keys,
 // ----------------------------------------------------------------------------
 // Points
 // ----------------------------------------------------------------------------
+// Model checks at reset ("Warning: Eta0 = -0.0286127 is negative." from the
+// kit's ss models at -40 C) report a parameter of the kit, so they pass;
+// every other warning means the point ran on something other than what was
+// sent.
+bool warning_fails_point(const std::string& line) {
+  static const std::regex pattern(R"(^\s*(Warning|WARNING|warning)\s*:)");
+  static const std::regex model_check(R"(^\s*Warning: [A-Za-z][A-Za-z0-9_]* = \S+ is )");
+  return std::regex_search(line, pattern) && !std::regex_search(line, model_check);
+}
+
 PointText fill_point(const std::string& label, const std::string& point_template,
                      const std::map<std::string, std::string>& fields,
                      const std::map<std::string, double>& numbers,
@@ -705,9 +711,7 @@ struct SessionPool::Worker {
         return true;
       }
       if (is_prompt(line.text)) return false;
-      // a warning in a point means it ran on something other than what was
-      // sent, such as a PWL with non-increasing times
-      if (is_error_line(line.text) || (keep_lines && is_warning_line(line.text))) {
+      if (is_error_line(line.text) || (keep_lines && warning_fails_point(line.text))) {
         result.ending  = Ending::error;
         result.message = fmt::format("ngspice reported '{}'", line.text);
         return true;

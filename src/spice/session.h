@@ -35,6 +35,10 @@ PointText fill_point(const std::string& label, const std::string& point_template
                      const std::map<std::string, double>& numbers,
                      std::vector<std::string> keys);
 
+// true for a warning in a point's output other than a model parameter check
+// of the kit ("Warning: Eta0 = -0.0286127 is negative.")
+bool warning_fails_point(const std::string& line);
+
 struct PointResult {
   std::map<std::string, double> values;         // every key, finite
   double                        tran_seconds = 0.0;   // "Transient analysis time", 0 without tran

@@ -303,6 +303,14 @@ TEST(SessionPool, WarningFailsThePoint) {
   }
 }
 
+TEST(SessionParse, ModelChecksPassOtherWarningsFail) {
+  EXPECT_FALSE(warning_fails_point("Warning: Eta0 = -0.0286127 is negative."));
+  EXPECT_FALSE(warning_fails_point("Warning: Pdiblc2 = -1e-05 is negative."));
+  EXPECT_TRUE(warning_fails_point("Warning : voltage source vin has non-increasing PWL time points."));
+  EXPECT_TRUE(warning_fails_point("Warning: vin: no DC value, transient time 0 value used"));
+  EXPECT_FALSE(warning_fails_point("Transient analysis time = 0.08"));
+}
+
 TEST(SessionPool, MissingResultFailsButKeepsTheWorker) {
   Scratch scratch;
   SessionPool pool(rc_setup(scratch.path() / "pool"));

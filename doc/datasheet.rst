@@ -570,6 +570,47 @@ kills a run once a third of its points are cached and resumes it. The four
 Liberty files must be byte-equal, the rerun must simulate nothing, and the
 resumed run must both reuse and simulate points.
 
+The committed cells at ``ss_n40C_1v60`` and the ``tt_025C_1v80`` listing were
+made again on sessions (run of 2026-12-20, ``make charz gates pending-check
+merge unseen path``). No timing table changed, the kit medians of both corners
+are unchanged, the unseen-point gate passed 564 of 564 checks, and both timed
+paths read as before. The figures below changed, each in its fifth or sixth
+digit. Leakage states are now separate points with a ``reset`` each, and the
+pin ramp is computed by the circuit from the slew rather than passed in.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 34 18 18
+
+   * - Cell
+     - Figure
+     - First release
+     - Sessions
+   * - o311ai_4
+     - ``leakage_power`` when ``A1&!A2&A3&!B1&!C1`` and ``A1&!A2&A3&B1&!C1``
+     - 0.010268
+     - 0.0102681
+   * - o311ai_4
+     - ``cell_leakage_power``
+     - 0.02179486875
+     - 0.021794875
+   * - xnor3_1
+     - ``leakage_power`` when ``!A&B&!C``
+     - 0.0462353
+     - 0.0462296
+   * - xnor3_1
+     - ``cell_leakage_power``
+     - 0.04609375
+     - 0.0460930375
+   * - xnor3_1
+     - C ``capacitance``
+     - 0.003321542188
+     - 0.003321541406
+   * - xnor3_1
+     - C ``rise_capacitance``
+     - 0.003321284375
+     - 0.003321282813
+
 7 Liberty
 =========
 

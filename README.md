@@ -11,7 +11,7 @@ Two commands set up a machine of the project's kind (Debian 13 with the EDA tool
 | build everything and run the main job on the default cells and corners | `make deps all` |
 | pass the tests | `make deps test` |
 
-The main job extracts all six cells, discovers their arcs, verifies and characterises the default cells at `tt_025C_1v80` and `ss_n40C_1v60`, applies the kit-median gate, writes the passing cells under `lib/CORNER/`, merges each corner into `build/lib/peel_arcs__CORNER.lib`, and runs the unseen-point and timed-path gates. The default cells are the five without a three-state output: `sky130_fd_sc_hd__mux2i_2`, `sky130_fd_sc_hd__a2bb2o_1`, `sky130_fd_sc_hd__fa_1`, `sky130_fd_sc_hd__o311ai_4` and `sky130_fd_sc_hd__xnor3_1`. On 8 cores the main job takes about two hours, most of it in the characterisation of fa_1 and o311ai_4. `CELLS`, `CORNERS` and `JOBS` can be set on the make command line, and a `CELLS` given there narrows extraction and discovery to those cells too. A command refuses an output path it cannot write before it runs any simulation.
+The main job extracts all six cells, discovers their arcs, verifies and characterises the default cells at `tt_025C_1v80` and `ss_n40C_1v60`, applies the kit-median gate, writes the passing cells under `lib/CORNER/`, merges each corner into `build/lib/peel_arcs__CORNER.lib`, and runs the unseen-point and timed-path gates. The default cells are the five without a three-state output: `sky130_fd_sc_hd__mux2i_2`, `sky130_fd_sc_hd__a2bb2o_1`, `sky130_fd_sc_hd__fa_1`, `sky130_fd_sc_hd__o311ai_4` and `sky130_fd_sc_hd__xnor3_1`. On 8 cores the characterisation of the main job took 1208 s at `tt_025C_1v80` and 930 s at `ss_n40C_1v60` (run of 2026-12-20 on sessions, with 1058 of the 10002 ss points cached from an interrupted run), most of it in fa_1 and o311ai_4. `CELLS`, `CORNERS` and `JOBS` can be set on the make command line, and a `CELLS` given there narrows extraction and discovery to those cells too. A command refuses an output path it cannot write before it runs any simulation.
 
 The written cells and corners, with the median error of each against the kit's tables, are listed in `reports/kit_median_CORNER.txt`. A cell or corner that misses a gate is left out and stands in `signoff/pending` with its measured figure.
 

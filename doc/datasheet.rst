@@ -570,6 +570,59 @@ kills a run once a third of its points are cached and resumes it. The four
 Liberty files must be byte-equal, the rerun must simulate nothing, and the
 resumed run must both reuse and simulate points.
 
+``make bench`` characterises mux2i_2 and fa_1 at ``ss_n40C_1v60`` from empty
+caches with the batch decks of the first release (one deck and model load per
+stage, filled from the same templates) and with sessions. Its run of
+2026-12-20 on 8 workers (``reports/bench_characterisation.txt``) gave the
+figures below. Both runners wrote byte-equal Liberty for both cells.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 12 12 12 12 24
+
+   * - Cell
+     - Runner
+     - Wall (s)
+     - Core-s
+     - Loads
+     - Ratio
+     - Largest worker
+   * - mux2i_2
+     - batch
+     - 93.4
+     - 561.2
+     - 33
+     - 2.15
+     - none
+   * - mux2i_2
+     - session
+     - 46.5
+     - 362.8
+     - 8
+     - 1.60
+     - 77 MB
+   * - fa_1
+     - batch
+     - 503.3
+     - 3111.3
+     - 76
+     - 1.33
+     - none
+   * - fa_1
+     - session
+     - 308.1
+     - 2444.5
+     - 8
+     - 1.18
+     - 77 MB
+
+The ratio is core-seconds over the time ngspice spent inside ``tran``, with
+loads, refinement, unseen points, capacitance and leakage included. fa_1 meets
+the aim of 1.3 and mux2i_2 misses it, because its points spend about 0.21 s in
+``tran`` against roughly 0.1 s of ``reset`` each (design review, DR-25). The
+largest worker held 77 MB at the end of the full fa_1 corner, so memory stays
+flat with ``destroy all`` (DR-17).
+
 The committed cells at ``ss_n40C_1v60`` and the ``tt_025C_1v80`` listing were
 made again on sessions (run of 2026-12-20, ``make charz gates pending-check
 merge unseen path``). No timing table changed, the kit medians of both corners

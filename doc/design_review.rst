@@ -276,7 +276,7 @@ three concern the corner work, which is not built yet.
      - ``destroy all`` ends every point template, the session circuit saves
        port voltages and source currents only, and the benchmark reports the
        largest worker's resident size after a full fa_1 corner
-     - closed by ``make bench`` (section 5)
+     - closed by ``make bench`` (``reports/bench_characterisation.txt``)
    * - DR-18
      - Corner parameters cannot come from ``operating_conditions`` alone
      - medium
@@ -377,7 +377,8 @@ was changed where the table says so.
        not depend on what the worker ran before it, which the byte-equal
        Liberty for any worker count rests on. The benchmark reports the
        ratio that results.
-     - open: the ratio misses its aim of 1.3 (section 6)
+     - open where the points are short: ``reports/bench_characterisation.txt``
+       gives the ratio per cell against its aim of 1.3
    * - DR-26
      - A failed measure can shift a value onto another name
      - ``echo RESULT $&q $&qd`` with the first measure failed printed one

@@ -72,13 +72,13 @@ int run_bench(const BenchOptions& options) {
   text << "Made by: make bench (" << options.run << ")\n\n";
   text << "Each cell is characterised at ss_n40C_1v60 from an empty cache by each runner\n"
           "with the same point templates. The batch runner writes one deck per stage and\n"
-          "loads the models in each; a session pool loads them once per worker. Core-seconds\n"
-          "are the user and system time of the lib command and every ngspice it ran, and own\n"
-          "seconds those of the lib command alone. Time in tran is the sum of ngspice's\n"
-          "transient analysis times. The ratio is core-seconds\n"
-          "over time in tran, everything included (loads, refinement, unseen points,\n"
-          "capacitance and leakage); its aim is at most 1.3. The resident size is that of the\n"
-          "largest session worker at its end; a batch run keeps no worker.\n\n";
+          "loads the models in each, and a session pool loads them once per worker.\n"
+          "Core-seconds are the user and system time of the lib command and every ngspice\n"
+          "it ran, and own seconds those of the lib command alone. Time in tran is the sum\n"
+          "of ngspice's transient analysis times. The ratio is core-seconds over time in\n"
+          "tran, with everything included (loads, refinement, unseen points, capacitance\n"
+          "and leakage), and its aim is at most 1.3. The resident size is that of the\n"
+          "largest session worker at its end. A batch run keeps no worker.\n\n";
   text << fmt::format("{:<26} {:<8} {:>3} {:>8} {:>9} {:>7} {:>9} {:>7} {:>6} {:>6} {:>10}\n",
                       "cell", "runner", "-j", "wall s", "core-s", "own s", "tran s", "points",
                       "loads", "ratio", "worker MB");

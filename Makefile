@@ -8,7 +8,11 @@ CELLS_ALL   := sky130_fd_sc_hd__a2bb2o_1 sky130_fd_sc_hd__mux2i_2 sky130_fd_sc_h
 # einvn_8 waits for the three-state arcs
 CELLS       ?= sky130_fd_sc_hd__mux2i_2 sky130_fd_sc_hd__a2bb2o_1 sky130_fd_sc_hd__fa_1 \
                sky130_fd_sc_hd__o311ai_4 sky130_fd_sc_hd__xnor3_1
-CORNERS     ?= tt_025C_1v80 ss_n40C_1v60
+# every NLDM corner the kit ships; the main job runs at the written ones
+CORNERS_ALL := ff_100C_1v65 ff_100C_1v95 ff_n40C_1v56 ff_n40C_1v65 ff_n40C_1v76 ff_n40C_1v95 \
+               ss_100C_1v40 ss_100C_1v60 ss_n40C_1v28 ss_n40C_1v35 ss_n40C_1v40 ss_n40C_1v44 \
+               ss_n40C_1v60 ss_n40C_1v76 tt_025C_1v80 tt_100C_1v80
+CORNERS     ?= $(sort $(patsubst lib/%/,%,$(dir $(wildcard lib/*/*.lib))))
 # CI re-characterises this sample; the faulted cell is in it
 CI_CELLS    := sky130_fd_sc_hd__mux2i_2
 JOBS        ?= $(shell nproc)
@@ -21,16 +25,21 @@ WRITTEN_CELLS := $(sort $(basename $(notdir $(wildcard lib/*/*.lib))))
 # under make -j, deps installs the packages before anything is built
 DEPS_FIRST  := $(filter deps,$(MAKECMDGOALS))
 
-.PHONY: deps all tool pending-check model-study extract discover verify charz gates merge unseen path check test \
-        rebuild-sample fault-when bench clean FORCE
+.PHONY: deps all corners screen tool pending-check model-study extract discover verify charz gates merge \
+        unseen path check test rebuild-sample fault-when bench clean FORCE
 .NOTINTERMEDIATE: ext/%.spice ext/%.area arcs/%.json
 
 # ----------------------------------------------------------------------------
-# Main job: default cells and corners
+# Main job: default cells at the written corners
 # ----------------------------------------------------------------------------
 # the steps run one after another; make -j runs the work inside each step
 all: extract discover verify charz gates pending-check merge unseen path
 .NOTPARALLEL: all
+
+# every kit corner: the screen of all sixteen, then the main job at each
+corners:
+	$(MAKE) screen
+	$(MAKE) all CORNERS="$(CORNERS_ALL)"
 
 # Debian packages of the build; the EDA tools and the kit come with the machine
 APT_PACKAGES := build-essential cmake make gawk libeigen3-dev libboost-dev libgtest-dev \
@@ -82,24 +91,56 @@ verify: $(VERIFY_CELLS:%=arcs/%.json) $(PEEL)
 	$(PEEL) verify $(foreach cell,$(VERIFY_CELLS),arcs/$(cell).json) --corner $(VERIFY_CORNER) -j $(JOBS) \
 	    --report reports/verify_$(VERIFY_CORNER).txt
 
-charz: $(CELLS:%=arcs/%.json) $(CELLS:%=ext/%.area) $(PEEL)
+# ----------------------------------------------------------------------------
+# Corner screen: 3x3 grid, no refinement, picks the cells characterised in full
+# ----------------------------------------------------------------------------
+# each corner's screen runs on few workers, so that corners share the cores
+SCREEN_JOBS ?= 2
+$(BUILD)/screen/%.json: $(CELLS:%=arcs/%.json) $(CELLS:%=ext/%.area) $(PEEL)
+	@mkdir -p $(@D)
+	$(PEEL) lib --screen $(foreach cell,$(CELLS),--cell $(cell)) --corner $* -j $(SCREEN_JOBS) \
+	    > $(BUILD)/screen/$*.log
+	$(PEEL) compare --kit $(call KIT_LIB,$*) --lib $(CELLS:%=$(BUILD)/cand-screen/$*/%.lib) \
+	    --corner $* --report $(BUILD)/screen/$*.txt --json $@ > /dev/null
+
+$(BUILD)/screen/%.cells: $(BUILD)/screen/%.json $(PEEL)
+	$(PEEL) screen $< --picks $(BUILD)/screen --report $(BUILD)/screen/$*.picks.txt \
+	    --run "screen of $*" > /dev/null
+
+screen: $(CORNERS_ALL:%=$(BUILD)/screen/%.json) $(PEEL)
+	$(PEEL) screen $(CORNERS_ALL:%=$(BUILD)/screen/%.json) --picks $(BUILD)/screen \
+	    --report reports/corner_screen.txt \
+	    --run "run of $$(date -u +%Y-%m-%d) at commit $$(git rev-parse --short HEAD)"
+
+# cells of CELLS that the corner's screen picks
+PICKED = $$(for cell in $(CELLS); do grep -qx "$$cell" $(BUILD)/screen/$(1).cells && echo $$cell; done)
+
+charz: $(CELLS:%=arcs/%.json) $(CELLS:%=ext/%.area) $(CORNERS:%=$(BUILD)/screen/%.cells) $(PEEL)
 	@for corner in $(CORNERS); do \
-	    $(PEEL) lib $(foreach cell,$(CELLS),--cell $(cell)) --corner $$corner -j $(JOBS) || exit 1; done
+	    cells="$(call PICKED,$$corner)"; \
+	    if [ -n "$$cells" ]; then \
+	        $(PEEL) lib $$(printf -- '--cell %s ' $$cells) --corner $$corner -j $(JOBS) || exit 1; fi; \
+	done
 
 # ----------------------------------------------------------------------------
 # Gates: kit median decides what is written
 # ----------------------------------------------------------------------------
 # gates reads charz's candidates but does not rerun charz; all orders the two
-gates: $(PEEL)
+gates: $(CORNERS:%=$(BUILD)/screen/%.cells) $(PEEL)
 	@mkdir -p $(BUILD)/compare $(BUILD)/gates reports
 	@for corner in $(CORNERS); do \
-	    $(PEEL) compare --kit $(call KIT_LIB,$$corner) \
-	        --lib $(foreach cell,$(CELLS),$(BUILD)/cand/$$corner/$(cell).lib) \
-	        --corner $$corner --report reports/kit_median_$$corner.txt \
-	        --json $(BUILD)/compare/$$corner.json || exit 1; \
-	    $(PEEL) publish --corner $$corner --compare $(BUILD)/compare/$$corner.json \
+	    cells="$(call PICKED,$$corner)"; full=""; \
+	    if [ -n "$$cells" ]; then \
+	        $(PEEL) compare --kit $(call KIT_LIB,$$corner) \
+	            --lib $$(printf -- "$(BUILD)/cand/$$corner/%s.lib " $$cells) \
+	            --corner $$corner --report reports/kit_median_$$corner.txt \
+	            --json $(BUILD)/compare/$$corner.json || exit 1; \
+	        full="--compare $(BUILD)/compare/$$corner.json"; \
+	    else rm -f reports/kit_median_$$corner.txt; fi; \
+	    $(PEEL) publish --corner $$corner $$full --screen $(BUILD)/screen/$$corner.json \
 	        --candidates $(BUILD)/cand/$$corner --cache $(BUILD)/charz/$$corner --lib lib/$$corner \
-	        --rows $(BUILD)/gates/$$corner.rows --report reports/kit_median_$$corner.txt || exit 1; \
+	        --rows $(BUILD)/gates/$$corner.rows --report reports/kit_median_$$corner.txt \
+	        --screen-report reports/corner_screen.txt || exit 1; \
 	done
 
 # every gate row must stand on signoff/pending

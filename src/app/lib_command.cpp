@@ -68,7 +68,7 @@ int run_lib(const LibOptions& options) {
   auto start = std::chrono::steady_clock::now();
   charz::LibraryJob job;
   job.root    = fs::current_path();
-  job.corner  = parse_corner(options.corner);
+  job.corner  = liberty::kit_corner(options.corner);
   job.corner.model_set = options.models;
   job.cells   = cell_list(options);
   // the model-set study and the screen keep their own cache and candidates

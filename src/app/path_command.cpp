@@ -76,7 +76,7 @@ Written read_written(const std::vector<std::string>& files, const std::string& c
 // Gate
 // ----------------------------------------------------------------------------
 bool run_path(const PathOptions& options) {
-  Corner corner = parse_corner(options.corner);
+  Corner corner = liberty::kit_corner(options.corner);
   compare::PathSpec spec = compare::read_path_spec(options.path_file);
   fs::path folder = fs::path("build/path") / options.corner;
   if (!options.report.empty()) check_writable_file(options.report);

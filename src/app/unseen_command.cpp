@@ -29,7 +29,7 @@ int run_unseen(const UnseenOptions& options) {
   auto start = std::chrono::steady_clock::now();
   charz::UnseenJob job;
   job.root = fs::current_path();
-  job.corner = parse_corner(options.corner);
+  job.corner = liberty::kit_corner(options.corner);
   job.workers = options.jobs > 0 ? options.jobs : spice::default_workers();
   job.limits = charz::unseen_limits_from(job.root / "signoff/peel_arcs.limits.toml");
   if (!options.report.empty()) check_writable_file(options.report);

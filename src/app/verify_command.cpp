@@ -28,7 +28,7 @@ struct VerifyOptions {
 
 int run_verify(const VerifyOptions& options) {
   auto start = std::chrono::steady_clock::now();
-  auto corner = parse_corner(options.corner);
+  auto corner = liberty::kit_corner(options.corner);
   fs::path root = fs::current_path();
   if (!options.report.empty()) check_writable_file(options.report);
   check_writable_folder(root / "build/verify" / corner.name);

@@ -10,6 +10,8 @@
 #include <fstream>
 #include <sstream>
 
+#include <fmt/format.h>
+
 namespace peel::liberty {
 
 namespace {
@@ -664,6 +666,21 @@ Thresholds kit_thresholds(const Library& kit) {
   thresholds.pct         = kit.thresholds();
   thresholds.slew_derate = kit.slew_derate_from_library();
   return thresholds;
+}
+
+Corner kit_corner(const std::string& name) {
+  Corner corner = parse_corner(name);
+  Library kit = Library::read_file(kit_liberty(name).string());
+  OperatingConditions conditions = kit.operating_conditions();
+  if (std::fabs(conditions.voltage - corner.vdd) > 0.0005 ||
+      std::fabs(conditions.temperature - corner.temp) > 0.05)
+    throw LibertyError(kit.file(), 0,
+                       fmt::format("operating_conditions {} ({} V, {} C) differ from corner {}",
+                                   conditions.name, conditions.voltage, conditions.temperature,
+                                   name));
+  corner.vdd  = conditions.voltage;
+  corner.temp = conditions.temperature;
+  return corner;
 }
 
 }  // namespace peel::liberty

@@ -6,6 +6,7 @@
 #include <string>
 #include <vector>
 
+#include "base/corner.h"
 #include "liberty/model.h"
 
 namespace peel::liberty {
@@ -108,5 +109,11 @@ class Library {
 
 // delay and slew thresholds with the slew derate, from a library's header
 Thresholds kit_thresholds(const Library& kit);
+
+// A kit corner: the models' section from the name, because every kit file
+// says process 1.0, and voltage and temperature from the shipped Liberty's
+// operating_conditions. A name whose figures differ from that header, or a
+// corner the kit ships no Liberty for, throws.
+Corner kit_corner(const std::string& name);
 
 }  // namespace peel::liberty

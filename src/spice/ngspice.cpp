@@ -15,6 +15,7 @@
 #include <thread>
 
 #include <fmt/format.h>
+#include <sched.h>
 #include <sys/wait.h>
 
 namespace peel::spice {
@@ -203,6 +204,11 @@ int default_workers() {
     int count = std::atoi(jobs);
     if (count > 0) return count;
   }
+  // the cores this process may run on, so that taskset narrows the pool
+  cpu_set_t allowed;
+  CPU_ZERO(&allowed);
+  if (sched_getaffinity(0, sizeof allowed, &allowed) == 0 && CPU_COUNT(&allowed) > 0)
+    return CPU_COUNT(&allowed);
   unsigned cores = std::thread::hardware_concurrency();
   return cores ? static_cast<int>(cores) : 1;
 }

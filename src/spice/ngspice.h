@@ -66,7 +66,7 @@ std::map<std::string, double> parse_all_results(const RunResult& run);
 // fixed pool of workers; the first exception is rethrown after all jobs end
 void run_pool(const std::vector<std::function<void()>>& jobs, int workers);
 
-// default worker count: PEEL_JOBS, else the core count
+// default worker count: PEEL_JOBS, else the cores the process may run on
 int default_workers();
 
 // number as ngspice reads it, full precision

@@ -10,6 +10,7 @@
 #include "base/corner.h"
 #include "base/thresholds.h"
 #include "base/writable.h"
+#include "liberty/reader.h"
 #include "test_support.h"
 
 namespace fs = std::filesystem;
@@ -108,4 +109,40 @@ TEST(BaseThresholds, UnequalOrEmptySpansThrow) {
   thresholds.pct.slew_upper_rise = thresholds.pct.slew_lower_rise;
   thresholds.pct.slew_upper_fall = thresholds.pct.slew_lower_fall;
   EXPECT_THROW(thresholds.ramp_per_slew(), std::runtime_error);
+}
+
+// ----------------------------------------------------------------------------
+// Kit corners
+// ----------------------------------------------------------------------------
+// process from the name, voltage and temperature from operating_conditions
+TEST(KitCorner, SixteenKitCorners) {
+  struct Expected {
+    const char* name;
+    const char* process;
+    double      vdd;
+    double      temp;
+  };
+  const Expected corners[] = {
+      {"ff_100C_1v65", "ff", 1.65, 100},  {"ff_100C_1v95", "ff", 1.95, 100},
+      {"ff_n40C_1v56", "ff", 1.56, -40},  {"ff_n40C_1v65", "ff", 1.65, -40},
+      {"ff_n40C_1v76", "ff", 1.76, -40},  {"ff_n40C_1v95", "ff", 1.95, -40},
+      {"ss_100C_1v40", "ss", 1.40, 100},  {"ss_100C_1v60", "ss", 1.60, 100},
+      {"ss_n40C_1v28", "ss", 1.28, -40},  {"ss_n40C_1v35", "ss", 1.35, -40},
+      {"ss_n40C_1v40", "ss", 1.40, -40},  {"ss_n40C_1v44", "ss", 1.44, -40},
+      {"ss_n40C_1v60", "ss", 1.60, -40},  {"ss_n40C_1v76", "ss", 1.76, -40},
+      {"tt_025C_1v80", "tt", 1.80, 25},   {"tt_100C_1v80", "tt", 1.80, 100}};
+  for (const auto& expected : corners) {
+    peel::Corner corner = peel::liberty::kit_corner(expected.name);
+    EXPECT_EQ(corner.name, expected.name);
+    EXPECT_EQ(corner.process, expected.process) << expected.name;
+    EXPECT_NEAR(corner.vdd, expected.vdd, 1e-9) << expected.name;
+    EXPECT_NEAR(corner.temp, expected.temp, 1e-9) << expected.name;
+  }
+}
+
+TEST(KitCorner, UnknownOrNoiseNamesThrow) {
+  EXPECT_THROW(peel::liberty::kit_corner("nokit_025C_1v80"), std::runtime_error);
+  EXPECT_THROW(peel::liberty::kit_corner("ss_n40C_1v60_ccsnoise"), std::runtime_error);
+  EXPECT_THROW(peel::liberty::kit_corner("tt_025C_1v60"), std::runtime_error);
+  EXPECT_THROW(peel::liberty::kit_corner("sf_025C_1v80"), std::runtime_error);
 }

@@ -9,6 +9,8 @@
 #include <string>
 #include <vector>
 
+#include <sched.h>
+
 #include <gtest/gtest.h>
 
 #include "test_support.h"
@@ -185,6 +187,27 @@ TEST(SpiceCorner, GarbledNamesThrow) {
 // ----------------------------------------------------------------------------
 // Pool
 // ----------------------------------------------------------------------------
+// taskset -c 0,1 on an 8-core machine must give 2, not 8
+TEST(SpicePool, DefaultWorkersFollowAffinity) {
+  cpu_set_t saved;
+  ASSERT_EQ(sched_getaffinity(0, sizeof saved, &saved), 0);
+  int first = -1;
+  for (int cpu = 0; cpu < CPU_SETSIZE && first < 0; ++cpu)
+    if (CPU_ISSET(cpu, &saved)) first = cpu;
+  ASSERT_GE(first, 0);
+
+  cpu_set_t one;
+  CPU_ZERO(&one);
+  CPU_SET(first, &one);
+  ASSERT_EQ(sched_setaffinity(0, sizeof one, &one), 0);
+  const char* jobs = std::getenv("PEEL_JOBS");
+  std::string kept = jobs ? jobs : "";
+  unsetenv("PEEL_JOBS");
+  int workers = peel::spice::default_workers();
+  if (jobs) setenv("PEEL_JOBS", kept.c_str(), 1);
+  sched_setaffinity(0, sizeof saved, &saved);
+  EXPECT_EQ(workers, 1);
+}
 TEST(SpicePool, RethrowsAfterEveryJobEnds) {
   for (int workers : {1, 2}) {
     std::atomic<int> done{0};

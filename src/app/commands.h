@@ -16,5 +16,6 @@ void add_merge_command(CLI::App& app, int& status);
 void add_unseen_command(CLI::App& app, int& status);
 void add_publish_command(CLI::App& app, int& status);
 void add_bench_command(CLI::App& app, int& status);
+void add_study_command(CLI::App& app, int& status);
 
 }  // namespace peel

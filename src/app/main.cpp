@@ -20,6 +20,7 @@ int main(int argc, char** argv) {
   peel::add_unseen_command(app, status);
   peel::add_publish_command(app, status);
   peel::add_bench_command(app, status);
+  peel::add_study_command(app, status);
 
   try {
     app.parse(argc, argv);

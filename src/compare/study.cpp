@@ -472,27 +472,20 @@ std::vector<double> slowest_errors(const StudyGroup& group, Quantity quantity) {
   return errors;
 }
 
-namespace {
-
-std::optional<size_t> ranked_state(const StudyGroup& group, bool lowest) {
+std::optional<size_t> best_state(const StudyGroup& group) {
   std::optional<size_t> chosen;
   double chosen_median = 0;
   for (size_t state = 0; state < group.states.size(); ++state) {
     std::vector<double> errors = state_errors(group, state, Quantity::all);
     if (errors.empty()) continue;
     double value = summarise(errors).median_abs_pct;
-    if (!chosen || (lowest ? value < chosen_median : value > chosen_median)) {
+    if (!chosen || value < chosen_median) {
       chosen = state;
       chosen_median = value;
     }
   }
   return chosen;
 }
-
-}  // namespace
-
-std::optional<size_t> best_state(const StudyGroup& group) { return ranked_state(group, true); }
-std::optional<size_t> worst_state(const StudyGroup& group) { return ranked_state(group, false); }
 
 // ----------------------------------------------------------------------------
 // Study

@@ -104,14 +104,13 @@ std::vector<double> slowest_errors(const StudyGroup& group, Quantity quantity);
 // position in group.states of the state with the lowest median absolute
 // error, ties to the earlier state; nullopt without points
 std::optional<size_t> best_state(const StudyGroup& group);
-std::optional<size_t> worst_state(const StudyGroup& group);
 
 // ----------------------------------------------------------------------------
 // Steps
 // ----------------------------------------------------------------------------
-// Both libraries are read where they lie. Throws when either lacks the cell,
-// when no kit point can be compared, or when the slowest-state errors do not
-// equal compare's own, point for point.
+// Throws when either library lacks the cell, when no kit point can be
+// compared, or when the slowest-state errors differ from compare's own at any
+// point.
 Study study_cell(const liberty::Library& kit, const liberty::Library& ours, const std::string& cell,
                  const std::string& corner);
 

@@ -53,9 +53,7 @@ TEST(StudyFigures, StateOrder) {
     auto when = [&](size_t state) { return study.arcs[group.states[state]].when; };
 
     ASSERT_TRUE(cmp::best_state(group));
-    ASSERT_TRUE(cmp::worst_state(group));
     EXPECT_EQ(when(*cmp::best_state(group)), "!B");
-    EXPECT_EQ(when(*cmp::worst_state(group)), "B");
 
     const auto& points = group.tables.at(0).points;
     ASSERT_EQ(points.size(), 4u);

@@ -168,14 +168,14 @@ unseen: $(WRITTEN_CELLS:%=arcs/%.json) $(PEEL)
 	            --report reports/unseen_$$corner.txt || exit 1; fi; \
 	done
 
-# fixed paths through the written cells
+# fixed paths through the written cells; each names the corners it serves,
+# and a written corner that no path serves fails
 PATHS       := path3 path4
 PATH_CELLS  := $(sort $(shell grep -ho '"cell": *"[^"]*"' $(PATHS:%=tests/cases/paths/%.json) | cut -d'"' -f4))
 path: $(PATH_CELLS:%=arcs/%.json) $(PEEL)
 	@for corner in $(CORNERS); do \
-	    if ls lib/$$corner/*.lib > /dev/null 2>&1; then for name in $(PATHS); do \
-	        $(PEEL) path --corner $$corner --path tests/cases/paths/$$name.json \
-	            --report reports/timed_$${name}_$$corner.txt || exit 1; done; fi; \
+	    if ls lib/$$corner/*.lib > /dev/null 2>&1; then \
+	        $(PEEL) path --corner $$corner $(PATHS:%=--path tests/cases/paths/%.json) || exit 1; fi; \
 	done
 
 # the tt miss against the other model set of the kit, on the same netlists;

@@ -122,10 +122,15 @@ discovery and read back from ``arcs/CELL.json`` by every later step.
 ===============
 
 The kit is sky130A, read where it lies under ``$PDK_ROOT``. Device models are
-loaded once per deck from ``libs.tech/combined/sky130.lib.spice`` at the
-corner's process. Delay and slew thresholds and ``slew_derate_from_library``
-come from the header of the kit Liberty of the same corner. No kit timing table
-is copied into the project.
+loaded once per worker from ``libs.tech/combined/sky130.lib.spice`` at the
+corner's process. Every NLDM corner that the kit ships is a candidate, sixteen
+in all. A corner is named as the kit names it. Its process (the models'
+section, ss, tt or ff) comes from the name, because every kit file says
+``process : 1.0``, and its voltage and temperature come from the kit Liberty's
+``operating_conditions``, which must agree with the name. Delay and slew
+thresholds and ``slew_derate_from_library`` come from the same header. The two
+ccsnoise files repeat NLDM corners and are not corners of their own. No kit
+timing table is copied into the project.
 
 The six cells are listed below with the function that discovery gives, the
 number of arcs it finds, and whether a model of it is written. The five cells

@@ -236,8 +236,8 @@ was not eased, and the misses stand on ``signoff/pending`` with their medians.
 ============================================
 
 The review of the change to every kit corner and persistent ngspice sessions
-raised DR-14 to DR-18. The session runner closes DR-14 and DR-17. The other
-three concern the corner work, which is not built yet.
+raised DR-14 to DR-18. The session runner closes DR-14 and DR-17, and the
+corner work closes DR-15, DR-16 and DR-18.
 
 .. list-table::
    :header-rows: 1
@@ -280,9 +280,11 @@ three concern the corner work, which is not built yet.
    * - DR-18
      - Corner parameters cannot come from ``operating_conditions`` alone
      - medium
-     - a corner-parsing test over all sixteen kit names and ``nokit``
-     - open: the process is still taken from the corner name alone, and
-       voltage and temperature from the name as well
+     - ``KitCorner.SixteenKitCorners`` and
+       ``KitCorner.UnknownOrNoiseNamesThrow`` (``nokit_025C_1v80`` and a
+       ccsnoise name fail)
+     - closed: the process comes from the name, and voltage and temperature
+       from the kit Liberty's ``operating_conditions``
 
 5 Findings of the session runner review
 =======================================
@@ -424,3 +426,94 @@ was changed where the table says so.
      - Not fixed in this change, which keeps the leakage figures of the
        first release.
      - open: on ``signoff/pending`` as ``leakage:gmin_floor``
+
+6 Findings of the corner review
+===============================
+
+Before the corner work was built, its design was worked through against the
+kit's sixteen Liberty headers and the kit index of every cell, and the
+findings below were raised. Each was checked, and the design was changed where
+the table says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 16 28 6 24 20
+
+   * - Id
+     - Title
+     - Failing case
+     - Severity
+     - Fix and covering test
+     - Status
+   * - DR-31
+     - The grid does not cover the kit's index at seven slow corners
+     - The kit's slew index ends at 5 ns or 10 ns at seven ss corners, and
+       our grid at 1.5 ns and the load where the output slew reaches 1.5 ns.
+       About half of the kit's points then lie outside our tables.
+     - high
+     - Not changed. The grid keeps the architecture's ends, and compare and
+       the screen both count only the kit's points inside our tables and
+       report the rest as outside. signoff's ``reference`` check judges every
+       written cell and corner independently of the project's gate.
+     - accepted: the outside counts stand in every kit-median report
+   * - DR-32
+     - A 3x3 screen adds interpolation error
+     - Interpolating the kit's own tables from a 3x3 subset gave medians of
+       0.3% to 2.4% for the combinational cells, against the screen's margin
+       of 2% over the bound.
+     - medium
+     - Not changed: the screen is the issue's 3x3 grid over the starting
+       grid's ends. A cell screened out stands on the list with its screened
+       median, named as screened, and the screen report gives every figure.
+       ``Screen.PickBetweenScreenedFullAndWritten``
+     - accepted
+   * - DR-33
+     - The default worker count ignores ``taskset``
+     - Under ``taskset -c 0,1`` the hardware count stayed 8.
+     - medium
+     - The default worker count is the number of cores in the process's
+       affinity mask. ``SpicePool.DefaultWorkersFollowAffinity``
+     - closed
+   * - DR-34
+     - Two-core CI may not hold every written corner
+     - The first release's 8-core step times scaled to 2 cores allow about
+       four written corners within 60 minutes.
+     - high
+     - Unseen points and leakage and capacitance run on sessions, the sample
+       is rebuilt at ``ss_n40C_1v60`` only, and the two-core run is measured
+       (DR-16).
+     - see DR-16
+   * - DR-35
+     - The fa_1 study could fit the gate to the kit
+     - Taking the side state that tracks the kit best would pass a cell for
+       the wrong reason.
+     - high
+     - The study reports every state beside the slowest one, and compare
+       keeps the slowest state. ``Study*`` tests
+     - closed
+   * - DR-36
+     - A new corner has no path through its written cells
+     - A path of cells not written at a corner fails there.
+     - medium
+     - Every path names the corners it serves, a path of an unwritten cell
+       fails naming it, and a written corner that no path serves fails.
+       ``PathCorners.OnlyServingPathsRunAndNoneFails``,
+       ``PathCorners.UnwrittenCellFailsNamingIt``
+     - closed
+   * - DR-37
+     - Corner names that are not corners
+     - The two ccsnoise files repeat NLDM corners, and three pairs of corners
+       differ only in temperature.
+     - low
+     - A kit corner's name must be a plain NLDM name whose figures equal its
+       header's, and the session circuit holds ``.temp``, so the point cache
+       keeps corners apart. ``KitCorner.UnknownOrNoiseNamesThrow``,
+       ``KitCorner.SixteenKitCorners``
+     - closed
+   * - DR-38
+     - The screen's cost is mostly model loads
+     - 80 jobs with 8 workers each would load the models 640 times.
+     - low
+     - Each corner's screen runs on two workers (``SCREEN_JOBS``), and the
+       corners run side by side under ``make -j``.
+     - closed

@@ -24,8 +24,8 @@ namespace fs = std::filesystem;
 struct PathOptions {
   std::string              corner;
   std::vector<std::string> libraries;
-  std::string              report;
-  std::string              path_file = "tests/cases/paths/path3.json";
+  std::string              reports = "reports";
+  std::vector<std::string> path_files;
   std::string              arcs_folder = "arcs";
   bool                     write_design = false;
 };
@@ -75,13 +75,11 @@ Written read_written(const std::vector<std::string>& files, const std::string& c
 // ----------------------------------------------------------------------------
 // Gate
 // ----------------------------------------------------------------------------
-bool run_path(const PathOptions& options) {
-  Corner corner = liberty::kit_corner(options.corner);
-  compare::PathSpec spec = compare::read_path_spec(options.path_file);
-  fs::path folder = fs::path("build/path") / options.corner;
-  if (!options.report.empty()) check_writable_file(options.report);
-  if (options.write_design) check_writable_file(spec.design);
-  check_writable_folder(folder);
+bool run_one(const PathOptions& options, const Corner& corner, const compare::PathSpec& spec,
+             const Written& written) {
+  fs::path folder = fs::path("build/path") / options.corner / spec.name;
+  fs::path report = fs::path(options.reports) / fmt::format("timed_{}_{}.txt", spec.name,
+                                                             options.corner);
 
   // design text follows the path file
   std::string verilog = compare::path_verilog(spec);
@@ -98,22 +96,12 @@ bool run_path(const PathOptions& options) {
         spec.design.string(), spec.file.string()));
 
   // written libraries must hold every cell of the path
-  std::vector<std::string> files =
-      options.libraries.empty() ? default_libraries(options.corner) : options.libraries;
-  Written written = read_written(files, options.corner);
-  std::vector<std::string> path_libraries;
+  std::vector<std::string> path_libraries =
+      compare::path_libraries(spec, written.files, options.corner);
   std::map<std::string, logic::Cell> infos;
-  for (const auto& stage : spec.stages) {
-    if (!written.cells.count(stage.cell))
-      throw std::runtime_error(
-          fmt::format("cell {} of path {} is not among the written libraries of {}", stage.cell,
-                      spec.name, options.corner));
-    const std::string& file = written.files.at(stage.cell);
-    if (std::find(path_libraries.begin(), path_libraries.end(), file) == path_libraries.end())
-      path_libraries.push_back(file);
+  for (const auto& stage : spec.stages)
     if (!infos.count(stage.cell))
       infos[stage.cell] = logic::read_cell(fs::path(options.arcs_folder) / (stage.cell + ".json"));
-  }
   std::vector<logic::Arc> arcs = compare::path_arcs(spec, infos);
 
   // OpenSTA, then the table sum as a second calculation
@@ -168,6 +156,9 @@ bool run_path(const PathOptions& options) {
   text << fmt::format("timed path {} at {}\n", spec.name, options.corner);
   text << fmt::format("made by: peel-arcs path --corner {} --path {}\n", options.corner,
                       spec.file.string());
+  text << "serves:";
+  for (const auto& served : spec.corners) text << " " << served;
+  text << "\n";
   text << fmt::format("slew {} ns, load {} pF, limit {:.0f}%\n", spec.slew, spec.load,
                       100.0 * compare::path_limit);
   text << "libraries:";
@@ -186,7 +177,29 @@ bool run_path(const PathOptions& options) {
   text << "\n" << (pass ? "PASS" : "FAIL") << "\n";
 
   std::cout << text.str();
-  if (!options.report.empty()) spice::write_text(options.report, text.str());
+  spice::write_text(report, text.str());
+  return pass;
+}
+
+// every path that serves the corner; a corner that none serves fails
+bool run_paths(const PathOptions& options) {
+  Corner corner = liberty::kit_corner(options.corner);
+  std::vector<compare::PathSpec> specs;
+  for (const auto& file : options.path_files) specs.push_back(compare::read_path_spec(file));
+  auto serving = compare::paths_for_corner(specs, options.corner);
+
+  for (const auto& spec : serving) {
+    check_writable_file(fs::path(options.reports) /
+                        fmt::format("timed_{}_{}.txt", spec.name, options.corner));
+    if (options.write_design) check_writable_file(spec.design);
+    check_writable_folder(fs::path("build/path") / options.corner / spec.name);
+  }
+
+  std::vector<std::string> files =
+      options.libraries.empty() ? default_libraries(options.corner) : options.libraries;
+  Written written = read_written(files, options.corner);
+  bool pass = true;
+  for (const auto& spec : serving) pass = run_one(options, corner, spec, written) && pass;
   return pass;
 }
 
@@ -198,8 +211,10 @@ void add_path_command(CLI::App& app, int& status) {
   cmd->add_option("--corner", options->corner, "corner name")->required();
   cmd->add_option("--libs", options->libraries, "written Liberty files (default lib/CORNER)")
       ->expected(1, -1);
-  cmd->add_option("--report", options->report, "text report");
-  cmd->add_option("--path", options->path_file, "path definition")->capture_default_str();
+  cmd->add_option("--reports", options->reports, "folder for timed_PATH_CORNER.txt")
+      ->capture_default_str();
+  cmd->add_option("--path", options->path_files, "path definitions; those serving the corner run")
+      ->required();
   cmd->add_option("--arcs", options->arcs_folder, "folder of discovered arcs")
       ->capture_default_str();
   cmd->add_flag("--write-design", options->write_design,
@@ -207,7 +222,7 @@ void add_path_command(CLI::App& app, int& status) {
 
   cmd->callback([&status, options]() {
     try {
-      status = run_path(*options) ? 0 : 1;
+      status = run_paths(*options) ? 0 : 1;
     } catch (const std::exception& error) {
       std::cerr << "peel-arcs path: error: " << error.what() << "\n";
       status = 1;

@@ -64,6 +64,15 @@ PathSpec read_path_spec(const fs::path& file) {
   if (!(spec.load > 0.0) || !std::isfinite(spec.load))
     throw std::runtime_error(where + ": load must be a positive number of pF");
 
+  json corners = field<json>(root, "corners", where);
+  if (!corners.is_array() || corners.empty())
+    throw std::runtime_error(where + ": 'corners' is not a list of kit corners");
+  for (const auto& corner : corners) {
+    if (!corner.is_string()) throw std::runtime_error(where + ": a corner is not a name");
+    parse_corner(corner.get<std::string>());
+    spec.corners.push_back(corner.get<std::string>());
+  }
+
   json stages = field<json>(root, "stages", where);
   if (!stages.is_array()) throw std::runtime_error(where + ": 'stages' is not a list");
   std::set<std::string> instances;
@@ -94,6 +103,33 @@ PathSpec read_path_spec(const fs::path& file) {
         fmt::format("{}: a timed path needs at least three stages, found {}", where,
                     spec.stages.size()));
   return spec;
+}
+
+std::vector<PathSpec> paths_for_corner(const std::vector<PathSpec>& specs,
+                                       const std::string& corner) {
+  std::vector<PathSpec> serving;
+  for (const auto& spec : specs)
+    if (std::find(spec.corners.begin(), spec.corners.end(), corner) != spec.corners.end())
+      serving.push_back(spec);
+  if (serving.empty())
+    throw std::runtime_error(fmt::format("no path definition serves corner {}", corner));
+  return serving;
+}
+
+std::vector<std::string> path_libraries(const PathSpec& spec,
+                                        const std::map<std::string, std::string>& cell_files,
+                                        const std::string& corner) {
+  std::vector<std::string> files;
+  for (const auto& stage : spec.stages) {
+    auto found = cell_files.find(stage.cell);
+    if (found == cell_files.end())
+      throw std::runtime_error(
+          fmt::format("cell {} of path {} is not among the written libraries of {}", stage.cell,
+                      spec.name, corner));
+    if (std::find(files.begin(), files.end(), found->second) == files.end())
+      files.push_back(found->second);
+  }
+  return files;
 }
 
 std::string stage_input_net(const PathSpec& spec, std::size_t k) {

@@ -36,11 +36,23 @@ struct PathSpec {
   std::string            output;
   double                 slew = 0.0;    // ns, 20-80%
   double                 load = 0.0;    // pF on the output
+  std::vector<std::string> corners;     // kit corners the path serves
   std::vector<PathStage> stages;
 };
 
 // throws naming the file and the missing or malformed item
 PathSpec read_path_spec(const fs::path& file);
+
+// the paths that serve a corner, in the order given; none throws
+std::vector<PathSpec> paths_for_corner(const std::vector<PathSpec>& specs,
+                                       const std::string& corner);
+
+// library file of every cell of the path, in order of first use, from the
+// written cells of the corner (cell -> file); a cell written in none of them
+// throws naming it
+std::vector<std::string> path_libraries(const PathSpec& spec,
+                                        const std::map<std::string, std::string>& cell_files,
+                                        const std::string& corner);
 
 // net driving the path input of stage k, and the net stage k drives
 std::string stage_input_net(const PathSpec& spec, std::size_t k);

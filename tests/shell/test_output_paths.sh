@@ -59,7 +59,7 @@ fi
 expect_refused verify   verify arcs/$cell.json --corner $corner --report "$bad_file" -j 1
 expect_refused lib      lib --cell $cell --corner $corner --out "$bad_folder" -j 1
 expect_refused unseen   unseen lib/$corner/$cell.lib --corner $corner --report "$bad_file" -j 1
-expect_refused path     path --corner $corner --path tests/cases/paths/path3.json --report "$bad_file"
+expect_refused path     path --corner $corner --path tests/cases/paths/path3.json --reports "$bad_folder"
 expect_refused discover discover ext/$cell.spice -o "$bad_file"
 expect_refused merge    merge -o "$bad_file" lib/$corner/$cell.lib
 expect_refused compare  compare --kit "${PDK_ROOT:-/none}/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__$corner.lib" \

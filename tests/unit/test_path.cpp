@@ -140,6 +140,50 @@ TEST(PathSpec, BadDefinitionsThrow) {
   expect_throw_naming([&] { compare::read_path_spec(short_path); }, "at least three stages");
 
   expect_throw_naming([&] { compare::read_path_spec(folder / "absent.json"); }, "absent.json");
+
+  fs::path no_corners = write("no_corners.json", replace(good, "\"corners\": [\"ss_n40C_1v60\"],", ""));
+  expect_throw_naming([&] { compare::read_path_spec(no_corners); }, "missing 'corners'");
+  fs::path empty = write("empty.json", replace(good, "[\"ss_n40C_1v60\"]", "[]"));
+  expect_throw_naming([&] { compare::read_path_spec(empty); }, "not a list of kit corners");
+  fs::path nokit = write("nokit.json", replace(good, "[\"ss_n40C_1v60\"]", "[\"nokit_025C_1v80\"]"));
+  expect_throw_naming([&] { compare::read_path_spec(nokit); }, "nokit_025C_1v80");
+}
+
+// ----------------------------------------------------------------------------
+// Corners a path serves
+// ----------------------------------------------------------------------------
+TEST(PathCorners, OnlyServingPathsRunAndNoneFails) {
+  compare::PathSpec first = compare::read_path_spec(path_file);
+  compare::PathSpec second = first;
+  first.name = "first";
+  first.corners = {"ss_n40C_1v60", "ss_n40C_1v28"};
+  second.name = "second";
+  second.corners = {"ss_n40C_1v28"};
+  for (const auto& specs : {std::vector<compare::PathSpec>{first, second},
+                            std::vector<compare::PathSpec>{second, first}}) {
+    auto at_160 = compare::paths_for_corner(specs, "ss_n40C_1v60");
+    ASSERT_EQ(at_160.size(), 1u);
+    EXPECT_EQ(at_160[0].name, "first");
+    EXPECT_EQ(compare::paths_for_corner(specs, "ss_n40C_1v28").size(), 2u);
+    expect_throw_naming([&] { compare::paths_for_corner(specs, "tt_025C_1v80"); },
+                        "no path definition serves corner tt_025C_1v80");
+  }
+}
+
+// a path whose cell is not written at the corner fails naming the cell, with
+// no other library taken in its place
+TEST(PathCorners, UnwrittenCellFailsNamingIt) {
+  compare::PathSpec spec = compare::read_path_spec(path_file);
+  std::map<std::string, std::string> written = {
+      {"sky130_fd_sc_hd__mux2i_2", "lib/x/mux2i_2.lib"},
+      {"sky130_fd_sc_hd__a2bb2o_1", "lib/x/a2bb2o_1.lib"}};
+  auto files = compare::path_libraries(spec, written, "ss_n40C_1v60");
+  ASSERT_EQ(files.size(), 2u);
+  EXPECT_EQ(files[0], "lib/x/mux2i_2.lib");
+  written.erase("sky130_fd_sc_hd__a2bb2o_1");
+  expect_throw_naming([&] { compare::path_libraries(spec, written, "ss_n40C_1v28"); },
+                      "cell sky130_fd_sc_hd__a2bb2o_1 of path path3 is not among the written "
+                      "libraries of ss_n40C_1v28");
 }
 
 // ----------------------------------------------------------------------------

@@ -22,6 +22,10 @@ PEEL        := $(BUILD)/cmake/peel-arcs
 KIT_LIB      = $(PDK_ROOT)/$(KIT)/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__$(1).lib
 WRITTEN      = $(wildcard lib/$(1)/*.lib)
 WRITTEN_CELLS := $(sort $(basename $(notdir $(wildcard lib/*/*.lib))))
+# compiler cache inside the build folder, paths taken relative to the
+# project, so that a copy of the project (signoff's fault build) hits it
+export CCACHE_DIR     ?= $(CURDIR)/$(BUILD)/ccache
+export CCACHE_BASEDIR := $(CURDIR)
 # under make -j, deps installs the packages before anything is built
 DEPS_FIRST  := $(filter deps,$(MAKECMDGOALS))
 
@@ -43,7 +47,7 @@ corners:
 
 # Debian packages of the build; the EDA tools and the kit come with the machine
 APT_PACKAGES := build-essential cmake make gawk libeigen3-dev libboost-dev libgtest-dev \
-                libcli11-dev nlohmann-json3-dev libfmt-dev gnuplot-nox
+                libcli11-dev nlohmann-json3-dev libfmt-dev gnuplot-nox ccache
 deps:
 	DEBIAN_FRONTEND=noninteractive apt-get update -qq > /dev/null
 	DEBIAN_FRONTEND=noninteractive apt-get install -y -qq $(APT_PACKAGES) > /dev/null

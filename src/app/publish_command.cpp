@@ -32,6 +32,7 @@ struct PublishOptions {
   std::string rows;
   std::string report;
   std::string screen_report;
+  std::vector<std::string> not_run;
 };
 
 int run_publish(const PublishOptions& options) {
@@ -43,7 +44,7 @@ int run_publish(const PublishOptions& options) {
   if (!options.compare_json.empty())
     full = compare::read_compared(read_json_file(options.compare_json), options.corner,
                                   options.compare_json);
-  auto outcomes = compare::decide(screen, full);
+  auto outcomes = compare::decide(screen, full, options.not_run);
 
   std::ostringstream rows;
   for (const auto& outcome : outcomes) {
@@ -102,6 +103,8 @@ void add_publish_command(CLI::App& app, int& status) {
       ->required();
   cmd->add_option("--screen-report", options->screen_report, "screen report named in the rows")
       ->required();
+  cmd->add_option("--not-run", options->not_run,
+                  "cell within the screen bound whose full characterisation was not run (repeatable)");
   cmd->callback([options, &status]() { status = run_publish(*options); });
 }
 

@@ -17,6 +17,7 @@ bool passes_screen(double screened_pct) { return screened_pct <= screen_bound_pc
 const char* state_name(State state) {
   switch (state) {
     case State::screened_out: return "screened out";
+    case State::not_run:      return "not run";
     case State::left_out:     return "left out";
     case State::written:      return "written";
   }
@@ -48,7 +49,8 @@ std::vector<std::pair<std::string, Compared>> read_compared(const json& report,
 }
 
 std::vector<Outcome> decide(const std::vector<std::pair<std::string, Compared>>& screen,
-                            const std::vector<std::pair<std::string, Compared>>& full) {
+                            const std::vector<std::pair<std::string, Compared>>& full,
+                            const std::vector<std::string>& not_run) {
   auto find = [](const std::vector<std::pair<std::string, Compared>>& list,
                  const std::string& cell) -> const Compared* {
     for (const auto& [name, compared] : list)
@@ -59,6 +61,12 @@ std::vector<Outcome> decide(const std::vector<std::pair<std::string, Compared>>&
   for (const auto& [cell, compared] : full)
     if (!find(screen, cell))
       throw std::runtime_error(fmt::format("{} was characterised in full without a screen", cell));
+  auto named = [&not_run](const std::string& cell) {
+    return std::find(not_run.begin(), not_run.end(), cell) != not_run.end();
+  };
+  for (const auto& cell : not_run)
+    if (!find(screen, cell))
+      throw std::runtime_error(fmt::format("{} is named as not run but has no screen", cell));
 
   std::vector<Outcome> outcomes;
   for (const auto& [cell, screened] : screen) {
@@ -72,7 +80,14 @@ std::vector<Outcome> decide(const std::vector<std::pair<std::string, Compared>>&
       if (complete)
         throw std::runtime_error(fmt::format(
             "{} was screened out and characterised in full as well", cell));
+      if (named(cell))
+        throw std::runtime_error(fmt::format("{} is named as not run but was screened out", cell));
       outcome.state = State::screened_out;
+    } else if (named(cell)) {
+      if (complete)
+        throw std::runtime_error(
+            fmt::format("{} is named as not run but has a full comparison", cell));
+      outcome.state = State::not_run;
     } else {
       if (!complete)
         throw std::runtime_error(
@@ -106,9 +121,13 @@ std::vector<std::string> outcome_rows(const std::string& corner,
     std::string list;
     for (const auto& outcome : outcomes) {
       list += list.empty() ? "" : ", ";
-      list += outcome.state == State::screened_out
-                  ? fmt::format("{} {} screened", outcome.cell, percent(outcome.screened_pct))
-                  : fmt::format("{} {}", outcome.cell, percent(outcome.full_pct));
+      if (outcome.state == State::screened_out)
+        list += fmt::format("{} {} screened", outcome.cell, percent(outcome.screened_pct));
+      else if (outcome.state == State::not_run)
+        list += fmt::format("{} {} screened, full characterisation not run", outcome.cell,
+                            percent(outcome.screened_pct));
+      else
+        list += fmt::format("{} {}", outcome.cell, percent(outcome.full_pct));
     }
     const std::string sources = full_report.empty() ? screen_report
                                                     : full_report + ", " + screen_report;
@@ -126,6 +145,11 @@ std::vector<std::string> outcome_rows(const std::string& corner,
       rows.push_back(fmt::format(
           "peel_arcs:liberty:{}/{}/present  screened kit median {} over the 12% screen bound, "
           "not characterised in full ({})",
+          outcome.cell, corner, percent(outcome.screened_pct), screen_report));
+    else if (outcome.state == State::not_run)
+      rows.push_back(fmt::format(
+          "peel_arcs:liberty:{}/{}/present  screened kit median {} within the 12% screen bound; "
+          "full characterisation not run in this release ({})",
           outcome.cell, corner, percent(outcome.screened_pct), screen_report));
   }
   return rows;

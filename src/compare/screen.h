@@ -17,7 +17,8 @@ constexpr double screen_bound_pct = 12.0;
 
 bool passes_screen(double screened_pct);
 
-enum class State { screened_out, left_out, written };
+// not_run: within the screen bound, full characterisation named as not run
+enum class State { screened_out, not_run, left_out, written };
 
 const char* state_name(State state);
 
@@ -40,9 +41,12 @@ std::vector<std::pair<std::string, Compared>> read_compared(const nlohmann::json
 // Every cell of the screen gets an outcome. One over the screen bound is
 // screened out; one within it must have a full comparison, which decides
 // written or left out. A fully compared cell that is not in the screen
-// throws, as does a cell within the screen bound without a full comparison.
+// throws, as does a cell within the screen bound without a full comparison,
+// unless it is named in not_run. A cell named in not_run that is screened
+// out, fully compared or not in the screen throws.
 std::vector<Outcome> decide(const std::vector<std::pair<std::string, Compared>>& screen,
-                            const std::vector<std::pair<std::string, Compared>>& full);
+                            const std::vector<std::pair<std::string, Compared>>& full,
+                            const std::vector<std::string>& not_run = {});
 
 // signoff/pending rows: a row per cell left out or screened out, or one row
 // for the corner naming every cell's median when none is written

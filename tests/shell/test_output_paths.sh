@@ -67,7 +67,8 @@ expect_refused compare  compare --kit "${PDK_ROOT:-/none}/sky130A/libs.ref/sky13
 if [[ -e $work/compare.json ]]; then
   echo "FAIL: compare wrote its JSON although the report path is unwritable" >&2; status=1
 fi
-expect_refused publish  publish --corner $corner --compare "$work/none.json" --candidates build/cand \
+expect_refused publish  publish --corner $corner --compare "$work/none.json" --screen "$work/none.json" \
+                        --screen-report r.txt --candidates build/cand \
                         --cache build/charz --lib "$bad_folder" --rows "$work/rows" --report r.txt
 
 exit $status

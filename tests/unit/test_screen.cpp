@@ -97,6 +97,38 @@ TEST(Screen, OneCornerRowWhenNoneIsWritten) {
   EXPECT_NE(rows[0].find("(k.txt, s.txt)"), std::string::npos) << rows[0];
 }
 
+// a cell named as not run stands on the list with its screened median, in
+// both orders against a written cell
+TEST(Screen, NotRunCellStandsWithItsScreenedMedian) {
+  const List full = {{"good", with(7.0, true)}};
+  for (const List& screen : {List{{"late", with(9.5)}, {"good", with(8.0)}},
+                             List{{"good", with(8.0)}, {"late", with(9.5)}}}) {
+    auto outcomes = decide(screen, full, {"late"});
+    EXPECT_EQ(outcome_of(outcomes, "late").state, State::not_run);
+    EXPECT_EQ(outcome_of(outcomes, "good").state, State::written);
+    auto rows = outcome_rows("ss_n40C_1v28", outcomes, "k.txt", "s.txt");
+    ASSERT_EQ(rows.size(), 1u);
+    EXPECT_EQ(rows[0].rfind("peel_arcs:liberty:late/ss_n40C_1v28/present  screened kit median "
+                            "9.5% within the 12% screen bound; full characterisation not run",
+                            0),
+              0u)
+        << rows[0];
+  }
+  auto alone = decide({{"late", with(9.5)}}, {}, {"late"});
+  auto rows = outcome_rows("ss_n40C_1v28", alone, "", "s.txt");
+  ASSERT_EQ(rows.size(), 1u);
+  EXPECT_NE(rows[0].find("late 9.5% screened, full characterisation not run"), std::string::npos)
+      << rows[0];
+}
+
+// not run names a cell screened out, compared in full or never screened
+TEST(Screen, NotRunThatContradictsThrows) {
+  EXPECT_THROW(decide({{"cell", with(12.05)}}, {}, {"cell"}), std::runtime_error);
+  EXPECT_THROW(decide({{"cell", with(9.0)}}, {{"cell", with(8.0, true)}}, {"cell"}),
+               std::runtime_error);
+  EXPECT_THROW(decide({{"cell", with(9.0)}}, {}, {"other"}), std::runtime_error);
+}
+
 // ----------------------------------------------------------------------------
 // Reading comparisons
 // ----------------------------------------------------------------------------

@@ -517,3 +517,28 @@ the table says so.
      - Each corner's screen runs on two workers (``SCREEN_JOBS``), and the
        corners run side by side under ``make -j``.
      - closed
+   * - DR-39
+     - The fault build compiles the whole tool again
+     - A ``signoff run`` under ``taskset -c 0,1`` with one written corner
+       took 404 s, of which 377 s went to the fault build (``make
+       fault-when`` in signoff's copy of the project, which compiled every
+       source again, there with one make job).
+     - medium
+     - ccache is installed by ``make deps`` and used when present, with its
+       store under ``build/ccache`` and paths taken relative to the project,
+       so the copy's build reuses the main build's objects and recompiles
+       the patched file. In the two-core run of ``.ci/run`` on a clean clone
+       that followed, the fault took 15 s.
+     - closed by the two-core run (DR-16)
+   * - DR-40
+     - A cell within the screen bound may have no full run
+     - A corner whose full characterisation of one cell was not run would
+       make ``publish`` throw, or, if the cell were dropped from the screen,
+       leave no row.
+     - medium
+     - ``publish --not-run CELL`` names such a cell, which then stands on
+       the list with its screened median and the words "full
+       characterisation not run". A name that is screened out, compared in
+       full or not screened throws. ``Screen.NotRunCellStandsWithItsScreenedMedian``,
+       ``Screen.NotRunThatContradictsThrows``
+     - closed

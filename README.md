@@ -11,7 +11,7 @@ Two commands set up a machine of the project's kind (Debian 13 with the EDA tool
 | build everything and run the main job on the default cells and corners | `make deps all` |
 | pass the tests | `make deps test` |
 
-The main job extracts all six cells, discovers their arcs, verifies and characterises the default cells at `tt_025C_1v80` and `ss_n40C_1v60`, applies the kit-median gate, writes the passing cells under `lib/CORNER/`, merges each corner into `build/lib/peel_arcs__CORNER.lib`, and runs the unseen-point and timed-path gates. The default cells are the five without a three-state output: `sky130_fd_sc_hd__mux2i_2`, `sky130_fd_sc_hd__a2bb2o_1`, `sky130_fd_sc_hd__fa_1`, `sky130_fd_sc_hd__o311ai_4` and `sky130_fd_sc_hd__xnor3_1`. On 8 cores the characterisation of the main job took 1208 s at `tt_025C_1v80` and 930 s at `ss_n40C_1v60` (run of 2026-12-20 on sessions, with 1058 of the 10002 ss points cached from an interrupted run), most of it in fa_1 and o311ai_4. `CELLS`, `CORNERS` and `JOBS` can be set on the make command line, and a `CELLS` given there narrows extraction and discovery to those cells too. A command refuses an output path it cannot write before it runs any simulation.
+The main job extracts all six cells, discovers their arcs, verifies the default cells at `tt_025C_1v80`, and then works corner by corner at the written corners, those with a file under `lib/CORNER/` (`CORNERS_WRITTEN_TODO`). At each it screens the default cells on a 3x3 grid, characterises in full those whose screened kit median is at most 12%, applies the kit-median gate, writes the passing cells under `lib/CORNER/`, merges each corner into `build/lib/peel_arcs__CORNER.lib`, and runs the unseen-point and timed-path gates. The default cells are the five without a three-state output: `sky130_fd_sc_hd__mux2i_2`, `sky130_fd_sc_hd__a2bb2o_1`, `sky130_fd_sc_hd__fa_1`, `sky130_fd_sc_hd__o311ai_4` and `sky130_fd_sc_hd__xnor3_1`. `make corners` runs the screen at all sixteen kit corners (`reports/corner_screen.txt`) and then the main job at every one of them. MAIN_JOB_TIME_TODO `CELLS`, `CORNERS` and `JOBS` can be set on the make command line, and a `CELLS` given there narrows extraction and discovery to those cells too. A command refuses an output path it cannot write before it runs any simulation.
 
 The written cells and corners, with the median error of each against the kit's tables, are listed in `reports/kit_median_CORNER.txt`. A cell or corner that misses a gate is left out and stands in `signoff/pending` with its measured figure.
 
@@ -25,7 +25,7 @@ The tools below are used where the machine has them. None is copied into the rep
 | ngspice 45 | every simulation, one thread per run |
 | OpenSTA (`sta`) | reading the written Liberty, timing the fixed path |
 | `signoff` | the project's sign-off: `signoff run signoff/peel_arcs.toml` |
-| CMake, g++ 12, Eigen 3.4, Boost, GoogleTest, CLI11, nlohmann-json, fmt, gnuplot | build and tests, from Debian's packages |
+| CMake, g++ 12, ccache, Eigen 3.4, Boost, GoogleTest, CLI11, nlohmann-json, fmt, gnuplot | build and tests, from Debian's packages; ccache keeps the compiled objects under `build/ccache`, so that the fault build in signoff's copy of the project recompiles only the patched file |
 
 `signoff` is a tool that the project needs and does not build. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands on `signoff/pending` with its reason, and no release is made while that list holds a row.
 
@@ -41,8 +41,10 @@ The tool is one binary, `build/cmake/peel-arcs`, with the subcommands below.
 | `compare --kit KIT.lib --lib LIB ...` | written and shipped Liberty | kit-median report and histograms |
 | `publish --corner C ...` | comparison | `lib/C/CELL.lib` for passing cells, pending rows for the rest |
 | `unseen LIB ... --corner C` | written Liberty | direct simulation at unseen points |
-| `path --corner C` | written Liberty, netlists | OpenSTA against ngspice on a three-stage path |
+| `path --corner C --path P.json ...` | written Liberty, netlists | OpenSTA against ngspice on each fixed path that serves the corner |
 | `merge -o OUT LIB ...` | per-cell Liberty of one corner | one library per corner |
+| `screen JSON ... --picks DIR --report R` | comparisons of `lib --screen` candidates | `DIR/CORNER.cells` (cells to characterise in full), `reports/corner_screen.txt` |
+| `study --kit KIT.lib --lib LIB --cell CELL` | written and shipped Liberty of one cell | errors per arc, output, edge and side state (`reports/fa_1_kit_study.txt`) |
 | `bench STATS ... --report R` | `lib --stats` files of the benchmark | `reports/bench_characterisation.txt` |
 
 Characterisation runs on persistent ngspice sessions, one pool of `-j` workers per cell and corner, each worker holding the cell's circuit with the models loaded once. Every point is cached under `build/charz/CORNER/CELL/points/`, so a rerun simulates nothing and a killed run resumes. `lib --screen` runs a 3x3 grid with no refinement. `make bench` characterises mux2i_2 and fa_1 at `ss_n40C_1v60` with the batch decks of the first release and with sessions, from empty caches, and writes `reports/bench_characterisation.txt`.
@@ -51,4 +53,4 @@ Characterisation runs on persistent ngspice sessions, one pool of `-j` workers p
 
 ## 4 Continuous integration
 
-`.ci/run` runs the test command, verifies mux2i_2 and a2bb2o_1 at `tt_025C_1v80`, re-checks the committed Liberty against the three accuracy gates, re-characterises the CI sample (`sky130_fd_sc_hd__mux2i_2`) at every written corner, prints `signoff/pending` and runs `signoff run signoff/peel_arcs.toml`. It fails unless the verdict is `SIGNOFF PASS` or `SIGNOFF OPEN`, and whenever an accuracy gate is missed by a written model. Each step prints its wall time.
+`.ci/run` runs the test command, verifies mux2i_2 and a2bb2o_1 at `tt_025C_1v80`, re-checks the committed Liberty against the three accuracy gates at every written corner, re-characterises the CI sample (`sky130_fd_sc_hd__mux2i_2`) at one fixed corner, `ss_n40C_1v60`, prints `signoff/pending` and runs `signoff run signoff/peel_arcs.toml`, which judges every written corner. It fails unless the verdict is `SIGNOFF PASS` or `SIGNOFF OPEN`, and whenever an accuracy gate is missed by a written model. Each step prints its wall time. CI_TIME_TODO

@@ -174,7 +174,7 @@ unseen: $(WRITTEN_CELLS:%=arcs/%.json) $(PEEL)
 
 # fixed paths through the written cells; each names the corners it serves,
 # and a written corner that no path serves fails
-PATHS       := path3 path4
+PATHS       := path3 path4 path5 path6 path7 path8
 PATH_CELLS  := $(sort $(shell grep -ho '"cell": *"[^"]*"' $(PATHS:%=tests/cases/paths/%.json) | cut -d'"' -f4))
 path: $(PATH_CELLS:%=arcs/%.json) $(PEEL)
 	@for corner in $(CORNERS); do \

@@ -133,10 +133,11 @@ ccsnoise files repeat NLDM corners and are not corners of their own. No kit
 timing table is copied into the project.
 
 The six cells are listed below with the function that discovery gives, the
-number of arcs it finds, and whether a model of it is written. The five cells
-without a three-state output are characterised at ``tt_025C_1v80`` and
-``ss_n40C_1v60``, and einvn_8 is extracted and discovered only. A cell is
-written at a corner only where it passes the gates of section 8.
+number of arcs it finds, and the corners where a model of it is written. The
+five cells without a three-state output are screened at all sixteen corners
+and characterised in full where the screen allows (section 8.1), and einvn_8 is
+extracted and discovered only. A cell is written at a corner only where it
+passes the gates of section 8.
 
 .. list-table::
    :header-rows: 1
@@ -149,20 +150,21 @@ written at a corner only where it passes the gates of section 8.
    * - sky130_fd_sc_hd__a2bb2o_1
      - ``X = (!A1_N&!A2_N) | (B1&B2)``
      - 12
-     - ss
+     - ``ss_n40C`` at 1v28, 1v35, 1v40, 1v44, 1v60 and 1v76
    * - sky130_fd_sc_hd__mux2i_2
      - ``Y = (!A0&!S) | (!A1&S)``
      - 6
-     - ss
+     - ``ss_n40C`` at 1v28, 1v35, 1v40, 1v44, 1v60 and 1v76;
+       ``ss_100C`` at 1v40 and 1v60
    * - sky130_fd_sc_hd__fa_1
      - ``COUT = (A&B) | (A&CIN) | (B&CIN)``,
        ``SUM = (!A&!B&CIN) | (!A&B&!CIN) | (A&!B&!CIN) | (A&B&CIN)``
      - 18
-     - no (kit median)
+     - ``ss_n40C_1v76``
    * - sky130_fd_sc_hd__o311ai_4
      - ``Y = !B1 | !C1 | (!A1&!A2&!A3)``
      - 17
-     - ss
+     - ``ss_n40C`` at 1v60 and 1v76
    * - sky130_fd_sc_hd__einvn_8
      - ``Z = !A``, ``three_state = TE_B``
      - 5
@@ -170,7 +172,7 @@ written at a corner only where it passes the gates of section 8.
    * - sky130_fd_sc_hd__xnor3_1
      - ``X = (!A&!B&!C) | (!A&B&C) | (A&!B&C) | (A&B&!C)``
      - 12
-     - ss
+     - ``ss_n40C`` at 1v40, 1v44, 1v60 and 1v76; ``tt_100C_1v80``
 
 3 Extraction
 ============
@@ -737,9 +739,141 @@ listed below with the command that runs each and the report it writes.
      - ``reports/unseen_CORNER.txt``
    * - timed path
      - ``peel-arcs path`` (``make path``)
-     - path3 and path4, both input edges
+     - the paths of section 8.3 at each corner they serve, both input edges
      - within 10% of ngspice
      - ``reports/timed_PATH_CORNER.txt``
+
+8.1 Corner screen
+-----------------
+
+Every default cell is screened at all sixteen kit corners before any full
+characterisation. ``peel-arcs lib --screen`` runs each arc on a 3x3 grid over
+the starting grid's ends (5 ps to 1.5 ns, 0.5 fF to the last load), with no
+refinement and no unseen points, on two workers per corner, and
+``peel-arcs compare`` takes the median error of delays and slews against the
+kit's index points inside that grid. ``peel-arcs screen`` then picks the cells
+at or under 12% for full characterisation. A cell above 12% stands on
+``signoff/pending`` with its screened median, named as screened. The screened
+medians in percent, from ``reports/corner_screen.txt`` (``lib --screen`` runs of
+2026-12-20 with the tool of commit 8c0e24d), are given below; a star marks a
+cell picked for full characterisation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 16 16 16 16 16
+
+   * - Corner
+     - a2bb2o_1
+     - fa_1
+     - mux2i_2
+     - o311ai_4
+     - xnor3_1
+   * - ``ff_100C_1v65``
+     - 36.7
+     - 35.8
+     - 29.2
+     - 35.4
+     - 30.5
+   * - ``ff_100C_1v95``
+     - 36.1
+     - 36.2
+     - 27.6
+     - 33.1
+     - 28.6
+   * - ``ff_n40C_1v56``
+     - 37.5
+     - 37.1
+     - 29.8
+     - 34.1
+     - 31.0
+   * - ``ff_n40C_1v65``
+     - 37.1
+     - 36.2
+     - 28.9
+     - 33.5
+     - 30.5
+   * - ``ff_n40C_1v76``
+     - 38.4
+     - 36.6
+     - 28.3
+     - 33.2
+     - 31.7
+   * - ``ff_n40C_1v95``
+     - 38.3
+     - 36.9
+     - 28.5
+     - 32.5
+     - 30.1
+   * - ``ss_100C_1v40``
+     - 13.4
+     - 14.8
+     - 9.5*
+     - 10.2*
+     - 12.6
+   * - ``ss_100C_1v60``
+     - 11.9*
+     - 12.4
+     - 8.3*
+     - 9.5*
+     - 11.6*
+   * - ``ss_n40C_1v28``
+     - 6.9*
+     - 23.7
+     - 10.0*
+     - 10.1*
+     - 9.9*
+   * - ``ss_n40C_1v35``
+     - 7.7*
+     - 20.4
+     - 8.2*
+     - 9.6*
+     - 8.1*
+   * - ``ss_n40C_1v40``
+     - 8.3*
+     - 18.9
+     - 7.2*
+     - 9.0*
+     - 9.7*
+   * - ``ss_n40C_1v44``
+     - 10.0*
+     - 18.2
+     - 6.6*
+     - 8.6*
+     - 9.8*
+   * - ``ss_n40C_1v60``
+     - 8.2*
+     - 14.1
+     - 7.3*
+     - 8.4*
+     - 9.0*
+   * - ``ss_n40C_1v76``
+     - 6.1*
+     - 9.6*
+     - 6.6*
+     - 8.3*
+     - 8.9*
+   * - ``tt_025C_1v80``
+     - 13.3
+     - 12.4
+     - 14.5
+     - 13.6
+     - 12.3
+   * - ``tt_100C_1v80``
+     - 10.9*
+     - 10.6*
+     - 12.6
+     - 13.0
+     - 8.9*
+
+The six ff corners read 28% to 38% and both tt corners 9% to 15%, with our
+delays and slews mostly above the kit's, in the same direction as the tt miss that
+section 8.2 explains. At ss the cells read 6% to 13%, except fa_1, which reads
+12% to 24% at every ss corner but ``ss_n40C_1v76``. Each corner's screen
+simulated 935 points and took 2,060 to 2,853 core-seconds, 38,479 in all for the
+sixteen (the ``lib:`` lines of the same runs).
+
+8.2 Kit median
+--------------
 
 The kit median interpolates each written table at the kit's index points. A kit
 timing group without ``when`` is compared with the pointwise worst of the
@@ -753,65 +887,198 @@ cell to ``build/gates/CORNER.rows``. Arcs left out of a written cell get rows
 of their own. ``make pending-check``, part of the main job, fails when a row of
 ``build/gates/`` is missing from ``signoff/pending``.
 
-Two fixed paths are timed. path3 is mux2i_2 (A0 to Y), a2bb2o_1 (A1_N to X)
-and mux2i_2 (A0 to Y), driven by a 100 ps slew into 10 fF. path4 is o311ai_4
-(A1 to Y), xnor3_1 (A to X), mux2i_2 (A1 to Y) and a2bb2o_1 (B1 to X), driven
-by a 200 ps slew into 5 fF. OpenSTA times each on the written Liberty with
-every arc other than the one whose ``when`` holds disabled, and ngspice
-simulates the same path on the extracted netlists. The OpenSTA delay must also
-equal the sum of the table values at each stage. A path whose cell is not
-written at a corner fails at that corner, so both paths need all four written
-cells.
+8.3 Timed paths
+---------------
 
-The measured figures are in the reports named above, which each rerun of the
-command rewrites. In CI the kit median is run again on the committed libraries
-and written to ``build/ci/``. The medians of this release, from
-``make gates`` on the candidates of ``peel-arcs lib``, are given below.
+Six fixed paths are timed, each at the corners that its definition names
+(``corners`` in ``tests/cases/paths/PATH.json``). They are listed below. OpenSTA
+times each on the written Liberty with every arc other than the one whose
+``when`` holds disabled, and ngspice simulates the same path on the extracted
+netlists. The OpenSTA delay must also equal the sum of the table values at each
+stage. A path asked for at a corner where one of its cells is not written fails
+with the cell named, and ``make path`` fails at a written corner that no path
+serves.
 
 .. list-table::
    :header-rows: 1
-   :widths: 34 22 22 22
+   :widths: 10 44 16 30
 
-   * - Cell
+   * - Path
+     - Stages
+     - Drive
+     - Corners
+   * - path3
+     - mux2i_2 (A0 to Y), a2bb2o_1 (A1_N to X), mux2i_2 (A0 to Y)
+     - 100 ps, 10 fF
+     - ``ss_n40C_1v60``, ``ss_n40C_1v28``, ``ss_n40C_1v35``, ``ss_n40C_1v40``
+   * - path4
+     - o311ai_4 (A1 to Y), xnor3_1 (A to X), mux2i_2 (A1 to Y), a2bb2o_1 (B1 to X)
+     - 200 ps, 5 fF
      - ``ss_n40C_1v60``
-     - ``tt_025C_1v80``
-     - tt, ngspice models
-   * - sky130_fd_sc_hd__mux2i_2
-     - 6.0%, written
-     - 14.7%
-     - 6.8%
-   * - sky130_fd_sc_hd__a2bb2o_1
-     - 7.0%, written
-     - 14.2%
-     - 6.8%
-   * - sky130_fd_sc_hd__fa_1
-     - 12.5%
-     - 14.5%
-     - not run
-   * - sky130_fd_sc_hd__o311ai_4
-     - 6.8%, written
-     - 15.4%
-     - not run
-   * - sky130_fd_sc_hd__xnor3_1
-     - 7.4%, written
-     - 12.7%
-     - not run
+   * - path5
+     - o311ai_4 (A1 to Y), mux2i_2 (A0 to Y), o311ai_4 (C1 to Y)
+     - 150 ps, 8 fF
+     - ``ss_n40C_1v76``
+   * - path6
+     - mux2i_2 (A0 to Y), mux2i_2 (A1 to Y), mux2i_2 (A0 to Y)
+     - 120 ps, 6 fF
+     - ``ss_100C_1v40``, ``ss_100C_1v60``
+   * - path7
+     - xnor3_1 (A to X), xnor3_1 (B to X), xnor3_1 (C to X)
+     - 120 ps, 4 fF
+     - ``ss_n40C_1v44``, ``tt_100C_1v80``
+   * - path8
+     - fa_1 (A to SUM), mux2i_2 (A0 to Y), fa_1 (CIN to COUT), xnor3_1 (A to X)
+     - 100 ps, 6 fF
+     - ``ss_n40C_1v76``
 
-No cell passes at tt, so the tt corner is dropped whole and stands in
-``signoff/pending`` as ``peel_arcs:liberty:tt_025C_1v80/present``. The last
-column comes from ``make model-study``, which characterises the same extracted
-netlists with the kit's other model set (``libs.tech/ngspice``) and is never
-written as a model. Its medians of 6.8% show that the kit's tt tables track that
-model set, while the combined models that the project and signoff use read
-13% to 15% away. fa_1 reads 12% to 20% fast in delay at ss, so it is left out
-there. At ss the last load, where the output slew reaches 1.5 ns, lies below the
+8.4 Figures of this release
+---------------------------
+
+The figures below come from the full characterisation runs of 2026-12-20
+(``peel-arcs lib`` with the tool of commit 8c0e24d, two to four workers per
+run), compared with ``peel-arcs compare`` and published with
+``peel-arcs publish`` against the screen of section 8.1. Each written corner's
+report is ``reports/kit_median_CORNER.txt``. In CI the kit median is run again
+on the committed libraries and written to ``build/ci/``. The full medians in
+percent are given below for the nine corners where the screen picked a cell;
+"screened out" cells stand on the list with their screened median, and "not
+run" cells were picked but their full characterisation was not run in this
+release, so they too stand on the list with their screened median.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 16 16 16 16 16
+
+   * - Corner
+     - a2bb2o_1
+     - fa_1
+     - mux2i_2
+     - o311ai_4
+     - xnor3_1
+   * - ``ss_100C_1v40``
+     - screened out
+     - screened out
+     - 8.7, written
+     - not run
+     - screened out
+   * - ``ss_100C_1v60``
+     - not run
+     - screened out
+     - 7.1, written
+     - not run
+     - not run
+   * - ``ss_n40C_1v28``
+     - 5.3, written
+     - screened out
+     - 9.3, written
+     - not run
+     - 9.7, left out (signoff)
+   * - ``ss_n40C_1v35``
+     - 6.9, written
+     - screened out
+     - 6.7, written
+     - not run
+     - 7.7, left out (signoff)
+   * - ``ss_n40C_1v40``
+     - 7.7, written
+     - screened out
+     - 6.8, written
+     - not run
+     - 9.5, written
+   * - ``ss_n40C_1v44``
+     - 8.2, written
+     - screened out
+     - 5.5, written
+     - not run
+     - 8.9, written
+   * - ``ss_n40C_1v60``
+     - 7.0, written
+     - screened out
+     - 6.0, written
+     - 6.8, written
+     - 7.4, written
+   * - ``ss_n40C_1v76``
+     - 5.0, written
+     - 8.7, written
+     - 4.7, written
+     - 6.8, written
+     - 7.8, written
+   * - ``tt_100C_1v80``
+     - not run
+     - not run
+     - screened out
+     - screened out
+     - 9.1, written
+
+Every cell that was characterised in full passes the project's kit median, 24
+cells at nine corners, and fa_1 is written for the first time, at
+``ss_n40C_1v76`` (8.7%). Two of them, xnor3_1 at ``ss_n40C_1v28`` and
+``ss_n40C_1v35``, are left out all the same, because signoff's reference check
+read those corners at 10.22% and 10.01% with xnor3_1 furthest (finding DR-41),
+so 22 cells are written. The cells
+that were not run are o311ai_4 at six corners, whose full run took 8,469
+core-seconds at ``ss_n40C_1v76``, and the four cells of 10.6% to 11.9% at
+``ss_100C_1v60`` and ``tt_100C_1v80``. At ``tt_025C_1v80`` and all six ff
+corners every cell is screened out, and each of those corners stands on the
+list whole as ``peel_arcs:liberty:CORNER/present``. The full runs took 42,140
+core-seconds in all (the ``lib:`` lines of the runs).
+
+The earlier full run at ``tt_025C_1v80`` read 12.7% to 15.4% for the five cells,
+and ``make model-study``, which characterises the same extracted netlists with
+the kit's other model set (``libs.tech/ngspice``) and is never written as a
+model, read 6.8% for mux2i_2 and a2bb2o_1 (``reports/model_study_tt_025C_1v80.txt``).
+The kit's tt tables track that model set, while the combined models that the
+project and signoff use read 13% to 15% away. The model set was not studied at
+ff. At ss the last load, where the output slew reaches 1.5 ns, lies below the
 kit's largest loads, so about half of the kit's points fall outside the written
-tables and are counted apart (``outside`` in the report).
+tables and are counted apart (``outside`` in the report, finding DR-31).
 
-The unseen-point run on the four written cells at ss (``peel-arcs unseen``) made
-564 checks with none failed. At ss, path3 reads −3.2% rise and +1.3% fall, and
-path4 −3.4% rise and +0.4% fall (``make path``, ``reports/timed_path3_ss_n40C_1v60.txt`` and
-``reports/timed_path4_ss_n40C_1v60.txt``).
+The unseen-point gate (``peel-arcs unseen``, ``reports/unseen_CORNER.txt``) and
+the timed paths (``peel-arcs path``, ``reports/timed_PATH_CORNER.txt``) were run
+at every written corner on the committed libraries, with the results below.
+Each unseen run simulated its points, except at ``ss_n40C_1v60``,
+``ss_n40C_1v28`` and ``ss_n40C_1v35``, where an earlier unseen run of the same
+day had cached them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 22 56
+
+   * - Corner
+     - Unseen checks
+     - Timed paths, rise and fall error against ngspice
+   * - ``ss_100C_1v40``
+     - 72 checks, 0 failed
+     - path6 −7.73% and −0.34%
+   * - ``ss_100C_1v60``
+     - 72 checks, 0 failed
+     - path6 −7.02% and −0.15%
+   * - ``ss_n40C_1v28``
+     - 216 checks, 0 failed
+     - path3 −3.21% and +1.01%
+   * - ``ss_n40C_1v35``
+     - 216 checks, 0 failed
+     - path3 −3.53% and +1.17%
+   * - ``ss_n40C_1v40``
+     - 360 checks, 0 failed
+     - path3 −3.58% and +1.14%
+   * - ``ss_n40C_1v44``
+     - 360 checks, 0 failed
+     - path7 +0.16% and −1.46%
+   * - ``ss_n40C_1v60``
+     - 564 checks, 0 failed
+     - path3 −3.17% and +1.28%; path4 −3.35% and +0.44%
+   * - ``ss_n40C_1v76``
+     - 780 checks, 0 failed
+     - path5 −0.59% and +1.16%; path8 −1.42% and −0.33%
+   * - ``tt_100C_1v80``
+     - 144 checks, 0 failed
+     - path7 +0.17% and −1.77%
+
+For a rising input, OpenSTA times path6 (three mux2i_2 stages) 7.0% and 7.7%
+below ngspice at the two 100 C corners, within the 10% bound. The other paths
+read within 3.6%.
 
 9 Sign-off and CI
 =================
@@ -819,8 +1086,13 @@ path4 −3.4% rise and +0.4% fall (``make path``, ``reports/timed_path3_ss_n40C_
 ``signoff/peel_arcs.toml`` includes the locked
 ``signoff/peel_arcs.limits.toml``, which holds the bounds of the table below.
 It lists the cells with ``netlist = "ext/{cell}.spice"`` and a ``[[corner]]``
-per corner. A cell that is not written at a corner stands in
-``signoff/pending`` as ``peel_arcs:liberty:CELL/CORNER/present``.
+for each of the kit's sixteen corners, with the process from the corner's name
+and the voltage and temperature of its kit header. A written corner has a
+``lib``; a corner with no written cell has none and stands in
+``signoff/pending`` as ``peel_arcs:liberty:CORNER/present`` with every cell's
+median. A cell that is not written at a written corner stands there as
+``peel_arcs:liberty:CELL/CORNER/present``, and einvn_8, written nowhere yet, as
+one row for every corner.
 
 .. list-table::
    :header-rows: 1
@@ -871,16 +1143,16 @@ fails when a step fails.
      - ``make verify`` on mux2i_2 and a2bb2o_1 at ``tt_025C_1v80``
      - an arc fails
    * - kit_median
-     - ``peel-arcs compare`` on ``lib/CORNER/*.lib``
+     - ``peel-arcs compare`` on ``lib/CORNER/*.lib`` at every written corner
      - a committed cell misses the bound
    * - unseen
-     - ``make unseen``
+     - ``make unseen`` at every written corner
      - a written table misses an unseen point
    * - timed_path
-     - ``make path``
-     - the path misses 10%
+     - ``make path`` at every written corner
+     - a path misses 10%, or a written corner has no path
    * - rebuild_sample
-     - ``make rebuild-sample``
+     - ``make rebuild-sample`` at ``ss_n40C_1v60`` only
      - the sample cannot be characterised
    * - signoff
      - ``signoff run signoff/peel_arcs.toml``
@@ -904,8 +1176,14 @@ row. The rows fall into the groups below.
      - Not built yet
    * - ``peel_arcs:liberty:CELL/CORNER/present``,
        ``peel_arcs:liberty:CORNER/present``
-     - einvn_8 (three-state), fa_1 at ss (kit median), the tt corner (kit
-       median of every cell)
+     - einvn_8 (three-state) at every corner; cells screened out, left out
+       or not run at each written corner, with their median; the corners
+       with no written cell (the six ff corners and ``tt_025C_1v80``); xnor3_1
+       at ``ss_n40C_1v28`` and ``ss_n40C_1v35``, left out on signoff's
+       reference check (finding DR-41)
+   * - ``corners:main_job_time``, ``corners:full_not_run``
+     - the main job's time on 8 cores as one run, and the full runs of the
+       cells that the screen picked but this release did not run
    * - ``threestate:arcs``, ``threestate:load_index``,
        ``threestate:output_capacitance``, ``threestate:verify_blocking``,
        ``threestate:input_capacitance``

@@ -222,15 +222,18 @@ that the parts are built to them.
 
 The architecture's risk R1 expected the tt corner to miss the kit median with
 the combined models. The runs of this release confirm it. At
-``tt_025C_1v80`` every characterised cell reads 12.7% to 15.4%
-(``reports/kit_median_tt_025C_1v80.txt``), so the corner is left out whole.
+``tt_025C_1v80`` every characterised cell read 12.7% to 15.4% in the full run
+that preceded the corner screen; that report is no longer kept, because the
+screen now reads the five cells at 12.3% to 14.5% and none is characterised in
+full there (``reports/corner_screen.txt``), so the corner is left out whole.
 ``make model-study`` characterised mux2i_2 and a2bb2o_1 on the same extracted
 netlists with the kit's ngspice model set and read 6.8% for both
 (``reports/model_study_tt_025C_1v80.txt``), so the miss follows the model
 set that the kit's tables track rather than the netlists or the method. At
 ``ss_n40C_1v60`` mux2i_2, a2bb2o_1, o311ai_4 and xnor3_1 pass (6.0% to 7.4%)
-and fa_1 misses at 12.5% (``reports/kit_median_ss_n40C_1v60.txt``). The bound
-was not eased, and the misses stand on ``signoff/pending`` with their medians.
+and fa_1 missed at 12.5% in its full run before the screen; the screen reads it
+at 14.1% there, so it now stands as screened out. The bound was not eased, and
+the misses stand on ``signoff/pending`` with their medians.
 
 4 Findings of the session and corner review
 ============================================
@@ -262,8 +265,12 @@ corner work closes DR-15, DR-16 and DR-18.
    * - DR-15
      - The corner budget was under-counted
      - medium
-     - the screen report of every kit corner
-     - open: the corner screen is not built yet
+     - ``reports/corner_screen.txt`` (all sixteen corners, 38,479
+       core-seconds), ``Screen.PickBetweenScreenedFullAndWritten``
+     - closed for the screen: six ff corners and ``tt_025C_1v80`` are
+       screened out whole. The main job's time on 8 cores was not measured as
+       one run (``corners:main_job_time``), and seven cells picked by the
+       screen were not run (``corners:full_not_run``)
    * - DR-16
      - CI on two cores cannot repeat every step at every written corner
      - medium
@@ -542,3 +549,20 @@ the table says so.
        full or not screened throws. ``Screen.NotRunCellStandsWithItsScreenedMedian``,
        ``Screen.NotRunThatContradictsThrows``
      - closed
+   * - DR-41
+     - The project's kit median and signoff's reference check read apart
+     - At ``ss_n40C_1v35`` our gate read xnor3_1 at 7.7% and a2bb2o_1 at
+       6.9%, while signoff's reference check read them at 11.9% and 11.2%
+       and the corner at 10.01%, over 10%. Our gate compares the slowest
+       written state with each kit group at the kit points inside our
+       tables, 320 of the kit's 784 points for a2bb2o_1 there, and counts
+       464 as outside (DR-31); signoff's reference CSV holds 2,016 entries
+       for the cell. Its per-cell medians run 1 to 4 points above ours at
+       the low ss voltages.
+     - high
+     - Not changed in this release: the gate is the kit median of the
+       architecture, and signoff judges the corner. Where signoff's corner
+       median is over 10%, the furthest cell is left out and listed with
+       both figures (xnor3_1 at ``ss_n40C_1v28`` and ``ss_n40C_1v35``). The
+       source of the difference was not studied.
+     - open: the two cells stand on ``signoff/pending``

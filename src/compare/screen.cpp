@@ -131,9 +131,13 @@ std::vector<std::string> outcome_rows(const std::string& corner,
     }
     const std::string sources = full_report.empty() ? screen_report
                                                     : full_report + ", " + screen_report;
-    rows.push_back(fmt::format(
-        "peel_arcs:liberty:{}/present  no cell passes the kit median bound of 10%: {} ({})",
-        corner, list, sources));
+    const bool any_not_run = std::any_of(outcomes.begin(), outcomes.end(), [](const Outcome& o) {
+      return o.state == State::not_run;
+    });
+    rows.push_back(fmt::format("peel_arcs:liberty:{}/present  {}: {} ({})", corner,
+                               any_not_run ? "no cell is written"
+                                           : "no cell passes the kit median bound of 10%",
+                               list, sources));
     return rows;
   }
   for (const auto& outcome : outcomes) {

@@ -119,6 +119,7 @@ TEST(Screen, NotRunCellStandsWithItsScreenedMedian) {
   ASSERT_EQ(rows.size(), 1u);
   EXPECT_NE(rows[0].find("late 9.5% screened, full characterisation not run"), std::string::npos)
       << rows[0];
+  EXPECT_EQ(rows[0].find("passes"), std::string::npos) << rows[0];
 }
 
 // not run names a cell screened out, compared in full or never screened

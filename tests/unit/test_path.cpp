@@ -116,7 +116,9 @@ TEST(PathSpec, DesignMatchesDefinition) {
 TEST(PathSpec, BadDefinitionsThrow) {
   peel::testing::Scratch scratch("peel-path-spec");
   const fs::path& folder = scratch.path();
-  std::string good = read(path_file);
+  // the committed path names several corners; the cases below start from one
+  std::string good = std::regex_replace(read(path_file), std::regex(R"("corners": \[[^\]]*\],)"),
+                                        R"("corners": ["ss_n40C_1v60"],)");
   auto write = [&](const std::string& name, const std::string& text) {
     fs::path file = folder / name;
     spice::write_text(file, text);

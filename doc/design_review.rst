@@ -240,7 +240,7 @@ the misses stand on ``signoff/pending`` with their medians.
 
 The review of the change to every kit corner and persistent ngspice sessions
 raised DR-14 to DR-18. The session runner closes DR-14 and DR-17, and the
-corner work closes DR-15, DR-16 and DR-18.
+corner work closes DR-16 and DR-18 and the screen part of DR-15.
 
 .. list-table::
    :header-rows: 1
@@ -274,9 +274,15 @@ corner work closes DR-15, DR-16 and DR-18.
    * - DR-16
      - CI on two cores cannot repeat every step at every written corner
      - medium
-     - the two-core CI time
-     - open: more corners are not written yet, and the two-core run is not
-       measured
+     - the two-core CI time: ``.ci/run`` under ``taskset -c 0,1`` on a clean
+       clone of commit a7ef377 with an empty HOME, nine written corners, run
+       of 2026-12-21, with another CI run on the other six cores for its
+       first 18 minutes. Steps in seconds: tools 0, tests 767 (packages,
+       build and 270 tests), verify 109, kit_median 2, unseen 434 (nine
+       corners), timed_path 124 (eleven path runs), rebuild_sample 282
+       (``ss_n40C_1v60`` only), signoff 129 (nine corners, fault 18);
+       1847 s in all, green, SIGNOFF OPEN
+     - closed: 31 minutes against the 60-minute bound
    * - DR-17
      - Session memory grows with every transient
      - medium

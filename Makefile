@@ -116,8 +116,13 @@ screen: $(CORNERS_ALL:%=$(BUILD)/screen/%.json) $(PEEL)
 	    --report reports/corner_screen.txt \
 	    --run "run of $$(date -u +%Y-%m-%d) at commit $$(git rev-parse --short HEAD)"
 
-# cells of CELLS that the corner's screen picks
-PICKED = $$(for cell in $(CELLS); do grep -qx "$$cell" $(BUILD)/screen/$(1).cells && echo $$cell; done)
+# CORNER/CELL entries picked by the screen whose full run is left for later;
+# gates lists them with their screened median (publish --not-run)
+NOT_RUN ?=
+# cells of CELLS that the corner's screen picks, less those of NOT_RUN
+NOT_RUN_AT = $$(for entry in $(NOT_RUN); do case $$entry in $(1)/*) echo $${entry\#*/};; esac; done)
+PICKED = $$(for cell in $(CELLS); do grep -qx "$$cell" $(BUILD)/screen/$(1).cells && \
+             ! printf '%s\n' $(call NOT_RUN_AT,$(1)) | grep -qx "$$cell" && echo $$cell; done)
 
 charz: $(CELLS:%=arcs/%.json) $(CELLS:%=ext/%.area) $(CORNERS:%=$(BUILD)/screen/%.cells) $(PEEL)
 	@for corner in $(CORNERS); do \
@@ -142,6 +147,7 @@ gates: $(CORNERS:%=$(BUILD)/screen/%.cells) $(PEEL)
 	        full="--compare $(BUILD)/compare/$$corner.json"; \
 	    else rm -f reports/kit_median_$$corner.txt; fi; \
 	    $(PEEL) publish --corner $$corner $$full --screen $(BUILD)/screen/$$corner.json \
+	        $$(for cell in $(call NOT_RUN_AT,$$corner); do printf -- '--not-run %s ' $$cell; done) \
 	        --candidates $(BUILD)/cand/$$corner --cache $(BUILD)/charz/$$corner --lib lib/$$corner \
 	        --rows $(BUILD)/gates/$$corner.rows --report reports/kit_median_$$corner.txt \
 	        --screen-report reports/corner_screen.txt || exit 1; \

@@ -48,8 +48,8 @@ std::vector<Outcome> decide(const std::vector<std::pair<std::string, Compared>>&
                             const std::vector<std::pair<std::string, Compared>>& full,
                             const std::vector<std::string>& not_run = {});
 
-// signoff/pending rows: a row per cell left out or screened out, or one row
-// for the corner naming every cell's median when none is written
+// signoff/pending rows: a row per cell left out, screened out or not run, or
+// one row for the corner naming every cell's median when none is written
 std::vector<std::string> outcome_rows(const std::string& corner,
                                       const std::vector<Outcome>& outcomes,
                                       const std::string& full_report,

@@ -12,8 +12,8 @@ option method=gear reltol=1e-4 abstol=1e-15 vntol=1e-7 chgtol=1e-18 trtol=7
 tran {{STEP}}n {{STOP}}n 0 {{STEP}}n
 rusage trantime
 * charge drawn from the pin's source: its current is negative while it supplies
-meas tran qrise integ i(v_{{PIN}}) from={{T1}}n to={{T2}}n
-meas tran qfall integ i(v_{{PIN}}) from={{T2}}n to={{STOP}}n
+meas tran qrise integ i({{SOURCE}}) from={{T1}}n to={{T2}}n
+meas tran qfall integ i({{SOURCE}}) from={{T2}}n to={{STOP}}n
 echo RESULT rise_charge $&qrise
 echo RESULT fall_charge $&qfall
 destroy all

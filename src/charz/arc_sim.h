@@ -47,13 +47,50 @@ struct ArcContext {
   SlewModel            slew_model;
   spice::PointRunner*  runner = nullptr;
   std::string          point_template;      // decks/point_arc.sp without its banner
+  std::string          enable_template;     // decks/point_enable.sp
+  std::string          disable_template;    // decks/point_disable.sp
+  double               output_cap = 0.0;    // pF, C_Z of a three-state output
   double               max_step_cap = 0.0;  // ns, 0 for none (tests)
 };
 
-// commands of one grid point; its keys are the four figure names
+// point templates of every arc kind from decks/ under root
+void load_templates(ArcContext& context, const std::filesystem::path& root);
+
+// ----------------------------------------------------------------------------
+// Three-state runs
+// ----------------------------------------------------------------------------
+// A disable run ends when the driver current falls through this share of its
+// value before the edge; an enable run must start within this share of the
+// swing from the rail opposite its final level.
+constexpr double disable_current_share = 0.10;
+constexpr double enable_start_share    = 0.10;
+
+// figures an arc has: all four for a combinational arc, the output edge's
+// delay and transition for an enable arc, its delay alone for a disable arc
+FigureMask arc_figures(const logic::Arc& arc);
+
+// external load of a point: the index less C_Z, which the total-capacitance
+// index of a three-state output holds once; a negative load throws
+double external_load(const ArcContext& context, double index);
+
+// throws SimError unless the level is within the share of the start rail
+void check_enable_start(const std::string& label, double level, double vdd,
+                        const std::string& output_edge);
+
+// throws SimError unless the current before the edge has the driven sign and
+// the current at the end is below the share of it
+void check_disable_current(const std::string& label, double enabled, double final_current,
+                           const std::string& output_edge);
+
+// ----------------------------------------------------------------------------
+// Arc points
+// ----------------------------------------------------------------------------
+// commands of one grid point; its keys are the names of the arc's figures
 spice::PointText arc_point(const ArcContext& context, const Point& point);
 
-// figures per point in ns, slews over the derate; any failed point throws
+// figures per point in ns, slews over the derate; figures the arc lacks are
+// NaN. A disable arc runs once per slew, since its output is held by a
+// source and no load reaches it. Any failed point throws.
 std::vector<Figures> simulate_arc(const ArcContext& context, const std::vector<Point>& points,
                                   const std::string& batch);
 

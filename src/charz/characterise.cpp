@@ -21,13 +21,14 @@ using nlohmann::json;
 // First sweep
 // ----------------------------------------------------------------------------
 SlewModel fit_sweep(const std::vector<Figures>& figures, const GridPlan& plan,
-                    const std::string& name, double& last_load) {
+                    const std::string& name, double& last_load, const FigureMask& present) {
   double span = plan.sweep_loads[1] - plan.sweep_loads[0];
   SlewModel model;
   model.known = true;
   last_load = 0.0;
   bool first = true;
   for (int figure : {RISE_TRANSITION, FALL_TRANSITION}) {
+    if (!present[figure]) continue;
     double slope = (figures[1][figure] - figures[0][figure]) / span;
     double intercept = figures[0][figure] - slope * plan.sweep_loads[0];
     if (!(slope > 0.0))
@@ -39,7 +40,9 @@ SlewModel fit_sweep(const std::vector<Figures>& figures, const GridPlan& plan,
     model.slope = std::max(model.slope, slope);
     model.intercept = std::max(model.intercept, intercept);
   }
+  if (first) throw std::runtime_error(fmt::format("{}: no transition to sweep", name));
   for (int figure : {CELL_RISE, CELL_FALL}) {
+    if (!present[figure]) continue;
     double slope = (figures[1][figure] - figures[0][figure]) / span;
     model.delay_slope = std::max(model.delay_slope, slope);
     model.delay_intercept =
@@ -58,7 +61,18 @@ SlewModel first_sweep(const ArcContext& context, const GridPlan& plan, double& l
   sweep.slew_model = SlewModel{};
   auto figures = simulate_arc(sweep, points, context.arc.name + "/sweep");
   simulated += static_cast<int>(points.size());
-  return fit_sweep(figures, plan, context.cell.cell + " " + context.arc.name, last_load);
+  return fit_sweep(figures, plan, context.cell.cell + " " + context.arc.name, last_load,
+                   arc_figures(context.arc));
+}
+
+GridPlan shifted_plan(const GridPlan& plan, double output_cap) {
+  if (!std::isfinite(output_cap) || output_cap < 0.0)
+    throw std::invalid_argument("output capacitance out of range");
+  GridPlan shifted = plan;
+  shifted.first_load += output_cap;
+  shifted.sweep_loads[0] += output_cap;
+  shifted.sweep_loads[1] += output_cap;
+  return shifted;
 }
 
 GridPlan screen_plan() {
@@ -120,8 +134,9 @@ bool unseen_pass(double simulated, double table, const UnseenLimits& limits, dou
 // ----------------------------------------------------------------------------
 // One arc
 // ----------------------------------------------------------------------------
-ArcResult characterise_arc(const ArcContext& context, const GridPlan& plan,
-                           const RefineLimits& refine_limits, const UnseenLimits& unseen_limits) {
+ArcResult characterise_arc(const ArcContext& context, const GridPlan& given_plan,
+                           const RefineLimits& refine_limits, const UnseenLimits& unseen_limits,
+                           const std::vector<double>& fixed_loads) {
   ArcResult result;
   result.cell   = context.cell.cell;
   result.arc    = context.arc.name;
@@ -129,14 +144,26 @@ ArcResult characterise_arc(const ArcContext& context, const GridPlan& plan,
   result.status = "sim_failed";
 
   try {
+    result.present = arc_figures(context.arc);
+    const GridPlan plan = shifted_plan(given_plan, context.output_cap);
+    const bool disable = context.arc.timing_type == "three_state_disable";
+    if (disable == fixed_loads.empty())
+      throw std::runtime_error(disable ? "a disable arc needs the load axis of its enable arc"
+                                       : "only a disable arc takes a fixed load axis");
+
     // sweep and starting grid
     ArcContext arc_context = context;
-    arc_context.slew_model = first_sweep(context, plan, result.last_load, result.points);
-    result.slew_model = arc_context.slew_model;
-    result.stages++;
-
     auto slews = geometric(plan.first_slew, plan.last_slew, plan.slew_points);
-    auto loads = geometric(plan.first_load, result.last_load, plan.load_points);
+    std::vector<double> loads;
+    if (disable) {
+      loads = fixed_loads;
+      result.last_load = loads.back();
+    } else {
+      arc_context.slew_model = first_sweep(context, plan, result.last_load, result.points);
+      result.slew_model = arc_context.slew_model;
+      result.stages++;
+      loads = geometric(plan.first_load, result.last_load, plan.load_points);
+    }
 
     // refinement, or the grid alone for a screen
     PointMap points;
@@ -157,12 +184,13 @@ ArcResult characterise_arc(const ArcContext& context, const GridPlan& plan,
       result.refine.loads = loads;
       result.refine.converged = true;
     } else {
-      result.refine = refine(slews, loads, points, simulate, refine_limits);
+      result.refine = refine(slews, loads, points, simulate, refine_limits, result.present);
     }
     result.slews = result.refine.slews;
     result.loads = result.refine.loads;
 
     for (int figure = 0; figure < FIGURE_COUNT; ++figure) {
+      if (!result.present[figure]) continue;
       auto& table = result.tables[figure];
       table.index_1 = result.slews;
       table.index_2 = result.loads;
@@ -199,6 +227,8 @@ ArcResult characterise_arc(const ArcContext& context, const GridPlan& plan,
       check.simulated = figures[k];
       check.pass = true;
       for (int figure = 0; figure < FIGURE_COUNT; ++figure) {
+        check.table[figure] = std::nan("");
+        if (!result.present[figure]) continue;
         check.table[figure] = table_value(result, figure, unseen[k]);
         double error = 0.0;
         bool pass = unseen_pass(check.simulated[figure], check.table[figure], unseen_limits, error);
@@ -243,9 +273,10 @@ liberty::Table table_from(const json& node, const std::string& where) {
   return table;
 }
 
-json figures_json(const Figures& figures) {
+json figures_json(const Figures& figures, const FigureMask& present) {
   json node;
-  for (int figure = 0; figure < FIGURE_COUNT; ++figure) node[figure_name(figure)] = figures[figure];
+  for (int figure = 0; figure < FIGURE_COUNT; ++figure)
+    if (present[figure]) node[figure_name(figure)] = figures[figure];
   return node;
 }
 
@@ -277,15 +308,20 @@ json to_json(const ArcResult& result) {
                     {"figure", figure_name(interval.figure)},
                     {"error_ns", interval.error}});
   node["refine"]["open"] = open;
+  json figures = json::array();
+  for (int figure = 0; figure < FIGURE_COUNT; ++figure)
+    if (result.present[figure]) figures.push_back(figure_name(figure));
+  node["figures"] = figures;
   if (!result.slews.empty())
     for (int figure = 0; figure < FIGURE_COUNT; ++figure)
-      node["tables"][figure_name(figure)] = table_json(result.tables[figure]);
+      if (result.present[figure])
+        node["tables"][figure_name(figure)] = table_json(result.tables[figure]);
   json unseen = json::array();
   for (const auto& check : result.unseen)
     unseen.push_back({{"slew", check.point.slew},
                       {"load", check.point.load},
-                      {"simulated", figures_json(check.simulated)},
-                      {"table", figures_json(check.table)},
+                      {"simulated", figures_json(check.simulated, result.present)},
+                      {"table", figures_json(check.table, result.present)},
                       {"worst_error", check.worst_error},
                       {"pass", check.pass}});
   node["unseen"] = unseen;
@@ -301,12 +337,28 @@ ArcResult arc_result_from_json(const json& node, const std::string& where) {
     result.status = node.at("status").get<std::string>();
     result.error  = node.at("error").get<std::string>();
     result.last_load = node.at("last_load").get<double>();
+    // results written before one-edge arcs carry all four figures
+    if (node.contains("figures")) {
+      result.present = {false, false, false, false};
+      for (const auto& name : node.at("figures")) {
+        int figure = 0;
+        while (figure < FIGURE_COUNT && name.get<std::string>() != figure_name(figure)) ++figure;
+        if (figure == FIGURE_COUNT)
+          throw std::runtime_error(where + ": unknown figure " + name.get<std::string>());
+        result.present[figure] = true;
+      }
+    }
+    int first_present = -1;
+    for (int figure = FIGURE_COUNT - 1; figure >= 0; --figure)
+      if (result.present[figure]) first_present = figure;
+    if (first_present < 0) throw std::runtime_error(where + ": arc result without a figure");
     if (result.status == "ok") {
       for (int figure = 0; figure < FIGURE_COUNT; ++figure)
-        result.tables[figure] =
-            table_from(node.at("tables").at(figure_name(figure)), where);
-      result.slews = result.tables[0].index_1;
-      result.loads = result.tables[0].index_2;
+        if (result.present[figure])
+          result.tables[figure] =
+              table_from(node.at("tables").at(figure_name(figure)), where);
+      result.slews = result.tables[first_present].index_1;
+      result.loads = result.tables[first_present].index_2;
     }
     for (const auto& check : node.at("unseen")) {
       UnseenPoint point;
@@ -314,6 +366,8 @@ ArcResult arc_result_from_json(const json& node, const std::string& where) {
       point.worst_error = check.at("worst_error").get<double>();
       point.pass = check.at("pass").get<bool>();
       for (int figure = 0; figure < FIGURE_COUNT; ++figure) {
+        point.simulated[figure] = point.table[figure] = std::nan("");
+        if (!result.present[figure]) continue;
         point.simulated[figure] = check.at("simulated").at(figure_name(figure)).get<double>();
         point.table[figure] = check.at("table").at(figure_name(figure)).get<double>();
       }

@@ -51,6 +51,7 @@ struct UnseenPoint {
 };
 
 struct ArcResult {
+  FigureMask               present = all_figures;
   std::string              cell;
   std::string              arc;
   std::string              corner;
@@ -68,9 +69,15 @@ struct ArcResult {
 };
 
 // slew model a + b * load from the two sweep points; the weaker edge (the
-// smaller last load) sets the last load, the larger slope and intercept the model
+// smaller last load) sets the last load, the larger slope and intercept the
+// model. Only the edges of `present` count.
 SlewModel fit_sweep(const std::vector<Figures>& figures, const GridPlan& plan,
-                    const std::string& name, double& last_load);
+                    const std::string& name, double& last_load,
+                    const FigureMask& present = all_figures);
+
+// the plan of an arc whose index is the total net capacitance: every load of
+// the plan moved up by C_Z (pF), so that the first index is 0.5 fF over it
+GridPlan shifted_plan(const GridPlan& plan, double output_cap);
 
 // first sweep: output slew against load at the first slew, fitted a + b * load
 SlewModel first_sweep(const ArcContext& context, const GridPlan& plan, double& last_load,
@@ -87,8 +94,12 @@ double table_value(const ArcResult& result, int figure, const Point& point);
 // judged against the simulated value; absolute bound where it is larger
 bool unseen_pass(double simulated, double table, const UnseenLimits& limits, double& error);
 
+// A disable arc takes `fixed_loads` as its load axis (those of the enable arc
+// of its state), since no load reaches its held output; other arcs leave it
+// empty and find their axis from the first sweep.
 ArcResult characterise_arc(const ArcContext& context, const GridPlan& plan,
-                           const RefineLimits& refine_limits, const UnseenLimits& unseen_limits);
+                           const RefineLimits& refine_limits, const UnseenLimits& unseen_limits,
+                           const std::vector<double>& fixed_loads = {});
 
 nlohmann::json to_json(const ArcResult& result);
 ArcResult      arc_result_from_json(const nlohmann::json& node, const std::string& where);

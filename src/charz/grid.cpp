@@ -68,7 +68,7 @@ void simulate_missing(const std::vector<Point>& wanted, PointMap& points,
 
 RefineResult refine(std::vector<double> slews, std::vector<double> loads,
                     PointMap& points, const Simulator& simulate,
-                    const RefineLimits& limits) {
+                    const RefineLimits& limits, const FigureMask& present) {
   RefineResult result;
 
   // grid points
@@ -109,6 +109,7 @@ RefineResult refine(std::vector<double> slews, std::vector<double> loads,
         const Figures& high = points.at(make_point(interval.axis, interval.high, other));
         const Figures& mid  = points.at(make_point(interval.axis, middle, other));
         for (int figure = 0; figure < FIGURE_COUNT; ++figure) {
+          if (!present[figure]) continue;
           double linear = 0.5 * (low[figure] + high[figure]);
           if (misses(mid[figure], linear, limits)) {
             missed = true;

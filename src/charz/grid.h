@@ -18,7 +18,9 @@ namespace peel::charz {
 enum Figure { CELL_RISE = 0, CELL_FALL, RISE_TRANSITION, FALL_TRANSITION, FIGURE_COUNT };
 const char* figure_name(int figure);
 
-using Figures = std::array<double, FIGURE_COUNT>;
+using Figures    = std::array<double, FIGURE_COUNT>;
+using FigureMask = std::array<bool, FIGURE_COUNT>;
+constexpr FigureMask all_figures = {true, true, true, true};
 
 struct Point {
   double slew = 0.0;   // ns
@@ -69,8 +71,9 @@ bool misses(double simulated, double interpolated, const RefineLimits& limits);
 // value of their two neighbours; a missed interval gets its midpoint as a
 // new grid line. The grid points themselves must already be in `points`,
 // or are simulated first.
+// Only the figures of `present` are judged.
 RefineResult refine(std::vector<double> slews, std::vector<double> loads,
                     PointMap& points, const Simulator& simulate,
-                    const RefineLimits& limits);
+                    const RefineLimits& limits, const FigureMask& present = all_figures);
 
 }  // namespace peel::charz

@@ -6,16 +6,19 @@
 #include "base/json_file.h"
 
 #include <algorithm>
+#include <cmath>
 #include <fstream>
 #include <functional>
 #include <iostream>
 #include <mutex>
+#include <set>
 #include <sstream>
 
 #include <fmt/format.h>
 #include <nlohmann/json.hpp>
 
 #include "liberty/reader.h"
+#include "charz/threestate.h"
 #include "liberty/writer.h"
 #include "spice/cell_deck.h"
 
@@ -92,9 +95,10 @@ void add_stats(spice::RunnerStats& total, const spice::RunnerStats& more) {
 spice::RunnerStats characterise_cells(const LibraryJob& job) {
   auto kit = liberty::Library::read_file(kit_liberty(job.corner.name).string());
   Thresholds thresholds = kit_thresholds(kit);
-  std::string arc_template = spice::point_template(job.root / "decks/point_arc.sp");
   std::string pin_template = spice::point_template(job.root / "decks/point_pincap.sp");
   std::string leakage_template = spice::point_template(job.root / "decks/point_leakage.sp");
+  std::string ac_template = spice::point_template(job.root / "decks/point_outcap_ac.sp");
+  std::string swing_template = spice::point_template(job.root / "decks/point_swing.sp");
   spice::RunnerStats total;
   std::mutex print_mutex;
 
@@ -105,35 +109,78 @@ spice::RunnerStats characterise_cells(const LibraryJob& job) {
     auto runner = cell_runner(job.runner, info, job.corner, thresholds, job.root, folder,
                               job.workers);
 
-    // every arc, pin and the leakage of the cell at once; a session pool
-    // shares its workers among them, the batch runner runs a deck per stage
+    auto print = [&](const std::string& line) {
+      std::lock_guard<std::mutex> lock(print_mutex);
+      std::cout << line << "\n" << std::flush;
+    };
+    ArcContext base;
+    base.cell       = info;
+    base.corner     = job.corner;
+    base.thresholds = thresholds;
+    base.runner     = runner.get();
+    load_templates(base, job.root);
+    const int threads_cap = job.runner == "batch" ? job.workers : 0;
+    auto run_wave = [&](std::vector<std::function<void()>>& wave) {
+      int threads = threads_cap > 0 ? threads_cap : static_cast<int>(wave.size());
+      if (!wave.empty()) spice::run_pool(wave, threads);
+      wave.clear();
+    };
+
+    // three-state outputs first: C_Z moves their load index
+    std::map<std::string, double> output_caps;
     std::vector<std::function<void()>> jobs;
+    for (const auto& output : info.outputs) {
+      if (output.three_state.empty()) continue;
+      PinJob pin;
+      pin.cell           = info;
+      pin.pin            = output.name;
+      pin.corner         = job.corner;
+      pin.thresholds     = thresholds;
+      pin.setup          = job.pin_setup;
+      pin.runner         = runner.get();
+      pin.point_template = pin_template;
+      pin.output         = true;
+      auto cap = measure_output(pin);
+      write_json(folder / ("output_" + output.name + ".json"), to_json(cap));
+      output_caps[output.name] = cap.capacitance;
+      print(fmt::format("charz {} {} output {}: C_Z rise {:.5f} fall {:.5f} pF", job.corner.name,
+                        cell, output.name, cap.rise, cap.fall));
+      if (job.plan.screen) continue;
+      auto check = check_output_cap(pin, cap, ac_template);
+      write_json(folder / ("output_" + output.name + "_check.json"), to_json(check));
+      print(fmt::format("charz {} {} output {}: C_Z {:.5f} pF by charge, {:.5f} pF by ac, {}",
+                        job.corner.name, cell, output.name, check.charge, check.ac,
+                        check.pass ? "agree" : "DISAGREE"));
+    }
+    auto context_for = [&](const logic::Arc& arc) {
+      ArcContext context = base;
+      context.arc = arc;
+      auto found = output_caps.find(arc.pin);
+      context.output_cap = found == output_caps.end() ? 0.0 : found->second;
+      return context;
+    };
+    auto report = [&](const ArcResult& result) {
+      print(fmt::format("charz {} {} {}: {} ({} stages, {} points, {}x{} grid)", job.corner.name,
+                        cell, result.arc, result.status, result.stages, result.points,
+                        result.slews.size(), result.loads.size()));
+    };
+
+    // every arc but the disable ones, pin and the leakage of the cell at once;
+    // a session pool shares its workers among them, the batch runner runs a
+    // deck per stage
     for (const auto& arc : info.arcs) {
-      if (arc.timing_type != "combinational") continue;
-      jobs.push_back([&, info, arc, folder]() {
-        ArcContext context;
-        context.cell           = info;
-        context.arc            = arc;
-        context.corner         = job.corner;
-        context.thresholds     = thresholds;
-        context.runner         = runner.get();
-        context.point_template = arc_template;
-        auto result = characterise_arc(context, job.plan, job.refine_limits, job.unseen_limits);
+      if (arc.timing_type == "three_state_disable") continue;
+      jobs.push_back([&, arc, folder]() {
+        auto result = characterise_arc(context_for(arc), job.plan, job.refine_limits,
+                                       job.unseen_limits);
         write_json(folder / (arc.name + ".json"), to_json(result));
-        std::lock_guard<std::mutex> lock(print_mutex);
-        std::cout << fmt::format("charz {} {} {}: {} ({} stages, {} points, {}x{} grid)\n",
-                                 job.corner.name, cell, arc.name, result.status, result.stages,
-                                 result.points, result.slews.size(), result.loads.size())
-                  << std::flush;
+        report(result);
       });
     }
     jobs.push_back([&, info, folder]() {
       auto states = measure_leakage(info, job.corner, *runner, leakage_template);
       write_json(folder / "leakage.json", to_json(states));
-      std::lock_guard<std::mutex> lock(print_mutex);
-      std::cout << fmt::format("charz {} {} leakage: {} states\n", job.corner.name, cell,
-                               states.size())
-                << std::flush;
+      print(fmt::format("charz {} {} leakage: {} states", job.corner.name, cell, states.size()));
     });
     for (const auto& input : info.inputs) {
       jobs.push_back([&, info, input, folder]() {
@@ -147,14 +194,82 @@ spice::RunnerStats characterise_cells(const LibraryJob& job) {
         pin.point_template = pin_template;
         auto cap = measure_pin(pin);
         write_json(folder / ("pin_" + input + ".json"), to_json(cap));
-        std::lock_guard<std::mutex> lock(print_mutex);
-        std::cout << fmt::format("charz {} {} pin {}: rise {:.5f} fall {:.5f} pF\n",
-                                 job.corner.name, cell, input, cap.rise, cap.fall)
-                  << std::flush;
+        print(fmt::format("charz {} {} pin {}: rise {:.5f} fall {:.5f} pF", job.corner.name, cell,
+                          input, cap.rise, cap.fall));
       });
     }
-    const int threads = job.runner == "batch" ? job.workers : static_cast<int>(jobs.size());
-    spice::run_pool(jobs, threads);
+    run_wave(jobs);
+
+    // disable arcs on the load axis of the enable arc of their state
+    for (const auto& arc : info.arcs) {
+      if (arc.timing_type != "three_state_disable") continue;
+      jobs.push_back([&, arc, folder]() {
+        ArcResult result;
+        std::vector<double> loads;
+        for (const auto& other : info.arcs)
+          if (other.timing_type == "three_state_enable" && other.pin == arc.pin &&
+              other.related_pin == arc.related_pin && other.side == arc.side) {
+            fs::path path = folder / (other.name + ".json");
+            auto enable = arc_result_from_json(read_json_file(path), path.string());
+            if (enable.status == "ok") loads = enable.loads;
+          }
+        if (loads.empty()) {
+          result.cell    = cell;
+          result.arc     = arc.name;
+          result.corner  = job.corner.name;
+          result.present = arc_figures(arc);
+          result.status  = "sim_failed";
+          result.error   = "the enable arc of its state has no table, so no load axis";
+        } else {
+          result = characterise_arc(context_for(arc), job.plan, job.refine_limits,
+                                    job.unseen_limits, loads);
+        }
+        write_json(folder / (arc.name + ".json"), to_json(result));
+        report(result);
+      });
+    }
+    run_wave(jobs);
+
+    // each disable arc against a resistive pull, the resistor set by the
+    // weaker enabled current of its output's disable arcs
+    for (const auto& output : info.outputs) {
+      if (output.three_state.empty() || job.plan.screen) continue;
+      std::vector<logic::Arc> disables;
+      for (const auto& arc : info.arcs)
+        if (arc.pin == output.name && arc.timing_type == "three_state_disable")
+          disables.push_back(arc);
+      double weakest = 0.0;
+      std::string current_error;
+      for (const auto& arc : disables) {
+        try {
+          double current = std::fabs(enabled_current(context_for(arc), job.plan.first_slew));
+          weakest = weakest == 0.0 ? current : std::min(weakest, current);
+        } catch (const std::exception& error) {
+          current_error = error.what();
+        }
+      }
+      for (const auto& arc : disables) {
+        jobs.push_back([&, arc, folder, weakest, current_error]() {
+          try {
+            if (!current_error.empty()) throw std::runtime_error(current_error);
+            auto check = check_disable(context_for(arc), job.plan.first_slew, weakest,
+                                       swing_template);
+            write_json(folder / (arc.name + "_check.json"), to_json(check));
+            print(fmt::format("charz {} {} {}: disable {:.4f} ns by current, {:.4f} ns by swing "
+                              "through {:.0f} ohm, {:.4f} ns later within 0..{:.4f} ns, {}",
+                              job.corner.name, cell, arc.name, check.current_delay,
+                              check.swing_delay, check.ohms, check.difference, check.bound,
+                              check.pass ? "agree" : "DISAGREE"));
+          } catch (const std::exception& error) {
+            write_json(folder / (arc.name + "_check.json"),
+                       json{{"arc", arc.name}, {"pass", false}, {"error", error.what()}});
+            print(fmt::format("charz {} {} {}: disable check failed: {}", job.corner.name, cell,
+                              arc.name, error.what()));
+          }
+        });
+      }
+    }
+    run_wave(jobs);
     if (auto* pool = dynamic_cast<spice::SessionPool*>(runner.get())) pool->close();
     add_stats(total, runner->stats());
   }
@@ -167,7 +282,8 @@ spice::RunnerStats characterise_cells(const LibraryJob& job) {
 liberty::Cell assemble_cell(const logic::Cell& info, double area,
                             const std::vector<ArcResult>& arcs,
                             const std::vector<PinCap>& pins,
-                            const std::vector<LeakageState>& leakage) {
+                            const std::vector<LeakageState>& leakage,
+                            const std::vector<PinCap>& outputs) {
   liberty::Cell cell;
   cell.name = info.cell;
   cell.area = area;
@@ -189,6 +305,11 @@ liberty::Cell assemble_cell(const logic::Cell& info, double area,
     pin.direction = "output";
     pin.function = output.function;
     pin.three_state = output.three_state;
+    // C_Z on the pin, so that OpenSTA adds it to the net as the index assumes
+    for (const auto& cap : outputs)
+      if (cap.pin == output.name) pin.capacitance = cap.capacitance;
+    if (!output.three_state.empty() && !pin.capacitance)
+      throw std::runtime_error(info.cell + ": three-state output " + output.name + " has no C_Z");
     double last_load = 0.0;
     for (const auto& arc_info : info.arcs) {
       if (arc_info.pin != output.name) continue;
@@ -201,10 +322,10 @@ liberty::Cell assemble_cell(const logic::Cell& info, double area,
       timing.timing_type = arc_info.timing_type;
       timing.when = arc_info.when;
       timing.sdf_cond = arc_info.sdf_cond;
-      timing.cell_rise = found->tables[CELL_RISE];
-      timing.cell_fall = found->tables[CELL_FALL];
-      timing.rise_transition = found->tables[RISE_TRANSITION];
-      timing.fall_transition = found->tables[FALL_TRANSITION];
+      if (found->present[CELL_RISE]) timing.cell_rise = found->tables[CELL_RISE];
+      if (found->present[CELL_FALL]) timing.cell_fall = found->tables[CELL_FALL];
+      if (found->present[RISE_TRANSITION]) timing.rise_transition = found->tables[RISE_TRANSITION];
+      if (found->present[FALL_TRANSITION]) timing.fall_transition = found->tables[FALL_TRANSITION];
       last_load = std::max(last_load, found->loads.back());
       pin.timing.push_back(timing);
     }
@@ -226,17 +347,41 @@ LibrarySummary write_cell_libraries(const LibraryJob& job) {
 
     std::vector<ArcResult> arcs;
     std::vector<std::string> excluded;
+    // three-state outputs: C_Z, and outside a screen its second simulation
+    std::vector<PinCap> outputs;
+    std::set<std::string> untrusted;
+    for (const auto& output : info.outputs) {
+      if (output.three_state.empty()) continue;
+      fs::path path = folder / ("output_" + output.name + ".json");
+      if (!fs::exists(path)) throw std::runtime_error("no cached result " + path.string());
+      outputs.push_back(pin_cap_from_json(read_json_file(path), path.string()));
+      if (job.plan.screen) continue;
+      fs::path check = folder / ("output_" + output.name + "_check.json");
+      if (!fs::exists(check)) throw std::runtime_error("no cached result " + check.string());
+      if (!read_json_file(check).at("pass").get<bool>()) untrusted.insert(output.name);
+    }
+
     for (const auto& arc : info.arcs) {
       fs::path path = folder / (arc.name + ".json");
-      if (arc.timing_type != "combinational") {
-        excluded.push_back(fmt::format("{} {}: not characterised", arc.name, arc.timing_type));
-        continue;
-      }
       if (!fs::exists(path)) throw std::runtime_error("no cached result " + path.string());
       arcs.push_back(arc_result_from_json(read_json_file(path), path.string()));
-      if (arcs.back().status != "ok")
-        excluded.push_back(fmt::format("{} {}: {}", arc.name, arcs.back().status,
-                                       arcs.back().error));
+      auto& result = arcs.back();
+      if (result.status == "ok" && untrusted.count(arc.pin)) {
+        result.status = "output_cap_failed";
+        result.error = "C_Z by charge disagrees with its small-signal second simulation";
+      }
+      if (result.status == "ok" && arc.timing_type == "three_state_disable" && !job.plan.screen) {
+        fs::path check = folder / (arc.name + "_check.json");
+        if (!fs::exists(check)) throw std::runtime_error("no cached result " + check.string());
+        auto node = read_json_file(check);
+        if (!node.at("pass").get<bool>()) {
+          result.status = "disable_check_failed";
+          result.error = node.contains("error") ? node.at("error").get<std::string>()
+                                                : "the resistive-pull second simulation disagrees";
+        }
+      }
+      if (result.status != "ok")
+        excluded.push_back(fmt::format("{} {}: {}", arc.name, result.status, result.error));
     }
     std::vector<PinCap> pins;
     for (const auto& input : info.inputs) {
@@ -254,7 +399,7 @@ LibrarySummary write_cell_libraries(const LibraryJob& job) {
                                       job.plan.slew_points);
 
     double area = read_area(job.root / "ext" / (cell + ".area"));
-    auto model = assemble_cell(info, area, arcs, pins, leakage);
+    auto model = assemble_cell(info, area, arcs, pins, leakage, outputs);
     fs::create_directories(job.out_dir);
     spice::write_text(job.out_dir / (cell + ".lib"), liberty::write_library(header, {model}));
 

@@ -64,7 +64,8 @@ LibrarySummary write_cell_libraries(const LibraryJob& job);
 liberty::Cell assemble_cell(const logic::Cell& info, double area,
                             const std::vector<ArcResult>& arcs,
                             const std::vector<PinCap>& pins,
-                            const std::vector<LeakageState>& leakage);
+                            const std::vector<LeakageState>& leakage,
+                            const std::vector<PinCap>& outputs = {});
 
 double read_area(const std::filesystem::path& path);
 

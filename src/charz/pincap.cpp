@@ -28,14 +28,24 @@ std::vector<StateCharge> measure_states(const PinJob& job,
   double stop = t2 + ramp + job.setup.settle;
   double step = std::max(1e-4, std::min(ramp / 20.0, stop / 4000.0));
 
+  // a three-state output is measured bare, since a load would add to C_Z
   std::map<std::string, double> loads;
-  for (const auto& output : cell.outputs) loads[output.name] = job.setup.load;
+  if (!job.output)
+    for (const auto& output : cell.outputs) loads[output.name] = job.setup.load;
+  spice::Fixture ramp_source;
+  ramp_source.source    = true;
+  ramp_source.source_hi = 1.0;
 
   std::vector<spice::PointText> points;
   for (std::size_t k = 0; k < states.size(); ++k) {
+    std::string levels =
+        job.output ? spice::input_alters(cell, states[k], "") +
+                         spice::fixture_alters(cell, {{job.pin, ramp_source}})
+                   : spice::input_alters(cell, states[k], job.pin);
     std::map<std::string, std::string> fields = {
         {"PIN", job.pin},
-        {"LEVELS", spice::input_alters(cell, states[k], job.pin)},
+        {"SOURCE", job.output ? spice::fixture_source(job.pin) : "v_" + job.pin},
+        {"LEVELS", levels},
         {"LOADS", spice::load_alters(cell, loads)}};
     std::map<std::string, double> numbers = {
         {"SLEW", job.setup.slew}, {"T1", t1}, {"T2", t2}, {"STEP", step}, {"STOP", stop}};
@@ -43,7 +53,7 @@ std::vector<StateCharge> measure_states(const PinJob& job,
                                        job.point_template, fields, numbers,
                                        {"rise_charge", "fall_charge"}));
   }
-  auto results = job.runner->run(points, "pin_" + job.pin);
+  auto results = job.runner->run(points, (job.output ? "output_" : "pin_") + job.pin);
 
   std::vector<StateCharge> charges;
   for (std::size_t k = 0; k < states.size(); ++k) {
@@ -115,8 +125,13 @@ PinCap measure_pin(const PinJob& job) {
   // sensitising states of the pin's arcs, then states that switch nothing
   std::vector<std::pair<std::map<std::string, int>, bool>> states;
   std::set<std::map<std::string, int>> seen;
+  // a pin with only three-state arcs (an enable) is sensitised by their states
+  bool combinational = false;
   for (const auto& arc : cell.arcs)
-    if (arc.related_pin == pin && arc.timing_type == "combinational" && seen.insert(arc.side).second)
+    combinational = combinational || (arc.related_pin == pin && arc.timing_type == "combinational");
+  for (const auto& arc : cell.arcs)
+    if (arc.related_pin == pin && (arc.timing_type == "combinational" || !combinational) &&
+        seen.insert(arc.side).second)
       states.push_back({arc.side, true});
   for (unsigned vector = 0; vector < (1u << cell.inputs.size()); ++vector) {
     if (vector & (1u << bit)) continue;
@@ -133,6 +148,26 @@ PinCap measure_pin(const PinJob& job) {
   for (std::size_t k = 0; k < states.size(); ++k) {
     charges[k].sensitising = states[k].second;
     cap.states.push_back(charges[k]);
+  }
+  summarise(cap);
+  return cap;
+}
+
+PinCap measure_output(const PinJob& job) {
+  const auto& cell = job.cell;
+  const auto& output = cell.output(job.pin);
+  if (output.three_state.empty() || !job.output)
+    throw std::runtime_error(fmt::format("{}: {} is not a three-state output job", cell.cell,
+                                         job.pin));
+  std::vector<std::map<std::string, int>> states;
+  for (unsigned vector = 0; vector < output.truth.size(); ++vector)
+    if (output.truth[vector] == 'Z') states.push_back(state_of(cell, vector, ""));
+  auto charges = measure_states(job, states);
+  PinCap cap;
+  cap.pin = job.pin;
+  for (auto& charge : charges) {
+    charge.sensitising = true;
+    cap.states.push_back(charge);
   }
   summarise(cap);
   return cap;

@@ -47,6 +47,7 @@ struct PinJob {
   PinCapSetup         setup;
   spice::PointRunner* runner = nullptr;
   std::string         point_template;   // decks/point_pincap.sp without its banner
+  bool                output = false;   // a three-state output ramped by its fixture
 };
 
 // charge per state, one point each: rise = -Q(t1..t2) / vdd, fall = Q(t2..stop) / vdd
@@ -56,6 +57,10 @@ std::vector<StateCharge> measure_states(const PinJob& job,
 // sensitising states of every arc from the pin, and every state that
 // switches no output, as a low end
 PinCap measure_pin(const PinJob& job);
+
+// C_Z of a three-state output: the fixture source ramps it in every input
+// state that disables it, with no load; the mean over those states per edge
+PinCap measure_output(const PinJob& job);
 
 // mean of the sensitising states per edge; throws when there is none
 void summarise(PinCap& cap);

@@ -33,15 +33,20 @@ void fit_row(const liberty::Table& table, double& intercept, double& slope) {
 }
 
 // the larger intercept and slope of the two edges' tables
+// a one-edge group (three-state enable) fits its one table
 void fit_edges(const std::optional<liberty::Table>& rise, const std::optional<liberty::Table>& fall,
                const char* kind, double& intercept, double& slope) {
-  if (!rise || !fall)
+  if (!rise && !fall)
     throw std::runtime_error(std::string("written timing group lacks a ") + kind + " table");
-  double rise_intercept = 0.0, rise_slope = 0.0, fall_intercept = 0.0, fall_slope = 0.0;
-  fit_row(*rise, rise_intercept, rise_slope);
-  fit_row(*fall, fall_intercept, fall_slope);
-  intercept = std::max(rise_intercept, fall_intercept);
-  slope = std::max(rise_slope, fall_slope);
+  bool first = true;
+  for (const auto* table : {&rise, &fall}) {
+    if (!*table) continue;
+    double table_intercept = 0.0, table_slope = 0.0;
+    fit_row(**table, table_intercept, table_slope);
+    intercept = first ? table_intercept : std::max(intercept, table_intercept);
+    slope = first ? table_slope : std::max(slope, table_slope);
+    first = false;
+  }
 }
 
 }  // namespace
@@ -49,6 +54,8 @@ void fit_edges(const std::optional<liberty::Table>& rise, const std::optional<li
 SlewModel model_from_timing(const liberty::Timing& timing) {
   SlewModel model;
   model.known = true;
+  // a disable arc has no transition and times its own window
+  if (timing.timing_type == "three_state_disable") return model;
   fit_edges(timing.rise_transition, timing.fall_transition, "transition", model.intercept,
             model.slope);
   fit_edges(timing.cell_rise, timing.cell_fall, "delay", model.delay_intercept,
@@ -79,7 +86,6 @@ std::vector<UnseenRow> check_unseen(const UnseenJob& job,
   auto kit = liberty::Library::read_file(kit_liberty(job.corner.name).string());
   Thresholds thresholds = kit_thresholds(kit);
 
-  std::string arc_template = spice::point_template(job.root / "decks/point_arc.sp");
 
   struct Task {
     ArcContext             context;
@@ -102,9 +108,29 @@ std::vector<UnseenRow> check_unseen(const UnseenJob& job,
           task.context.corner = job.corner;
           task.context.thresholds = thresholds;
           task.context.slew_model = model_from_timing(timing);
-          task.context.point_template = arc_template;
-          if (!timing.cell_rise) throw std::runtime_error(path + ": timing group without cell_rise");
-          task.points = unseen_points(timing.cell_rise->index_1, timing.cell_rise->index_2);
+          load_templates(task.context, job.root);
+
+          // a three-state output's index holds the C_Z written on its pin
+          if (!info.output(pin.name).three_state.empty()) {
+            if (!pin.capacitance)
+              throw std::runtime_error(path + ": three-state pin " + pin.name + " has no capacitance");
+            task.context.output_cap = *pin.capacitance;
+          }
+
+          // the written tables must be exactly the arc's figures
+          const std::optional<liberty::Table>* tables[FIGURE_COUNT] = {
+              &timing.cell_rise, &timing.cell_fall, &timing.rise_transition,
+              &timing.fall_transition};
+          FigureMask present = arc_figures(task.context.arc);
+          const liberty::Table* first = nullptr;
+          for (int figure = 0; figure < FIGURE_COUNT; ++figure) {
+            if (present[figure] != static_cast<bool>(*tables[figure]))
+              throw std::runtime_error(fmt::format("{}: {} {} {} table", path,
+                                                   task.context.arc.name, figure_name(figure),
+                                                   present[figure] ? "lacks its" : "has a stray"));
+            if (present[figure] && !first) first = &**tables[figure];
+          }
+          task.points = unseen_points(first->index_1, first->index_2);
           task.timing = timing;
           tasks.push_back(task);
         }
@@ -137,6 +163,7 @@ std::vector<UnseenRow> check_unseen(const UnseenJob& job,
           auto figures = simulate_arc(task.context, task.points, task.context.arc.name);
           for (std::size_t k = 0; k < task.points.size(); ++k) {
             for (int figure = 0; figure < FIGURE_COUNT; ++figure) {
+              if (!*tables[figure]) continue;
               UnseenRow row;
               row.cell = task.context.cell.cell;
               row.arc = task.context.arc.name;

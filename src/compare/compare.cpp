@@ -210,8 +210,11 @@ std::vector<const Timing*> matching_arcs(const Timing& kit, const std::vector<Ar
   return chosen;
 }
 
+// load_shift: our C_Z less the kit's, so that both tables are read at the
+// same external load when each is indexed by its own total net capacitance
 void measure_table(CellResult& result, const std::string& arc, const char* type, const Table& kit,
-                   const std::vector<const Table*>& ours, std::vector<double>& errors) {
+                   const std::vector<const Table*>& ours, std::vector<double>& errors,
+                   double load_shift) {
   if (kit.index_1.empty() || kit.index_2.empty()) {
     ++result.scalar_tables;
     return;
@@ -223,7 +226,7 @@ void measure_table(CellResult& result, const std::string& arc, const char* type,
   for (size_t i = 0; i < kit.index_1.size(); ++i) {
     for (size_t j = 0; j < kit.index_2.size(); ++j) {
       double slew = kit.index_1[i];
-      double load = kit.index_2[j];
+      double load = kit.index_2[j] + load_shift;
       bool inside = true;
       double worst = 0;
       for (size_t k = 0; k < ours.size(); ++k) {
@@ -248,6 +251,21 @@ void measure_table(CellResult& result, const std::string& arc, const char* type,
 void measure_errors(CellResult& result, const Cell& kit, const Cell& ours) {
   auto our_arcs = arcs_of(ours);
   for (const Pin& pin : kit.pins) {
+    // a three-state output's index holds its own C_Z
+    double load_shift = 0.0;
+    const Pin* our_pin = ours.find_pin(pin.name);
+    if (!pin.three_state.empty() && our_pin && !our_pin->three_state.empty()) {
+      if (!pin.capacitance || !our_pin->capacitance) {
+        result.findings.push_back({"output_capacitance", pin.name + ": C_Z missing from a library"});
+        continue;
+      }
+      load_shift = *our_pin->capacitance - *pin.capacitance;
+      result.findings.push_back(
+          {"output_capacitance",
+           fmt::format("{}: C_Z kit {:.5f} pF, ours {:.5f} pF; kit index points are read at "
+                       "{:+.5f} pF on our axis, the same external load",
+                       pin.name, *pin.capacitance, *our_pin->capacitance, load_shift)});
+    }
     for (const Timing& kit_timing : pin.timing) {
       ArcKey key{kit_timing.related_pin, pin.name, kit_timing.timing_type};
       auto found = our_arcs.find(key);
@@ -275,7 +293,8 @@ void measure_errors(CellResult& result, const Cell& kit, const Cell& ours) {
           if (!our_tables.empty()) result.findings.push_back({"table_only_ours", fmt::format("{} {}", arc, type)});
           continue;
         }
-        measure_table(result, arc, type, *kit_table, our_tables, t < 2 ? result.delay_errors : result.slew_errors);
+        measure_table(result, arc, type, *kit_table, our_tables, t < 2 ? result.delay_errors : result.slew_errors,
+                      load_shift);
       }
     }
   }
@@ -287,6 +306,8 @@ Cell scaled_cell(const liberty::Library& library, const Cell& cell) {
   double capacitance = library.capacitance_unit_pf();
   if (time == 1.0 && capacitance == 1.0) return cell;
   Cell scaled = cell;
+  for (Pin& pin : scaled.pins)
+    if (pin.capacitance) *pin.capacitance *= capacitance;
   for (Pin& pin : scaled.pins)
     for (Timing& timing : pin.timing)
       for (auto* table : {&timing.cell_rise, &timing.cell_fall, &timing.rise_transition, &timing.fall_transition}) {

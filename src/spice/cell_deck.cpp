@@ -103,6 +103,51 @@ std::string pin_param(const std::string& prefix, const std::string& pin) {
   return name;
 }
 
+std::string fixture_source(const std::string& output) {
+  return pin_param("v_fix", output);
+}
+
+std::string swing_source(const std::string& output) {
+  return pin_param("v_swing", output);
+}
+
+namespace {
+
+// elements and parameters of every three-state output; none for other cells
+std::string fixture_lines(const logic::Cell& cell, std::string& params) {
+  std::string text;
+  for (const auto& output : cell.outputs) {
+    if (output.three_state.empty()) continue;
+    const std::string pin = output.name;
+    auto name = [&](const std::string& prefix) { return pin_param(prefix, pin); };
+    params += fmt::format(".param {}=0 {}=0 {}=0 {}=0 {}=0 {}=0 {}=1e12 {}=0\n",
+                          name("fix_on"), name("fix_lo"), name("fix_hi"), name("pull_on"),
+                          name("pull_level"), name("release"), name("swing_r"),
+                          name("swing_level"));
+    text += fmt::format("\n* three-state fixtures of {}\n", pin);
+    text += fmt::format(
+        "{0} {1} 0 pwl(0 {{vdd*{2}}} {{t1}} {{vdd*{2}}} {{t1+ramp}} {{vdd*{3}}} {{t2}} "
+        "{{vdd*{3}}} {{t2+ramp}} {{vdd*{2}}})\n",
+        fixture_source(pin), name("fix"), name("fix_lo"), name("fix_hi"));
+    text += fmt::format("{} {} {} {} 0 fixture_switch\n", name("s_fix"), pin, name("fix"),
+                        name("fix_ctl"));
+    text += fmt::format("{} {} 0 {{{}}}\n", name("v_fix_ctl"), name("fix_ctl"), name("fix_on"));
+    text += fmt::format("{} {} 0 {{vdd*{}}}\n", name("v_pull"), name("pull"), name("pull_level"));
+    text += fmt::format("{} {} {} {} 0 fixture_switch\n", name("s_pull"), pin, name("pull"),
+                        name("pull_ctl"));
+    text += fmt::format("{0} {1} 0 pwl(0 {{{2}}} {{{3}+1e-12}} {{{2}}} {{{3}+2e-12}} 0)\n",
+                        name("v_pull_ctl"), name("pull_ctl"), name("pull_on"), name("release"));
+    text += fmt::format("{} {} {} {{{}}}\n", name("r_swing"), pin, name("swing"), name("swing_r"));
+    text += fmt::format("{} {} 0 dc {{vdd*{}}} ac 1\n", name("v_swing"), name("swing"),
+                        name("swing_level"));
+  }
+  if (!text.empty())
+    text += ".model fixture_switch sw vt=0.5 vh=0 ron=1 roff=1e12\n";
+  return text;
+}
+
+}  // namespace
+
 std::string session_circuit(const logic::Cell& cell, const Corner& corner,
                             const Thresholds& thresholds, const fs::path& netlist,
                             const std::string& circuit_template) {
@@ -120,30 +165,34 @@ std::string session_circuit(const logic::Cell& cell, const Corner& corner,
     load_params += fmt::format(".param {}=0\n", load);
     loads += fmt::format("c_{0} {0} 0 {{{1}}}\n", output.name, load);
   }
+  std::string fixtures = fixture_lines(cell, load_params);
   for (const auto& port : cell.ports) saves += fmt::format(" v({})", port.name);
   for (const auto& port : cell.ports) {
     using logic::Role;
     if (port.role != Role::output) saves += fmt::format(" i(v_{})", port.name);
   }
+  for (const auto& output : cell.outputs)
+    if (!output.three_state.empty())
+      saves += " i(" + fixture_source(output.name) + ") i(" + swing_source(output.name) + ")";
 
   auto values = cell_deck_keys(cell, corner, netlist);
   values["RAMP_PER_SLEW"] = spice_number(thresholds.ramp_per_slew());
   values["INPUT_PARAMS"]  = input_params;
   values["LOAD_PARAMS"]   = load_params;
   values["INPUT_SOURCES"] = sources;
-  values["LOADS"]         = loads;
+  values["LOADS"]         = loads + fixtures;
   values["SAVES"]         = saves.substr(1);
   return fill_template(circuit_template, values);
 }
 
 std::string input_alters(const logic::Cell& cell, const logic::Assignment& state,
-                         const std::string& moving) {
+                         const std::string& moving, bool moving_falls) {
   if (!moving.empty() &&
       std::find(cell.inputs.begin(), cell.inputs.end(), moving) == cell.inputs.end())
     throw std::runtime_error(fmt::format("{}: {} is not an input", cell.cell, moving));
   std::string text;
   for (const auto& input : cell.inputs) {
-    int lo = 0, hi = 1;
+    int lo = moving_falls ? 1 : 0, hi = moving_falls ? 0 : 1;
     if (input != moving) {
       auto found = state.find(input);
       if (found == state.end())
@@ -152,6 +201,40 @@ std::string input_alters(const logic::Cell& cell, const logic::Assignment& state
     }
     text += fmt::format("alterparam {}={}\nalterparam {}={}\n", pin_param("lo", input), lo,
                         pin_param("hi", input), hi);
+  }
+  return text + fixture_alters(cell, {});
+}
+
+std::string fixture_alters(const logic::Cell& cell,
+                           const std::map<std::string, Fixture>& fixtures) {
+  for (const auto& entry : fixtures)
+    if (cell.output(entry.first).three_state.empty())
+      throw std::runtime_error(fmt::format("{}: {} has no three-state fixture", cell.cell,
+                                           entry.first));
+  std::string text;
+  for (const auto& output : cell.outputs) {
+    if (output.three_state.empty()) continue;
+    Fixture fixture;
+    auto found = fixtures.find(output.name);
+    if (found != fixtures.end()) fixture = found->second;
+    auto level = [&](double value) {
+      if (!std::isfinite(value) || value < 0.0 || value > 1.0)
+        throw std::runtime_error(fmt::format("{}: fixture level {} on {}", cell.cell, value,
+                                             output.name));
+      return spice_number(value);
+    };
+    if (!(fixture.swing_ohms > 0.0) || !std::isfinite(fixture.release) || fixture.release < 0.0)
+      throw std::runtime_error(fmt::format("{}: fixture of {} out of range", cell.cell,
+                                           output.name));
+    auto name = [&](const std::string& prefix) { return pin_param(prefix, output.name); };
+    text += fmt::format("alterparam {}={}\n", name("fix_on"), fixture.source ? 1 : 0);
+    text += fmt::format("alterparam {}={}\n", name("fix_lo"), level(fixture.source_lo));
+    text += fmt::format("alterparam {}={}\n", name("fix_hi"), level(fixture.source_hi));
+    text += fmt::format("alterparam {}={}\n", name("pull_on"), fixture.pull ? 1 : 0);
+    text += fmt::format("alterparam {}={}\n", name("pull_level"), level(fixture.pull_level));
+    text += fmt::format("alterparam {}={}n\n", name("release"), spice_number(fixture.release));
+    text += fmt::format("alterparam {}={}\n", name("swing_r"), spice_number(fixture.swing_ohms));
+    text += fmt::format("alterparam {}={}\n", name("swing_level"), level(fixture.swing_level));
   }
   return text;
 }

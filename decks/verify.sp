@@ -1,13 +1,14 @@
 * peel-arcs verify deck: {{CELL}} {{ARC}} at {{CORNER}}
 * ----------------------------------------------------------------------------
-* verify.sp : toggle under the sensitising state, hold under the blocking one
+* verify.sp : sensitising and blocking runs of one arc
 * ----------------------------------------------------------------------------
 {{MODELS}}
 .include {{NETLIST}}
 .temp {{TEMP}}
 .option method=gear reltol=1e-4 abstol=1e-14 vntol=1e-7 chgtol=1e-17
 
-.param vdd={{VDD}} ramp={{RAMP}}n t1={{T1}}n t2={{T2}}n moving=1
+.param vdd={{VDD}} ramp={{RAMP}}n t1={{T1}}n t2={{T2}}n rel_from=0 rel_to=1
+.param hold_ohms=1e12 pull_on=0 pull_level=0
 {{STATE_PARAMS}}
 
 * supplies and bias
@@ -16,35 +17,24 @@
 * other inputs, levels set per run
 {{STATE_SOURCES}}
 
-* related pin: rises at t1, falls at t2 (held low when moving=0)
-vrel {{RELATED}} 0 pwl(0 0 {t1} 0 {t1+ramp} {vdd*moving} {t2} {vdd*moving} {t2+ramp} 0)
+* related pin: rel_from, rel_to after t1, back to rel_from after t2
+vrel {{RELATED}} 0 pwl(0 {vdd*rel_from} {t1} {vdd*rel_from} {t1+ramp} {vdd*rel_to} {t2} {vdd*rel_to} {t2+ramp} {vdd*rel_from})
 
 xcell {{PORTS}} {{CELL}}
 cload {{PIN}} 0 {{LOAD}}p
 
+* output held at vdd/2 when hold_ohms is low; i(v_hold) is the current out of the cell
+r_hold {{PIN}} hold {hold_ohms}
+v_hold hold 0 {vdd/2}
+
+* output pulled to a rail while pull_on is set, released before t1
+s_pull {{PIN}} pull pull_gate 0 pull_switch
+v_pull pull 0 {vdd*pull_level}
+v_pull_gate pull_gate 0 pwl(0 {pull_on} {{RELEASE}}n {pull_on} {{RELEASED}}n 0)
+.model pull_switch sw vt=0.5 vh=0.1 ron=2 roff=1e12
+
 .control
 set num_threads=1
-
-* sensitising state
-{{SENSITISE}}
-reset
-tran {{STEP}}n {{STOP}}n 0 {{STEP}}n
-meas tran toggle_low_1 min v({{PIN}}) from={{T1}}n to={{T2}}n
-meas tran toggle_high_1 max v({{PIN}}) from={{T1}}n to={{T2}}n
-meas tran toggle_low_2 min v({{PIN}}) from={{T2}}n to={{STOP}}n
-meas tran toggle_high_2 max v({{PIN}}) from={{T2}}n to={{STOP}}n
-echo RESULT toggle_low_1 $&toggle_low_1
-echo RESULT toggle_high_1 $&toggle_high_1
-echo RESULT toggle_low_2 $&toggle_low_2
-echo RESULT toggle_high_2 $&toggle_high_2
-
-* blocking state, same ramp
-{{BLOCK}}
-reset
-tran {{STEP}}n {{STOP}}n 0 {{STEP}}n
-meas tran hold_low min v({{PIN}}) from=0 to={{STOP}}n
-meas tran hold_high max v({{PIN}}) from=0 to={{STOP}}n
-echo RESULT hold_low $&hold_low
-echo RESULT hold_high $&hold_high
+{{RUNS}}
 .endc
 .end

@@ -314,7 +314,8 @@ the models once. The deck first applies the sensitising state and a rising then
 falling ramp on the related pin, and then the blocking state with the same ramp.
 An arc passes when the output crosses both 10% and 90% of the swing on each
 edge of the first run and stays within 10% of its rail throughout the second.
-The run settings are given in the table below.
+An arc with no blocking state holds its related pin low in the second run. The
+run settings are given in the table below.
 
 .. list-table::
    :header-rows: 1
@@ -328,12 +329,84 @@ The run settings are given in the table below.
      - 5 fF
    * - settle after each ramp
      - 3 ns
+   * - first edge, three-state arcs
+     - 0.5 ns
+   * - VDD/2 source, connected and open
+     - 1 mOhm, 1 TOhm
+   * - pull switch, on and off
+     - 2 Ohm, 1 TOhm, opened at half the time to the first edge
    * - corner
      - ``tt_025C_1v80`` (``VERIFY_CORNER``)
 
-CI verifies the two characterised cells. A blocking run on a disabled
-three-state output must be judged by its current, which is not built, so
-einvn_8 A->Z is not verified yet.
+5.1 Three-state outputs
+-----------------------
+
+A three-state output is judged by level where it is driven and by current
+where it is not. The deck holds the output at VDD/2 through a resistor whose
+value each run sets, so the sensitising run of A->Z is that of any other arc.
+Currents are read in the VDD/2 source and are positive out of the cell. The
+runs and their pass rules are given in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 38 40
+
+   * - Arc
+     - Runs
+     - Passes when
+   * - data input, output disabled in the blocking state (A_Z_0)
+     - sensitising run as for any arc, then the enabled output held at VDD/2
+       with the ramp, then the blocking state held at VDD/2 with the ramp
+     - the output toggles, and the largest current magnitude of the blocking
+       run is under 1% of the smaller of the two enabled drive currents (read
+       just before each edge of the related pin)
+   * - ``three_state_enable``
+     - output pulled to the rail opposite its final level, pull released,
+       then the enable edge
+     - the level just before the edge is within 10% of the pulled rail, and
+       the output then crosses 10% and 90% of the swing
+   * - ``three_state_disable``
+     - output held at VDD/2 with the driver enabled, then the disable edge
+     - the current just before the edge is non-zero with the sign of the
+       driven level, and the current at the end and its largest magnitude over
+       the second half of the settle time are under 10% of it
+   * - enable and disable, second run
+     - related pin held at its enabled level under the side state
+     - the output stays within 10% of its rail
+
+A missing or unparsed current fails the arc in the same way as a level. The
+unit tests in ``tests/unit/test_verify.cpp`` take each bound just inside and
+just outside, the two drive currents in either order, a disable current that
+never falls, and an enable run of einvn_8 pulled to the wrong rail.
+
+5.2 Results
+-----------
+
+CI verifies the two characterised cells. einvn_8 passes its four TE_B arcs at
+``tt_025C_1v80`` and ``ss_n40C_1v60`` and fails A_Z_0 at both, as the table
+below gives. The blocking current is the displacement current of the A ramp
+through the A-gated devices, which sit next to Z. Between the ramps it is
+below 0.02 uA.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Corner
+     - Drive, A low
+     - Drive, A high
+     - Blocking peak
+     - Share
+   * - ``tt_025C_1v80``
+     - 325.4 uA
+     - -829.4 uA
+     - 69.48 uA
+     - 21.3%
+   * - ``ss_n40C_1v60``
+     - 151.4 uA
+     - -591.7 uA
+     - 60.14 uA
+     - 39.7%
 
 6 Characterisation
 ==================
@@ -420,7 +493,7 @@ table below.
      - transient
      - ``method=gear reltol=1e-4 abstol=1e-14 vntol=1e-7 chgtol=1e-17 trtol=7``
    * - ``verify.sp``
-     - two transients
+     - two transients, three where a blocking state disables the output
      - ``method=gear reltol=1e-4 abstol=1e-14 vntol=1e-7 chgtol=1e-17``
    * - ``point_pincap.sp``
      - transient per state

@@ -326,6 +326,15 @@ liberty::Cell assemble_cell(const logic::Cell& info, double area,
       if (found->present[CELL_FALL]) timing.cell_fall = found->tables[CELL_FALL];
       if (found->present[RISE_TRANSITION]) timing.rise_transition = found->tables[RISE_TRANSITION];
       if (found->present[FALL_TRANSITION]) timing.fall_transition = found->tables[FALL_TRANSITION];
+      // A disabled output makes no edge, so a disable group's transition is
+      // the scalar 0 of Liberty's convention; OpenSTA warns on a delay table
+      // without its transition.
+      if (arc_info.timing_type == "three_state_disable") {
+        liberty::Table none;
+        none.values = {{0.0}};
+        if (timing.cell_rise) timing.rise_transition = none;
+        if (timing.cell_fall) timing.fall_transition = none;
+      }
       last_load = std::max(last_load, found->loads.back());
       pin.timing.push_back(timing);
     }

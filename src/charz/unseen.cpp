@@ -124,6 +124,10 @@ std::vector<UnseenRow> check_unseen(const UnseenJob& job,
           FigureMask present = arc_figures(task.context.arc);
           const liberty::Table* first = nullptr;
           for (int figure = 0; figure < FIGURE_COUNT; ++figure) {
+            bool scalar = *tables[figure] && (*tables[figure])->index_1.empty();
+            if (scalar && !present[figure] &&
+                task.context.arc.timing_type == "three_state_disable")
+              continue;
             if (present[figure] != static_cast<bool>(*tables[figure]))
               throw std::runtime_error(fmt::format("{}: {} {} {} table", path,
                                                    task.context.arc.name, figure_name(figure),
@@ -163,7 +167,7 @@ std::vector<UnseenRow> check_unseen(const UnseenJob& job,
           auto figures = simulate_arc(task.context, task.points, task.context.arc.name);
           for (std::size_t k = 0; k < task.points.size(); ++k) {
             for (int figure = 0; figure < FIGURE_COUNT; ++figure) {
-              if (!*tables[figure]) continue;
+              if (!*tables[figure] || (*tables[figure])->index_1.empty()) continue;
               UnseenRow row;
               row.cell = task.context.cell.cell;
               row.arc = task.context.arc.name;

@@ -16,11 +16,15 @@ namespace {
 
 const char* const supplies[] = {"VPWR", "VGND", "VPB", "VNB"};
 
+// a table without indices is a scalar, one value under Liberty's own
+// "scalar" template
+bool is_scalar(const Table& table) { return table.index_1.empty() && table.index_2.empty(); }
+
 void check_table(const Table& table, const std::string& where) {
   size_t rows = table.index_1.empty() ? 1 : table.index_1.size();
   size_t columns = table.index_2.empty() ? 1 : table.index_2.size();
-  if (table.index_1.empty())
-    throw std::runtime_error(where + ": table has no index_1");
+  if (table.index_1.empty() && !table.index_2.empty())
+    throw std::runtime_error(where + ": table has index_2 and no index_1");
   if (table.values.size() != rows)
     throw std::runtime_error(where + ": " + std::to_string(table.values.size()) + " rows for " +
                              std::to_string(rows) + " index_1 points");
@@ -78,6 +82,12 @@ class Text {
   const std::string& str() const { return text_; }
 
   void table(int depth, const std::string& type, const std::string& template_name, const Table& table) {
+    if (is_scalar(table)) {
+      open(depth, type, quote("scalar"));
+      line(depth + 1, "values (\"" + list(table.values[0]) + "\");");
+      close(depth);
+      return;
+    }
     open(depth, type, quote(template_name));
     line(depth + 1, "index_1 (\"" + list(table.index_1) + "\");");
     if (!table.index_2.empty()) line(depth + 1, "index_2 (\"" + list(table.index_2) + "\");");
@@ -319,7 +329,8 @@ std::string write_library(const Header& header, const std::vector<Cell>& cells) 
         for (const auto* table : {&timing.cell_rise, &timing.cell_fall, &timing.rise_transition, &timing.fall_transition})
           if (*table) {
             check_table(**table, cell.name + "/" + pin.name + " from " + timing.related_pin);
-            delay_sizes.insert({(*table)->index_1.size(), (*table)->index_2.size()});
+            if (!is_scalar(**table))
+              delay_sizes.insert({(*table)->index_1.size(), (*table)->index_2.size()});
           }
       for (const InternalPower& power : pin.internal_power)
         for (const auto* table : {&power.rise_power, &power.fall_power})

@@ -175,7 +175,8 @@ std::vector<Run> combinational_runs(const logic::Cell& cell, const logic::Arc& a
     held.readings = {measure("block_max", "max", "i(v_hold)", 0.0, timing.stop),
                      measure("block_min", "min", "i(v_hold)", 0.0, timing.stop),
                      value_at("block_low", "i(v_hold)", timing.t1),
-                     value_at("block_high", "i(v_hold)", timing.t2)};
+                     value_at("block_high", "i(v_hold)", timing.t2),
+                     value_at_end("block_end", "i(v_hold)")};
     runs.push_back(held);
   } else {
     Run hold = new_run(moving ? "blocking state, same ramp" : "input held low", block, 0,
@@ -392,10 +393,16 @@ VerifyVerdict judge_run(const VerifyPlan& plan, const RunResult& run, const Veri
     case VerifyKind::disabled_block: {
       auto values = parse_results(run, {"toggle_low_1", "toggle_high_1", "toggle_low_2",
                                         "toggle_high_2", "drive_low", "drive_high",
-                                        "block_max", "block_min", "block_low", "block_high"});
+                                        "block_max", "block_min", "block_low", "block_high",
+                                        "block_end"});
       double drive_low = values.at("drive_low"), drive_high = values.at("drive_high");
-      double largest = std::max(std::fabs(values.at("block_max")),
-                                std::fabs(values.at("block_min")));
+      // The ramp on the data pin couples through the gate overlap of the
+      // devices on the output into the held source, so the peak is reported
+      // and the settled current before, between and after the ramps is judged.
+      double peak = std::max(std::fabs(values.at("block_max")), std::fabs(values.at("block_min")));
+      double largest = std::max({std::fabs(values.at("block_low")),
+                                 std::fabs(values.at("block_high")),
+                                 std::fabs(values.at("block_end"))});
       double bound = blocking_bound(drive_low, drive_high, setup.blocking_share);
       double weaker = std::min(std::fabs(drive_low), std::fabs(drive_high));
       verdict.toggles =
@@ -405,12 +412,14 @@ VerifyVerdict judge_run(const VerifyPlan& plan, const RunResult& run, const Veri
           judge_blocking_current(largest, drive_low, drive_high, setup.blocking_share);
       verdict.note = fmt::format(
           "toggle {:.3f}..{:.3f} V then {:.3f}..{:.3f} V, drive {} ({} low) and {} ({} high), "
-          "disabled peak {} against {} ({:.3g}% of the weaker drive), settled {} and {}",
+          "disabled settled {} against {} ({:.3g}% of the weaker drive), settled {}, {} and {}, "
+          "peak {} in the ramps",
           values.at("toggle_low_1"), values.at("toggle_high_1"), values.at("toggle_low_2"),
           values.at("toggle_high_2"), microamps(drive_low), plan.related,
           microamps(drive_high), plan.related,
           microamps(largest), microamps(bound), weaker > 0.0 ? 100.0 * largest / weaker : INFINITY,
-          microamps(values.at("block_low")), microamps(values.at("block_high")));
+          microamps(values.at("block_low")), microamps(values.at("block_high")),
+          microamps(values.at("block_end")), microamps(peak));
       return verdict;
     }
 

@@ -226,6 +226,66 @@ TEST(CompareCell, NoComparablePointIsNoPass) {
 }
 
 // ----------------------------------------------------------------------------
+// Three-state outputs
+// ----------------------------------------------------------------------------
+namespace {
+
+// Z = !A, high impedance when TE_B is high; delay rises 2 ns per pF of
+// external load from 0.05 ns, indexed by the total with the given C_Z
+lib::Cell three_state_cell(double c_z, const std::string& three_state) {
+  lib::Cell cell = two_input("!A", {});
+  cell.pins[1].name = "TE_B";
+  lib::Pin& z = cell.pins[2];
+  z.name = "Z";
+  z.three_state = three_state;
+  z.capacitance = c_z;
+  std::vector<double> index = {0.0005 + c_z, 0.0105 + c_z, 0.0505 + c_z};
+  lib::Table table{{0.1, 0.2, 0.4}, index, {}};
+  for (double slew : table.index_1) {
+    std::vector<double> row;
+    for (double total : index) row.push_back(0.05 + slew + 2.0 * (total - c_z));
+    table.values.push_back(row);
+  }
+  lib::Timing enable = timing("TE_B", "negative_unate", "", table);
+  enable.timing_type = "three_state_enable";
+  z.timing = {timing("A", "negative_unate", "", table), enable};
+  return cell;
+}
+
+}  // namespace
+
+TEST(CompareThreeState, DifferingThreeStateFunctionIsFound) {
+  lib::Cell kit = three_state_cell(0.009, "TE_B");
+  lib::Cell ours = three_state_cell(0.009, "TE_B");
+  EXPECT_FALSE(has_finding(cmp::compare_cell(kit, ours), "three_state", ""));
+  ours.pins[2].three_state = "!TE_B";
+  EXPECT_TRUE(has_finding(cmp::compare_cell(kit, ours), "three_state", "Z"));
+  ours.pins[2].three_state = "";
+  EXPECT_TRUE(has_finding(cmp::compare_cell(kit, ours), "three_state", "Z"));
+}
+
+// Both tables give the same delay at the same external load, each indexed by
+// its own total; read at equal external load they agree exactly.
+TEST(CompareThreeState, KitPointsReadAtTheSameExternalLoad) {
+  lib::Cell kit = three_state_cell(0.009, "TE_B");
+  lib::Cell ours = three_state_cell(0.017, "TE_B");
+  cmp::CellResult result = cmp::compare_cell(kit, ours);
+  ASSERT_GT(result.points(), 0);
+  for (double error : result.delay_errors) EXPECT_NEAR(error, 0.0, 1e-12);
+  EXPECT_TRUE(has_finding(result, "output_capacitance", "+0.00800 pF"));
+  // the shifted kit points land on our grid
+  EXPECT_EQ(result.outside, 0);
+
+  // the same C_Z on both sides moves nothing
+  cmp::CellResult same = cmp::compare_cell(kit, three_state_cell(0.009, "TE_B"));
+  for (double error : same.delay_errors) EXPECT_NEAR(error, 0.0, 1e-12);
+
+  lib::Cell missing = ours;
+  missing.pins[2].capacitance.reset();
+  EXPECT_TRUE(has_finding(cmp::compare_cell(kit, missing), "output_capacitance", "missing"));
+}
+
+// ----------------------------------------------------------------------------
 // Limits file
 // ----------------------------------------------------------------------------
 TEST(CompareLimits, ReadsTheKeyUnderLimits) {

@@ -63,8 +63,8 @@ RunResult fake_run(const std::string& log) {
 const char* const kDisabledBlockLog =
     "RESULT toggle_low_1 0\nRESULT toggle_high_1 1.8\nRESULT toggle_low_2 0\n"
     "RESULT toggle_high_2 1.8\nRESULT drive_low 325.4e-6\nRESULT drive_high -829.4e-6\n"
-    "RESULT block_max 3.0e-6\nRESULT block_min -1.0e-6\nRESULT block_low 1e-9\n"
-    "RESULT block_high -1e-9\n";
+    "RESULT block_max 6.0e-5\nRESULT block_min -1.0e-5\nRESULT block_low 1e-9\n"
+    "RESULT block_high -1e-9\nRESULT block_end 3.0e-6\n";
 const char* const kEnableLog =
     "RESULT start_level 0.001\nRESULT edge_low 0\nRESULT edge_high 1.8\n"
     "RESULT hold_low 1.79\nRESULT hold_high 1.8\n";
@@ -208,11 +208,23 @@ TEST(VerifyJudgeRun, NoteGivesCurrentsAndBound) {
   EXPECT_NE(verdict.note.find("325.4 uA"), std::string::npos) << verdict.note;
   EXPECT_NE(verdict.note.find("-829.4 uA"), std::string::npos) << verdict.note;
   EXPECT_NE(verdict.note.find("3 uA against 3.254 uA"), std::string::npos) << verdict.note;
+  EXPECT_NE(verdict.note.find("peak 60 uA"), std::string::npos) << verdict.note;
 }
 
-TEST(VerifyJudgeRun, NegativeBlockingPeakCounts) {
-  auto log = edited(kDisabledBlockLog, "block_min", "-3.3e-6");
-  EXPECT_FALSE(judge_run(einvn_plan("A_Z_0"), fake_run(log), VerifySetup{}).holds);
+// the settled currents are judged, each of them, of either sign; the peak
+// inside the ramps is coupling through the gate overlap and is reported only
+TEST(VerifyJudgeRun, EachSettledCurrentCountsAndThePeakDoesNot) {
+  for (const char* key : {"block_low", "block_high", "block_end"}) {
+    for (const char* value : {"-3.3e-6", "3.3e-6"}) {
+      auto log = edited(kDisabledBlockLog, key, value);
+      EXPECT_FALSE(judge_run(einvn_plan("A_Z_0"), fake_run(log), VerifySetup{}).holds)
+          << key << " " << value;
+    }
+    auto log = edited(kDisabledBlockLog, key, "-3.2e-6");
+    EXPECT_TRUE(judge_run(einvn_plan("A_Z_0"), fake_run(log), VerifySetup{}).holds) << key;
+  }
+  auto log = edited(kDisabledBlockLog, "block_max", "1e-3");
+  EXPECT_TRUE(judge_run(einvn_plan("A_Z_0"), fake_run(log), VerifySetup{}).holds);
 }
 
 TEST(VerifyJudgeRun, EnableFromTheWrongLevelFails) {
@@ -230,6 +242,7 @@ TEST(VerifyJudgeRun, MissingOrGarbledResultThrows) {
   };
   for (const Case& item : {Case{"A_Z_0", kDisabledBlockLog, "drive_high"},
                            Case{"A_Z_0", kDisabledBlockLog, "block_min"},
+                           Case{"A_Z_0", kDisabledBlockLog, "block_end"},
                            Case{"TE_B_Z_0", kEnableLog, "start_level"},
                            Case{"TE_B_Z_2", kDisableLog, "enabled_current"},
                            Case{"TE_B_Z_2", kDisableLog, "final_current"}}) {

@@ -5,9 +5,8 @@
 KIT         ?= sky130A
 CELLS_ALL   := sky130_fd_sc_hd__a2bb2o_1 sky130_fd_sc_hd__mux2i_2 sky130_fd_sc_hd__fa_1 \
                sky130_fd_sc_hd__o311ai_4 sky130_fd_sc_hd__einvn_8 sky130_fd_sc_hd__xnor3_1
-# einvn_8 waits for the three-state arcs
 CELLS       ?= sky130_fd_sc_hd__mux2i_2 sky130_fd_sc_hd__a2bb2o_1 sky130_fd_sc_hd__fa_1 \
-               sky130_fd_sc_hd__o311ai_4 sky130_fd_sc_hd__xnor3_1
+               sky130_fd_sc_hd__o311ai_4 sky130_fd_sc_hd__einvn_8 sky130_fd_sc_hd__xnor3_1
 # every NLDM corner the kit ships; the main job runs at the written ones
 CORNERS_ALL := ff_100C_1v65 ff_100C_1v95 ff_n40C_1v56 ff_n40C_1v65 ff_n40C_1v76 ff_n40C_1v95 \
                ss_100C_1v40 ss_100C_1v60 ss_n40C_1v28 ss_n40C_1v35 ss_n40C_1v40 ss_n40C_1v44 \

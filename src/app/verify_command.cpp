@@ -70,8 +70,9 @@ int run_verify(const VerifyOptions& options) {
   for (const auto& file : options.arc_files) text << " " << file;
   text << "\n\nThe output must pass 10% and 90% of the swing on both edges under the sensitising\n"
           "state, and stay within 10% of its rail under the blocking state. A disabled\n"
-          "blocking state is judged by the current into a VDD/2 source (under 1% of the\n"
-          "weaker enabled drive), an enable edge by the pulled start level (within 10% of\n"
+          "blocking state is judged by the settled current into a VDD/2 source before,\n"
+          "between and after the ramps (under 1% of the weaker enabled drive; the peak in\n"
+          "the ramps is printed), an enable edge by the pulled start level (within 10% of\n"
           "the far rail) and the swing, a disable edge by the driver current falling\n"
           "under 10% of its enabled value. Currents are positive out of the cell.\n\n";
   int failed = 0;

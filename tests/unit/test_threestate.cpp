@@ -2,6 +2,9 @@
 // test_threestate.cpp : three-state fixtures, criteria and load axis
 // ----------------------------------------------------------------------------
 #include <cmath>
+#include <cstdio>
+#include <fstream>
+#include <sstream>
 #include <filesystem>
 #include <map>
 #include <regex>
@@ -17,6 +20,7 @@
 #include "charz/characterise.h"
 #include "charz/library.h"
 #include "charz/threestate.h"
+#include "liberty/writer.h"
 #include "logic/cell_file.h"
 #include "spice/cell_deck.h"
 #include "spice/ngspice.h"
@@ -350,9 +354,16 @@ TEST(ThreeStateSpice, EnableFromTheWrongRailFails) {
   // the last setting is the point's own; the first switches every fixture off
   ASSERT_NE(wrong.text.rfind(held), std::string::npos);
   wrong.text.replace(wrong.text.rfind(held), held.size(), "alterparam pull_level_z=1\n");
-  auto results = pool.run({right}, "enable");
+  // the same run with the pull released 14 ps earlier
+  auto earlier = right;
+  const std::string release = "alterparam release_z=0.015n\n";
+  ASSERT_NE(earlier.text.rfind(release), std::string::npos) << earlier.text;
+  earlier.text.replace(earlier.text.rfind(release), release.size(), "alterparam release_z=0.001n\n");
+  auto results = pool.run({right, earlier}, "enable");
   EXPECT_NO_THROW(check_enable_start(right.label, results[0].values.at("start_level"), 1.6, "rise"));
   EXPECT_GT(results[0].values.at("cell_rise"), 0.0);
+  EXPECT_NEAR(results[1].values.at("cell_rise"), results[0].values.at("cell_rise"),
+              0.001 * results[0].values.at("cell_rise"));
 
   // from the wrong rail the output never crosses its 50% level rising, or
   // the start check catches it
@@ -410,4 +421,85 @@ TEST(ThreeStateSpice, OutputCapAndDisableAgreeWithSecondSimulations) {
                               << " ns by current, " << disable.swing_delay << " ns by swing, "
                               << disable.ohms << " ohm";
   }
+}
+
+// ----------------------------------------------------------------------------
+// OpenSTA: the edges each three-state group launches
+// ----------------------------------------------------------------------------
+namespace {
+
+// every arc of einvn_8 with flat tables of the figures it has
+std::vector<ArcResult> flat_results(const logic::Cell& cell) {
+  std::vector<ArcResult> results;
+  for (const auto& arc : cell.arcs) {
+    ArcResult result;
+    result.cell = cell.cell;
+    result.arc = arc.name;
+    result.status = "ok";
+    result.present = arc_figures(arc);
+    result.slews = {0.01, 0.1, 1.0};
+    result.loads = {0.017, 0.05, 0.2};
+    for (int figure = 0; figure < FIGURE_COUNT; ++figure) {
+      result.tables[figure].index_1 = result.slews;
+      result.tables[figure].index_2 = result.loads;
+      result.tables[figure].values.assign(3, std::vector<double>(3, 0.05 + 0.01 * figure));
+    }
+    results.push_back(result);
+  }
+  return results;
+}
+
+liberty::Header einvn_header() {
+  liberty::Header header;
+  header.corner = "ss_n40C_1v60";
+  header.library = liberty::cell_library_name(header.corner, kCell);
+  header.nom_voltage = 1.6;
+  header.nom_temperature = -40;
+  header.nom_process = 1;
+  header.operating_conditions = {"ss_n40C_1v60", 1.6, 1, -40};
+  header.thresholds = {50, 50, 50, 50, 20, 20, 80, 80};
+  header.slew_derate = 1;
+  header.default_max_transition = 1.5;
+  header.voltage_map = {{"VPWR", 1.6}, {"VGND", 0}, {"VPB", 1.6}, {"VNB", 0}};
+  header.waveform_slews = {0.005, 0.06, 1.5};
+  return header;
+}
+
+std::string run_sta(const fs::path& folder, const std::string& script) {
+  spice::write_text(folder / "edges.tcl", script);
+  std::string command = "cd " + folder.string() + " && sta -no_init -no_splash -exit edges.tcl > sta.log 2>&1";
+  if (std::system(command.c_str()) != 0)
+    throw std::runtime_error("sta failed: " + spice::read_text(folder / "sta.log"));
+  return spice::read_text(folder / "sta.log");
+}
+
+}  // namespace
+
+// Enable groups launch on the enabling edge of TE_B (falling) and disable
+// groups on the other, in both data states; the read gives no warning, so
+// disable groups carry their scalar transitions.
+TEST(ThreeStateLiberty, OpenStaLaunchesEachGroupOnTheRightEdge) {
+  Scratch scratch;
+  auto cell = einvn();
+  PinCap c_z;
+  c_z.pin = "Z";
+  c_z.capacitance = 0.0165;
+  std::vector<PinCap> inputs(2);
+  inputs[0].pin = "A";
+  inputs[1].pin = "TE_B";
+  for (auto& input : inputs) input.capacitance = input.rise = input.fall = 0.01;
+  auto model = assemble_cell(cell, 22.52, flat_results(cell), inputs, {}, {c_z});
+  spice::write_text(scratch.path() / "einvn.lib", liberty::write_library(einvn_header(), {model}));
+  spice::write_text(scratch.path() / "top.v",
+                    "module top (A, TE_B, Z); input A, TE_B; output Z;\n"
+                    "  " + kCell + " u1 (.A(A), .TE_B(TE_B), .Z(Z));\nendmodule\n");
+  auto log = run_sta(scratch.path(),
+                     "read_liberty einvn.lib\nread_verilog top.v\nlink_design top\n"
+                     "report_edges -from u1/TE_B -to u1/Z\n");
+  EXPECT_EQ(log.find("Warning"), std::string::npos) << log;
+  EXPECT_EQ(log.find("Error"), std::string::npos) << log;
+  for (const char* edge : {"v -> Z1", "v -> Z0", "^ -> 1Z", "^ -> 0Z"})
+    EXPECT_NE(log.find(edge), std::string::npos) << edge << "\n" << log;
+  for (const char* edge : {"^ -> Z1", "^ -> Z0", "v -> 1Z", "v -> 0Z"})
+    EXPECT_EQ(log.find(edge), std::string::npos) << edge << "\n" << log;
 }

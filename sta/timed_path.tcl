@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------------
 # Settings come from PEEL_PATH_* variables, which peel-arcs path sets.
 
-foreach name {LIBS DESIGN TOP INPUT OUTPUT CASES STAGES SIDES SLEW LOAD} {
+foreach name {LIBS DESIGN TOP INPUT OUTPUT CASES STAGES SIDES SLEW LOAD DCALC} {
   if {![info exists ::env(PEEL_PATH_$name)]} {
     puts "Error: PEEL_PATH_$name is not set"
     exit 1
@@ -76,6 +76,7 @@ foreach {instance from to} $::env(PEEL_PATH_STAGES) {
     puts "Error: $instance $from -> $to: [llength $enabled] arcs hold under the side levels"
     exit 1
   }
+  set held($instance) [lindex $enabled 0]
   puts "STAGE $instance $from $to when [lindex $enabled 0]"
 }
 
@@ -113,4 +114,38 @@ foreach edge {rise fall} {
   report_checks -unconstrained -${edge}_from $input -to $output \
     -path_delay max -fields {slew cap} -digits 6
   puts "END_REPORT $edge"
+}
+
+# ----------------------------------------------------------------------------
+# Stage check
+# ----------------------------------------------------------------------------
+# report_dcalc reports every timing edge between the two pins, disabled or
+# not, and prints no when, so the edges are listed first in the order it
+# walks them, each marked held or disabled.
+foreach {instance from to net} $::env(PEEL_PATH_DCALC) {
+  puts "BEGIN_DCALC $instance $from $to"
+  foreach from_vertex [[get_pins $instance/$from] vertices] {
+    foreach to_vertex [[get_pins $instance/$to] vertices] {
+      set iter [$from_vertex out_edge_iterator]
+      while {[$iter has_next]} {
+        set edge [$iter next]
+        if {[$edge to] != $to_vertex} {
+          continue
+        }
+        set name [get_property $edge full_name]
+        if {![regexp {combinational\s+(\S.*)$} $name -> condition]} {
+          puts "Error: $name: arc without a when condition"
+          exit 1
+        }
+        puts "DCALC_EDGE [expr {$condition eq $held($instance) ? "held" : "disabled"}] $condition"
+      }
+      $iter finish
+    }
+  }
+  report_dcalc -from $instance/$from -to $instance/$to -max -digits 6
+  puts "END_DCALC"
+
+  puts "BEGIN_NET $net"
+  report_net -digits 6 $net
+  puts "END_NET"
 }

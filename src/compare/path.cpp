@@ -102,6 +102,14 @@ PathSpec read_path_spec(const fs::path& file) {
     throw std::runtime_error(
         fmt::format("{}: a timed path needs at least three stages, found {}", where,
                     spec.stages.size()));
+
+  // stage check, optional
+  if (root.contains("dcalc")) {
+    spec.dcalc = field<std::string>(root, "dcalc", where);
+    if (!instances.count(spec.dcalc))
+      throw std::runtime_error(
+          fmt::format("{}: dcalc names {}, which is no instance of the path", where, spec.dcalc));
+  }
   return spec;
 }
 
@@ -201,6 +209,20 @@ std::string path_verilog(const PathSpec& spec) {
   }
   out << "endmodule\n";
   return out.str();
+}
+
+std::size_t dcalc_stage(const PathSpec& spec) {
+  for (std::size_t k = 0; k < spec.stages.size(); ++k)
+    if (spec.stages[k].instance == spec.dcalc) return k;
+  throw std::runtime_error(fmt::format("path {} has no stage check", spec.name));
+}
+
+std::string dcalc_list(const PathSpec& spec) {
+  if (spec.dcalc.empty()) return "";
+  std::size_t k = dcalc_stage(spec);
+  const PathStage& stage = spec.stages[k];
+  return fmt::format("{} {} {} {}", stage.instance, stage.from, stage.to,
+                     stage_output_net(spec, k));
 }
 
 // ----------------------------------------------------------------------------
@@ -343,6 +365,26 @@ std::string path_deck(const PathSpec& spec, const std::map<std::string, logic::C
   control << "echo RESULT rise $&path_rise\n";
   control << "echo RESULT fall $&path_fall\n";
 
+  // stage check: the checked stage's own input and output in each window
+  if (!spec.dcalc.empty()) {
+    std::size_t k = dcalc_stage(spec);
+    std::string input = stage_input_net(spec, k);
+    std::string output = stage_output_net(spec, k);
+    for (const char* path_edge : {"rise", "fall"}) {
+      std::string in_edge = k == 0 ? path_edge : stage_edge(arcs, k - 1, path_edge);
+      std::string out_edge = stage_edge(arcs, k, path_edge);
+      double in_level = (in_edge == "rise" ? pct.input_rise : pct.input_fall) / 100.0 * vdd;
+      std::string delay = std::string(path_edge) == "rise" ? "0" : spice_number(t2) + "n";
+      control << fmt::format(
+          "meas tran stage_{0} trig v({1}) val={2} td={3} {4}=1 targ v({5}) val={6} td={3} "
+          "{0}=1\n",
+          out_edge, input, spice_number(in_level), delay, in_edge, output,
+          output_level(out_edge));
+    }
+    control << "echo RESULT stage_rise $&stage_rise\n";
+    control << "echo RESULT stage_fall $&stage_fall\n";
+  }
+
   std::map<std::string, std::string> values = {
       {"PATH", spec.name},
       {"CORNER", context.corner.name},
@@ -389,6 +431,7 @@ std::string run_sta(const PathSpec& spec, const std::vector<std::string>& librar
       {"PEEL_PATH_SIDES", side_list(spec)},
       {"PEEL_PATH_SLEW", spice::spice_number(spec.slew)},
       {"PEEL_PATH_LOAD", spice::spice_number(spec.load)},
+      {"PEEL_PATH_DCALC", dcalc_list(spec)},
   };
   for (const auto& [name, value] : settings) setenv(name.c_str(), value.c_str(), 1);
 
@@ -509,6 +552,302 @@ std::map<std::string, StaEdge> parse_sta_output(const std::string& log,
   if (edges.size() != 2)
     throw std::runtime_error(fmt::format("{}: edges other than rise and fall", source));
   return edges;
+}
+
+// ----------------------------------------------------------------------------
+// Stage check: report_dcalc of one stage
+// ----------------------------------------------------------------------------
+namespace {
+
+const std::string number_text = R"([-+]?[0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?)";
+
+double number_of(const std::string& text, const std::string& at, const std::string& line) {
+  double value = 0.0;
+  if (!read_number(text, value))
+    throw std::runtime_error(fmt::format("{}: unparsed line '{}'", at, line));
+  return value;
+}
+
+std::string edge_of(const std::string& mark) { return mark == "^" ? "rise" : "fall"; }
+
+// one value of an arc, set once; a second differing value is an error
+void set_once(double& slot, double value, const char* what, const std::string& at) {
+  if (slot >= 0.0 && std::fabs(slot - value) > 1e-9)
+    throw std::runtime_error(fmt::format("{}: {} {} where {} was read before", at, what, value,
+                                         slot));
+  slot = value;
+}
+
+}  // namespace
+
+DcalcReport parse_dcalc_output(const std::string& log, const std::string& source) {
+  static const std::regex begin_dcalc(R"(^BEGIN_DCALC (\S+) (\S+) (\S+)$)");
+  static const std::regex edge_line(R"(^DCALC_EDGE (held|disabled) (\S.*)$)");
+  static const std::regex arc_line(R"(^(\S+) (\^|v) -> (\S+) (\^|v)$)");
+  static const std::regex axis_line("(input_net_transition|total_output_net_capacitance) = (" +
+                                    number_text + ")");
+  static const std::regex value_line("^(Table value|PVT scale factor|Delay|Slew|Driver waveform "
+                                     "slew) = (" + number_text + ")$");
+  static const std::regex table_line("^(" + number_text + " )?\\| +" + number_text + "( +" +
+                                     number_text + ")*$");
+  static const std::regex rule_line(R"(^v +-+$)");
+  static const std::regex dots_line(R"(^\.+$)");
+  static const std::regex pvt_line("^P = " + number_text + " V = " + number_text + " T = " +
+                                   number_text + "$");
+  static const std::regex load_pin("^ +\\S+ input \\(\\S+\\) (" + number_text + ")(?:-(" +
+                                   number_text + "))?$");
+  static const std::regex net_cap(R"(^ *(Pin|Wire|Total) capacitance: ()" + number_text +
+                                  ")(?:-(" + number_text + "))?$");
+
+  DcalcReport report;
+  std::vector<std::pair<std::string, bool>> listed;
+  std::map<std::string, int> net_lines;
+  enum class Section { none, dcalc, net } section = Section::none;
+  int dcalc_sections = 0;
+  int net_sections = 0;
+  DcalcGroup* group = nullptr;
+  DcalcArc* arc = nullptr;
+  bool delay_read = false;
+  bool slew_read = false;
+
+  std::istringstream in(log);
+  std::string line;
+  int number = 0;
+  while (std::getline(in, line)) {
+    ++number;
+    std::string at = fmt::format("{}:{}", source, number);
+    if (line.find("Warning") != std::string::npos || line.find("Error") != std::string::npos)
+      throw std::runtime_error(fmt::format("{}: OpenSTA reported '{}'", at, line));
+    std::smatch match;
+
+    // section marks
+    if (std::regex_match(line, match, begin_dcalc)) {
+      if (section != Section::none || dcalc_sections++)
+        throw std::runtime_error(fmt::format("{}: unexpected '{}'", at, line));
+      section = Section::dcalc;
+      report.instance = match[1];
+      report.from     = match[2];
+      report.to       = match[3];
+      continue;
+    }
+    if (line == "END_DCALC") {
+      if (section != Section::dcalc)
+        throw std::runtime_error(fmt::format("{}: unexpected '{}'", at, line));
+      section = Section::none;
+      continue;
+    }
+    if (line.rfind("BEGIN_NET ", 0) == 0) {
+      if (section != Section::none || net_sections++ || words_of(line).size() != 2)
+        throw std::runtime_error(fmt::format("{}: unexpected '{}'", at, line));
+      section = Section::net;
+      report.net = words_of(line)[1];
+      continue;
+    }
+    if (line == "END_NET") {
+      if (section != Section::net)
+        throw std::runtime_error(fmt::format("{}: unexpected '{}'", at, line));
+      section = Section::none;
+      continue;
+    }
+
+    // report_net: the three capacitances; names and counts pass
+    if (section == Section::net) {
+      if (std::regex_match(line, match, load_pin)) {
+        report.loads_max += number_of(match[match[2].matched ? 2 : 1], at, line);
+        continue;
+      }
+      if (!std::regex_match(line, match, net_cap)) continue;
+      std::string kind = match[1];
+      if (net_lines[kind]++)
+        throw std::runtime_error(fmt::format("{}: second {} capacitance line", at, kind));
+      double low = number_of(match[2], at, line);
+      double high = match[3].matched ? number_of(match[3], at, line) : low;
+      if (kind == "Total") {
+        report.total_min = low;
+        report.total_max = high;
+      } else {
+        (kind == "Pin" ? report.pin_max : report.wire_max) = high;
+      }
+      continue;
+    }
+    if (section == Section::none) continue;
+
+    // report_dcalc: every line is known
+    if (line.empty() || std::regex_match(line, dots_line)) continue;
+    if (std::regex_match(line, match, edge_line)) {
+      if (group)
+        throw std::runtime_error(fmt::format("{}: edge listed after the report began", at));
+      listed.emplace_back(match[2], match[1] == "held");
+      continue;
+    }
+    if (line.rfind("Library: ", 0) == 0) {
+      if (arc && !(delay_read && slew_read))
+        throw std::runtime_error(fmt::format("{}: edge before the last arc's delay and slew", at));
+      if (report.groups.size() == listed.size())
+        throw std::runtime_error(fmt::format(
+            "{}: report_dcalc reports more timing edges than the {} listed", at, listed.size()));
+      DcalcGroup next;
+      next.condition = listed[report.groups.size()].first;
+      next.held      = listed[report.groups.size()].second;
+      report.groups.push_back(next);
+      group = &report.groups.back();
+      arc = nullptr;
+      continue;
+    }
+    if (!group) throw std::runtime_error(fmt::format("{}: unparsed line '{}'", at, line));
+    if (line.rfind("Cell: ", 0) == 0) {
+      group->cell = line.substr(6);
+      continue;
+    }
+    if (line.rfind("Arc sense: ", 0) == 0 || line.rfind("Arc type: ", 0) == 0) continue;
+    if (std::regex_match(line, match, arc_line)) {
+      if (match[1] != report.from || match[3] != report.to)
+        throw std::runtime_error(fmt::format("{}: arc '{}' is not {} -> {}", at, line,
+                                             report.from, report.to));
+      if (arc && !(delay_read && slew_read))
+        throw std::runtime_error(fmt::format("{}: arc before the last one's delay and slew", at));
+      DcalcArc next;
+      next.from_edge = edge_of(match[2]);
+      next.to_edge   = edge_of(match[4]);
+      group->arcs.push_back(next);
+      arc = &group->arcs.back();
+      delay_read = slew_read = false;
+      continue;
+    }
+    if (!arc) throw std::runtime_error(fmt::format("{}: unparsed line '{}'", at, line));
+    if (std::regex_match(line, pvt_line) || std::regex_match(line, rule_line) ||
+        std::regex_match(line, table_line))
+      continue;
+    if (std::regex_search(line, match, axis_line)) {
+      if (line.rfind("-------", 0) != 0 && line.rfind("|", 0) != 0)
+        throw std::runtime_error(fmt::format("{}: unparsed line '{}'", at, line));
+      double value = number_of(match[2], at, line);
+      if (match[1] == "input_net_transition")
+        set_once(arc->slew, value, "input slew", at);
+      else
+        set_once(arc->load, value, "load", at);
+      continue;
+    }
+    if (std::regex_match(line, match, value_line)) {
+      double value = number_of(match[2], at, line);
+      std::string name = match[1];
+      bool& read = name == "Delay" ? delay_read : slew_read;
+      if (name == "Delay" || name == "Slew") {
+        if (read) throw std::runtime_error(fmt::format("{}: second {} line", at, name));
+        read = true;
+        (name == "Delay" ? arc->delay : arc->out_slew) = value;
+      }
+      continue;
+    }
+    throw std::runtime_error(fmt::format("{}: unparsed line '{}'", at, line));
+  }
+
+  // every part present
+  if (section != Section::none)
+    throw std::runtime_error(fmt::format("{}: report_dcalc or report_net section not closed",
+                                         source));
+  if (!dcalc_sections) throw std::runtime_error(fmt::format("{}: no report_dcalc section", source));
+  if (!net_sections) throw std::runtime_error(fmt::format("{}: no report_net section", source));
+  for (const char* kind : {"Pin", "Wire", "Total"})
+    if (!net_lines.count(kind))
+      throw std::runtime_error(fmt::format("{}: report_net of {} has no {} capacitance", source,
+                                           report.net, kind));
+  if (listed.empty())
+    throw std::runtime_error(fmt::format("{}: no timing edge listed for report_dcalc", source));
+  if (report.groups.size() != listed.size())
+    throw std::runtime_error(fmt::format("{}: report_dcalc reports {} timing edges, {} listed",
+                                         source, report.groups.size(), listed.size()));
+  for (const auto& entry : report.groups) {
+    if (entry.arcs.empty())
+      throw std::runtime_error(fmt::format("{}: no arc reported when {}", source,
+                                           entry.condition));
+    for (const auto& item : entry.arcs)
+      if (item.slew < 0.0 || item.load < 0.0)
+        throw std::runtime_error(fmt::format("{}: {} {} -> {} when {} has no table indices",
+                                             source, report.from, item.from_edge, item.to_edge,
+                                             entry.condition));
+  }
+  if (!(delay_read && slew_read))
+    throw std::runtime_error(fmt::format("{}: last arc has no delay or slew", source));
+  return report;
+}
+
+std::map<std::string, DcalcPoint> dcalc_points(const DcalcReport& report, const logic::Arc& arc) {
+  std::string what = fmt::format("report_dcalc {} {} -> {}", report.instance, report.from,
+                                 report.to);
+  if (arc.related_pin != report.from || arc.pin != report.to)
+    throw std::runtime_error(fmt::format("{}: the arc {} is {} -> {}", what, arc.name,
+                                         arc.related_pin, arc.pin));
+  const DcalcGroup* held = nullptr;
+  for (const auto& group : report.groups)
+    if (group.held) {
+      if (held) throw std::runtime_error(fmt::format("{}: more than one edge held", what));
+      held = &group;
+    }
+  if (!held) throw std::runtime_error(fmt::format("{}: no edge held", what));
+
+  std::map<std::string, DcalcPoint> points;
+  for (const char* input_edge : {"rise", "fall"}) {
+    std::string output_edge = input_edge == std::string("rise") ? arc.output_on_rise
+                                                                : arc.output_on_fall;
+    auto swapped = [&](const DcalcArc& item) {
+      return std::runtime_error(fmt::format("{}: OpenSTA times {} {} -> {} {}, the arc {} gives "
+                                            "{} {} -> {} {}", what, report.from, item.from_edge,
+                                            report.to, item.to_edge, arc.name, report.from,
+                                            input_edge, report.to, output_edge));
+    };
+    const DcalcArc* found = nullptr;
+    for (const auto& item : held->arcs)
+      if (item.from_edge == input_edge) {
+        if (found)
+          throw std::runtime_error(fmt::format("{}: two arcs from {} {}", what, report.from,
+                                               input_edge));
+        found = &item;
+      }
+    if (!found)
+      for (const auto& item : held->arcs)
+        if (item.to_edge == output_edge) throw swapped(item);
+    if (!found)
+      throw std::runtime_error(fmt::format("{}: no arc {} {} -> {} {} when {}", what, report.from,
+                                           input_edge, report.to, output_edge, held->condition));
+    if (found->to_edge != output_edge) throw swapped(*found);
+    double margin = 1e-6;
+    if (found->load < report.total_min - margin || found->load > report.total_max + margin)
+      throw std::runtime_error(fmt::format("{}: load {} pF outside report_net's {} to {} pF on {}",
+                                           what, found->load, report.total_min,
+                                           report.total_max, report.net));
+    if (points.count(output_edge))
+      throw std::runtime_error(fmt::format("{}: both input edges give {} {}", what, report.to,
+                                           output_edge));
+    DcalcPoint point;
+    point.input_edge  = input_edge;
+    point.output_edge = output_edge;
+    point.slew        = found->slew;
+    point.load        = found->load;
+    point.delay       = found->delay;
+    point.out_slew    = found->out_slew;
+    points[output_edge] = point;
+  }
+  return points;
+}
+
+StageCheck judge_stage(const std::string& edge, double sta, double spice,
+                       const charz::UnseenLimits& limits) {
+  if (!std::isfinite(sta))
+    throw std::runtime_error(fmt::format("{}: STA delay {} is not a number", edge, sta));
+  if (!std::isfinite(spice))
+    throw std::runtime_error(fmt::format("{}: ngspice delay {} is not a number", edge, spice));
+  if (!(limits.relative > 0.0) || !(limits.absolute > 0.0))
+    throw std::runtime_error(fmt::format("{}: stage limits {} and {} ns must be positive", edge,
+                                         limits.relative, limits.absolute));
+  StageCheck check;
+  check.edge       = edge;
+  check.sta        = sta;
+  check.spice      = spice;
+  check.difference = sta - spice;
+  check.bound      = std::max(limits.relative * std::fabs(spice), limits.absolute);
+  check.pass       = std::fabs(check.difference) <= check.bound;
+  return check;
 }
 
 // ----------------------------------------------------------------------------

@@ -9,6 +9,7 @@
 #include <vector>
 
 #include "charz/arc_sim.h"
+#include "charz/characterise.h"
 #include "logic/cell_file.h"
 #include "liberty/reader.h"
 #include "spice/ngspice.h"
@@ -38,6 +39,7 @@ struct PathSpec {
   double                 load = 0.0;    // pF on the output
   std::vector<std::string> corners;     // kit corners the path serves
   std::vector<PathStage> stages;
+  std::string            dcalc;         // instance of the stage check, empty for none
 };
 
 // throws naming the file and the missing or malformed item
@@ -70,6 +72,13 @@ std::string side_list(const PathSpec& spec);
 
 std::string path_verilog(const PathSpec& spec);
 
+// index of the stage that the stage check names; throws when there is none
+std::size_t dcalc_stage(const PathSpec& spec);
+
+// "u1 A Z n1" (instance, pins and driven net) for the OpenSTA script, empty
+// when the path has no stage check
+std::string dcalc_list(const PathSpec& spec);
+
 // ----------------------------------------------------------------------------
 // Arcs of the path
 // ----------------------------------------------------------------------------
@@ -92,7 +101,8 @@ struct PathDeckContext {
   fs::path         deck_template;   // decks/path.sp
 };
 
-// result keys rise and fall, input 50% to output 50% in seconds
+// result keys rise and fall, input 50% to output 50% in seconds; with a
+// stage check also stage_rise and stage_fall, keyed by the stage's output edge
 std::string path_deck(const PathSpec& spec, const std::map<std::string, logic::Cell>& cells,
                       const std::vector<logic::Arc>& arcs, const PathDeckContext& context);
 
@@ -146,6 +156,72 @@ std::vector<StagePoint> stage_points(const PathSpec& spec, const std::vector<log
 void look_up_tables(const PathSpec& spec, const std::vector<logic::Arc>& arcs,
                     const std::map<std::string, liberty::Cell>& cells,
                     std::vector<StagePoint>& points);
+
+// ----------------------------------------------------------------------------
+// Stage check: report_dcalc of one stage
+// ----------------------------------------------------------------------------
+struct DcalcArc {
+  std::string from_edge;         // rise or fall
+  std::string to_edge;
+  double      slew     = -1.0;   // ns, input_net_transition
+  double      load     = -1.0;   // pF, total_output_net_capacitance
+  double      delay    = 0.0;    // ns
+  double      out_slew = 0.0;    // ns
+};
+
+// one timing edge of the report, that is one when condition
+struct DcalcGroup {
+  std::string           condition;
+  bool                  held = false;
+  std::string           cell;
+  std::vector<DcalcArc> arcs;
+};
+
+struct DcalcReport {
+  std::string             instance;
+  std::string             from;
+  std::string             to;
+  std::string             net;
+  std::vector<DcalcGroup> groups;
+  double                  total_min = 0.0;   // pF, report_net of the driven net
+  double                  total_max = 0.0;
+  double                  pin_max   = 0.0;
+  double                  wire_max  = 0.0;
+  double                  loads_max = 0.0;   // pF, input pins that the net drives
+};
+
+// the BEGIN_DCALC and BEGIN_NET sections of the log; throws naming the source
+// and line on a missing, repeated or unparsed item, or on a Warning or Error
+DcalcReport parse_dcalc_output(const std::string& log, const std::string& source);
+
+// held arc of the checked stage for one output edge of the stage
+struct DcalcPoint {
+  std::string input_edge;
+  std::string output_edge;
+  double      slew     = 0.0;   // ns
+  double      load     = 0.0;   // pF, total net capacitance OpenSTA used
+  double      delay    = 0.0;   // ns
+  double      out_slew = 0.0;   // ns
+};
+
+// Points of the held group keyed by output edge, checked against the edges
+// the discovered arc gives. Throws on a swapped or missing edge, or a load
+// outside the range report_net gives.
+std::map<std::string, DcalcPoint> dcalc_points(const DcalcReport& report, const logic::Arc& arc);
+
+struct StageCheck {
+  std::string edge;              // output edge of the stage
+  double      sta        = 0.0;  // ns
+  double      spice      = 0.0;  // ns
+  double      difference = 0.0;  // ns, sta - spice
+  double      bound      = 0.0;  // ns, larger of the relative and absolute limits
+  bool        pass       = false;
+};
+
+// arc_error_pct of ngspice or arc_error_ps, whichever is larger; throws on a
+// non-finite figure or a limit that is not positive
+StageCheck judge_stage(const std::string& edge, double sta, double spice,
+                       const charz::UnseenLimits& limits);
 
 // ----------------------------------------------------------------------------
 // Gate

@@ -448,3 +448,296 @@ TEST(PathHandCheck, NoArcHoldingStopsOpenSta) {
       "OpenSTA exited with 1");
   EXPECT_NE(read(folder / "sta.log").find("u1 A0 -> Y: 0 arcs hold"), std::string::npos);
 }
+
+// ----------------------------------------------------------------------------
+// Stage check: limits and judge
+// ----------------------------------------------------------------------------
+namespace {
+
+const fs::path dcalc_log = root / "tests/cases/paths/sta_toy_dcalc.txt";
+
+charz::UnseenLimits locked_limits() {
+  return charz::unseen_limits_from(root / "signoff/peel_arcs.limits.toml");
+}
+
+// text with the n-th occurrence of from replaced, counting from 1
+std::string replace_nth(std::string text, const std::string& from, const std::string& to,
+                        int n) {
+  std::size_t at = std::string::npos;
+  for (int i = 0; i < n; ++i) {
+    at = text.find(from, at == std::string::npos ? 0 : at + 1);
+    if (at == std::string::npos) break;
+  }
+  EXPECT_NE(at, std::string::npos) << from << " #" << n;
+  if (at != std::string::npos) text.replace(at, from.size(), to);
+  return text;
+}
+
+compare::DcalcReport toy_report(const std::string& log) {
+  return compare::parse_dcalc_output(log, "sta.log");
+}
+
+}  // namespace
+
+TEST(StageGate, LimitsComeFromTheLockedFile) {
+  auto limits = locked_limits();
+  EXPECT_DOUBLE_EQ(limits.relative, 0.05);
+  EXPECT_DOUBLE_EQ(limits.absolute, 0.002);
+}
+
+// 1 ns: 5% is 50 ps, far above the 2 ps floor
+TEST(StageGate, JustPastFivePercentFailsBothWays) {
+  auto limits = locked_limits();
+  double spice = 1.0;
+  double bound = limits.relative * spice;
+  EXPECT_FALSE(compare::judge_stage("rise", spice + 1.01 * bound, spice, limits).pass);
+  EXPECT_FALSE(compare::judge_stage("rise", spice - 1.01 * bound, spice, limits).pass);
+  EXPECT_TRUE(compare::judge_stage("rise", spice + 0.99 * bound, spice, limits).pass);
+  EXPECT_TRUE(compare::judge_stage("rise", spice - 0.99 * bound, spice, limits).pass);
+  auto check = compare::judge_stage("fall", 1.0501, 1.0, limits);
+  EXPECT_FALSE(check.pass);
+  EXPECT_NEAR(check.bound, 0.05, 1e-12);
+  EXPECT_NEAR(check.difference, 0.0501, 1e-12);
+  EXPECT_FALSE(compare::judge_stage("fall", 0.9499, 1.0, limits).pass);
+  EXPECT_TRUE(compare::judge_stage("fall", 1.0499, 1.0, limits).pass);
+  EXPECT_TRUE(compare::judge_stage("fall", 0.9501, 1.0, limits).pass);
+}
+
+// 20 ps: 5% is 1 ps, so the 2 ps floor rules
+TEST(StageGate, JustPastTwoPicosecondsFailsBothWays) {
+  auto limits = locked_limits();
+  double spice = 0.020;
+  EXPECT_NEAR(compare::judge_stage("rise", spice, spice, limits).bound, limits.absolute, 1e-15);
+  EXPECT_FALSE(compare::judge_stage("rise", 0.02201, spice, limits).pass);
+  EXPECT_FALSE(compare::judge_stage("rise", 0.01799, spice, limits).pass);
+  EXPECT_TRUE(compare::judge_stage("rise", 0.02199, spice, limits).pass);
+  EXPECT_TRUE(compare::judge_stage("rise", 0.01801, spice, limits).pass);
+  // 1.5 ps off is 7.5%, which the floor lets through
+  EXPECT_TRUE(compare::judge_stage("fall", 0.0215, spice, limits).pass);
+}
+
+// a stage delay can be negative at large input slews; the bound takes its size
+TEST(StageGate, NegativeDelayAndBadFigures) {
+  auto limits = locked_limits();
+  EXPECT_TRUE(compare::judge_stage("fall", -0.0515, -0.050, limits).pass);
+  EXPECT_FALSE(compare::judge_stage("fall", -0.0527, -0.050, limits).pass);
+  expect_throw_naming([&] { compare::judge_stage("rise", std::nan(""), 0.1, limits); }, "STA");
+  expect_throw_naming([&] { compare::judge_stage("rise", 0.1, INFINITY, limits); }, "ngspice");
+  expect_throw_naming([] { compare::judge_stage("rise", 0.1, 0.1, charz::UnseenLimits{0.0, 0.0}); },
+                      "must be positive");
+}
+
+// ----------------------------------------------------------------------------
+// Stage check: report_dcalc
+// ----------------------------------------------------------------------------
+// The toy log checks u2 of path3. Its held edge is listed second, and the
+// disabled edge's tables are three times as large, so the wrong edge shows.
+TEST(StageDcalc, ParsesToyReport) {
+  std::string log = read(dcalc_log);
+  auto report = toy_report(log);
+  EXPECT_EQ(report.instance, "u2");
+  EXPECT_EQ(report.from, "A1_N");
+  EXPECT_EQ(report.to, "X");
+  EXPECT_EQ(report.net, "n2");
+  ASSERT_EQ(report.groups.size(), 2u);
+  EXPECT_FALSE(report.groups[0].held);
+  EXPECT_TRUE(report.groups[1].held);
+  EXPECT_EQ(report.groups[1].condition, "(!A2_N*!B1)*B2");
+  EXPECT_EQ(report.groups[1].cell, "sky130_fd_sc_hd__a2bb2o_1");
+  ASSERT_EQ(report.groups[1].arcs.size(), 2u);
+  EXPECT_DOUBLE_EQ(report.groups[0].arcs[0].delay, 0.4074);
+  EXPECT_DOUBLE_EQ(report.total_max, 0.002);
+  EXPECT_DOUBLE_EQ(report.loads_max, 0.002);
+  EXPECT_DOUBLE_EQ(report.wire_max, 0.0);
+
+  // the same log still parses as a timed path
+  auto edges = compare::parse_sta_output(log, "sta.log");
+  EXPECT_DOUBLE_EQ(edges.at("rise").delay, 0.306);
+}
+
+TEST(StageDcalc, PicksHeldEdgeAndRightOutputEdge) {
+  auto spec = compare::read_path_spec(path_file);
+  auto arcs = compare::path_arcs(spec, path_cells(spec));
+  auto points = compare::dcalc_points(toy_report(read(dcalc_log)), arcs[1]);
+  ASSERT_EQ(points.size(), 2u);
+  // A1_N rises, X falls: the hand sums of the toy path
+  EXPECT_EQ(points.at("fall").input_edge, "rise");
+  EXPECT_DOUBLE_EQ(points.at("fall").delay, 0.1358);
+  EXPECT_DOUBLE_EQ(points.at("fall").out_slew, 0.036);
+  EXPECT_DOUBLE_EQ(points.at("fall").slew, 0.039);
+  EXPECT_EQ(points.at("rise").input_edge, "fall");
+  EXPECT_DOUBLE_EQ(points.at("rise").delay, 0.1185);
+  EXPECT_DOUBLE_EQ(points.at("rise").slew, 0.026);
+  EXPECT_DOUBLE_EQ(points.at("rise").load, 0.002);
+}
+
+TEST(StageDcalc, SwappedEdgeThrows) {
+  auto spec = compare::read_path_spec(path_file);
+  auto arcs = compare::path_arcs(spec, path_cells(spec));
+  std::string log = read(dcalc_log);
+
+  // held edge's rising input reported to a rising output
+  std::string output_swapped = replace_nth(log, "A1_N ^ -> X v", "A1_N ^ -> X ^", 2);
+  expect_throw_naming([&] { compare::dcalc_points(toy_report(output_swapped), arcs[1]); },
+                      "OpenSTA times A1_N rise -> X rise");
+  std::string input_swapped = replace_nth(log, "A1_N ^ -> X v", "A1_N v -> X v", 2);
+  expect_throw_naming([&] { compare::dcalc_points(toy_report(input_swapped), arcs[1]); },
+                      "OpenSTA times A1_N fall -> X fall");
+
+  // a discovered arc of the other sense
+  auto positive = arcs[1];
+  std::swap(positive.output_on_rise, positive.output_on_fall);
+  expect_throw_naming([&] { compare::dcalc_points(toy_report(log), positive); },
+                      "the arc A1_N_X_2 gives A1_N rise -> X rise");
+
+  // the other stage's arc
+  expect_throw_naming([&] { compare::dcalc_points(toy_report(log), arcs[0]); }, "is A0 -> Y");
+}
+
+TEST(StageDcalc, HeldMarksMustNameOneEdge) {
+  auto spec = compare::read_path_spec(path_file);
+  auto arcs = compare::path_arcs(spec, path_cells(spec));
+  std::string log = read(dcalc_log);
+  std::string none = replace(log, "DCALC_EDGE held", "DCALC_EDGE disabled");
+  expect_throw_naming([&] { compare::dcalc_points(toy_report(none), arcs[1]); }, "no edge held");
+  std::string both = replace(log, "DCALC_EDGE disabled", "DCALC_EDGE held");
+  expect_throw_naming([&] { compare::dcalc_points(toy_report(both), arcs[1]); },
+                      "more than one edge held");
+  std::string short_list = replace(log, "DCALC_EDGE disabled (!A2_N*!B1)*!B2\n", "");
+  expect_throw_naming([&] { toy_report(short_list); }, "more timing edges than the 1 listed");
+}
+
+TEST(StageDcalc, MissingOrGarbledSectionThrows) {
+  std::string log = read(dcalc_log);
+  auto begin = log.find("BEGIN_DCALC");
+  auto end = log.find("END_DCALC\n");
+  ASSERT_NE(begin, std::string::npos);
+  ASSERT_NE(end, std::string::npos);
+
+  std::string no_section = log.substr(0, begin) + log.substr(end + 10);
+  expect_throw_naming([&] { toy_report(no_section); }, "sta.log: no report_dcalc section");
+  expect_throw_naming([&] { toy_report(read(toy_log)); }, "no report_dcalc section");
+  expect_throw_naming([&] { toy_report(replace(log, "END_DCALC\n", "")); },
+                      "unexpected 'BEGIN_NET n2'");
+  expect_throw_naming([&] { toy_report(replace(log, "END_NET\n", "")); }, "not closed");
+
+  auto net = log.find("BEGIN_NET");
+  expect_throw_naming([&] { toy_report(log.substr(0, net)); }, "no report_net section");
+  expect_throw_naming([&] { toy_report(replace(log, " Total capacitance: 0.002000\n", "")); },
+                      "no Total capacitance");
+
+  expect_throw_naming([&] { toy_report(replace(log, "Delay = 0.135800", "Delay = 0.13x5800")); },
+                      "unparsed line 'Delay = 0.13x5800'");
+  expect_throw_naming([&] { toy_report(replace(log, "Delay = 0.135800", "Delay = 0.135800 ns")); },
+                      "unparsed line");
+  expect_throw_naming([&] { toy_report(replace(log, "Delay = 0.135800\n", "")); },
+                      "before the last one's delay and slew");
+  expect_throw_naming([&] { toy_report(replace(log, "Arc type: combinational",
+                                               "Arc type: combinational\nSomething else")); },
+                      "unparsed line 'Something else'");
+  std::string no_index = replace_nth(log, "------- input_net_transition = 0.039000\n", "", 3);
+  no_index = replace_nth(no_index, "------- input_net_transition = 0.039000\n", "", 3);
+  expect_throw_naming([&] { toy_report(no_index); }, "has no table indices");
+  expect_throw_naming([&] { toy_report(replace(log, "Cell: sky130", "Warning 12: odd\nCell: sky130")); },
+                      "OpenSTA reported 'Warning 12: odd'");
+  expect_throw_naming([&] { toy_report(replace(log, "Library: peel", "Error 3: odd\nLibrary: peel")); },
+                      "OpenSTA reported");
+}
+
+// the load of the arc must lie in the net's total from report_net
+TEST(StageDcalc, LoadOutsideNetThrows) {
+  auto spec = compare::read_path_spec(path_file);
+  auto arcs = compare::path_arcs(spec, path_cells(spec));
+  std::string log = replace(read(dcalc_log), " Total capacitance: 0.002000",
+                            " Total capacitance: 0.003000");
+  expect_throw_naming([&] { compare::dcalc_points(toy_report(log), arcs[1]); },
+                      "outside report_net's");
+}
+
+// ----------------------------------------------------------------------------
+// Stage check: definition, deck and OpenSTA
+// ----------------------------------------------------------------------------
+TEST(StageSpec, CheckNamesAnInstance) {
+  peel::testing::Scratch scratch("peel-path-dcalc-spec");
+  fs::path file = scratch.path() / "checked.json";
+  auto write = [&](const std::string& value) {
+    spice::write_text(file, replace(read(path_file), "\"stages\":",
+                                    "\"dcalc\": " + value + ",\n  \"stages\":"));
+  };
+
+  write("\"u2\"");
+  auto spec = compare::read_path_spec(file);
+  EXPECT_EQ(spec.dcalc, "u2");
+  EXPECT_EQ(compare::dcalc_stage(spec), 1u);
+  EXPECT_EQ(compare::dcalc_list(spec), "u2 A1_N X n2");
+  spec.dcalc = "u3";
+  EXPECT_EQ(compare::dcalc_list(spec), "u3 A0 Y OUT");
+
+  write("\"u7\"");
+  expect_throw_naming([&] { compare::read_path_spec(file); },
+                      "dcalc names u7, which is no instance of the path");
+  write("1");
+  expect_throw_naming([&] { compare::read_path_spec(file); }, "'dcalc' has the wrong type");
+
+  auto plain = compare::read_path_spec(path_file);
+  EXPECT_EQ(compare::dcalc_list(plain), "");
+  expect_throw_naming([&] { compare::dcalc_stage(plain); }, "path3 has no stage check");
+}
+
+TEST(StageDeck, MeasuresTheCheckedStageInBothWindows) {
+  ASSERT_NE(std::getenv("PDK_ROOT"), nullptr) << "PDK_ROOT is not set";
+  compare::PathDeckContext context;
+  context.corner = parse_corner("ss_n40C_1v60");
+  context.thresholds.pct = {50, 50, 50, 50, 20, 20, 80, 80};
+  context.thresholds.slew_derate = 1.0;
+  context.root = root;
+  context.deck_template = root / "decks/path.sp";
+
+  // u2 of path3: n1 falls and n2 rises while IN rises
+  auto spec = compare::read_path_spec(path_file);
+  auto cells = path_cells(spec);
+  auto arcs = compare::path_arcs(spec, cells);
+  EXPECT_EQ(compare::path_deck(spec, cells, arcs, context).find("stage_"), std::string::npos);
+  spec.dcalc = "u2";
+  std::string deck = compare::path_deck(spec, cells, arcs, context);
+  EXPECT_NE(deck.find("meas tran stage_rise trig v(n1) val=0.8 td=0 fall=1 "
+                      "targ v(n2) val=0.8 td=0 rise=1\n"),
+            std::string::npos);
+  std::regex second(R"(meas tran stage_fall trig v\(n1\) val=0\.8 td=([0-9.]+)n rise=1 )"
+                    R"(targ v\(n2\) val=0\.8 td=([0-9.]+)n fall=1\n)");
+  std::smatch match;
+  ASSERT_TRUE(std::regex_search(deck, match, second));
+  EXPECT_EQ(match[1], match[2]);
+  EXPECT_NE(deck.find("echo RESULT stage_rise $&stage_rise\n"), std::string::npos);
+  EXPECT_NE(deck.find("echo RESULT stage_fall $&stage_fall\n"), std::string::npos);
+  EXPECT_NE(deck.find("t2=" + match[1].str() + "n"), std::string::npos);
+
+}
+
+// OpenSTA on the toy library: the stage check of u2 gives the hand figures
+TEST(StageHandCheck, ToyStageMatchesHandFigures) {
+  auto spec = load_spec();
+  spec.dcalc = "u2";
+  auto arcs = compare::path_arcs(spec, path_cells(spec));
+  peel::testing::Scratch scratch("peel-path-dcalc-sta");
+  const fs::path& folder = scratch.path();
+  std::string log = compare::run_sta(spec, {toy_lib.string()}, folder, root / "sta/timed_path.tcl");
+  auto report = compare::parse_dcalc_output(log, (folder / "sta.log").string());
+  auto points = compare::dcalc_points(report, arcs[1]);
+  EXPECT_NEAR(points.at("fall").delay, 0.1358, 2e-6);
+  EXPECT_NEAR(points.at("rise").delay, 0.1185, 2e-6);
+  EXPECT_NEAR(points.at("fall").load, 0.002, 1e-9);
+  EXPECT_EQ(report.net, "n2");
+
+  // the report rows of the path agree with the stage check
+  auto edges = compare::parse_sta_output(log, "sta.log");
+  auto rows = compare::stage_points(spec, arcs, edges.at("rise"), "rise");
+  EXPECT_NEAR(rows[1].delay, points.at(rows[1].edge).delay, 2e-6);
+
+  // without a stage check the script writes no section
+  auto plain = load_spec();
+  peel::testing::Scratch other("peel-path-dcalc-plain");
+  std::string plain_log =
+      compare::run_sta(plain, {toy_lib.string()}, other.path(), root / "sta/timed_path.tcl");
+  EXPECT_EQ(plain_log.find("BEGIN_DCALC"), std::string::npos);
+}

@@ -180,12 +180,15 @@ unseen: $(WRITTEN_CELLS:%=arcs/%.json) $(PEEL)
 
 # fixed paths through the written cells; each names the corners it serves,
 # and a written corner that no path serves fails
+# path9, the stage check of einvn_8, waits for einvn_8 to be written
 PATHS       := path3 path4 path5 path6 path7 path8
 PATH_CELLS  := $(sort $(shell grep -ho '"cell": *"[^"]*"' $(PATHS:%=tests/cases/paths/%.json) | cut -d'"' -f4))
 path: $(PATH_CELLS:%=arcs/%.json) $(PEEL)
 	@for corner in $(CORNERS); do \
 	    if ls lib/$$corner/*.lib > /dev/null 2>&1; then \
-	        $(PEEL) path --corner $$corner $(PATHS:%=--path tests/cases/paths/%.json) || exit 1; fi; \
+	        $(PEEL) path --corner $$corner $(PATHS:%=--path tests/cases/paths/%.json) \
+	            --run "run of $$(date -u +%Y-%m-%d) at commit $$(git rev-parse --short HEAD)" \
+	            || exit 1; fi; \
 	done
 
 # the tt miss against the other model set of the kit, on the same netlists;

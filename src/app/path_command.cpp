@@ -28,6 +28,7 @@ struct PathOptions {
   std::vector<std::string> path_files;
   std::string              arcs_folder = "arcs";
   bool                     write_design = false;
+  std::string              run;
 };
 
 struct Written {
@@ -76,7 +77,7 @@ Written read_written(const std::vector<std::string>& files, const std::string& c
 // Gate
 // ----------------------------------------------------------------------------
 bool run_one(const PathOptions& options, const Corner& corner, const compare::PathSpec& spec,
-             const Written& written) {
+             const Written& written, const charz::UnseenLimits& limits) {
   fs::path folder = fs::path("build/path") / options.corner / spec.name;
   fs::path report = fs::path(options.reports) / fmt::format("timed_{}_{}.txt", spec.name,
                                                              options.corner);
@@ -108,6 +109,17 @@ bool run_one(const PathOptions& options, const Corner& corner, const compare::Pa
   std::string log = compare::run_sta(spec, path_libraries, folder / "sta", "sta/timed_path.tcl");
   auto sta = compare::parse_sta_output(log, (folder / "sta/sta.log").string());
   std::ostringstream detail;
+  std::map<std::string, compare::DcalcPoint> dcalc;
+  compare::DcalcReport net;
+  std::size_t checked_stage = 0;
+  if (!spec.dcalc.empty()) {
+    checked_stage = compare::dcalc_stage(spec);
+    net = compare::parse_dcalc_output(log, (folder / "sta/sta.log").string());
+    if (net.instance != spec.dcalc)
+      throw std::runtime_error(fmt::format("{}: report_dcalc of {}, the stage check names {}",
+                                           spec.name, net.instance, spec.dcalc));
+    dcalc = compare::dcalc_points(net, arcs[checked_stage]);
+  }
   for (const char* edge : {"rise", "fall"}) {
     const compare::StaEdge& result = sta.at(edge);
     if (std::fabs(result.delay - result.min_delay) > 1e-6)
@@ -116,6 +128,19 @@ bool run_one(const PathOptions& options, const Corner& corner, const compare::Pa
           spec.name, edge, result.min_delay, result.delay));
     auto points = compare::stage_points(spec, arcs, result, edge);
     compare::look_up_tables(spec, arcs, written.cells, points);
+
+    // report_dcalc times the checked stage exactly as the path report does
+    if (!spec.dcalc.empty()) {
+      const compare::StagePoint& point = points[checked_stage];
+      const compare::DcalcPoint& stage = dcalc.at(point.edge);
+      if (std::fabs(stage.delay - point.delay) > 2e-6 ||
+          std::fabs(stage.out_slew - point.out_slew) > 2e-6 ||
+          std::fabs(stage.slew - point.slew) > 2e-6)
+        throw std::runtime_error(fmt::format(
+            "{} {}: report_dcalc gives {} {:.6f} ns, slew {:.6f} ns from {:.6f} ns, the path "
+            "report {:.6f} ns, slew {:.6f} ns from {:.6f} ns", spec.name, edge, spec.dcalc,
+            stage.delay, stage.out_slew, stage.slew, point.delay, point.out_slew, point.slew));
+    }
     double sum = 0.0;
     for (const auto& point : points) {
       detail << fmt::format("  {:<4}  {:<4}  {:>9.6f}  {:>9.6f}  {:>9.6f}  {:>9.6f}  {:>9.6f}  "
@@ -144,7 +169,9 @@ bool run_one(const PathOptions& options, const Corner& corner, const compare::Pa
   context.deck_template          = "decks/path.sp";
   std::string deck = compare::path_deck(spec, infos, arcs, context);
   spice::RunResult run = spice::run_deck(fs::absolute(folder / "spice"), deck);
-  auto spice_values = spice::parse_results(run, {"rise", "fall"});
+  std::vector<std::string> keys = {"rise", "fall"};
+  if (!spec.dcalc.empty()) keys.insert(keys.end(), {"stage_rise", "stage_fall"});
+  auto spice_values = spice::parse_results(run, keys);
 
   // each edge within the limit
   std::vector<compare::EdgeCheck> checks;
@@ -156,6 +183,7 @@ bool run_one(const PathOptions& options, const Corner& corner, const compare::Pa
   text << fmt::format("timed path {} at {}\n", spec.name, options.corner);
   text << fmt::format("made by: peel-arcs path --corner {} --path {}\n", options.corner,
                       spec.file.string());
+  if (!options.run.empty()) text << "run: " << options.run << "\n";
   text << "serves:";
   for (const auto& served : spec.corners) text << " " << served;
   text << "\n";
@@ -174,6 +202,32 @@ bool run_one(const PathOptions& options, const Corner& corner, const compare::Pa
   text << "\nstages as OpenSTA timed them, with the written table at the same point\n";
   text << "  edge  inst  slew (ns)  load (pF)  STA (ns)   table (ns) out slew   table slew output\n";
   text << detail.str();
+
+  // stage check
+  if (!spec.dcalc.empty()) {
+    const compare::PathStage& stage = spec.stages[checked_stage];
+    text << fmt::format("\nstage check {} ({} {} to {}), report_dcalc against ngspice, 50% to "
+                        "50%\n", stage.instance, stage.cell, stage.from, stage.to);
+    text << fmt::format("limit {:g}% or {:g} ps, whichever is larger\n", 100.0 * limits.relative,
+                        1000.0 * limits.absolute);
+    text << fmt::format("net {} (report_net): total {:.6f} pF, input pins {:.6f} pF, wire "
+                        "{:.6f} pF, driver pins {:.6f} pF\n", net.net, net.total_max,
+                        net.loads_max, net.wire_max, net.pin_max - net.loads_max);
+    text << "  edge  slew (ns)  net cap (pF)  STA (ns)   STA slew   ngspice (ns)  error (ps)  "
+            "error     bound (ps)  result\n";
+    for (const char* edge : {"rise", "fall"}) {
+      const compare::DcalcPoint& point = dcalc.at(edge);
+      auto check = compare::judge_stage(edge, point.delay,
+                                        spice_values.at(std::string("stage_") + edge) * 1e9,
+                                        limits);
+      text << fmt::format("  {:<4}  {:>9.6f}  {:>12.6f}  {:>9.6f}  {:>9.6f}  {:>12.6f}  {:>+10.2f}  "
+                          "{:>+7.2f}%  {:>10.2f}  {}\n",
+                          edge, point.slew, point.load, check.sta, point.out_slew, check.spice,
+                          1000.0 * check.difference, 100.0 * check.difference / check.spice,
+                          1000.0 * check.bound, check.pass ? "pass" : "FAIL");
+      pass = pass && check.pass;
+    }
+  }
   text << "\n" << (pass ? "PASS" : "FAIL") << "\n";
 
   std::cout << text.str();
@@ -188,6 +242,13 @@ bool run_paths(const PathOptions& options) {
   for (const auto& file : options.path_files) specs.push_back(compare::read_path_spec(file));
   auto serving = compare::paths_for_corner(specs, options.corner);
 
+  bool checked = std::any_of(serving.begin(), serving.end(),
+                             [](const compare::PathSpec& spec) { return !spec.dcalc.empty(); });
+  if (checked && options.run.empty())
+    throw std::runtime_error("a path with a stage check needs --run to name the run");
+  charz::UnseenLimits limits;
+  if (checked) limits = charz::unseen_limits_from("signoff/peel_arcs.limits.toml");
+
   for (const auto& spec : serving) {
     check_writable_file(fs::path(options.reports) /
                         fmt::format("timed_{}_{}.txt", spec.name, options.corner));
@@ -199,7 +260,8 @@ bool run_paths(const PathOptions& options) {
       options.libraries.empty() ? default_libraries(options.corner) : options.libraries;
   Written written = read_written(files, options.corner);
   bool pass = true;
-  for (const auto& spec : serving) pass = run_one(options, corner, spec, written) && pass;
+  for (const auto& spec : serving)
+    pass = run_one(options, corner, spec, written, limits) && pass;
   return pass;
 }
 
@@ -217,6 +279,7 @@ void add_path_command(CLI::App& app, int& status) {
       ->required();
   cmd->add_option("--arcs", options->arcs_folder, "folder of discovered arcs")
       ->capture_default_str();
+  cmd->add_option("--run", options->run, "words naming the run, needed by a stage check");
   cmd->add_flag("--write-design", options->write_design,
                 "write the Verilog netlist from the path definition first");
 

@@ -455,6 +455,7 @@ TEST(PathHandCheck, NoArcHoldingStopsOpenSta) {
 namespace {
 
 const fs::path dcalc_log = root / "tests/cases/paths/sta_toy_dcalc.txt";
+const fs::path path9_file = root / "tests/cases/paths/path9.json";
 
 charz::UnseenLimits locked_limits() {
   return charz::unseen_limits_from(root / "signoff/peel_arcs.limits.toml");
@@ -684,6 +685,19 @@ TEST(StageSpec, CheckNamesAnInstance) {
   expect_throw_naming([&] { compare::dcalc_stage(plain); }, "path3 has no stage check");
 }
 
+TEST(StageSpec, Path9ChecksTheThreeStateDriver) {
+  auto spec = compare::read_path_spec(path9_file);
+  EXPECT_EQ(spec.dcalc, "u1");
+  EXPECT_EQ(compare::dcalc_list(spec), "u1 A Z n1");
+  EXPECT_EQ(spec.stages[0].cell, "sky130_fd_sc_hd__einvn_8");
+  EXPECT_EQ(spec.stages[0].sides.at("TE_B"), 0);
+  EXPECT_EQ(compare::path_verilog(spec), read(root / spec.design));
+
+  auto arcs = compare::path_arcs(spec, path_cells(spec));
+  EXPECT_EQ(arcs[0].when, "!TE_B");
+  EXPECT_EQ(compare::stage_edge(arcs, 0, "rise"), "fall");
+}
+
 TEST(StageDeck, MeasuresTheCheckedStageInBothWindows) {
   ASSERT_NE(std::getenv("PDK_ROOT"), nullptr) << "PDK_ROOT is not set";
   compare::PathDeckContext context;
@@ -712,6 +726,16 @@ TEST(StageDeck, MeasuresTheCheckedStageInBothWindows) {
   EXPECT_NE(deck.find("echo RESULT stage_fall $&stage_fall\n"), std::string::npos);
   EXPECT_NE(deck.find("t2=" + match[1].str() + "n"), std::string::npos);
 
+  // path9: the driver from the path input to its own net
+  auto path9 = compare::read_path_spec(path9_file);
+  auto cells9 = path_cells(path9);
+  std::string deck9 = compare::path_deck(path9, cells9, compare::path_arcs(path9, cells9), context);
+  EXPECT_NE(deck9.find("xu1 VGND VPWR VPB VNB IN n1 u1_TE_B sky130_fd_sc_hd__einvn_8\n"),
+            std::string::npos);
+  EXPECT_NE(deck9.find("v_u1_TE_B u1_TE_B 0 0\n"), std::string::npos);
+  EXPECT_NE(deck9.find("meas tran stage_fall trig v(IN) val=0.8 td=0 rise=1 "
+                       "targ v(n1) val=0.8 td=0 fall=1\n"),
+            std::string::npos);
 }
 
 // OpenSTA on the toy library: the stage check of u2 gives the hand figures

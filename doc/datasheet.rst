@@ -740,7 +740,8 @@ listed below with the command that runs each and the report it writes.
    * - timed path
      - ``peel-arcs path`` (``make path``)
      - the paths of section 8.3 at each corner they serve, both input edges
-     - within 10% of ngspice
+     - within 10% of ngspice, and a checked stage within 5% or 2 ps, whichever
+       is larger
      - ``reports/timed_PATH_CORNER.txt``
 
 8.1 Corner screen
@@ -931,6 +932,52 @@ serves.
      - fa_1 (A to SUM), mux2i_2 (A0 to Y), fa_1 (CIN to COUT), xnor3_1 (A to X)
      - 100 ps, 6 fF
      - ``ss_n40C_1v76``
+
+A path definition can also name one of its instances for a stage check
+(``"dcalc": "u1"``). OpenSTA's ``report_dcalc`` then times that stage on the
+arc whose ``when`` holds, and the same ngspice run measures the stage from its
+input's 50% point to its output's 50% point. Each output edge must agree within
+5% of the ngspice delay or 2 ps, whichever is larger. These are
+``arc_error_pct`` and ``arc_error_ps`` of ``signoff/peel_arcs.limits.toml``,
+read from that file. The check is aimed at a three-state driver, whose tables
+are indexed by the total net capacitance that OpenSTA computes, including the
+driver's own pin capacitance C_Z (section 6.1).
+
+The report adds the figures below for each output edge of the checked stage,
+under a line naming the run (``--run``, which a stage check requires) and a
+line with ``report_net``'s split of the net into input pins, wire and driver
+pins.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Column
+     - Contents
+   * - slew
+     - input slew of the stage as OpenSTA computed it, ns
+   * - net cap
+     - ``total_output_net_capacitance`` that ``report_dcalc`` used, pF
+   * - STA, STA slew
+     - delay and output slew from ``report_dcalc``, ns
+   * - ngspice
+     - delay of the stage on the extracted netlists, ns
+   * - error
+     - STA less ngspice, in ps and as a share of ngspice
+   * - bound
+     - the larger of 5% of ngspice and 2 ps, ps
+
+``report_dcalc`` reports every ``when`` group between the two pins, disabled or
+not, and prints no condition. The script therefore lists the groups first in
+the order that ``report_dcalc`` walks them and marks the one that holds. The
+check fails when the ``report_dcalc`` or ``report_net`` section is missing, a
+line of it is not understood, OpenSTA logs a Warning or Error, a measure fails,
+an edge is swapped against the discovered arc, or ``report_dcalc`` and the path
+report disagree on the stage.
+
+path9 checks einvn_8 (A to Z with TE_B at 0), which drives mux2i_2 (A0 to Y)
+and then a2bb2o_1 (A1_N to X), at 100 ps and 6 fF and at ``ss_n40C_1v60``. It
+is left out of ``make path`` until einvn_8 is written at that corner.
 
 8.4 Figures of this release
 ---------------------------

@@ -41,7 +41,7 @@ The tool is one binary, `build/cmake/peel-arcs`, with the subcommands below.
 | `compare --kit KIT.lib --lib LIB ...` | written and shipped Liberty | kit-median report and histograms |
 | `publish --corner C ...` | comparison | `lib/C/CELL.lib` for passing cells, pending rows for the rest |
 | `unseen LIB ... --corner C` | written Liberty | direct simulation at unseen points |
-| `path --corner C --path P.json ...` | written Liberty, netlists | OpenSTA against ngspice on each fixed path that serves the corner |
+| `path --corner C --path P.json ... [--run WORDS]` | written Liberty, netlists | OpenSTA against ngspice on each fixed path that serves the corner, and on its checked stage (`report_dcalc`) when the definition names one |
 | `merge -o OUT LIB ...` | per-cell Liberty of one corner | one library per corner |
 | `screen JSON ... --picks DIR --report R` | comparisons of `lib --screen` candidates | `DIR/CORNER.cells` (cells to characterise in full), `reports/corner_screen.txt` |
 | `study --kit KIT.lib --lib LIB --cell CELL` | written and shipped Liberty of one cell | errors per arc, output, edge and side state (`reports/fa_1_kit_study.txt`) |

@@ -118,6 +118,11 @@ screen: $(CORNERS_ALL:%=$(BUILD)/screen/%.json) $(PEEL)
 # CORNER/CELL entries picked by the screen whose full run is left for later;
 # gates lists them with their screened median (publish --not-run)
 NOT_RUN ?=
+# CORNER/CELL entries that pass the kit median but are left out because
+# signoff's reference check of the corner reads over its bound with that cell
+# furthest (design review DR-41); gates lists each
+SIGNOFF_LEFT_OUT ?= ss_n40C_1v28/sky130_fd_sc_hd__xnor3_1 ss_n40C_1v35/sky130_fd_sc_hd__xnor3_1
+LEFT_OUT_AT = $$(for entry in $(SIGNOFF_LEFT_OUT); do case $$entry in $(1)/*) echo $${entry\#*/};; esac; done)
 # cells of CELLS that the corner's screen picks, less those of NOT_RUN
 NOT_RUN_AT = $$(for entry in $(NOT_RUN); do case $$entry in $(1)/*) echo $${entry\#*/};; esac; done)
 PICKED = $$(for cell in $(CELLS); do grep -qx "$$cell" $(BUILD)/screen/$(1).cells && \
@@ -147,6 +152,7 @@ gates: $(CORNERS:%=$(BUILD)/screen/%.cells) $(PEEL)
 	    else rm -f reports/kit_median_$$corner.txt; fi; \
 	    $(PEEL) publish --corner $$corner $$full --screen $(BUILD)/screen/$$corner.json \
 	        $$(for cell in $(call NOT_RUN_AT,$$corner); do printf -- '--not-run %s ' $$cell; done) \
+	        $$(for cell in $(call LEFT_OUT_AT,$$corner); do printf -- '--left-out %s ' $$cell; done) \
 	        --candidates $(BUILD)/cand/$$corner --cache $(BUILD)/charz/$$corner --lib lib/$$corner \
 	        --rows $(BUILD)/gates/$$corner.rows --report reports/kit_median_$$corner.txt \
 	        --screen-report reports/corner_screen.txt || exit 1; \

@@ -572,3 +572,167 @@ the table says so.
        both figures (xnor3_1 at ``ss_n40C_1v28`` and ``ss_n40C_1v35``). The
        source of the difference was not studied.
      - open: the two cells stand on ``signoff/pending``
+
+7 Findings of the three-state review
+====================================
+
+Before the three-state work was built, its design was worked through on
+einvn_8 with its own extraction, ngspice runs at ``tt_025C_1v80``,
+``ss_n40C_1v60``, ``ss_n40C_1v28`` and ``ff_100C_1v95``, and OpenSTA on a
+small Liberty file, and the findings DR-42 to DR-52 were raised. DR-53 to
+DR-56 were found while building and running it. Each was checked, and the
+design was changed where the table says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 16 28 6 24 20
+
+   * - Id
+     - Title
+     - Failing case
+     - Severity
+     - Fix and covering test
+     - Status
+   * - DR-42
+     - A per-state sense would launch three-state arcs on the wrong edge
+     - OpenSTA picks the launching edge of a three-state group from its
+       sense. An enable group written ``positive_unate`` for the state A
+       launched on TE_B rising, with no warning.
+     - high
+     - Checked: discovery gives every enable group ``negative_unate`` and
+       every disable group ``positive_unate``, whatever the data state.
+       ``ThreeStateLiberty.OpenStaLaunchesEachGroupOnTheRightEdge`` writes
+       einvn_8's groups and reads ``report_edges``: enable on TE_B falling
+       and disable on TE_B rising in both states.
+     - closed
+   * - DR-43
+     - The blocking current peaks in the ramps
+     - The A ramp couples through the overlap of the A-gated devices into
+       the held output: 69.5 uA at a 100 ps slew against a 1% bound of
+       3.25 uA at ``tt_025C_1v80``, and more than 1% at every slew up to
+       1.5 ns. The settled current is below 0.03 nA.
+     - high
+     - The blocking run is judged on its current settled before, between
+       and after the ramps, against 1% of the weaker enabled current, and
+       the peak is reported. ``VerifyJudgeRun.EachSettledCurrentCountsAndThePeakDoesNot``
+       and the verify runs of datasheet 5.2.
+     - closed
+   * - DR-44
+     - C_Z by charge depends on its window and state
+     - With A low the on A devices tie the stack node to Z, so the charge
+       over the ramp alone read 8.4 fF at a 5 ps slew and 19.7 fF at 1.5 ns,
+       and 19.9 fF once settled. The kit writes 9.548 fF.
+     - high
+     - C_Z is the settled charge (50 ps ramp, 2 ns settle), with no load and
+       every fixture off at 1 TOhm, averaged over both disabled states per
+       edge, and checked against a small-signal second simulation within
+       25%. ``ThreeStateSpice.OutputCapAndDisableAgreeWithSecondSimulations``,
+       ``ThreeStateOutputCap.*``
+     - closed
+   * - DR-45
+     - Comparing at the kit's index mixes two C_Z
+     - With our C_Z near 17 fF against the kit's 8.6 fF, our tables read
+       at the kit's index would be about 8 fF of external load light: the
+       screen of einvn_8 at ``ss_n40C_1v60`` read 17.4% that way.
+     - high
+     - compare reads each kit index point of a three-state output at the
+       same external load on our axis (kit index less kit C_Z plus ours) and
+       reports the C_Z difference as a finding. The same screen read 9.6%.
+       ``CompareThreeState.KitPointsReadAtTheSameExternalLoad``
+     - closed
+   * - DR-46
+     - The index shift must use the C_Z that OpenSTA adds
+     - OpenSTA adds ``rise_capacitance`` and ``fall_capacitance`` of a
+       driver pin per edge where they are written.
+     - medium
+     - Z carries only ``capacitance``, the mean of rise and fall, and the
+       same value moves the index, so OpenSTA adds exactly what the index
+       holds. ``ThreeStateLoadAxis.IndexLessCzIsSimulatedAndFirstIndexIsHalfFemtofaradOver``
+       and the stage check of path9 (DR-4).
+     - closed
+   * - DR-47
+     - The disable criterion reads far from the kit at ss
+     - With a 1.5 ns slew the kit's disable delay at ``ss_n40C_1v60`` is
+       -1674 ps against our -436 ps, and the kit's disable transitions are
+       scalar 0.
+     - medium
+     - Stated before the runs: disable delays count in the kit median like
+       every other table, and their scalar transitions are not compared.
+       The per-cell medians of section 8 of the datasheet include them.
+     - accepted
+   * - DR-48
+     - The resistive-pull check has no bound and depends on R
+     - At ``tt_025C_1v80`` and 5 ps the swing delay went from 40 ps to
+       572 ps as R went from 5 kOhm to 100 kOhm, against 54 ps by current.
+     - medium
+     - R is four times VDD/2 over the weaker enabled current, the swing is
+       a tenth of the way from the level before the edge to the pull rail,
+       and the swing delay must lie between the current delay and that plus
+       2 R C_Z ln(1/0.9). ``ThreeStateDisableCheck.RcTimeByHandAndBracketBothWays``
+       and the check at every full run.
+     - closed
+   * - DR-49
+     - ``function`` from the on-set would add ``!TE_B``
+     - The on-set of Z is ``!A&!TE_B``, the kit writes ``(!A)``.
+     - medium
+     - Checked: discovery writes ``!A``, the high-impedance set being
+       don't-care, and compare evaluates both over every vector.
+     - closed
+   * - DR-50
+     - The disable fixture needs its details stated
+     - The held output takes no load and has no slew, the Miller kick lifts
+       the current 1.5 to 3.8 times above its DC value, the current's sign
+       follows the state, and delays go negative at large slews.
+     - medium
+     - The disable table borrows the enable arc's load axis and runs once
+       per slew, the reference is the current before the edge, the sign is
+       checked per state, and no check asks for a positive delay.
+       ``ThreeStateDisable.*``, ``ThreeStateCriteria.*``
+     - closed
+   * - DR-51
+     - A late or leaky pull release moves the enable delay
+     - Releasing 300 ps after the TE_B 50% point read 380.9 ps against
+       302.3 ps, and a 100 kOhm off-resistance moved it 5%.
+     - low
+     - The pull is released 5 ps before the ramp starts and is 1 TOhm off.
+       ``ThreeStateSpice.EnableFromTheWrongRailFails`` also releases 14 ps
+       earlier and must read the same delay within 0.1%.
+     - closed
+   * - DR-52
+     - Leakage of a disabled output
+     - A held output reads the drive current as leakage.
+     - low
+     - Every point switches every fixture off first, so leakage states
+       leave Z floating. ``ThreeStateFixtures.EveryPointSwitchesThemOff``
+     - closed
+   * - DR-53
+     - The stack node's charge returns the disable current to 10%
+     - At ``ss_n40C_1v28`` with A low the current falls to about 10% of
+       its enabled value, rises again to 13% as the stack node discharges
+       through the on A devices, and falls through 10% for good near
+       300 ps. The last crossing jumped 130 ps between slews 7% apart, and
+       the first crossing jumps the same way near 30 ps, so TE_B_Z_2 fails
+       refinement there.
+     - medium
+     - The delay runs to the first fall through 10%, the turn-off of the
+       driver, and the point fails unless the current ends below 10%. The
+       arc stays failed at ``ss_n40C_1v28``, is left out and listed with
+       its worst interval.
+     - open: ``arcs:sky130_fd_sc_hd__einvn_8/ss_n40C_1v28/TE_B_Z_2``
+   * - DR-54
+     - An ideal switch stays off in an AC analysis
+     - The first C_Z check read 2e-18 pF, because the switch kept its
+       initial off state in the operating point of the AC run.
+     - medium
+     - The small-signal source sits behind the fixture resistor at 1 Ohm.
+       ``ThreeStateSpice.OutputCapAndDisableAgreeWithSecondSimulations``
+     - closed
+   * - DR-55
+     - OpenSTA warns on a disable group without transitions
+     - "missing fall_transition" for each disable group, so the read check
+       fails.
+     - medium
+     - Disable groups carry Liberty's scalar 0 transitions.
+       ``ThreeStateLiberty.OpenStaLaunchesEachGroupOnTheRightEdge`` requires
+       a read with no warning.
+     - closed

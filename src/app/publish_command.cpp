@@ -1,6 +1,7 @@
 // ----------------------------------------------------------------------------
 // publish_command.cpp : gated copy of candidate Liberty
 // ----------------------------------------------------------------------------
+#include <algorithm>
 #include <fstream>
 #include <iostream>
 #include <sstream>
@@ -33,6 +34,7 @@ struct PublishOptions {
   std::string report;
   std::string screen_report;
   std::vector<std::string> not_run;
+  std::vector<std::string> left_out;
 };
 
 int run_publish(const PublishOptions& options) {
@@ -58,6 +60,21 @@ int run_publish(const PublishOptions& options) {
                                               : std::string("none"));
     if (outcome.state != compare::State::written) {
       fs::remove(target);
+      continue;
+    }
+
+    // passes the project's gate, but signoff's reference check of the
+    // corner reads over its bound with this cell furthest (DR-41)
+    if (std::find(options.left_out.begin(), options.left_out.end(), cell) !=
+        options.left_out.end()) {
+      fs::remove(target);
+      rows << fmt::format("peel_arcs:liberty:{}/{}/present  left out on signoff's reference "
+                          "check of the corner (design review DR-41); the project's kit median "
+                          "reads {} ({})\n",
+                          cell, options.corner,
+                          outcome.full_pct ? fmt::format("{:.1f}%", *outcome.full_pct)
+                                           : std::string("none"),
+                          options.report);
       continue;
     }
     fs::path candidate = fs::path(options.candidates) / (cell + ".lib");
@@ -103,6 +120,9 @@ void add_publish_command(CLI::App& app, int& status) {
       ->required();
   cmd->add_option("--screen-report", options->screen_report, "screen report named in the rows")
       ->required();
+  cmd->add_option("--left-out", options->left_out,
+                  "cell that passes the gate but is left out on signoff's reference check "
+                  "(repeatable)");
   cmd->add_option("--not-run", options->not_run,
                   "cell within the screen bound whose full characterisation was not run (repeatable)");
   cmd->callback([options, &status]() { status = run_publish(*options); });

@@ -185,8 +185,9 @@ unseen: $(WRITTEN_CELLS:%=arcs/%.json) $(PEEL)
 
 # fixed paths through the written cells; each names the corners it serves,
 # and a written corner that no path serves fails
-# path9, the stage check of einvn_8, waits for einvn_8 to be written
-PATHS       := path3 path4 path5 path6 path7 path8
+# path9 to path11 check einvn_8's stage against report_dcalc (the total-
+# capacitance index, design review DR-4)
+PATHS       := path3 path4 path5 path6 path7 path8 path9 path10 path11
 PATH_CELLS  := $(sort $(shell grep -ho '"cell": *"[^"]*"' $(PATHS:%=tests/cases/paths/%.json) | cut -d'"' -f4))
 path: $(PATH_CELLS:%=arcs/%.json) $(PEEL)
 	@for corner in $(CORNERS); do \

@@ -5,6 +5,7 @@
 #include <cmath>
 #include <cstdlib>
 #include <exception>
+#include <fstream>
 #include <iostream>
 #include <memory>
 #include <sstream>
@@ -71,6 +72,16 @@ Written read_written(const std::vector<std::string>& files, const std::string& c
     written.libraries.emplace(file, std::move(library));
   }
   return written;
+}
+
+// a row of signoff/pending with this key; a missing list throws
+bool pending_has(const std::string& key) {
+  std::ifstream list("signoff/pending");
+  if (!list) throw std::runtime_error("cannot read signoff/pending");
+  std::string line;
+  while (std::getline(list, line))
+    if (line.compare(0, key.size() + 1, key + " ") == 0) return true;
+  return false;
 }
 
 // ----------------------------------------------------------------------------
@@ -215,6 +226,7 @@ bool run_one(const PathOptions& options, const Corner& corner, const compare::Pa
                         net.loads_max, net.wire_max, net.pin_max - net.loads_max);
     text << "  edge  slew (ns)  net cap (pF)  STA (ns)   STA slew   ngspice (ns)  error (ps)  "
             "error     bound (ps)  result\n";
+    bool stage_pass = true;
     for (const char* edge : {"rise", "fall"}) {
       const compare::DcalcPoint& point = dcalc.at(edge);
       auto check = compare::judge_stage(edge, point.delay,
@@ -225,8 +237,27 @@ bool run_one(const PathOptions& options, const Corner& corner, const compare::Pa
                           edge, point.slew, point.load, check.sta, point.out_slew, check.spice,
                           1000.0 * check.difference, 100.0 * check.difference / check.spice,
                           1000.0 * check.bound, check.pass ? "pass" : "FAIL");
-      pass = pass && check.pass;
+      stage_pass = stage_pass && check.pass;
     }
+
+    // a stage check that misses stays in, listed on signoff/pending under its
+    // key; once it passes, the key and the listing must go
+    if (!spec.dcalc_miss.empty()) {
+      bool listed = pending_has(spec.dcalc_miss);
+      if (!stage_pass && listed) {
+        text << fmt::format("stage check misses, listed on signoff/pending as {}\n",
+                            spec.dcalc_miss);
+        stage_pass = true;
+      } else if (!stage_pass) {
+        text << fmt::format("stage check misses and {} is not on signoff/pending\n",
+                            spec.dcalc_miss);
+      } else {
+        text << fmt::format("stage check passes, so {} must leave the path definition and "
+                            "signoff/pending\n", spec.dcalc_miss);
+        stage_pass = false;
+      }
+    }
+    pass = pass && stage_pass;
   }
   text << "\n" << (pass ? "PASS" : "FAIL") << "\n";
 

@@ -110,6 +110,12 @@ PathSpec read_path_spec(const fs::path& file) {
       throw std::runtime_error(
           fmt::format("{}: dcalc names {}, which is no instance of the path", where, spec.dcalc));
   }
+  if (root.contains("dcalc_miss")) {
+    spec.dcalc_miss = field<std::string>(root, "dcalc_miss", where);
+    if (spec.dcalc.empty() || spec.dcalc_miss.empty() ||
+        spec.dcalc_miss.find_first_of(" \t") != std::string::npos)
+      throw std::runtime_error(where + ": dcalc_miss needs a stage check and one pending key");
+  }
   return spec;
 }
 

@@ -40,6 +40,7 @@ struct PathSpec {
   std::vector<std::string> corners;     // kit corners the path serves
   std::vector<PathStage> stages;
   std::string            dcalc;         // instance of the stage check, empty for none
+  std::string            dcalc_miss;    // signoff/pending key of a stage check that misses
 };
 
 // throws naming the file and the missing or malformed item

@@ -149,6 +149,19 @@ TEST(PathSpec, BadDefinitionsThrow) {
   expect_throw_naming([&] { compare::read_path_spec(empty); }, "not a list of kit corners");
   fs::path nokit = write("nokit.json", replace(good, "[\"ss_n40C_1v60\"]", "[\"nokit_025C_1v80\"]"));
   expect_throw_naming([&] { compare::read_path_spec(nokit); }, "nokit_025C_1v80");
+
+  // a listed stage-check miss needs a stage check and one key
+  std::string checked = replace(good, "\"corners\": [\"ss_n40C_1v60\"],",
+                                "\"corners\": [\"ss_n40C_1v60\"], \"dcalc\": \"u1\",");
+  fs::path miss = write("miss.json", replace(checked, "\"dcalc\": \"u1\",",
+                                             "\"dcalc\": \"u1\", \"dcalc_miss\": \"a:b\","));
+  EXPECT_EQ(compare::read_path_spec(miss).dcalc_miss, "a:b");
+  fs::path unchecked = write("unchecked.json", replace(good, "\"corners\": [\"ss_n40C_1v60\"],",
+      "\"corners\": [\"ss_n40C_1v60\"], \"dcalc_miss\": \"a:b\","));
+  expect_throw_naming([&] { compare::read_path_spec(unchecked); }, "dcalc_miss needs");
+  fs::path two_keys = write("two_keys.json", replace(checked, "\"dcalc\": \"u1\",",
+                                                 "\"dcalc\": \"u1\", \"dcalc_miss\": \"a b\","));
+  expect_throw_naming([&] { compare::read_path_spec(two_keys); }, "dcalc_miss needs");
 }
 
 // ----------------------------------------------------------------------------

@@ -718,7 +718,8 @@ design was changed where the table says so.
        driver, and the point fails unless the current ends below 10%. The
        arc stays failed at ``ss_n40C_1v28``, is left out and listed with
        its worst interval.
-     - open: ``arcs:sky130_fd_sc_hd__einvn_8/ss_n40C_1v28/TE_B_Z_2``
+     - open: TE_B_Z_2 fails at ``ss_n40C_1v28`` and ``ss_n40C_1v35``, where
+       einvn_8 also misses the kit median and stands on the list as a cell
    * - DR-54
      - An ideal switch stays off in an AC analysis
      - The first C_Z check read 2e-18 pF, because the switch kept its
@@ -736,3 +737,19 @@ design was changed where the table says so.
        ``ThreeStateLiberty.OpenStaLaunchesEachGroupOnTheRightEdge`` requires
        a read with no warning.
      - closed
+   * - DR-56
+     - einvn_8's A capacitance overstates its load in a path
+     - The stage check of einvn_8 driving einvn_8's A (path11) reads OpenSTA
+       8% to 12% slow at every corner where einvn_8 is written, while the
+       same driver into mux2i_2 A0 (path9) and xnor3_1 A (path10) agrees
+       within 2.5%. The written A capacitance is the settled charge with a
+       5 fF load, so it holds the full Miller charge of the A devices next to
+       Z, which a slower receiver in a path has not drawn by the driver's
+       50% point.
+     - medium
+     - Not changed in this release: the pin-capacitance method is the
+       architecture's, and changing it moves every written pin. path11 stays
+       in CI with its stage check and ``dcalc_miss``, which prints the miss
+       and passes only while the key stands on ``signoff/pending``.
+       ``PathSpec.BadDefinitionsThrow`` covers the field.
+     - open: ``capacitance:einvn_8_a_in_circuit``

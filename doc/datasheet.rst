@@ -1043,7 +1043,12 @@ The kit median interpolates each written table at the kit's index points. A kit
 timing group without ``when`` is compared with the pointwise worst of the
 written arcs of the same pins and sense. Kit points outside the range of the
 written table, such as kit loads above the last load, are counted apart and
-left out of the median, as are kit values of exactly zero. The bound is
+left out of the median, as are kit values of exactly zero. Each library
+indexes a three-state output by its own total net capacitance, so a kit point
+of einvn_8 is read on our axis at the same external load, the kit index less
+the kit's C_Z plus ours, and the two C_Z values are reported (finding DR-45).
+Disable delays count like every other delay, and the kit's scalar disable
+transitions are not compared. The bound is
 ``reference_extracted_pct`` of the locked limits. ``peel-arcs publish`` copies
 each cell at or under the bound into ``lib/CORNER/`` and writes a
 ``peel_arcs:liberty:CELL/CORNER/present`` row with its median for every other
@@ -1054,7 +1059,7 @@ of their own. ``make pending-check``, part of the main job, fails when a row of
 8.3 Timed paths
 ---------------
 
-Six fixed paths are timed, each at the corners that its definition names
+Nine fixed paths are timed, each at the corners that its definition names
 (``corners`` in ``tests/cases/paths/PATH.json``). They are listed below. OpenSTA
 times each on the written Liberty with every arc other than the one whose
 ``when`` holds disabled, and ngspice simulates the same path on the extracted
@@ -1095,6 +1100,21 @@ serves.
      - fa_1 (A to SUM), mux2i_2 (A0 to Y), fa_1 (CIN to COUT), xnor3_1 (A to X)
      - 100 ps, 6 fF
      - ``ss_n40C_1v76``
+   * - path9
+     - einvn_8 (A to Z), mux2i_2 (A0 to Y), a2bb2o_1 (A1_N to X); stage check
+       on einvn_8
+     - 100 ps, 6 fF
+     - ``ss_n40C_1v60``, ``ss_n40C_1v76``
+   * - path10
+     - einvn_8 (A to Z), xnor3_1 (A to X), xnor3_1 (B to X); stage check on
+       einvn_8
+     - 100 ps, 6 fF
+     - ``tt_100C_1v80``
+   * - path11
+     - einvn_8 (A to Z), einvn_8 (A to Z), einvn_8 (A to Z); stage check on
+       the first, a listed miss
+     - 100 ps, 6 fF
+     - ``ss_n40C_1v60``, ``ss_n40C_1v76``, ``tt_025C_1v80``, ``tt_100C_1v80``
 
 A path definition can also name one of its instances for a stage check
 (``"dcalc": "u1"``). OpenSTA's ``report_dcalc`` then times that stage on the
@@ -1138,100 +1158,181 @@ line of it is not understood, OpenSTA logs a Warning or Error, a measure fails,
 an edge is swapped against the discovered arc, or ``report_dcalc`` and the path
 report disagree on the stage.
 
-path9 checks einvn_8 (A to Z with TE_B at 0), which drives mux2i_2 (A0 to Y)
-and then a2bb2o_1 (A1_N to X), at 100 ps and 6 fF and at ``ss_n40C_1v60``. It
-is left out of ``make path`` until einvn_8 is written at that corner.
+A stage check that misses can be named in the definition as a listed miss
+(``"dcalc_miss": "KEY"``). It is then printed as missing and passes only while
+``KEY`` stands on ``signoff/pending``, and a listed check that passes fails, so
+that its row goes. The path's own 10% gate is never listed.
+
+The stage checks of the runs of 2026-12-21 (``make path``,
+``reports/timed_PATH_CORNER.txt``) gave the figures below. OpenSTA's net total
+is einvn_8's written C_Z plus the input pin it drives, as the index assumes
+(finding DR-4). Into mux2i_2 and xnor3_1 einvn_8 agrees within 3.3 ps. Into
+its own A it reads 7% to 12% slow, because the written A capacitance holds the
+Miller charge of the devices next to Z (finding DR-56), and path11 stands on
+the list as ``capacitance:einvn_8_a_in_circuit``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 20 14 26 26
+
+   * - Path
+     - Corner
+     - Net (fF)
+     - Rise: STA, ngspice, error
+     - Fall: STA, ngspice, error
+   * - path9
+     - ``ss_n40C_1v60``
+     - 21.0
+     - 137.8, 134.5 ps, +2.48%
+     - 63.0, 62.6 ps, +0.68%
+   * - path9
+     - ``ss_n40C_1v76``
+     - 21.7
+     - 111.5, 108.9 ps, +2.39%
+     - 53.9, 52.4 ps, +2.71%
+   * - path10
+     - ``tt_100C_1v80``
+     - 21.4
+     - 69.5, 69.2 ps, +0.53%
+     - 43.0, 42.2 ps, +1.96%
+   * - path11
+     - ``ss_n40C_1v60``
+     - 35.0
+     - 214.2, 197.6 ps, +8.41%
+     - 85.5, 79.6 ps, +7.38%
+   * - path11
+     - ``ss_n40C_1v76``
+     - 36.0
+     - 168.2, 156.2 ps, +7.70%
+     - 75.3, 69.5 ps, +8.26%
+   * - path11
+     - ``tt_025C_1v80``
+     - 38.0
+     - 125.5, 116.0 ps, +8.25%
+     - 69.5, 62.2 ps, +11.72%
+   * - path11
+     - ``tt_100C_1v80``
+     - 39.4
+     - 114.7, 105.1 ps, +9.12%
+     - 72.6, 65.0 ps, +11.65%
 
 8.4 Figures of this release
 ---------------------------
 
 The figures below come from the full characterisation runs of 2026-12-20
 (``peel-arcs lib`` with the tool of commit 8c0e24d, two to four workers per
-run), compared with ``peel-arcs compare`` and published with
-``peel-arcs publish`` against the screen of section 8.1. Each written corner's
+run) and, for einvn_8, of 2026-12-21 (three to five workers per run),
+compared with ``peel-arcs compare`` and published with ``peel-arcs publish``
+against the screen of section 8.1 as rerun on 2026-12-21 with einvn_8. Each written corner's
 report is ``reports/kit_median_CORNER.txt``. In CI the kit median is run again
 on the committed libraries and written to ``build/ci/``. The full medians in
-percent are given below for the nine corners where the screen picked a cell;
+percent are given below for the ten corners where the screen picked a cell;
 "screened out" cells stand on the list with their screened median, and "not
 run" cells were picked but their full characterisation was not run in this
 release, so they too stand on the list with their screened median.
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 16 16 16 16 16
+   :widths: 16 14 14 14 14 14 14
 
    * - Corner
      - a2bb2o_1
+     - einvn_8
      - fa_1
      - mux2i_2
      - o311ai_4
      - xnor3_1
    * - ``ss_100C_1v40``
      - screened out
+     - 12.8 screened out
      - screened out
      - 8.7, written
      - not run
      - screened out
    * - ``ss_100C_1v60``
      - not run
+     - 11.4, left out
      - screened out
      - 7.1, written
      - not run
      - not run
    * - ``ss_n40C_1v28``
      - 5.3, written
+     - 11.0, left out
      - screened out
      - 9.3, written
      - not run
      - 9.7, left out (signoff)
    * - ``ss_n40C_1v35``
      - 6.9, written
+     - 11.5, left out
      - screened out
      - 6.7, written
      - not run
      - 7.7, left out (signoff)
    * - ``ss_n40C_1v40``
      - 7.7, written
+     - 11.2, left out
      - screened out
      - 6.8, written
      - not run
      - 9.5, written
    * - ``ss_n40C_1v44``
      - 8.2, written
+     - 11.5, left out
      - screened out
      - 5.5, written
      - not run
      - 8.9, written
    * - ``ss_n40C_1v60``
      - 7.0, written
+     - 9.5, written
      - screened out
      - 6.0, written
      - 6.8, written
      - 7.4, written
    * - ``ss_n40C_1v76``
      - 5.0, written
+     - 8.4, written
      - 8.7, written
      - 4.7, written
      - 6.8, written
      - 7.8, written
+   * - ``tt_025C_1v80``
+     - screened out
+     - 5.2, written
+     - screened out
+     - screened out
+     - screened out
+     - screened out
    * - ``tt_100C_1v80``
      - not run
+     - 5.8, written
      - not run
      - screened out
      - screened out
      - 9.1, written
 
-Every cell that was characterised in full passes the project's kit median, 24
-cells at nine corners, and fa_1 is written for the first time, at
-``ss_n40C_1v76`` (8.7%). Two of them, xnor3_1 at ``ss_n40C_1v28`` and
+einvn_8 was characterised in full at the nine corners where the other cells
+are written and at ``tt_025C_1v80``, where its screen alone was within 12%.
+It passes at ``ss_n40C_1v60``, ``ss_n40C_1v76``, ``tt_025C_1v80`` and
+``tt_100C_1v80`` (5.2% to 9.5%) and misses at the five lower ss voltages and
+at ``ss_100C_1v60`` with 11.0% to 11.5%, its delays reading about 10% faster
+than the kit's at equal external load. Those stand on the list with their
+medians, as does ``ss_100C_1v40``, where its screen read 12.8%.
+``tt_025C_1v80`` is written for the first time, with einvn_8 alone. At
+``ss_n40C_1v28`` and ``ss_n40C_1v35`` the disable arc with A low also fails
+refinement (finding DR-53). Every other cell that was characterised in full
+passes the project's kit median, 24 cells at nine corners, and fa_1 is written
+at ``ss_n40C_1v76`` (8.7%). Two of them, xnor3_1 at ``ss_n40C_1v28`` and
 ``ss_n40C_1v35``, are left out all the same, because signoff's reference check
 read those corners at 10.22% and 10.01% with xnor3_1 furthest (finding DR-41),
-so 22 cells are written. The cells
+so 22 cells of the five others and four of einvn_8 are written. The cells
 that were not run are o311ai_4 at six corners, whose full run took 8,469
 core-seconds at ``ss_n40C_1v76``, and the four cells of 10.6% to 11.9% at
-``ss_100C_1v60`` and ``tt_100C_1v80``. At ``tt_025C_1v80`` and all six ff
-corners every cell is screened out, and each of those corners stands on the
-list whole as ``peel_arcs:liberty:CORNER/present``. The full runs took 42,140
+``ss_100C_1v60`` and ``tt_100C_1v80``. At all six ff corners every cell is screened out (einvn_8 at 13.7% to
+15.6%), and each of those corners stands on the list whole as
+``peel_arcs:liberty:CORNER/present``. The full runs took 42,140
 core-seconds in all (the ``lib:`` lines of the runs).
 
 The earlier full run at ``tt_025C_1v80`` read 12.7% to 15.4% for the five cells,
@@ -1246,10 +1347,10 @@ tables and are counted apart (``outside`` in the report, finding DR-31).
 
 The unseen-point gate (``peel-arcs unseen``, ``reports/unseen_CORNER.txt``) and
 the timed paths (``peel-arcs path``, ``reports/timed_PATH_CORNER.txt``) were run
-at every written corner on the committed libraries, with the results below.
-Each unseen run simulated its points, except at ``ss_n40C_1v60``,
-``ss_n40C_1v28`` and ``ss_n40C_1v35``, where an earlier unseen run of the same
-day had cached them.
+at every written corner on the committed libraries on 2026-12-21, with the
+results below. The unseen points of the cells other than einvn_8 came from the
+point cache of the runs of 2026-12-20 (their time line reads 1 s); CI's clean
+clone simulates them all.
 
 .. list-table::
    :header-rows: 1
@@ -1277,14 +1378,17 @@ day had cached them.
      - 360 checks, 0 failed
      - path7 +0.16% and −1.46%
    * - ``ss_n40C_1v60``
-     - 564 checks, 0 failed
-     - path3 −3.17% and +1.28%; path4 −3.35% and +0.44%
+     - 594 checks, 0 failed
+     - path3 −3.17% and +1.28%; path4 −3.35% and +0.44%; path9 −0.21% and −3.77%; path11 +1.55% and +1.54%
    * - ``ss_n40C_1v76``
-     - 780 checks, 0 failed
-     - path5 −0.59% and +1.16%; path8 −1.42% and −0.33%
+     - 810 checks, 0 failed
+     - path5 −0.59% and +1.16%; path8 −1.42% and −0.33%; path9 −0.40% and −3.62%; path11 +2.07% and +1.72%
+   * - ``tt_025C_1v80``
+     - 30 checks, 0 failed
+     - path11 +3.32% and +2.76%
    * - ``tt_100C_1v80``
-     - 144 checks, 0 failed
-     - path7 +0.17% and −1.77%
+     - 174 checks, 0 failed
+     - path7 +0.17% and −1.77%; path10 −2.25% and −0.98%; path11 +3.55% and +3.27%
 
 For a rising input, OpenSTA times path6 (three mux2i_2 stages) 7.0% and 7.7%
 below ngspice at the two 100 C corners, within the 10% bound. The other paths
@@ -1301,8 +1405,7 @@ and the voltage and temperature of its kit header. A written corner has a
 ``lib``; a corner with no written cell has none and stands in
 ``signoff/pending`` as ``peel_arcs:liberty:CORNER/present`` with every cell's
 median. A cell that is not written at a written corner stands there as
-``peel_arcs:liberty:CELL/CORNER/present``, and einvn_8, written nowhere yet, as
-one row for every corner.
+``peel_arcs:liberty:CELL/CORNER/present``.
 
 .. list-table::
    :header-rows: 1
@@ -1350,7 +1453,7 @@ fails when a step fails.
      - ``make deps test``
      - a unit or shell test fails
    * - verify
-     - ``make verify`` on mux2i_2 and a2bb2o_1 at ``tt_025C_1v80``
+     - ``make verify`` on mux2i_2, a2bb2o_1 and einvn_8 at ``tt_025C_1v80``
      - an arc fails
    * - kit_median
      - ``peel-arcs compare`` on ``lib/CORNER/*.lib`` at every written corner
@@ -1386,19 +1489,16 @@ row. The rows fall into the groups below.
      - Not built yet
    * - ``peel_arcs:liberty:CELL/CORNER/present``,
        ``peel_arcs:liberty:CORNER/present``
-     - einvn_8 (three-state) at every corner; cells screened out, left out
-       or not run at each written corner, with their median; the corners
-       with no written cell (the six ff corners and ``tt_025C_1v80``); xnor3_1
-       at ``ss_n40C_1v28`` and ``ss_n40C_1v35``, left out on signoff's
-       reference check (finding DR-41)
+     - cells screened out, left out or not run at each written corner, with
+       their median (einvn_8 at six ss corners); the six ff corners, with no
+       written cell; xnor3_1 at ``ss_n40C_1v28`` and ``ss_n40C_1v35``, left
+       out on signoff's reference check (finding DR-41)
    * - ``corners:main_job_time``, ``corners:full_not_run``
      - the main job's time on 8 cores as one run, and the full runs of the
        cells that the screen picked but this release did not run
-   * - ``threestate:arcs``, ``threestate:load_index``,
-       ``threestate:output_capacitance``, ``threestate:verify_blocking``,
-       ``threestate:input_capacitance``
-     - einvn_8 three-state arcs, load index by total net capacitance, C_Z,
-       verification by current and A capacitance with the output enabled
+   * - ``capacitance:einvn_8_a_in_circuit``
+     - einvn_8's A capacitance as the load it puts on a driver in a path
+       (path11's stage check, finding DR-56)
    * - ``liberty:internal_power``, ``liberty:capacitance_range``,
        ``energy:exact_bound``, ``capacitance:exact_bound``
      - internal power, capacitance ranges and the project's own bounds on them

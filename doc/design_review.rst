@@ -56,10 +56,13 @@ part stands in ``signoff/pending`` under the key given.
      - Enable runs release a pull to the opposite rail before the edge.
        Blocking and disable runs hold Z at VDD/2 and are judged by current.
        One disable point is checked with a resistive pull.
-     - verify and characterisation of einvn_8, and the disable cross-check
-     - open: three-state arcs and blocking by current not built yet, on
-       signoff/pending as ``threestate:arcs`` and
-       ``threestate:verify_blocking``
+     - verify and characterisation of einvn_8, and the disable cross-check:
+       ``peel-arcs verify`` of einvn_8 at ``tt_025C_1v80`` and
+       ``ss_n40C_1v60`` (every arc passes, the blocking run on its settled
+       current, DR-43), the full runs of 2026-12-21 at ten corners with the
+       resistive-pull check of both disable arcs in its bracket at each
+       (DR-48), ``ThreeState*`` and ``Verify*`` tests
+     - closed by those runs and tests
    * - DR-4
      - Three-state load axis counts C_Z twice
      - OpenSTA adds the driver's own pin capacitance to the net, and the kit
@@ -68,9 +71,15 @@ part stands in ``signoff/pending`` under the key given.
      - high
      - Index three-state tables by total net capacitance and simulate at the
        index less C_Z.
-     - OpenSTA ``report_dcalc`` on einvn_8 driving inv_1 against ngspice
-     - open: load index and C_Z not built yet, on signoff/pending as
-       ``threestate:load_index`` and ``threestate:output_capacitance``
+     - OpenSTA ``report_dcalc`` on einvn_8 driving a written cell against
+       ngspice on the extracted netlists (the stage checks of path9 and
+       path10: into mux2i_2 A0 at ``ss_n40C_1v60`` +2.48% and +0.68%, at
+       ``ss_n40C_1v76`` +2.39% and +2.71%, into xnor3_1 A at
+       ``tt_100C_1v80`` +0.53% and +1.96%, each OpenSTA net total the written
+       C_Z plus the input pin), and
+       ``ThreeStateLoadAxis.IndexLessCzIsSimulatedAndFirstIndexIsHalfFemtofaradOver``.
+       inv_1 is not characterised yet, so a written cell stands in for it.
+     - closed by those runs and the test
    * - DR-5
      - The Elmore fault never runs on the most branched net
      - einvn_8's A has 16 gate sinks and 14 loops, so Elmore by path tracing

@@ -1427,6 +1427,13 @@ median. A cell that is not written at a written corner stands there as
      - 25
      - kit median on plain netlists
 
+signoff's ``arcs`` check simulates a three-state index as external load, so
+C_Z counts twice in its runs of einvn_8, and it does not simulate disable
+groups. Each einvn_8 item it fails stands on ``signoff/pending`` as a row whose
+reason starts with 'tool:' and gives the table at the index plus C_Z, which
+agreed within 5% or 2 ps for all 58 items of the run of 2026-12-21 (finding
+DR-57). The stage checks of section 8.3 and the unseen points stand in.
+
 ``[[rebuilt]]`` compares the CI sample (mux2i_2), characterised again in CI
 into ``build/rebuilt/CORNER/``, with the committed file. The fault
 ``tests/faults/inverted_when.patch`` inverts S in the ``when`` of mux2i_2

@@ -762,3 +762,17 @@ design was changed where the table says so.
        and passes only while the key stands on ``signoff/pending``.
        ``PathSpec.BadDefinitionsThrow`` covers the field.
      - open: ``capacitance:einvn_8_a_in_circuit``
+   * - DR-57
+     - signoff's ``arcs`` check loads a three-state index as external load
+     - signoff's run of 2026-12-21 failed 58 einvn_8 items at the four
+       corners where it is written, with ngspice 6% to 61% slower than the
+       table (A->Z fall at ``ss_n40C_1v60``, 224 ps and an index of 16.85 fF:
+       126.3 ps against 81.0 ps). Read at the index plus C_Z, the same
+       external load, the table gives 125.1 ps, and all 58 items agree
+       within 5% or 2 ps. signoff also leaves disable groups unsimulated.
+     - high
+     - Each item stands on ``signoff/pending`` as a 'tool:' row with its
+       figures, as the issue provides, and the project's stage checks
+       (path9, path10) and unseen points stand in. The next signoff run
+       ended ``SIGNOFF OPEN``.
+     - open: 'tool:' rows ``peel_arcs:arcs:sky130_fd_sc_hd__einvn_8/...``

@@ -33,10 +33,11 @@ void fit_row(const liberty::Table& table, double& intercept, double& slope) {
 }
 
 // the larger intercept and slope of the two edges' tables
-// a one-edge group (three-state enable) fits its one table
+// a one-edge group (three-state enable) fits its one table, any other group
+// needs both
 void fit_edges(const std::optional<liberty::Table>& rise, const std::optional<liberty::Table>& fall,
-               const char* kind, double& intercept, double& slope) {
-  if (!rise && !fall)
+               const char* kind, bool one_edge, double& intercept, double& slope) {
+  if ((!rise && !fall) || (!one_edge && (!rise || !fall)))
     throw std::runtime_error(std::string("written timing group lacks a ") + kind + " table");
   bool first = true;
   for (const auto* table : {&rise, &fall}) {
@@ -56,9 +57,10 @@ SlewModel model_from_timing(const liberty::Timing& timing) {
   model.known = true;
   // a disable arc has no transition and times its own window
   if (timing.timing_type == "three_state_disable") return model;
-  fit_edges(timing.rise_transition, timing.fall_transition, "transition", model.intercept,
-            model.slope);
-  fit_edges(timing.cell_rise, timing.cell_fall, "delay", model.delay_intercept,
+  const bool one_edge = timing.timing_type == "three_state_enable";
+  fit_edges(timing.rise_transition, timing.fall_transition, "transition", one_edge,
+            model.intercept, model.slope);
+  fit_edges(timing.cell_rise, timing.cell_fall, "delay", one_edge, model.delay_intercept,
             model.delay_slope);
   return model;
 }

@@ -77,6 +77,13 @@ TEST(UnseenModel, MissingOrShortTableThrows) {
   timing.fall_transition.reset();
   EXPECT_THROW(model_from_timing(timing), std::runtime_error);
 
+  // an enable group has one edge; with none it throws too
+  timing.timing_type = "three_state_enable";
+  timing.cell_fall.reset();
+  EXPECT_NO_THROW(model_from_timing(timing));
+  timing.rise_transition.reset();
+  EXPECT_THROW(model_from_timing(timing), std::runtime_error);
+
   timing = timing_with(0.1, 0.2, 0.1, 0.2);
   timing.rise_transition->index_2 = {0.001};
   timing.rise_transition->values  = {{0.0}, {0.1}};

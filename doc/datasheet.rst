@@ -919,122 +919,143 @@ kit's index points inside that grid. ``peel-arcs screen`` then picks the cells
 at or under 12% for full characterisation. A cell above 12% stands on
 ``signoff/pending`` with its screened median, named as screened. The screened
 medians in percent, from ``reports/corner_screen.txt`` (``lib --screen`` runs of
-2026-12-20 with the tool of commit 8c0e24d), are given below; a star marks a
-cell picked for full characterisation.
+2026-12-20 with the tool of commit 8c0e24d, and of 2026-12-21 for einvn_8, on
+one or two workers per corner), are given below; a star marks a cell picked for
+full characterisation.
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 16 16 16 16 16
+   :widths: 22 13 13 13 13 13 13
 
    * - Corner
      - a2bb2o_1
+     - einvn_8
      - fa_1
      - mux2i_2
      - o311ai_4
      - xnor3_1
    * - ``ff_100C_1v65``
      - 36.7
+     - 15.6
      - 35.8
      - 29.2
      - 35.4
      - 30.5
    * - ``ff_100C_1v95``
      - 36.1
+     - 15.2
      - 36.2
      - 27.6
      - 33.1
      - 28.6
    * - ``ff_n40C_1v56``
      - 37.5
+     - 14.3
      - 37.1
      - 29.8
      - 34.1
      - 31.0
    * - ``ff_n40C_1v65``
      - 37.1
+     - 13.8
      - 36.2
      - 28.9
      - 33.5
      - 30.5
    * - ``ff_n40C_1v76``
      - 38.4
+     - 13.7
      - 36.6
      - 28.3
      - 33.2
      - 31.7
    * - ``ff_n40C_1v95``
      - 38.3
+     - 14.8
      - 36.9
      - 28.5
      - 32.5
      - 30.1
    * - ``ss_100C_1v40``
      - 13.4
+     - 12.8
      - 14.8
      - 9.5*
      - 10.2*
      - 12.6
    * - ``ss_100C_1v60``
      - 11.9*
+     - 11.8*
      - 12.4
      - 8.3*
      - 9.5*
      - 11.6*
    * - ``ss_n40C_1v28``
      - 6.9*
+     - 11.5*
      - 23.7
      - 10.0*
      - 10.1*
      - 9.9*
    * - ``ss_n40C_1v35``
      - 7.7*
+     - 11.7*
      - 20.4
      - 8.2*
      - 9.6*
      - 8.1*
    * - ``ss_n40C_1v40``
      - 8.3*
+     - 10.5*
      - 18.9
      - 7.2*
      - 9.0*
      - 9.7*
    * - ``ss_n40C_1v44``
      - 10.0*
+     - 11.2*
      - 18.2
      - 6.6*
      - 8.6*
      - 9.8*
    * - ``ss_n40C_1v60``
      - 8.2*
+     - 9.6*
      - 14.1
      - 7.3*
      - 8.4*
      - 9.0*
    * - ``ss_n40C_1v76``
      - 6.1*
+     - 9.8*
      - 9.6*
      - 6.6*
      - 8.3*
      - 8.9*
    * - ``tt_025C_1v80``
      - 13.3
+     - 7.9*
      - 12.4
      - 14.5
      - 13.6
      - 12.3
    * - ``tt_100C_1v80``
      - 10.9*
+     - 7.7*
      - 10.6*
      - 12.6
      - 13.0
      - 8.9*
 
-The six ff corners read 28% to 38% and both tt corners 9% to 15%, with our
+For the five cells without a three-state output, the six ff corners read 28% to
+38% and both tt corners 9% to 15%, with our
 delays and slews mostly above the kit's, in the same direction as the tt miss that
 section 8.2 explains. At ss the cells read 6% to 13%, except fa_1, which reads
 12% to 24% at every ss corner but ``ss_n40C_1v76``. Each corner's screen
 simulated 935 points and took 2,060 to 2,853 core-seconds, 38,479 in all for the
-sixteen (the ``lib:`` lines of the same runs).
+sixteen (the ``lib:`` lines of the same runs). einvn_8 reads 13.7% to 15.6% at
+ff, 7.7% and 7.9% at tt and 9.6% to 12.8% at ss, and its screen took about 190
+core-seconds a corner.
 
 8.2 Kit median
 --------------

@@ -16,7 +16,7 @@ rusage trantime
 meas tran enabled find i({{SOURCE}}) at={{T1}}n
 let threshold = {{SHARE}} * enabled
 meas tran d1 trig v({{RELATED}}) val={{INPUT_LEVEL}} td=0 {{INPUT_EDGE}}=1 targ i({{SOURCE}}) val=$&threshold td={{T1}}n {{CURRENT_EDGE}}=1
-meas tran final find i({{SOURCE}}) at={{FINAL}}n
+let final = i({{SOURCE}})[length(time)-1]
 echo RESULT enabled_current $&enabled
 echo RESULT final_current $&final
 echo RESULT {{DELAY}} $&d1

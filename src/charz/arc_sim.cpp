@@ -12,6 +12,7 @@
 
 #include "spice/cell_deck.h"
 #include "spice/ngspice.h"
+#include "spice/verify.h"
 
 namespace peel::charz {
 
@@ -99,26 +100,25 @@ double external_load(const ArcContext& context, double index) {
   return std::max(0.0, load);
 }
 
+// the criteria are verify's, with the characterisation's shares; a figure
+// that is not finite fails the point before they see it
 void check_enable_start(const std::string& label, double level, double vdd,
                         const std::string& output_edge) {
   double rail = output_edge == "rise" ? 0.0 : vdd;
-  if (!std::isfinite(level) || std::fabs(level - rail) > enable_start_share * vdd)
+  if (!std::isfinite(level) || !spice::starts_at_rail(level, rail, vdd, enable_start_share))
     throw spice::SimError(fmt::format("{}: output starts at {:.3f} V, not within {:.0f}% of {} V",
                                       label, level, enable_start_share * 100.0, rail));
 }
 
 void check_disable_current(const std::string& label, double enabled, double final_current,
                            const std::string& output_edge) {
-  // current flows out of a high output into the source, so it is positive
-  double sign = output_edge == "fall" ? 1.0 : -1.0;
-  if (!std::isfinite(enabled) || !(sign * enabled > 0.0))
-    throw spice::SimError(fmt::format("{}: driver current {:.4g} A before the edge has the wrong "
-                                      "sign or none", label, enabled));
-  if (!std::isfinite(final_current) ||
-      !(std::fabs(final_current) < disable_current_share * std::fabs(enabled)))
-    throw spice::SimError(fmt::format("{}: driver current ends at {:.4g} A, not below {:.0f}% "
-                                      "of {:.4g} A", label, final_current,
-                                      disable_current_share * 100.0, enabled));
+  if (!std::isfinite(enabled) || !std::isfinite(final_current) ||
+      !spice::judge_disable_current(enabled, final_current, std::fabs(final_current),
+                                    output_edge == "fall", disable_current_share))
+    throw spice::SimError(fmt::format("{}: driver current {:.4g} A before the edge and {:.4g} A "
+                                      "at the end, not the driven sign falling below {:.0f}%",
+                                      label, enabled, final_current,
+                                      disable_current_share * 100.0));
 }
 
 // ----------------------------------------------------------------------------
@@ -282,7 +282,6 @@ spice::PointText disable_point(const ArcContext& context, double slew) {
   std::map<std::string, double> numbers = {
       {"SLEW", slew},        {"T1", window.t1},  {"T2", window.t2},
       {"STEP", step},        {"STOP", window.stop},
-      {"FINAL", window.stop - 0.001},
       {"SHARE", disable_current_share},
       {"INPUT_LEVEL", (input_rise ? pct.input_rise : pct.input_fall) / 100.0 * vdd}};
   std::vector<std::string> keys = {"enabled_current", "final_current",

@@ -4,6 +4,7 @@
 #include "charz/threestate.h"
 
 #include <cmath>
+#include <map>
 #include <stdexcept>
 
 #include <fmt/format.h>
@@ -109,29 +110,31 @@ DisableCheck judge_disable(DisableCheck check) {
   return check;
 }
 
-double enabled_current(const ArcContext& context, double slew) {
+namespace {
+
+// the disable point of the table at a slew, from the cache once simulated
+std::map<std::string, double> current_run(const ArcContext& context, double slew) {
   if (context.arc.timing_type != "three_state_disable")
     throw std::runtime_error(context.arc.name + " is not a disable arc");
   if (!context.runner) throw std::logic_error("disable check without a point runner");
   auto result = context.runner->run({arc_point(context, {slew, context.output_cap})},
                                     context.arc.name + "/check");
-  double current = result.front().values.at("enabled_current");
+  return result.front().values;
+}
+
+}  // namespace
+
+double enabled_current(const ArcContext& context, double slew) {
+  double current = current_run(context, slew).at("enabled_current");
   require_positive(std::fabs(current), "enabled driver current");
   return current;
 }
 
 DisableCheck check_disable(const ArcContext& context, double slew, double weakest_current,
                            const std::string& swing_template) {
-  if (context.arc.timing_type != "three_state_disable")
-    throw std::runtime_error(context.arc.name + " is not a disable arc");
-  if (!context.runner) throw std::logic_error("disable check without a point runner");
   require_positive(context.output_cap, "C_Z");
   require_positive(std::fabs(weakest_current), "weakest enabled current");
-
-  // the current-criterion run, cached from the table
-  auto current = context.runner->run({arc_point(context, {slew, context.output_cap})},
-                                     context.arc.name + "/check");
-  const auto& values = current.front().values;
+  const auto values = current_run(context, slew);
   DisableCheck check;
   check.arc = context.arc.name;
   check.slew = slew;

@@ -13,6 +13,7 @@
 #include <set>
 #include <sstream>
 #include <stdexcept>
+#include <tuple>
 
 #include <fmt/format.h>
 #include <sys/wait.h>
@@ -465,6 +466,23 @@ bool read_number(const std::string& text, double& value) {
   return end != text.c_str() && *end == '\0' && std::isfinite(value);
 }
 
+// lines of an OpenSTA log: number, "SOURCE:NUMBER" for messages, text; a
+// Warning or Error anywhere in it throws
+std::vector<std::tuple<int, std::string, std::string>> sta_lines(const std::string& log,
+                                                                 const std::string& source) {
+  std::vector<std::tuple<int, std::string, std::string>> lines;
+  std::istringstream in(log);
+  std::string line;
+  int number = 0;
+  while (std::getline(in, line)) {
+    std::string at = fmt::format("{}:{}", source, ++number);
+    if (line.find("Warning") != std::string::npos || line.find("Error") != std::string::npos)
+      throw std::runtime_error(fmt::format("{}: OpenSTA reported '{}'", at, line));
+    lines.emplace_back(number, at, line);
+  }
+  return lines;
+}
+
 std::vector<std::string> words_of(const std::string& line) {
   std::istringstream in(line);
   std::vector<std::string> words;
@@ -482,14 +500,7 @@ std::map<std::string, StaEdge> parse_sta_output(const std::string& log,
   std::string open_report;
   int open_line = 0;
 
-  std::istringstream in(log);
-  std::string line;
-  int number = 0;
-  while (std::getline(in, line)) {
-    ++number;
-    std::string at = fmt::format("{}:{}", source, number);
-    if (line.find("Warning") != std::string::npos || line.find("Error") != std::string::npos)
-      throw std::runtime_error(fmt::format("{}: OpenSTA reported '{}'", at, line));
+  for (const auto& [number, at, line] : sta_lines(log, source)) {
     auto words = words_of(line);
     if (words.empty()) continue;
     const std::string& tag = words[0];
@@ -616,14 +627,7 @@ DcalcReport parse_dcalc_output(const std::string& log, const std::string& source
   bool delay_read = false;
   bool slew_read = false;
 
-  std::istringstream in(log);
-  std::string line;
-  int number = 0;
-  while (std::getline(in, line)) {
-    ++number;
-    std::string at = fmt::format("{}:{}", source, number);
-    if (line.find("Warning") != std::string::npos || line.find("Error") != std::string::npos)
-      throw std::runtime_error(fmt::format("{}: OpenSTA reported '{}'", at, line));
+  for (const auto& [number, at, line] : sta_lines(log, source)) {
     std::smatch match;
 
     // section marks

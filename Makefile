@@ -3,10 +3,14 @@
 # ----------------------------------------------------------------------------
 # GNU make 4.4 or later: .NOTINTERMEDIATE, .NOTPARALLEL with prerequisites
 KIT         ?= sky130A
+BASIS_CELLS := sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__buf_1 sky130_fd_sc_hd__nand2_1 \
+               sky130_fd_sc_hd__nor2_1
 CELLS_ALL   := sky130_fd_sc_hd__a2bb2o_1 sky130_fd_sc_hd__mux2i_2 sky130_fd_sc_hd__fa_1 \
-               sky130_fd_sc_hd__o311ai_4 sky130_fd_sc_hd__einvn_8 sky130_fd_sc_hd__xnor3_1
+               sky130_fd_sc_hd__o311ai_4 sky130_fd_sc_hd__einvn_8 sky130_fd_sc_hd__xnor3_1 \
+               $(BASIS_CELLS)
 CELLS       ?= sky130_fd_sc_hd__mux2i_2 sky130_fd_sc_hd__a2bb2o_1 sky130_fd_sc_hd__fa_1 \
-               sky130_fd_sc_hd__o311ai_4 sky130_fd_sc_hd__einvn_8 sky130_fd_sc_hd__xnor3_1
+               sky130_fd_sc_hd__o311ai_4 sky130_fd_sc_hd__einvn_8 sky130_fd_sc_hd__xnor3_1 \
+               $(BASIS_CELLS)
 # every NLDM corner the kit ships; the main job runs at the written ones
 CORNERS_ALL := ff_100C_1v65 ff_100C_1v95 ff_n40C_1v56 ff_n40C_1v65 ff_n40C_1v76 ff_n40C_1v95 \
                ss_100C_1v40 ss_100C_1v60 ss_n40C_1v28 ss_n40C_1v35 ss_n40C_1v40 ss_n40C_1v44 \

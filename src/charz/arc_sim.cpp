@@ -29,7 +29,7 @@ Window window_for(const Point& point, const SlewModel& model, const Thresholds& 
 
   // unknown drive: a long settle at a fine step, first sweep only
   if (!model.known) {
-    double settle = 10.0;
+    double settle = model.unknown_settle;
     window.t2   = window.t1 + ramp + settle;
     window.stop = window.t2 + ramp + settle;
     window.step = 0.002;
@@ -56,6 +56,8 @@ void load_templates(ArcContext& context, const fs::path& root) {
   context.point_template   = spice::point_template(root / "decks/point_arc.sp");
   context.enable_template  = spice::point_template(root / "decks/point_enable.sp");
   context.disable_template = spice::point_template(root / "decks/point_disable.sp");
+  context.energy_template  = spice::point_template(root / "decks/point_energy.sp");
+  context.energy_enable_template = spice::point_template(root / "decks/point_energy_enable.sp");
 }
 
 namespace {
@@ -126,7 +128,10 @@ void check_disable_current(const std::string& label, double enabled, double fina
 // ----------------------------------------------------------------------------
 namespace {
 
-spice::PointText combinational_point(const ArcContext& context, const Point& point) {
+// energy points share the stimulus, so the template and keys are given
+spice::PointText combinational_point(const ArcContext& context, const Point& point,
+                                     const std::string& point_template,
+                                     const std::vector<std::string>& energy_keys) {
   const auto& arc = context.arc;
   const auto& pct = context.thresholds.pct;
   const double vdd = context.corner.vdd;
@@ -143,13 +148,14 @@ spice::PointText combinational_point(const ArcContext& context, const Point& poi
                                          context.cell.cell, arc.name, window.t1, window.t2,
                                          window.stop));
 
+  std::map<std::string, double> point_loads = context.other_loads;
+  point_loads[arc.pin] = external_load(context, point.load);
   std::map<std::string, std::string> fields = {
       {"ARC", arc.name},
       {"RELATED", arc.related_pin},
       {"PIN", arc.pin},
       {"LEVELS", spice::input_alters(context.cell, arc.side, arc.related_pin)},
-      {"LOADS", spice::load_alters(context.cell,
-                                   {{arc.pin, external_load(context, point.load)}})}};
+      {"LOADS", spice::load_alters(context.cell, point_loads)}};
   std::map<std::string, double> numbers = {
       {"SLEW", point.slew},       {"LOAD", point.load},
       {"T1", window.t1},          {"T2", window.t2},
@@ -173,17 +179,23 @@ spice::PointText combinational_point(const ArcContext& context, const Point& poi
     numbers["SLEW_TO" + suffix]   = rise ? upper : lower;
   }
 
-  std::vector<std::string> keys;
-  for (int figure = 0; figure < FIGURE_COUNT; ++figure) keys.push_back(figure_name(figure));
-  std::string label = fmt::format("{} {} slew {} load {}", context.cell.cell, arc.name,
+  std::vector<std::string> keys = energy_keys;
+  if (keys.empty())
+    for (int figure = 0; figure < FIGURE_COUNT; ++figure) keys.push_back(figure_name(figure));
+  else
+    fields["SUPPLY_CURRENTS"] = spice::supply_currents(context.cell);
+  std::string label = fmt::format("{} {} slew {} load {}{}", context.cell.cell, arc.name,
                                   spice::spice_number(point.slew),
-                                  spice::spice_number(point.load));
-  return spice::fill_point(label, context.point_template, fields, numbers, keys);
+                                  spice::spice_number(point.load),
+                                  energy_keys.empty() ? "" : " energy");
+  return spice::fill_point(label, point_template, fields, numbers, keys);
 }
 
 // enable: the output is held at the rail it leaves until just before the
 // related pin moves, then timed as any arc edge
-spice::PointText enable_point(const ArcContext& context, const Point& point) {
+spice::PointText enable_point(const ArcContext& context, const Point& point,
+                              const std::string& point_template,
+                              const std::vector<std::string>& energy_keys) {
   const auto& arc = context.arc;
   const auto& pct = context.thresholds.pct;
   const double vdd = context.corner.vdd;
@@ -233,10 +245,15 @@ spice::PointText enable_point(const ArcContext& context, const Point& point) {
       {"SLEW_TO", rise ? upper : lower}};
   std::vector<std::string> keys = {"start_level", rise ? "cell_rise" : "cell_fall",
                                    rise ? "rise_transition" : "fall_transition"};
-  std::string label = fmt::format("{} {} slew {} load {}", context.cell.cell, arc.name,
+  if (!energy_keys.empty()) {
+    keys = energy_keys;
+    fields["SUPPLY_CURRENTS"] = spice::supply_currents(context.cell);
+  }
+  std::string label = fmt::format("{} {} slew {} load {}{}", context.cell.cell, arc.name,
                                   spice::spice_number(point.slew),
-                                  spice::spice_number(point.load));
-  return spice::fill_point(label, context.enable_template, fields, numbers, keys);
+                                  spice::spice_number(point.load),
+                                  energy_keys.empty() ? "" : " energy");
+  return spice::fill_point(label, point_template, fields, numbers, keys);
 }
 
 // disable window: the current may lag the ramp's middle by most of a ramp
@@ -299,10 +316,26 @@ spice::PointText arc_point(const ArcContext& context, const Point& point) {
   if (!(point.slew > 0.0) || !(point.load >= 0.0))
     throw std::runtime_error(fmt::format("{} {}: point at slew {} ns and load {} pF",
                                          context.cell.cell, arc.name, point.slew, point.load));
-  if (arc.timing_type == "combinational") return combinational_point(context, point);
-  if (is_enable(arc)) return enable_point(context, point);
+  if (arc.timing_type == "combinational")
+    return combinational_point(context, point, context.point_template, {});
+  if (is_enable(arc)) return enable_point(context, point, context.enable_template, {});
   if (is_disable(arc)) return disable_point(context, point.slew);
   throw std::runtime_error(fmt::format("{} {}: {} arcs are not characterised",
+                                       context.cell.cell, arc.name, arc.timing_type));
+}
+
+spice::PointText energy_point(const ArcContext& context, const Point& point) {
+  const auto& arc = context.arc;
+  if (!(point.slew > 0.0) || !(point.load >= 0.0))
+    throw std::runtime_error(fmt::format("{} {}: energy point at slew {} ns and load {} pF",
+                                         context.cell.cell, arc.name, point.slew, point.load));
+  if (arc.timing_type == "combinational")
+    return combinational_point(context, point, context.energy_template,
+                               {"charge_1", "charge_2", "current_1", "current_2"});
+  if (is_enable(arc))
+    return enable_point(context, point, context.energy_enable_template,
+                        {"charge_1", "current_1"});
+  throw std::runtime_error(fmt::format("{} {}: a {} arc has no energy points of its own",
                                        context.cell.cell, arc.name, arc.timing_type));
 }
 

@@ -4,6 +4,7 @@
 #pragma once
 
 #include <filesystem>
+#include <map>
 #include <string>
 #include <vector>
 
@@ -25,6 +26,7 @@ struct SlewModel {
   double delay_intercept = 0.0;
   double delay_slope     = 0.0;
   bool   known           = false;
+  double unknown_settle  = 10.0;  // ns after each edge while the drive is unknown
 };
 
 struct Window {
@@ -49,8 +51,12 @@ struct ArcContext {
   std::string          point_template;      // decks/point_arc.sp without its banner
   std::string          enable_template;     // decks/point_enable.sp
   std::string          disable_template;    // decks/point_disable.sp
+  std::string          energy_template;     // decks/point_energy.sp
+  std::string          energy_enable_template;  // decks/point_energy_enable.sp
   double               output_cap = 0.0;    // pF, C_Z of a three-state output
   double               max_step_cap = 0.0;  // ns, 0 for none (tests)
+  // external loads on the other outputs of a combinational point, 0 if absent
+  std::map<std::string, double> other_loads;
 };
 
 // point templates of every arc kind from decks/ under root
@@ -87,6 +93,10 @@ void check_disable_current(const std::string& label, double enabled, double fina
 // ----------------------------------------------------------------------------
 // commands of one grid point; its keys are the names of the arc's figures
 spice::PointText arc_point(const ArcContext& context, const Point& point);
+
+// supply charge of the same stimulus: charge_1, current_1 for the related
+// pin's first edge and, with two edges, charge_2, current_2; a disable arc throws
+spice::PointText energy_point(const ArcContext& context, const Point& point);
 
 // figures per point in ns, slews over the derate; figures the arc lacks are
 // NaN. A disable arc runs once per slew, since its output is held by a

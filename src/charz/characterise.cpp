@@ -11,6 +11,7 @@
 
 #include "base/limits.h"
 #include "liberty/interpolate.h"
+#include "spice/ngspice.h"
 
 namespace peel::charz {
 
@@ -59,7 +60,18 @@ SlewModel first_sweep(const ArcContext& context, const GridPlan& plan, double& l
                                {plan.first_slew, plan.sweep_loads[1]}};
   ArcContext sweep = context;
   sweep.slew_model = SlewModel{};
-  auto figures = simulate_arc(sweep, points, context.arc.name + "/sweep");
+  std::vector<Figures> figures;
+  try {
+    figures = simulate_arc(sweep, points, context.arc.name + "/sweep");
+  } catch (const spice::SimError& error) {
+    // A weak drive at low supply (nor2_1 at 1.28 V into 80 fF) has not
+    // crossed by the end of the usual window; the sweep then runs once more
+    // with four times the settle, and cells that settle keep their points.
+    if (std::string(error.what()).find("out of interval") == std::string::npos) throw;
+    sweep.slew_model.unknown_settle *= 4.0;
+    simulated += static_cast<int>(points.size());
+    figures = simulate_arc(sweep, points, context.arc.name + "/sweep_long");
+  }
   simulated += static_cast<int>(points.size());
   return fit_sweep(figures, plan, context.cell.cell + " " + context.arc.name, last_load,
                    arc_figures(context.arc));

@@ -11,6 +11,7 @@
 #include <functional>
 #include <iostream>
 #include <mutex>
+#include <numeric>
 #include <set>
 #include <sstream>
 
@@ -18,6 +19,7 @@
 #include <nlohmann/json.hpp>
 
 #include "liberty/reader.h"
+#include "charz/energy.h"
 #include "charz/threestate.h"
 #include "liberty/writer.h"
 #include "spice/cell_deck.h"
@@ -99,6 +101,14 @@ spice::RunnerStats characterise_cells(const LibraryJob& job) {
   std::string leakage_template = spice::point_template(job.root / "decks/point_leakage.sp");
   std::string ac_template = spice::point_template(job.root / "decks/point_outcap_ac.sp");
   std::string swing_template = spice::point_template(job.root / "decks/point_swing.sp");
+  std::string pin_energy_template =
+      spice::point_template(job.root / "decks/point_pin_energy.sp");
+  EnergyLimits energy_limits;
+  energy_limits.relative = job.unseen_limits.relative;
+  // the second capacitance run: the centre of the slew axis's inner interval
+  const double pin_check_slew =
+      unseen_points(geometric(job.plan.first_slew, job.plan.last_slew, job.plan.slew_points),
+                    {0.0, 1.0, 2.0})[0].slew;
   spice::RunnerStats total;
   std::mutex print_mutex;
 
@@ -159,6 +169,14 @@ spice::RunnerStats characterise_cells(const LibraryJob& job) {
       context.output_cap = found == output_caps.end() ? 0.0 : found->second;
       return context;
     };
+    auto report_energy = [&](const ArcEnergy& energy) {
+      double worst = 0.0;
+      for (const auto& check : energy.unseen)
+        worst = std::isfinite(check.worst_error) ? std::max(worst, check.worst_error) : worst;
+      print(fmt::format("charz {} {} {} energy: {} ({} points, worst unseen {:.2f}%){}",
+                        job.corner.name, cell, energy.arc, energy.status, energy.points,
+                        worst * 100.0, energy.error.empty() ? "" : " " + energy.error));
+    };
     auto report = [&](const ArcResult& result) {
       print(fmt::format("charz {} {} {}: {} ({} stages, {} points, {}x{} grid)", job.corner.name,
                         cell, result.arc, result.status, result.stages, result.points,
@@ -175,6 +193,10 @@ spice::RunnerStats characterise_cells(const LibraryJob& job) {
                                        job.unseen_limits);
         write_json(folder / (arc.name + ".json"), to_json(result));
         report(result);
+        if (job.plan.screen || result.status != "ok") return;
+        auto energy = characterise_energy(context_for(arc), result, job.plan, energy_limits);
+        write_json(folder / (arc.name + "_energy.json"), to_json(energy));
+        report_energy(energy);
       });
     }
     jobs.push_back([&, info, folder]() {
@@ -196,6 +218,68 @@ spice::RunnerStats characterise_cells(const LibraryJob& job) {
         write_json(folder / ("pin_" + input + ".json"), to_json(cap));
         print(fmt::format("charz {} {} pin {}: rise {:.5f} fall {:.5f} pF", job.corner.name, cell,
                           input, cap.rise, cap.fall));
+        if (job.plan.screen) return;
+        auto check = check_pin_cap(pin, cap, pin_check_slew, job.unseen_limits.relative);
+        write_json(folder / ("pin_" + input + "_check.json"), to_json(check));
+        print(fmt::format("charz {} {} pin {}: {} at {} ns, worst {:.2f}%", job.corner.name, cell,
+                          input, check.pass ? "agrees" : "DISAGREES", check.slew,
+                          check.worst_error * 100.0));
+        auto energy = measure_pin_energy(pin, cap, pin_energy_template);
+        write_json(folder / ("pin_" + input + "_energy.json"), to_json(energy));
+        print(fmt::format("charz {} {} pin {}: energy in {} states that switch nothing",
+                          job.corner.name, cell, input, energy.states.size()));
+      });
+    }
+    run_wave(jobs);
+
+    // an edge that switches several outputs: their groups against one run
+    std::set<std::pair<std::string, std::string>> split_done;
+    for (const auto& arc : info.arcs) {
+      if (job.plan.screen || arc.timing_type == "three_state_disable") continue;
+      if (!split_done.insert({arc.related_pin, arc.when}).second) continue;
+      std::vector<logic::Arc> group;
+      for (const auto& other : info.arcs)
+        if (other.related_pin == arc.related_pin && other.side == arc.side &&
+            other.timing_type != "three_state_disable")
+          group.push_back(other);
+      if (group.size() < 2) continue;
+      jobs.push_back([&, group, folder]() {
+        const std::string name = fmt::format("split_{}_{}", group.front().related_pin,
+                                             group.front().name);
+        std::vector<json> checks;
+        try {
+          std::vector<ArcContext> contexts;
+          std::vector<ArcEnergy> energies;
+          for (const auto& member : group) {
+            fs::path timing_path = folder / (member.name + ".json");
+            fs::path energy_path = folder / (member.name + "_energy.json");
+            if (!fs::exists(energy_path))
+              throw std::runtime_error(member.name + " has no energy tables");
+            auto timing = arc_result_from_json(read_json_file(timing_path), timing_path.string());
+            contexts.push_back(context_for(member));
+            contexts.back().slew_model = timing.slew_model;
+            energies.push_back(
+                arc_energy_from_json(read_json_file(energy_path), energy_path.string()));
+          }
+          for (int edge = 0; edge < 2; ++edge) {
+            if (!energies.front().present[edge] || energies.front().groups[edge] < 2) continue;
+            auto check = check_split(contexts, energies, edge, energy_limits.relative);
+            checks.push_back(to_json(check));
+            print(fmt::format("charz {} {} {}: {} edge of {} split among {} groups, {:.5f} pJ "
+                              "against {:.5f} pJ measured, {}",
+                              job.corner.name, cell, name, edge == 0 ? "rise" : "fall",
+                              check.related_pin, check.groups.size(),
+                              std::accumulate(check.groups.begin(), check.groups.end(), 0.0),
+                              check.measured,
+                              check.pass ? "closes" : "DOES NOT CLOSE"));
+          }
+          write_json(folder / (name + ".json"), json(checks));
+        } catch (const std::exception& error) {
+          write_json(folder / (name + ".json"),
+                     json::array({json{{"pass", false}, {"error", error.what()}}}));
+          print(fmt::format("charz {} {} {}: split check failed: {}", job.corner.name, cell, name,
+                            error.what()));
+        }
       });
     }
     run_wave(jobs);
@@ -283,7 +367,9 @@ liberty::Cell assemble_cell(const logic::Cell& info, double area,
                             const std::vector<ArcResult>& arcs,
                             const std::vector<PinCap>& pins,
                             const std::vector<LeakageState>& leakage,
-                            const std::vector<PinCap>& outputs) {
+                            const std::vector<PinCap>& outputs,
+                            const std::vector<ArcEnergy>& energies,
+                            const std::vector<PinEnergy>& pin_energies) {
   liberty::Cell cell;
   cell.name = info.cell;
   cell.area = area;
@@ -296,6 +382,8 @@ liberty::Cell assemble_cell(const logic::Cell& info, double area,
     pin.capacitance = cap.capacitance;
     pin.rise_capacitance = cap.rise;
     pin.fall_capacitance = cap.fall;
+    for (const auto& energy : pin_energies)
+      if (energy.pin == cap.pin) pin.internal_power = pin_power(energy);
     cell.pins.push_back(pin);
   }
 
@@ -337,6 +425,12 @@ liberty::Cell assemble_cell(const logic::Cell& info, double area,
       }
       last_load = std::max(last_load, found->loads.back());
       pin.timing.push_back(timing);
+      if (arc_info.timing_type == "three_state_disable" || energies.empty()) continue;
+      auto energy = std::find_if(energies.begin(), energies.end(),
+                                 [&](const ArcEnergy& e) { return e.arc == arc_info.name; });
+      if (energy == energies.end())
+        throw std::runtime_error(info.cell + " " + arc_info.name + ": no energy tables");
+      pin.internal_power.push_back(arc_power(arc_info, *energy));
     }
     pin.max_transition = 1.5;
     if (last_load > 0.0) pin.max_capacitance = last_load;
@@ -356,6 +450,7 @@ LibrarySummary write_cell_libraries(const LibraryJob& job) {
 
     std::vector<ArcResult> arcs;
     std::vector<std::string> excluded;
+    std::vector<std::string> energy_misses;
     // three-state outputs: C_Z, and outside a screen its second simulation
     std::vector<PinCap> outputs;
     std::set<std::string> untrusted;
@@ -398,6 +493,53 @@ LibrarySummary write_cell_libraries(const LibraryJob& job) {
       pins.push_back(pin_cap_from_json(read_json_file(path), path.string()));
     }
 
+    // energy of every written arc and of the input edges that switch nothing;
+    // a screen writes none
+    std::vector<ArcEnergy> energies;
+    std::vector<PinEnergy> pin_energies;
+    if (!job.plan.screen) {
+      for (auto& result : arcs) {
+        if (result.status != "ok") continue;
+        auto arc_found = std::find_if(info.arcs.begin(), info.arcs.end(),
+                                      [&](const logic::Arc& a) { return a.name == result.arc; });
+        if (arc_found == info.arcs.end())
+          throw std::runtime_error(result.arc + ": not an arc of " + cell);
+        const auto& arc = *arc_found;
+        if (arc.timing_type == "three_state_disable") continue;
+        fs::path path = folder / (arc.name + "_energy.json");
+        if (!fs::exists(path)) throw std::runtime_error("no cached result " + path.string());
+        energies.push_back(arc_energy_from_json(read_json_file(path), path.string()));
+        const auto& energy = energies.back();
+        if (energy.status == "sim_failed") {
+          result.status = "energy_failed";
+          result.error = energy.error;
+          excluded.push_back(fmt::format("{} {}: {}", arc.name, result.status, result.error));
+        } else if (energy.status != "ok") {
+          energy_misses.push_back(fmt::format("{} {}: {}", arc.name, energy.status, energy.error));
+        }
+      }
+      for (const auto& input : info.inputs) {
+        fs::path path = folder / ("pin_" + input + "_energy.json");
+        if (!fs::exists(path)) throw std::runtime_error("no cached result " + path.string());
+        pin_energies.push_back(pin_energy_from_json(read_json_file(path), path.string()));
+        fs::path check_path = folder / ("pin_" + input + "_check.json");
+        if (!fs::exists(check_path))
+          throw std::runtime_error("no cached result " + check_path.string());
+        auto check = pin_cap_check_from_json(read_json_file(check_path), check_path.string());
+        if (!check.pass)
+          energy_misses.push_back(fmt::format("pin {}: capacitance {:.2f}% from its run at {} ns",
+                                              input, check.worst_error * 100.0, check.slew));
+      }
+      for (const auto& entry : fs::directory_iterator(folder)) {
+        const std::string name = entry.path().filename().string();
+        if (name.rfind("split_", 0) != 0 || entry.path().extension() != ".json") continue;
+        for (const auto& check : read_json_file(entry.path()))
+          if (!check.at("pass").get<bool>())
+            energy_misses.push_back(fmt::format("{}: groups do not sum to the cell energy ({})",
+                                                name, check.dump()));
+      }
+    }
+
     fs::path leakage_path = folder / "leakage.json";
     auto leakage = leakage_from_json(read_json_file(leakage_path), leakage_path.string());
 
@@ -408,7 +550,7 @@ LibrarySummary write_cell_libraries(const LibraryJob& job) {
                                       job.plan.slew_points);
 
     double area = read_area(job.root / "ext" / (cell + ".area"));
-    auto model = assemble_cell(info, area, arcs, pins, leakage, outputs);
+    auto model = assemble_cell(info, area, arcs, pins, leakage, outputs, energies, pin_energies);
     fs::create_directories(job.out_dir);
     spice::write_text(job.out_dir / (cell + ".lib"), liberty::write_library(header, {model}));
 
@@ -421,6 +563,7 @@ LibrarySummary write_cell_libraries(const LibraryJob& job) {
     text << fmt::format("lib {} {}: {} of {} arcs written\n", job.corner.name, cell, written,
                         info.arcs.size());
     for (const auto& line : excluded) text << "  left out " << line << "\n";
+    for (const auto& line : energy_misses) text << "  bound missed " << line << "\n";
     if (written == 0) summary.failed_cells++;
   }
   summary.text = text.str();

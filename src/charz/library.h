@@ -10,6 +10,7 @@
 
 #include "logic/cell_file.h"
 #include "charz/characterise.h"
+#include "charz/energy.h"
 #include "charz/leakage.h"
 #include "charz/pincap.h"
 #include "liberty/model.h"
@@ -65,7 +66,9 @@ liberty::Cell assemble_cell(const logic::Cell& info, double area,
                             const std::vector<ArcResult>& arcs,
                             const std::vector<PinCap>& pins,
                             const std::vector<LeakageState>& leakage,
-                            const std::vector<PinCap>& outputs = {});
+                            const std::vector<PinCap>& outputs = {},
+                            const std::vector<ArcEnergy>& energies = {},
+                            const std::vector<PinEnergy>& pin_energies = {});
 
 double read_area(const std::filesystem::path& path);
 

@@ -4,6 +4,7 @@
 #include "charz/pincap.h"
 
 #include <algorithm>
+#include <cmath>
 #include <set>
 #include <stdexcept>
 
@@ -171,6 +172,81 @@ PinCap measure_output(const PinJob& job) {
   }
   summarise(cap);
   return cap;
+}
+
+// ----------------------------------------------------------------------------
+// Second run at another slew
+// ----------------------------------------------------------------------------
+void judge_pin_cap(PinCapCheck& check, double bound) {
+  check.pass = false;
+  check.worst_error = 0.0;
+  if (check.states.empty() || !std::isfinite(check.rise_written) ||
+      !std::isfinite(check.fall_written))
+    throw std::runtime_error(fmt::format("pin {}: capacitance check without values", check.pin));
+  for (const auto& state : check.states) {
+    if (!(state.rise > 0.0) || !(state.fall > 0.0))
+      throw std::runtime_error(fmt::format("pin {}: capacitance check with a non-positive state",
+                                           check.pin));
+    check.worst_error = std::max({check.worst_error,
+                                  std::fabs(check.rise_written - state.rise) / state.rise,
+                                  std::fabs(check.fall_written - state.fall) / state.fall});
+  }
+  check.pass = check.worst_error <= bound;
+}
+
+PinCapCheck check_pin_cap(const PinJob& job, const PinCap& cap, double slew, double bound) {
+  std::vector<std::map<std::string, int>> states;
+  for (const auto& state : cap.states)
+    if (state.sensitising) states.push_back(state.state);
+  if (states.empty()) throw std::runtime_error("pin " + cap.pin + " has no sensitising state");
+  PinJob second = job;
+  second.setup.slew = slew;
+
+  PinCapCheck check;
+  check.pin = cap.pin;
+  check.slew = slew;
+  check.states = measure_states(second, states);
+  check.rise_written = cap.rise;
+  check.fall_written = cap.fall;
+  judge_pin_cap(check, bound);
+  return check;
+}
+
+json to_json(const PinCapCheck& check) {
+  json states = json::array();
+  for (const auto& state : check.states)
+    states.push_back({{"state", state.state}, {"rise", state.rise}, {"fall", state.fall}});
+  return json{{"pin", check.pin},
+              {"slew", check.slew},
+              {"states", states},
+              {"rise_written", check.rise_written},
+              {"fall_written", check.fall_written},
+              {"worst_error", check.worst_error},
+              {"pass", check.pass}};
+}
+
+PinCapCheck pin_cap_check_from_json(const json& node, const std::string& where) {
+  PinCapCheck check;
+  try {
+    check.pin          = node.at("pin").get<std::string>();
+    check.slew         = node.at("slew").get<double>();
+    for (const auto& item : node.at("states")) {
+      StateCharge state;
+      state.state = item.at("state").get<std::map<std::string, int>>();
+      state.rise  = item.at("rise").get<double>();
+      state.fall  = item.at("fall").get<double>();
+      state.sensitising = true;
+      check.states.push_back(state);
+    }
+    check.rise_written = node.at("rise_written").get<double>();
+    check.fall_written = node.at("fall_written").get<double>();
+    check.worst_error  = node.at("worst_error").get<double>();
+    check.pass         = node.at("pass").get<bool>();
+  } catch (const json::exception& error) {
+    throw std::runtime_error(fmt::format("{}: malformed capacitance check ({})", where,
+                                         error.what()));
+  }
+  return check;
 }
 
 json to_json(const PinCap& cap) {

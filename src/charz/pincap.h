@@ -62,6 +62,28 @@ PinCap measure_pin(const PinJob& job);
 // state that disables it, with no load; the mean over those states per edge
 PinCap measure_output(const PinJob& job);
 
+// The written rise and fall capacitance against a direct run of each
+// sensitising state at a second slew, within the bound of each state's value.
+// Charge over the full swing hardly moves with the slew, so the check weighs
+// the spread of the states about the written mean.
+struct PinCapCheck {
+  std::string              pin;
+  double                   slew = 0.0;        // ns
+  std::vector<StateCharge> states;            // direct runs
+  double                   rise_written = 0.0;
+  double                   fall_written = 0.0;
+  double                   worst_error = 0.0; // share of a state's value
+  bool                     pass = false;
+};
+
+PinCapCheck check_pin_cap(const PinJob& job, const PinCap& cap, double slew, double bound);
+
+// the judgement alone: every state and edge within the bound
+void judge_pin_cap(PinCapCheck& check, double bound);
+
+nlohmann::json to_json(const PinCapCheck& check);
+PinCapCheck    pin_cap_check_from_json(const nlohmann::json& node, const std::string& where);
+
 // mean of the sensitising states per edge; throws when there is none
 void summarise(PinCap& cap);
 

@@ -336,7 +336,8 @@ std::string write_library(const Header& header, const std::vector<Cell>& cells) 
         for (const auto* table : {&power.rise_power, &power.fall_power})
           if (*table) {
             check_table(**table, cell.name + "/" + pin.name + " internal_power");
-            power_sizes.insert({(*table)->index_1.size(), (*table)->index_2.size()});
+            if (!is_scalar(**table))
+              power_sizes.insert({(*table)->index_1.size(), (*table)->index_2.size()});
           }
     }
 

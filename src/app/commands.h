@@ -18,5 +18,6 @@ void add_publish_command(CLI::App& app, int& status);
 void add_bench_command(CLI::App& app, int& status);
 void add_screen_command(CLI::App& app, int& status);
 void add_study_command(CLI::App& app, int& status);
+void add_map_command(CLI::App& app, int& status);
 
 }  // namespace peel

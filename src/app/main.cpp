@@ -22,6 +22,7 @@ int main(int argc, char** argv) {
   peel::add_bench_command(app, status);
   peel::add_screen_command(app, status);
   peel::add_study_command(app, status);
+  peel::add_map_command(app, status);
 
   try {
     app.parse(argc, argv);

@@ -33,7 +33,7 @@ export CCACHE_BASEDIR := $(CURDIR)
 DEPS_FIRST  := $(filter deps,$(MAKECMDGOALS))
 
 .PHONY: deps all corners screen tool pending-check model-study extract discover verify charz gates merge \
-        unseen path check test rebuild-sample fault-when bench clean FORCE
+        unseen path map check test rebuild-sample fault-when bench clean FORCE
 .NOTINTERMEDIATE: ext/%.spice ext/%.area arcs/%.json
 
 # ----------------------------------------------------------------------------
@@ -200,6 +200,24 @@ path: $(PATH_CELLS:%=arcs/%.json) $(PEEL)
 	            --run "run of $$(date -u +%Y-%m-%d) at commit $$(git rev-parse --short HEAD)" \
 	            || exit 1; fi; \
 	done
+
+# ----------------------------------------------------------------------------
+# Mapping check: Yosys and OpenSTA on the merged corner libraries
+# ----------------------------------------------------------------------------
+# A corner that lacks a basis cell is not mapped (peel-arcs map exits 2) and
+# stands on signoff/pending; any other miss fails.
+MAP_DESIGNS := map_adder map_tribuf map_logic map_path
+map: merge $(PEEL)
+	@[ -n "$(strip $(CORNERS))" ] || { echo "map: no written corner"; exit 1; }
+	@status=0; for corner in $(CORNERS); do \
+	    $(PEEL) map --corner $$corner $(BASIS_CELLS:%=--basis %) \
+	        $(MAP_DESIGNS:%=--design tests/cases/designs/%.v); \
+	    case $$? in \
+	        0) echo "mapping:$$corner pass";; \
+	        2) echo "mapping:$$corner basis cells not written";; \
+	        *) echo "mapping:$$corner FAIL"; status=1;; \
+	    esac; \
+	done; exit $$status
 
 # the tt miss against the other model set of the kit, on the same netlists;
 # nothing from it is written to lib/

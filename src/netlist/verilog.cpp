@@ -49,7 +49,7 @@ std::vector<Token> tokens_of(const std::string& text, const std::string& source)
       while (end < text.size() && identifier_part(text[end])) ++end;
       tokens.push_back({text.substr(at, end - at), line});
       at = end;
-    } else if (std::string("(),;.").find(c) != std::string::npos) {
+    } else if (std::string("(),;.=[]{}:").find(c) != std::string::npos) {
       tokens.push_back({std::string(1, c), line});
       ++at;
     } else if (c == '\\') {

@@ -191,8 +191,12 @@ unseen: $(WRITTEN_CELLS:%=arcs/%.json) $(PEEL)
 # and a written corner that no path serves fails
 # path9 to path11 check einvn_8's stage against report_dcalc (the total-
 # capacitance index, design review DR-4)
+# path12 runs through map_path.v as Yosys mapped it (mux2i_2 and the basis
+# cells); it joins PATHS once ss_n40C_1v60 or ss_n40C_1v76 writes the basis cells
 PATHS       := path3 path4 path5 path6 path7 path8 path9 path10 path11
-PATH_CELLS  := $(sort $(shell grep -ho '"cell": *"[^"]*"' $(PATHS:%=tests/cases/paths/%.json) | cut -d'"' -f4))
+# every cell of each design, as a mapped one holds cells off the path
+PATH_CELLS  := $(sort $(shell grep -ho '"cell": *"[^"]*"' $(PATHS:%=tests/cases/paths/%.json) | cut -d'"' -f4) \
+                      $(shell awk '/^ *sky130_fd_sc_hd__/ {print $$1}' $(PATHS:%=tests/cases/designs/%.v)))
 path: $(PATH_CELLS:%=arcs/%.json) $(PEEL)
 	@for corner in $(CORNERS); do \
 	    if ls lib/$$corner/*.lib > /dev/null 2>&1; then \

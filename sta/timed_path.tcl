@@ -24,6 +24,16 @@ foreach {port level} $::env(PEEL_PATH_CASES) {
   set_case_analysis $level [get_ports $port]
 }
 
+# In a mapped design the cases reach the side pins through other gates, so
+# each side pin is checked to settle at the level the path gives it.
+foreach {instance pin level} $::env(PEEL_PATH_SIDES) {
+  set value [sta::pin_sim_logic_value [get_pins $instance/$pin]]
+  if {$value ne $level} {
+    puts "Error: $instance/$pin settles at $value under the cases, the path holds it at $level"
+    exit 1
+  }
+}
+
 # ----------------------------------------------------------------------------
 # Arcs whose when holds
 # ----------------------------------------------------------------------------
@@ -60,9 +70,14 @@ foreach {instance from to} $::env(PEEL_PATH_STAGES) {
     }
   }
 
+  # a single-input stage (inv_1, buf_1) has one arc and no when
   foreach edge [get_timing_edges -from $from_pin -to $to_pin] {
     set name [get_property $edge full_name]
     if {![regexp {combinational\s+(\S.*)$} $name -> condition]} {
+      if {[llength [array names side_level $instance,*]] == 0} {
+        lappend enabled always
+        continue
+      }
       puts "Error: $name: arc without a when condition"
       exit 1
     }

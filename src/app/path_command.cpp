@@ -93,27 +93,50 @@ bool run_one(const PathOptions& options, const Corner& corner, const compare::Pa
   fs::path report = fs::path(options.reports) / fmt::format("timed_{}_{}.txt", spec.name,
                                                              options.corner);
 
-  // design text follows the path file
-  std::string verilog = compare::path_verilog(spec);
-  if (options.write_design) {
-    spice::write_text(spec.design, verilog);
-    std::cout << "wrote " << spec.design.string() << "\n";
+  // design text follows the path file, unless Yosys mapped it
+  if (!spec.mapped) {
+    std::string verilog = compare::path_verilog(spec);
+    if (options.write_design) {
+      spice::write_text(spec.design, verilog);
+      std::cout << "wrote " << spec.design.string() << "\n";
+    }
+    if (!fs::exists(spec.design))
+      throw std::runtime_error(fmt::format("netlist {} of {} not found", spec.design.string(),
+                                           spec.file.string()));
+    if (spice::read_text(spec.design) != verilog)
+      throw std::runtime_error(fmt::format(
+          "{} differs from the text generated from {}; rewrite it with --write-design",
+          spec.design.string(), spec.file.string()));
   }
-  if (!fs::exists(spec.design))
-    throw std::runtime_error(fmt::format("netlist {} of {} not found", spec.design.string(),
-                                         spec.file.string()));
-  if (spice::read_text(spec.design) != verilog)
-    throw std::runtime_error(fmt::format(
-        "{} differs from the text generated from {}; rewrite it with --write-design",
-        spec.design.string(), spec.file.string()));
+  netlist::GateModule module;
+  if (spec.mapped) {
+    if (!fs::exists(spec.design))
+      throw std::runtime_error(fmt::format("mapped netlist {} of {} not found",
+                                           spec.design.string(), spec.file.string()));
+    module = netlist::read_gate_netlist(spec.design);
+    compare::check_mapped_path(spec, module);
+  }
 
-  // written libraries must hold every cell of the path
+  // written libraries must hold every cell of the path, and of a mapped design
   std::vector<std::string> path_libraries =
       compare::path_libraries(spec, written.files, options.corner);
+  std::vector<std::string> cells;
+  for (const auto& stage : spec.stages) cells.push_back(stage.cell);
+  if (spec.mapped)
+    for (const auto& cell : compare::design_cells(module)) {
+      auto found = written.files.find(cell);
+      if (found == written.files.end())
+        throw std::runtime_error(fmt::format("cell {} of {} is not among the written libraries "
+                                             "of {}", cell, spec.design.string(), options.corner));
+      if (std::find(path_libraries.begin(), path_libraries.end(), found->second) ==
+          path_libraries.end())
+        path_libraries.push_back(found->second);
+      cells.push_back(cell);
+    }
   std::map<std::string, logic::Cell> infos;
-  for (const auto& stage : spec.stages)
-    if (!infos.count(stage.cell))
-      infos[stage.cell] = logic::read_cell(fs::path(options.arcs_folder) / (stage.cell + ".json"));
+  for (const auto& cell : cells)
+    if (!infos.count(cell))
+      infos[cell] = logic::read_cell(fs::path(options.arcs_folder) / (cell + ".json"));
   std::vector<logic::Arc> arcs = compare::path_arcs(spec, infos);
 
   // OpenSTA, then the table sum as a second calculation
@@ -178,7 +201,8 @@ bool run_one(const PathOptions& options, const Corner& corner, const compare::Pa
   context.thresholds.slew_derate = first.slew_derate_from_library();
   context.root                   = fs::current_path();
   context.deck_template          = "decks/path.sp";
-  std::string deck = compare::path_deck(spec, infos, arcs, context);
+  std::string deck = compare::path_deck(spec, infos, arcs, context,
+                                       spec.mapped ? &module : nullptr);
   spice::RunResult run = spice::run_deck(fs::absolute(folder / "spice"), deck);
   std::vector<std::string> keys = {"rise", "fall"};
   if (!spec.dcalc.empty()) keys.insert(keys.end(), {"stage_rise", "stage_fall"});
@@ -283,7 +307,7 @@ bool run_paths(const PathOptions& options) {
   for (const auto& spec : serving) {
     check_writable_file(fs::path(options.reports) /
                         fmt::format("timed_{}_{}.txt", spec.name, options.corner));
-    if (options.write_design) check_writable_file(spec.design);
+    if (options.write_design && !spec.mapped) check_writable_file(spec.design);
     check_writable_folder(fs::path("build/path") / options.corner / spec.name);
   }
 

@@ -52,6 +52,7 @@ PathSpec read_path_spec(const fs::path& file) {
   PathSpec spec;
   spec.file   = file;
   spec.name   = field<std::string>(root, "name", where);
+  spec.top    = spec.name;
   spec.design = field<std::string>(root, "design", where);
   spec.input  = field<std::string>(root, "input", where);
   spec.output = field<std::string>(root, "output", where);
@@ -103,6 +104,27 @@ PathSpec read_path_spec(const fs::path& file) {
     throw std::runtime_error(
         fmt::format("{}: a timed path needs at least three stages, found {}", where,
                     spec.stages.size()));
+
+  // mapped design: its own top and a level on every other input port
+  if (root.contains("cases")) {
+    spec.mapped = true;
+    spec.top    = field<std::string>(root, "top", where);
+    require_name(spec.top, where + " top");
+    json cases = field<json>(root, "cases", where);
+    if (!cases.is_object()) throw std::runtime_error(where + ": 'cases' is not an object");
+    for (const auto& [port, level] : cases.items()) {
+      require_name(port, where + " case");
+      if (!level.is_number_integer() || (level != 0 && level != 1))
+        throw std::runtime_error(fmt::format("{}: case {} is not 0 or 1", where, port));
+      if (port == spec.input || port == spec.output)
+        throw std::runtime_error(fmt::format("{}: case {} is on the path", where, port));
+      spec.cases[port] = level.get<int>();
+    }
+    if (root.contains("dcalc"))
+      throw std::runtime_error(where + ": a stage check needs a generated design, not a mapped one");
+  } else if (root.contains("top")) {
+    throw std::runtime_error(where + ": 'top' names the module of a mapped design, which needs 'cases'");
+  }
 
   // stage check, optional
   if (root.contains("dcalc")) {
@@ -161,6 +183,11 @@ std::string side_port(const PathStage& stage, const std::string& pin) {
 
 std::string case_list(const PathSpec& spec) {
   std::string text;
+  if (spec.mapped) {
+    for (const auto& [port, level] : spec.cases)
+      text += fmt::format("{}{} {}", text.empty() ? "" : " ", port, level);
+    return text;
+  }
   for (const auto& stage : spec.stages)
     for (const auto& [pin, level] : stage.sides)
       text += fmt::format("{}{} {}", text.empty() ? "" : " ", side_port(stage, pin), level);
@@ -216,6 +243,69 @@ std::string path_verilog(const PathSpec& spec) {
   }
   out << "endmodule\n";
   return out.str();
+}
+
+// ----------------------------------------------------------------------------
+// Path through a mapped design
+// ----------------------------------------------------------------------------
+void check_mapped_path(const PathSpec& spec, const netlist::GateModule& module) {
+  std::string where = fmt::format("{} ({})", spec.file.string(), spec.design.string());
+  if (module.name != spec.top)
+    throw std::runtime_error(fmt::format("{}: module {}, the path names top {}", where,
+                                         module.name, spec.top));
+  auto direction = [&](const std::string& port) {
+    auto found = module.directions.find(port);
+    return found == module.directions.end() ? std::string() : found->second;
+  };
+  if (direction(spec.input) != "input")
+    throw std::runtime_error(fmt::format("{}: {} is no input port", where, spec.input));
+  if (direction(spec.output) != "output")
+    throw std::runtime_error(fmt::format("{}: {} is no output port", where, spec.output));
+
+  // a level on every input port but the path input, and on nothing else
+  for (const auto& [port, kind] : module.directions) {
+    if (kind == "inout")
+      throw std::runtime_error(fmt::format("{}: inout port {}", where, port));
+    if (kind == "input" && port != spec.input && !spec.cases.count(port))
+      throw std::runtime_error(fmt::format("{}: input port {} has no case", where, port));
+  }
+  for (const auto& [port, level] : spec.cases)
+    if (direction(port) != "input")
+      throw std::runtime_error(fmt::format("{}: case {} is no input port", where, port));
+
+  // the stages in a chain from input to output
+  std::string net = spec.input;
+  for (const auto& stage : spec.stages) {
+    const netlist::GateInstance* instance = module.instance(stage.instance);
+    if (!instance)
+      throw std::runtime_error(fmt::format("{}: no instance {}", where, stage.instance));
+    if (instance->cell != stage.cell)
+      throw std::runtime_error(fmt::format("{}: {} is a {}, the path names {}", where,
+                                           stage.instance, instance->cell, stage.cell));
+    if (instance->net(stage.from) != net)
+      throw std::runtime_error(fmt::format("{}: {}/{} is on net '{}', not on {}", where,
+                                           stage.instance, stage.from,
+                                           instance->net(stage.from), net));
+    for (const auto& [pin, level] : stage.sides)
+      if (instance->net(pin).empty())
+        throw std::runtime_error(fmt::format("{}: side {}/{} is not connected", where,
+                                             stage.instance, pin));
+    net = instance->net(stage.to);
+    if (net.empty())
+      throw std::runtime_error(fmt::format("{}: {}/{} is not connected", where, stage.instance,
+                                           stage.to));
+  }
+  if (net != spec.output)
+    throw std::runtime_error(fmt::format("{}: the last stage drives '{}', not {}", where, net,
+                                         spec.output));
+}
+
+std::vector<std::string> design_cells(const netlist::GateModule& module) {
+  std::vector<std::string> cells;
+  for (const auto& instance : module.instances)
+    if (std::find(cells.begin(), cells.end(), instance.cell) == cells.end())
+      cells.push_back(instance.cell);
+  return cells;
 }
 
 std::size_t dcalc_stage(const PathSpec& spec) {
@@ -286,18 +376,85 @@ std::string stage_edge(const std::vector<logic::Arc>& arcs, std::size_t k,
 // ----------------------------------------------------------------------------
 // ngspice deck
 // ----------------------------------------------------------------------------
+namespace {
+
+// cases as sources and every instance of the design, nets by name; a pin
+// left open gets a node of its own
+void mapped_instances(const PathSpec& spec, const netlist::GateModule& module,
+                      const std::map<std::string, logic::Cell>& cells, std::string& sides,
+                      std::string& instances) {
+  // ngspice folds case, so two nets that differ only in case would join
+  std::map<std::string, std::string> folded;
+  auto node_of = [&](const std::string& net) {
+    std::string key = net;
+    std::transform(key.begin(), key.end(), key.begin(), ::tolower);
+    auto [found, added] = folded.emplace(key, net);
+    if (!added && found->second != net)
+      throw std::runtime_error(fmt::format("{}: nets {} and {} are one node in ngspice",
+                                           spec.design.string(), found->second, net));
+    return net;
+  };
+
+  for (const auto& [port, level] : spec.cases)
+    sides += fmt::format("v_{0} {0} 0 {1}\n", node_of(port), level ? "{vdd}" : "0");
+  for (const auto& instance : module.instances) {
+    auto found = cells.find(instance.cell);
+    if (found == cells.end())
+      throw std::runtime_error(fmt::format("{}: no arcs of cell {} (instance {})",
+                                           spec.design.string(), instance.cell, instance.name));
+    const logic::Cell& cell = found->second;
+    std::string nodes;
+    for (const auto& port : cell.ports) {
+      std::string node;
+      if (port.role == logic::Role::input || port.role == logic::Role::output) {
+        node = instance.net(port.name);
+        if (node.empty() && port.role == logic::Role::input)
+          throw std::runtime_error(fmt::format("{}: input {}/{} is left open",
+                                               spec.design.string(), instance.name, port.name));
+        node = node.empty() ? instance.name + "_" + port.name : node_of(node);
+      } else {
+        node = port.name;
+      }
+      nodes += " " + node;
+    }
+    for (const auto& [pin, net] : instance.pins)
+      if (std::none_of(cell.ports.begin(), cell.ports.end(),
+                       [&](const logic::Port& port) { return port.name == pin; }))
+        throw std::runtime_error(fmt::format("{}: {} has no pin {}", spec.design.string(),
+                                             instance.cell, pin));
+    instances += fmt::format("x{}{} {}\n", instance.name, nodes, cell.cell);
+  }
+}
+
+}  // namespace
+
 std::string path_deck(const PathSpec& spec, const std::map<std::string, logic::Cell>& cells,
-                      const std::vector<logic::Arc>& arcs, const PathDeckContext& context) {
+                      const std::vector<logic::Arc>& arcs, const PathDeckContext& context,
+                      const netlist::GateModule* module) {
   const auto& pct = context.thresholds.pct;
   double vdd = context.corner.vdd;
   double ramp = spec.slew * context.thresholds.ramp_per_slew();
+  if (spec.mapped != (module != nullptr))
+    throw std::runtime_error(fmt::format("{}: a mapped design needs its netlist, and only it",
+                                         spec.name));
+
+  std::vector<std::string> deck_cells;
+  if (module)
+    deck_cells = design_cells(*module);
+  else
+    for (const auto& stage : spec.stages)
+      if (std::find(deck_cells.begin(), deck_cells.end(), stage.cell) == deck_cells.end())
+        deck_cells.push_back(stage.cell);
 
   // supplies once, includes once per cell
   std::vector<std::string> supply_list;
   std::string includes;
   std::set<std::string> included;
-  for (const auto& stage : spec.stages) {
-    const logic::Cell& cell = cells.at(stage.cell);
+  for (const auto& name : deck_cells) {
+    auto found = cells.find(name);
+    if (found == cells.end())
+      throw std::runtime_error(fmt::format("{}: no arcs of cell {}", spec.name, name));
+    const logic::Cell& cell = found->second;
     std::istringstream lines(spice::supply_lines(cell));
     std::string line;
     while (std::getline(lines, line))
@@ -317,7 +474,8 @@ std::string path_deck(const PathSpec& spec, const std::map<std::string, logic::C
   // side sources and instances, ports in subckt order
   std::string sides;
   std::string instances;
-  for (std::size_t k = 0; k < spec.stages.size(); ++k) {
+  if (module) mapped_instances(spec, *module, cells, sides, instances);
+  for (std::size_t k = 0; !module && k < spec.stages.size(); ++k) {
     const PathStage& stage = spec.stages[k];
     const logic::Cell& cell = cells.at(stage.cell);
     for (const auto& [pin, level] : stage.sides)
@@ -430,7 +588,7 @@ std::string run_sta(const PathSpec& spec, const std::vector<std::string>& librar
   std::map<std::string, std::string> settings = {
       {"PEEL_PATH_LIBS", libs},
       {"PEEL_PATH_DESIGN", fs::absolute(spec.design).string()},
-      {"PEEL_PATH_TOP", spec.name},
+      {"PEEL_PATH_TOP", spec.top},
       {"PEEL_PATH_INPUT", spec.input},
       {"PEEL_PATH_OUTPUT", spec.output},
       {"PEEL_PATH_CASES", case_list(spec)},

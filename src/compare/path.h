@@ -11,6 +11,7 @@
 #include "charz/arc_sim.h"
 #include "charz/characterise.h"
 #include "logic/cell_file.h"
+#include "netlist/verilog.h"
 #include "liberty/reader.h"
 #include "spice/ngspice.h"
 
@@ -30,9 +31,12 @@ struct PathStage {
 };
 
 struct PathSpec {
-  std::string            name;          // also the top module
+  std::string            name;
+  std::string            top;           // module of the design, the name unless mapped
   fs::path               file;
   fs::path               design;        // Verilog, relative to the project root
+  bool                   mapped = false;  // design is a mapped netlist, not generated
+  std::map<std::string, int> cases;     // mapped: every other input port, at 0 or 1
   std::string            input;
   std::string            output;
   double                 slew = 0.0;    // ns, 20-80%
@@ -64,7 +68,8 @@ std::string stage_output_net(const PathSpec& spec, std::size_t k);
 // top-level port that holds one side input, e.g. u1_S
 std::string side_port(const PathStage& stage, const std::string& pin);
 
-// side ports and levels in port order, "u1_A1 1 u1_S 0 ..."
+// side ports and levels in port order, "u1_A1 1 u1_S 0 ..."; the input
+// ports of a mapped design
 std::string case_list(const PathSpec& spec);
 
 // "u1 A0 Y ..." and "u1 A1 1 u1 S 0 ..." for the OpenSTA script
@@ -72,6 +77,18 @@ std::string stage_list(const PathSpec& spec);
 std::string side_list(const PathSpec& spec);
 
 std::string path_verilog(const PathSpec& spec);
+
+// ----------------------------------------------------------------------------
+// Path through a mapped design
+// ----------------------------------------------------------------------------
+// Checks the stages against the netlist: each instance of its cell, stage
+// inputs on the previous stage's output net, the path from the input port to
+// the output port, and a case for every other input port. Throws naming the
+// first mismatch.
+void check_mapped_path(const PathSpec& spec, const netlist::GateModule& module);
+
+// cells of the design in order of first use
+std::vector<std::string> design_cells(const netlist::GateModule& module);
 
 // index of the stage that the stage check names; throws when there is none
 std::size_t dcalc_stage(const PathSpec& spec);
@@ -102,10 +119,13 @@ struct PathDeckContext {
   fs::path         deck_template;   // decks/path.sp
 };
 
+// A mapped design (spec.mapped) is given as module; every instance goes in
+// the deck and the cases drive its other input ports.
 // result keys rise and fall, input 50% to output 50% in seconds; with a
 // stage check also stage_rise and stage_fall, keyed by the stage's output edge
 std::string path_deck(const PathSpec& spec, const std::map<std::string, logic::Cell>& cells,
-                      const std::vector<logic::Arc>& arcs, const PathDeckContext& context);
+                      const std::vector<logic::Arc>& arcs, const PathDeckContext& context,
+                      const netlist::GateModule* module = nullptr);
 
 // ----------------------------------------------------------------------------
 // OpenSTA

@@ -778,3 +778,163 @@ TEST(StageHandCheck, ToyStageMatchesHandFigures) {
       compare::run_sta(plain, {toy_lib.string()}, other.path(), root / "sta/timed_path.tcl");
   EXPECT_EQ(plain_log.find("BEGIN_DCALC"), std::string::npos);
 }
+
+// ----------------------------------------------------------------------------
+// Path through a mapped design
+// ----------------------------------------------------------------------------
+namespace {
+
+const fs::path path12_file = root / "tests/cases/paths/path12.json";
+
+// the toy netlist as a mapped design, every side at the level its cases give
+const std::string toy_mapped_json = R"({
+  "name": "toy", "top": "toy_mapped", "design": "tests/cases/paths/toy_mapped.v",
+  "input": "in", "output": "out", "slew": 0.1, "load": 0.01, "corners": ["tt_025C_1v80"],
+  "cases": {"p": 1, "q": 1, "r": 0, "a1": 1, "z": 0},
+  "stages": [
+    {"instance": "u1", "cell": "sky130_fd_sc_hd__mux2i_2",  "from": "A0",   "to": "Y",
+     "sides": {"A1": 1, "S": 0}},
+    {"instance": "u2", "cell": "sky130_fd_sc_hd__a2bb2o_1", "from": "A1_N", "to": "X",
+     "sides": {"A2_N": 0, "B1": 0, "B2": 1}},
+    {"instance": "u3", "cell": "sky130_fd_sc_hd__mux2i_2",  "from": "A0",   "to": "Y",
+     "sides": {"A1": 1, "S": 0}}
+  ]
+})";
+
+compare::PathSpec mapped_spec(const fs::path& folder, const std::string& text,
+                              const std::string& name = "toy.json") {
+  fs::path file = folder / name;
+  spice::write_text(file, text);
+  auto spec = compare::read_path_spec(file);
+  spec.design = root / spec.design;
+  return spec;
+}
+
+}  // namespace
+
+TEST(MappedPath, ReadsPath12) {
+  auto spec = compare::read_path_spec(path12_file);
+  EXPECT_TRUE(spec.mapped);
+  EXPECT_EQ(spec.top, "map_path");
+  EXPECT_EQ(spec.cases, (std::map<std::string, int>{{"b", 1}, {"c", 1}, {"d", 0}, {"s", 0}}));
+  EXPECT_EQ(compare::case_list(spec), "b 1 c 1 d 0 s 0");
+  ASSERT_EQ(spec.stages.size(), 4u);
+  EXPECT_TRUE(spec.stages[3].sides.empty());
+
+  auto generated = compare::read_path_spec(path_file);
+  EXPECT_FALSE(generated.mapped);
+  EXPECT_EQ(generated.top, generated.name);
+}
+
+TEST(MappedPath, BadDefinitionsThrow) {
+  peel::testing::Scratch scratch("peel-mapped-spec");
+  const fs::path& folder = scratch.path();
+  auto bad = [&](const std::string& text) {
+    return [&folder, text] { mapped_spec(folder, text); };
+  };
+  expect_throw_naming(bad(replace(toy_mapped_json, "\"p\": 1", "\"p\": 2")), "case p is not 0 or 1");
+  expect_throw_naming(bad(replace(toy_mapped_json, "\"p\": 1", "\"in\": 1")), "case in is on the path");
+  expect_throw_naming(bad(replace(toy_mapped_json, "\"top\": \"toy_mapped\", ", "")), "missing 'top'");
+  expect_throw_naming(bad(replace(toy_mapped_json, "\"load\": 0.01,", "\"load\": 0.01, \"dcalc\": \"u1\",")),
+                      "stage check needs a generated design");
+  std::string generated = read(path_file);
+  expect_throw_naming(bad(replace(generated, "\"name\": \"path3\",", "\"name\": \"path3\", \"top\": \"x\",")),
+                      "which needs 'cases'");
+}
+
+TEST(MappedPath, StagesFollowTheNetlist) {
+  auto spec = compare::read_path_spec(path12_file);
+  spec.design = root / spec.design;
+  auto module = netlist::read_gate_netlist(spec.design);
+  EXPECT_NO_THROW(compare::check_mapped_path(spec, module));
+  EXPECT_EQ(compare::design_cells(module),
+            (std::vector<std::string>{"sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__mux2i_2",
+                                      "sky130_fd_sc_hd__nand2_1", "sky130_fd_sc_hd__nor2_1",
+                                      "sky130_fd_sc_hd__inv_1"}));
+
+  auto top = spec;
+  top.top = "other";
+  expect_throw_naming([&] { compare::check_mapped_path(top, module); }, "module map_path");
+  auto cell = spec;
+  cell.stages[1].cell = "sky130_fd_sc_hd__nor2_1";
+  expect_throw_naming([&] { compare::check_mapped_path(cell, module); },
+                      "u2 is a sky130_fd_sc_hd__nand2_1");
+  auto chain = spec;
+  chain.stages[2].from = "A";
+  expect_throw_naming([&] { compare::check_mapped_path(chain, module); },
+                      "u3/A is on net 'd', not on x");
+  auto uncased = spec;
+  uncased.cases.erase("b");
+  expect_throw_naming([&] { compare::check_mapped_path(uncased, module); },
+                      "input port b has no case");
+  auto output_case = spec;
+  output_case.cases["m"] = 0;
+  expect_throw_naming([&] { compare::check_mapped_path(output_case, module); },
+                      "case m is no input port");
+  auto short_of = spec;
+  short_of.stages.pop_back();
+  expect_throw_naming([&] { compare::check_mapped_path(short_of, module); },
+                      "drives 'y', not out");
+  auto missing = spec;
+  missing.stages[0].instance = "u9";
+  expect_throw_naming([&] { compare::check_mapped_path(missing, module); }, "no instance u9");
+}
+
+TEST(MappedPath, DeckHoldsEveryInstanceAndCase) {
+  ASSERT_NE(std::getenv("PDK_ROOT"), nullptr) << "PDK_ROOT is not set";
+  auto spec = compare::read_path_spec(path12_file);
+  spec.design = root / spec.design;
+  auto module = netlist::read_gate_netlist(spec.design);
+  std::map<std::string, logic::Cell> cells;
+  for (const auto& cell : compare::design_cells(module))
+    cells[cell] = logic::read_cell(root / "tests/cases/paths/arcs" / (cell + ".json"));
+  auto arcs = compare::path_arcs(spec, cells);
+
+  compare::PathDeckContext context;
+  context.corner = parse_corner("ss_n40C_1v60");
+  context.thresholds.pct = {50, 50, 50, 50, 20, 20, 80, 80};
+  context.thresholds.slew_derate = 1.0;
+  context.root = root;
+  context.deck_template = root / "decks/path.sp";
+  std::string deck = compare::path_deck(spec, cells, arcs, context, &module);
+
+  for (const char* line : {"xu0 VGND VPWR copy d VPB VNB sky130_fd_sc_hd__buf_1\n",
+                           "xu1 VNB VPB VPWR VGND s in b m sky130_fd_sc_hd__mux2i_2\n",
+                           "xu2 VPB VNB VGND VPWR c x m sky130_fd_sc_hd__nand2_1\n",
+                           "xu3 VPB VNB VGND VPWR d x y sky130_fd_sc_hd__nor2_1\n",
+                           "xu4 VPB VNB VGND VPWR y out sky130_fd_sc_hd__inv_1\n",
+                           "v_b b 0 {vdd}\n", "v_c c 0 {vdd}\n", "v_d d 0 0\n", "v_s s 0 0\n",
+                           "sky130_fd_sc_hd__buf_1.spice\n"})
+    EXPECT_NE(deck.find(line), std::string::npos) << line;
+  EXPECT_EQ(deck.find("v_u1_"), std::string::npos);
+
+  expect_throw_naming([&] { compare::path_deck(spec, cells, arcs, context); },
+                      "needs its netlist");
+  auto missing = cells;
+  missing.erase("sky130_fd_sc_hd__buf_1");
+  expect_throw_naming([&] { compare::path_deck(spec, missing, arcs, context, &module); },
+                      "no arcs of cell sky130_fd_sc_hd__buf_1");
+}
+
+TEST(MappedPath, OpenStaChecksGateDrivenSides) {
+  peel::testing::Scratch scratch("peel-mapped-sta");
+  const fs::path& folder = scratch.path();
+  auto spec = mapped_spec(folder, toy_mapped_json);
+  auto module = netlist::read_gate_netlist(spec.design);
+  ASSERT_NO_THROW(compare::check_mapped_path(spec, module));
+
+  std::string log = compare::run_sta(spec, {toy_lib.string()}, folder / "sta",
+                                     root / "sta/timed_path.tcl");
+  auto edges = compare::parse_sta_output(log, "sta.log");
+  EXPECT_GT(edges.at("rise").delay, 0.0);
+  EXPECT_GT(edges.at("fall").delay, 0.0);
+
+  // u1/S comes from u0, which the cases hold low
+  auto off = spec;
+  off.stages[0].sides["S"] = 1;
+  expect_throw_naming(
+      [&] { compare::run_sta(off, {toy_lib.string()}, folder / "off", root / "sta/timed_path.tcl"); },
+      "OpenSTA exited with 1");
+  EXPECT_NE(read(folder / "off/sta.log").find("u1/S settles at 0 under the cases"),
+            std::string::npos);
+}

@@ -33,7 +33,7 @@ export CCACHE_BASEDIR := $(CURDIR)
 DEPS_FIRST  := $(filter deps,$(MAKECMDGOALS))
 
 .PHONY: deps all corners screen tool pending-check model-study extract discover verify charz gates merge \
-        unseen path check test rebuild-sample fault-when bench clean FORCE
+        unseen path map check test rebuild-sample fault-when bench clean FORCE
 .NOTINTERMEDIATE: ext/%.spice ext/%.area arcs/%.json
 
 # ----------------------------------------------------------------------------
@@ -191,8 +191,12 @@ unseen: $(WRITTEN_CELLS:%=arcs/%.json) $(PEEL)
 # and a written corner that no path serves fails
 # path9 to path11 check einvn_8's stage against report_dcalc (the total-
 # capacitance index, design review DR-4)
+# path12 runs through map_path.v as Yosys mapped it (mux2i_2 and the basis
+# cells); it joins PATHS once ss_n40C_1v60 or ss_n40C_1v76 writes the basis cells
 PATHS       := path3 path4 path5 path6 path7 path8 path9 path10 path11
-PATH_CELLS  := $(sort $(shell grep -ho '"cell": *"[^"]*"' $(PATHS:%=tests/cases/paths/%.json) | cut -d'"' -f4))
+# every cell of each design, as a mapped one holds cells off the path
+PATH_CELLS  := $(sort $(shell grep -ho '"cell": *"[^"]*"' $(PATHS:%=tests/cases/paths/%.json) | cut -d'"' -f4) \
+                      $(shell awk '/^ *sky130_fd_sc_hd__/ {print $$1}' $(PATHS:%=tests/cases/designs/%.v)))
 path: $(PATH_CELLS:%=arcs/%.json) $(PEEL)
 	@for corner in $(CORNERS); do \
 	    if ls lib/$$corner/*.lib > /dev/null 2>&1; then \
@@ -200,6 +204,24 @@ path: $(PATH_CELLS:%=arcs/%.json) $(PEEL)
 	            --run "run of $$(date -u +%Y-%m-%d) at commit $$(git rev-parse --short HEAD)" \
 	            || exit 1; fi; \
 	done
+
+# ----------------------------------------------------------------------------
+# Mapping check: Yosys and OpenSTA on the merged corner libraries
+# ----------------------------------------------------------------------------
+# A corner that lacks a basis cell is not mapped (peel-arcs map exits 2) and
+# stands on signoff/pending; any other miss fails.
+MAP_DESIGNS := map_adder map_tribuf map_logic map_path
+map: merge $(PEEL)
+	@[ -n "$(strip $(CORNERS))" ] || { echo "map: no written corner"; exit 1; }
+	@status=0; for corner in $(CORNERS); do \
+	    $(PEEL) map --corner $$corner $(BASIS_CELLS:%=--basis %) \
+	        $(MAP_DESIGNS:%=--design tests/cases/designs/%.v); \
+	    case $$? in \
+	        0) echo "mapping:$$corner pass";; \
+	        2) echo "mapping:$$corner basis cells not written";; \
+	        *) echo "mapping:$$corner FAIL"; status=1;; \
+	    esac; \
+	done; exit $$status
 
 # the tt miss against the other model set of the kit, on the same netlists;
 # nothing from it is written to lib/

@@ -206,6 +206,29 @@ TEST(LogicArcs, Xnor3) {
                           {"C", "X", "!A&B", kPos},  {"C", "X", "A&B", kNeg}});
 }
 
+// basis cells for Yosys mapping: one arc a pin, the other input sensitising
+TEST(LogicArcs, BasisCells) {
+  expect_arcs("inv_1", {{"A", "Y", "", kNeg}});
+  expect_arcs("buf_1", {{"A", "X", "", kPos}});
+  expect_arcs("nand2_1", {{"A", "Y", "B", kNeg}, {"B", "Y", "A", kNeg}});
+  expect_arcs("nor2_1", {{"A", "Y", "!B", kNeg}, {"B", "Y", "!A", kNeg}});
+}
+
+TEST(LogicFunctions, BasisCells) {
+  const std::map<std::string, std::pair<std::string, std::string>> expected{
+      {"inv_1", {"Y", "!A"}},
+      {"buf_1", {"X", "A"}},
+      {"nand2_1", {"Y", "!A | !B"}},
+      {"nor2_1", {"Y", "(!A&!B)"}}};
+  for (const auto& [name, output] : expected) {
+    const Discovery discovery = discover(read_netlist(cell_path(name)));
+    ASSERT_EQ(discovery.outputs.size(), 1u) << name;
+    EXPECT_EQ(discovery.outputs[0].name, output.first) << name;
+    EXPECT_EQ(discovery.outputs[0].function, output.second) << name;
+    EXPECT_TRUE(discovery.outputs[0].three_state.empty()) << name;
+  }
+}
+
 TEST(LogicArcs, ConditionText) {
   const Assignment side{{"A1", 0}, {"S", 1}};
   EXPECT_EQ(when_text(side), "!A1&S");

@@ -49,12 +49,20 @@ struct LeakagePower {
   std::string when;
 };
 
+// ends over every input state measured, pF
+struct CapacitanceRange {
+  double low  = 0;
+  double high = 0;
+};
+
 struct Pin {
   std::string name;
   std::string direction;
   std::optional<double> capacitance;
   std::optional<double> rise_capacitance;
   std::optional<double> fall_capacitance;
+  std::optional<CapacitanceRange> rise_capacitance_range;
+  std::optional<CapacitanceRange> fall_capacitance_range;
   std::string function;
   std::string three_state;
   std::optional<double> max_transition;

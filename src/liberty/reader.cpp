@@ -594,6 +594,16 @@ Cell Library::convert_cell(const Group& group) const {
     if (!attribute) return std::nullopt;
     return number(*attribute);
   };
+  auto optional_range = [&](const Group& owner, const std::string& key) -> std::optional<CapacitanceRange> {
+    const Attribute* attribute = owner.find(key);
+    if (!attribute) return std::nullopt;
+    if (!attribute->complex) throw LibertyError(file_, attribute->line, key + " is not written as (low, high)");
+    std::vector<double> ends = parse_number_list(attribute->values, file_, attribute->line);
+    if (ends.size() != 2)
+      throw LibertyError(file_, attribute->line, key + " has " + std::to_string(ends.size()) + " values, not two");
+    if (ends[0] > ends[1]) throw LibertyError(file_, attribute->line, key + " runs from high to low");
+    return CapacitanceRange{ends[0], ends[1]};
+  };
   auto optional_table = [&](const Group& owner, const std::string& key) -> std::optional<Table> {
     std::vector<const Group*> found = owner.children(key);
     if (found.empty()) return std::nullopt;
@@ -609,6 +619,8 @@ Cell Library::convert_cell(const Group& group) const {
     pin.capacitance = optional_number(*pin_group, "capacitance");
     pin.rise_capacitance = optional_number(*pin_group, "rise_capacitance");
     pin.fall_capacitance = optional_number(*pin_group, "fall_capacitance");
+    pin.rise_capacitance_range = optional_range(*pin_group, "rise_capacitance_range");
+    pin.fall_capacitance_range = optional_range(*pin_group, "fall_capacitance_range");
     pin.function = text(*pin_group, "function");
     pin.three_state = text(*pin_group, "three_state");
     pin.max_transition = optional_number(*pin_group, "max_transition");

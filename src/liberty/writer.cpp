@@ -232,6 +232,27 @@ double largest_load(const Pin& pin) {
   return largest;
 }
 
+// a range must run from low to high and hold the edge's own capacitance
+void write_range(Text& out, const std::string& where, const std::string& edge,
+                 const std::optional<CapacitanceRange>& range, const std::optional<double>& value) {
+  if (!range) return;
+  const std::string name = edge + "_capacitance_range";
+  if (!std::isfinite(range->low) || !std::isfinite(range->high) || range->low < 0)
+    throw std::runtime_error(fmt::format("{}: {} ({}, {}) is not a pair of capacitances", where,
+                                         name, range->low, range->high));
+  if (range->low > range->high)
+    throw std::runtime_error(fmt::format("{}: {} low end {} exceeds its high end {}", where, name,
+                                         format_number(range->low), format_number(range->high)));
+  if (!value)
+    throw std::runtime_error(fmt::format("{}: {} without {}_capacitance", where, name, edge));
+  if (*value < range->low || *value > range->high)
+    throw std::runtime_error(fmt::format("{}: {}_capacitance {} lies outside {} ({}, {})", where,
+                                         edge, format_number(*value), name,
+                                         format_number(range->low), format_number(range->high)));
+  out.line(3, fmt::format("{} ({}, {});", name, format_number(range->low),
+                          format_number(range->high)));
+}
+
 void write_cell(Text& out, const Cell& cell) {
   out.open(1, "cell", quote(cell.name));
   out.attribute(2, "area", format_number(cell.area));
@@ -259,6 +280,8 @@ void write_cell(Text& out, const Cell& cell) {
     if (pin.capacitance) out.attribute(3, "capacitance", format_number(*pin.capacitance));
     if (pin.rise_capacitance) out.attribute(3, "rise_capacitance", format_number(*pin.rise_capacitance));
     if (pin.fall_capacitance) out.attribute(3, "fall_capacitance", format_number(*pin.fall_capacitance));
+    write_range(out, where, "rise", pin.rise_capacitance_range, pin.rise_capacitance);
+    write_range(out, where, "fall", pin.fall_capacitance_range, pin.fall_capacitance);
     if (!pin.function.empty()) out.attribute(3, "function", quote(pin.function));
     if (!pin.three_state.empty()) out.attribute(3, "three_state", quote(pin.three_state));
     if (pin.max_transition) out.attribute(3, "max_transition", format_number(*pin.max_transition));

@@ -5,6 +5,8 @@
 
 #include <chrono>
 #include <cstdlib>
+#include <fstream>
+#include <sstream>
 #include <stdexcept>
 #include <string>
 
@@ -15,6 +17,7 @@ using peel::liberty::LibertyError;
 
 namespace {
 
+const std::string range_case = std::string(PEEL_ROOT) + "/tests/cases/liberty/capacitance_range.lib";
 const std::string fixture = std::string(PEEL_ROOT) + "/tests/fixtures/liberty/sky130_fd_sc_hd__tt_025C_1v80_einvn_8.lib";
 
 std::string kit_path(const std::string& corner) {
@@ -244,4 +247,62 @@ TEST(LibertyReader, MissingHeaderFactThrows) {
 
 TEST(LibertyReader, MissingFileThrows) {
   EXPECT_THROW(Library::read_file(std::string(PEEL_ROOT) + "/tests/cases/liberty/none.lib"), LibertyError);
+}
+
+// ----------------------------------------------------------------------------
+// Capacitance ranges
+// ----------------------------------------------------------------------------
+namespace {
+
+std::string read_case() {
+  std::ifstream in(range_case);
+  std::ostringstream text;
+  text << in.rdbuf();
+  return text.str();
+}
+
+// the case with one line replaced; the line must be there
+std::string with_line(const std::string& from, const std::string& to) {
+  std::string text = read_case();
+  auto at = text.find(from);
+  EXPECT_NE(at, std::string::npos) << from;
+  if (at != std::string::npos) text.replace(at, from.size(), to);
+  return text;
+}
+
+// line of the error that reading cell c throws, or 0 when it reads
+int range_error_line(const std::string& text) {
+  try {
+    Library::read_text(text, "range.lib").cell("c");
+  } catch (const LibertyError& error) {
+    return error.line();
+  }
+  return 0;
+}
+
+}  // namespace
+
+TEST(LibertyReader, ReadsCapacitanceRanges) {
+  auto cell = Library::read_file(range_case).cell("c");
+  const auto* a = cell.find_pin("A");
+  ASSERT_TRUE(a && a->rise_capacitance_range && a->fall_capacitance_range);
+  EXPECT_DOUBLE_EQ(a->rise_capacitance_range->low, 0.0012);
+  EXPECT_DOUBLE_EQ(a->rise_capacitance_range->high, 0.0018);
+  EXPECT_DOUBLE_EQ(a->fall_capacitance_range->low, 0.0011);
+  EXPECT_DOUBLE_EQ(a->fall_capacitance_range->high, 0.0017);
+  EXPECT_FALSE(cell.find_pin("B")->rise_capacitance_range);
+  EXPECT_FALSE(cell.find_pin("B")->fall_capacitance_range);
+}
+
+TEST(LibertyReader, GarbledRangeThrowsWithItsLine) {
+  const std::string rise = "rise_capacitance_range (0.0012, 0.0018);";
+  const std::string fall = "fall_capacitance_range (0.0011, 0.0017);";
+  EXPECT_EQ(range_error_line(read_case()), 0);
+  EXPECT_EQ(range_error_line(with_line(rise, "rise_capacitance_range (0.0012 0.0018);")), 14);
+  EXPECT_EQ(range_error_line(with_line(rise, "rise_capacitance_range (0.0012);")), 14);
+  EXPECT_EQ(range_error_line(with_line(rise, "rise_capacitance_range (0.0012, 0.0018, 0.002);")), 14);
+  EXPECT_EQ(range_error_line(with_line(rise, "rise_capacitance_range (0.0012, x);")), 14);
+  EXPECT_EQ(range_error_line(with_line(rise, "rise_capacitance_range : 0.0012;")), 14);
+  EXPECT_EQ(range_error_line(with_line(fall, "fall_capacitance_range (0.0017, 0.0011);")), 15);
+  EXPECT_EQ(range_error_line(with_line(fall, "fall_capacitance_range (\"0.0011, 0.0017\");")), 0);
 }

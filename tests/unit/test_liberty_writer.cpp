@@ -3,6 +3,7 @@
 // ----------------------------------------------------------------------------
 #include <gtest/gtest.h>
 
+#include <cmath>
 #include <filesystem>
 #include <fstream>
 
@@ -48,8 +49,10 @@ lib::Cell sample_cell(const std::string& name) {
   cell.area = 3.7536;
   cell.leakage_power = {{0.0012, "!A&B"}, {0.0034, "A&B"}};
 
-  lib::Pin a{"A", "input", 0.0017, 0.00175, 0.00165, "", "", 1.5, std::nullopt, {}, {}};
-  lib::Pin b{"B", "input", 0.0018, 0.0019, 0.0017, "", "", 1.5, std::nullopt, {}, {}};
+  lib::Pin a{"A", "input", 0.0017, 0.00175, 0.00165, lib::CapacitanceRange{0.0012, 0.0018},
+             lib::CapacitanceRange{0.0011, 0.0017}, "", "", 1.5, std::nullopt, {}, {}};
+  lib::Pin b{"B", "input", 0.0018, 0.0019, 0.0017, std::nullopt, std::nullopt, "", "", 1.5,
+             std::nullopt, {}, {}};
   lib::Pin y;
   y.name = "Y";
   y.direction = "output";
@@ -144,6 +147,14 @@ TEST(LibertyWriter, RoundTrip) {
     EXPECT_EQ(pin.capacitance, written.capacitance);
     EXPECT_EQ(pin.rise_capacitance, written.rise_capacitance);
     EXPECT_EQ(pin.fall_capacitance, written.fall_capacitance);
+    ASSERT_EQ(pin.rise_capacitance_range.has_value(), written.rise_capacitance_range.has_value());
+    ASSERT_EQ(pin.fall_capacitance_range.has_value(), written.fall_capacitance_range.has_value());
+    if (written.rise_capacitance_range) {
+      EXPECT_EQ(pin.rise_capacitance_range->low, written.rise_capacitance_range->low);
+      EXPECT_EQ(pin.rise_capacitance_range->high, written.rise_capacitance_range->high);
+      EXPECT_EQ(pin.fall_capacitance_range->low, written.fall_capacitance_range->low);
+      EXPECT_EQ(pin.fall_capacitance_range->high, written.fall_capacitance_range->high);
+    }
     EXPECT_EQ(pin.function, written.function);
     EXPECT_EQ(pin.max_transition, written.max_transition);
     ASSERT_EQ(pin.timing.size(), written.timing.size());
@@ -212,6 +223,88 @@ TEST(LibertyWriter, BadInputThrows) {
   cell = sample_cell("c");
   cell.pins[2].timing.clear();
   EXPECT_THROW(lib::write_library(sample_header("c"), {cell}), std::runtime_error);
+}
+
+// ----------------------------------------------------------------------------
+// Capacitance ranges
+// ----------------------------------------------------------------------------
+namespace {
+
+// message of the writer's refusal, empty when the cell is written
+std::string refusal(const lib::Cell& cell) {
+  try {
+    lib::write_library(sample_header("c"), {cell});
+  } catch (const std::runtime_error& error) {
+    return error.what();
+  }
+  return "";
+}
+
+}  // namespace
+
+TEST(LibertyWriter, RangesWrittenAfterTheirCapacitance) {
+  std::string text = lib::write_library(sample_header("c"), {sample_cell("c")});
+  auto fall = text.find("      fall_capacitance : 0.00165;\n");
+  auto rise_range = text.find("      rise_capacitance_range (0.0012, 0.0018);\n");
+  auto fall_range = text.find("      fall_capacitance_range (0.0011, 0.0017);\n");
+  ASSERT_NE(fall, std::string::npos);
+  ASSERT_NE(rise_range, std::string::npos);
+  ASSERT_NE(fall_range, std::string::npos);
+  EXPECT_LT(fall, rise_range);
+  EXPECT_LT(rise_range, fall_range);
+
+  // pin B has none
+  EXPECT_EQ(text.find("capacitance_range", text.find('\n', fall_range)), std::string::npos);
+}
+
+TEST(LibertyWriter, RangeEndsInEitherOrder) {
+  lib::Cell cell = sample_cell("c");
+  EXPECT_EQ(refusal(cell), "");
+  cell.pins[0].rise_capacitance_range = lib::CapacitanceRange{0.0018, 0.0012};
+  EXPECT_NE(refusal(cell).find("c/A: rise_capacitance_range low end 0.0018 exceeds its high end "
+                               "0.0012"), std::string::npos) << refusal(cell);
+
+  cell = sample_cell("c");
+  cell.pins[0].fall_capacitance_range = lib::CapacitanceRange{0.0017, 0.0011};
+  EXPECT_NE(refusal(cell).find("fall_capacitance_range low end"), std::string::npos);
+
+  // a range of one point is the capacitance itself
+  cell = sample_cell("c");
+  cell.pins[0].rise_capacitance_range = lib::CapacitanceRange{0.00175, 0.00175};
+  EXPECT_EQ(refusal(cell), "");
+}
+
+TEST(LibertyWriter, RangeMustHoldItsCapacitance) {
+  const double step = 1e-12;
+  lib::Cell cell = sample_cell("c");
+  cell.pins[0].rise_capacitance_range = lib::CapacitanceRange{0.00175 + step, 0.0018};
+  EXPECT_NE(refusal(cell).find("rise_capacitance 0.00175 lies outside rise_capacitance_range"),
+            std::string::npos) << refusal(cell);
+  cell.pins[0].rise_capacitance_range = lib::CapacitanceRange{0.0012, 0.00175 - step};
+  EXPECT_NE(refusal(cell).find("lies outside rise_capacitance_range"), std::string::npos);
+
+  cell = sample_cell("c");
+  cell.pins[0].fall_capacitance_range = lib::CapacitanceRange{0.00165 + step, 0.0017};
+  EXPECT_NE(refusal(cell).find("fall_capacitance 0.00165 lies outside"), std::string::npos);
+  cell.pins[0].fall_capacitance_range = lib::CapacitanceRange{0.0011, 0.00165 - step};
+  EXPECT_NE(refusal(cell).find("fall_capacitance 0.00165 lies outside"), std::string::npos);
+
+  // ends on the capacitance itself pass
+  cell.pins[0].fall_capacitance_range = lib::CapacitanceRange{0.00165, 0.00165};
+  EXPECT_EQ(refusal(cell), "");
+}
+
+TEST(LibertyWriter, RangeWithoutItsCapacitanceOrNumbersThrows) {
+  lib::Cell cell = sample_cell("c");
+  cell.pins[0].rise_capacitance.reset();
+  EXPECT_NE(refusal(cell).find("rise_capacitance_range without rise_capacitance"),
+            std::string::npos) << refusal(cell);
+
+  cell = sample_cell("c");
+  cell.pins[0].fall_capacitance_range = lib::CapacitanceRange{std::nan(""), 0.0017};
+  EXPECT_NE(refusal(cell).find("is not a pair of capacitances"), std::string::npos);
+  cell.pins[0].fall_capacitance_range = lib::CapacitanceRange{-0.0011, 0.0017};
+  EXPECT_NE(refusal(cell).find("is not a pair of capacitances"), std::string::npos);
 }
 
 // ----------------------------------------------------------------------------

@@ -296,6 +296,8 @@ liberty::Cell assemble_cell(const logic::Cell& info, double area,
     pin.capacitance = cap.capacitance;
     pin.rise_capacitance = cap.rise;
     pin.fall_capacitance = cap.fall;
+    pin.rise_capacitance_range = capacitance_range(cap, "rise");
+    pin.fall_capacitance_range = capacitance_range(cap, "fall");
     cell.pins.push_back(pin);
   }
 

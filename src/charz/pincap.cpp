@@ -4,6 +4,7 @@
 #include "charz/pincap.h"
 
 #include <algorithm>
+#include <cmath>
 #include <set>
 #include <stdexcept>
 
@@ -171,6 +172,21 @@ PinCap measure_output(const PinJob& job) {
   }
   summarise(cap);
   return cap;
+}
+
+liberty::CapacitanceRange capacitance_range(const PinCap& cap, const std::string& edge) {
+  if (edge != "rise" && edge != "fall")
+    throw std::runtime_error(fmt::format("pin {}: edge '{}' is neither rise nor fall", cap.pin,
+                                         edge));
+  bool rise = edge == "rise";
+  double mean = rise ? cap.rise : cap.fall;
+  double low  = rise ? cap.rise_low : cap.fall_low;
+  double high = rise ? cap.rise_high : cap.fall_high;
+  double slack = 1e-9 * std::fabs(mean);
+  if (!(low <= high) || mean < low - slack || mean > high + slack)
+    throw std::runtime_error(fmt::format("pin {}: {} capacitance {} pF lies outside its states' "
+                                         "{} to {} pF", cap.pin, edge, mean, low, high));
+  return {std::min(low, mean), std::max(high, mean)};
 }
 
 json to_json(const PinCap& cap) {

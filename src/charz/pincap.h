@@ -11,6 +11,7 @@
 #include <nlohmann/json.hpp>
 
 #include "charz/arc_sim.h"
+#include "liberty/model.h"
 #include "spice/session.h"
 
 namespace peel::charz {
@@ -64,6 +65,11 @@ PinCap measure_output(const PinJob& job);
 
 // mean of the sensitising states per edge; throws when there is none
 void summarise(PinCap& cap);
+
+// Liberty range of one edge over every state measured. The mean of the
+// sensitising states can land a rounding step past an end, so the ends are
+// widened to take it in; a mean further out throws.
+liberty::CapacitanceRange capacitance_range(const PinCap& cap, const std::string& edge);
 
 nlohmann::json to_json(const PinCap& cap);
 PinCap         pin_cap_from_json(const nlohmann::json& node, const std::string& where);

@@ -2,6 +2,7 @@
 // test_pincap.cpp : pin capacitance from charge, and its summary
 // ----------------------------------------------------------------------------
 #include <algorithm>
+#include <cmath>
 #include <cstdlib>
 #include <filesystem>
 #include <iostream>
@@ -148,6 +149,44 @@ TEST(PinCap, SummaryWithoutSensitisingStateThrows) {
   EXPECT_THROW(summarise(cap), std::runtime_error);
   cap.states.clear();
   EXPECT_THROW(summarise(cap), std::runtime_error);
+}
+
+TEST(PinCap, RangeEndsOverEveryState) {
+  std::vector<StateCharge> states = {charge(false, 0.001, 0.005), charge(true, 0.002, 0.003),
+                                     charge(true, 0.004, 0.001)};
+  for (int order = 0; order < 2; ++order) {
+    PinCap cap;
+    cap.pin = "A";
+    cap.states = states;
+    if (order) std::reverse(cap.states.begin(), cap.states.end());
+    summarise(cap);
+    auto rise = capacitance_range(cap, "rise");
+    auto fall = capacitance_range(cap, "fall");
+    EXPECT_DOUBLE_EQ(rise.low, 0.001) << "order " << order;
+    EXPECT_DOUBLE_EQ(rise.high, 0.004) << "order " << order;
+    EXPECT_DOUBLE_EQ(fall.low, 0.001) << "order " << order;
+    EXPECT_DOUBLE_EQ(fall.high, 0.005) << "order " << order;
+  }
+}
+
+TEST(PinCap, RangeTakesInTheMeanByARoundingStep) {
+  PinCap cap;
+  cap.pin = "A";
+  cap.states = {charge(true, 0.002, 0.003)};
+  summarise(cap);
+
+  // one rounding step past each end is taken in
+  cap.rise = std::nextafter(cap.rise_high, 1.0);
+  EXPECT_EQ(capacitance_range(cap, "rise").high, cap.rise);
+  cap.fall = std::nextafter(cap.fall_low, 0.0);
+  EXPECT_EQ(capacitance_range(cap, "fall").low, cap.fall);
+
+  // further out is a summary that does not belong to its states
+  cap.rise = 0.002 * (1 + 1e-6);
+  EXPECT_THROW(capacitance_range(cap, "rise"), std::runtime_error);
+  cap.fall = 0.003 * (1 - 1e-6);
+  EXPECT_THROW(capacitance_range(cap, "fall"), std::runtime_error);
+  EXPECT_THROW(capacitance_range(cap, "high"), std::runtime_error);
 }
 
 TEST(PinCap, JsonRoundTrip) {

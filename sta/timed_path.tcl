@@ -106,7 +106,8 @@ proc output_arrival {edge delay_type} {
   exit 1
 }
 
-# The min and max arrivals agree only when one arc per stage is enabled.
+# Min arrivals load each net with the low end of its receiving pin's
+# capacitance range, max arrivals with the high end.
 foreach edge {rise fall} {
   puts "PATH $edge [output_arrival $edge max]"
   puts "PATH_MIN $edge [output_arrival $edge min]"
@@ -114,6 +115,10 @@ foreach edge {rise fall} {
   report_checks -unconstrained -${edge}_from $input -to $output \
     -path_delay max -fields {slew cap} -digits 6
   puts "END_REPORT $edge"
+  puts "BEGIN_REPORT_MIN $edge"
+  report_checks -unconstrained -${edge}_from $input -to $output \
+    -path_delay min -fields {slew cap} -digits 6
+  puts "END_REPORT_MIN $edge"
 }
 
 # ----------------------------------------------------------------------------

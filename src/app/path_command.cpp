@@ -131,14 +131,39 @@ bool run_one(const PathOptions& options, const Corner& corner, const compare::Pa
                                            spec.name, net.instance, spec.dcalc));
     dcalc = compare::dcalc_points(net, arcs[checked_stage]);
   }
-  for (const char* edge : {"rise", "fall"}) {
-    const compare::StaEdge& result = sta.at(edge);
-    if (std::fabs(result.delay - result.min_delay) > 1e-6)
-      throw std::runtime_error(fmt::format(
-          "{} {}: OpenSTA min {} and max {} differ, so more than one arc per stage is enabled",
-          spec.name, edge, result.min_delay, result.delay));
+  // each table sum as a second calculation of its figure
+  auto second_calculation = [&](const char* edge, const char* analysis,
+                                const compare::StaEdge& result) {
     auto points = compare::stage_points(spec, arcs, result, edge);
     compare::look_up_tables(spec, arcs, written.cells, points);
+    double sum = 0.0;
+    for (const auto& point : points) {
+      detail << fmt::format("  {:<4}  {:<4}  {:<4}  {:>9.6f}  {:>9.6f}  {:>9.6f}  {:>9.6f}  "
+                            "{:>9.6f}  {:>9.6f}  {}\n",
+                            edge, analysis, point.instance, point.slew, point.load, point.delay,
+                            point.table, point.out_slew, point.table_slew, point.edge);
+      sum += point.table;
+    }
+    if (!compare::stage_slews_agree(points))
+      throw std::runtime_error(fmt::format(
+          "{} {} {}: an output slew OpenSTA reports differs from its transition table, so an arc "
+          "of another state reached the slew merge", spec.name, edge, analysis));
+    if (!compare::stage_sum_agrees(result.delay, points))
+      throw std::runtime_error(fmt::format(
+          "{} {} {}: OpenSTA path delay {:.6f} ns disagrees with the table sum {:.6f} ns",
+          spec.name, edge, analysis, result.delay, sum));
+    return points;
+  };
+
+  std::map<std::string, std::vector<compare::NetLoad>> loads;
+  for (const char* edge : {"rise", "fall"}) {
+    const compare::StaEdge& result = sta.at(edge);
+    auto points = second_calculation(edge, "max", result);
+    second_calculation(edge, "min", compare::min_path(result));
+
+    // the min run must load each net exactly as OpenSTA's min analysis does
+    loads[edge] = compare::min_loads(spec, arcs, written.cells, edge);
+    compare::check_min_loads(spec, loads[edge], result.min_rows, edge);
 
     // report_dcalc times the checked stage exactly as the path report does
     if (!spec.dcalc.empty()) {
@@ -152,22 +177,6 @@ bool run_one(const PathOptions& options, const Corner& corner, const compare::Pa
             "report {:.6f} ns, slew {:.6f} ns from {:.6f} ns", spec.name, edge, spec.dcalc,
             stage.delay, stage.out_slew, stage.slew, point.delay, point.out_slew, point.slew));
     }
-    double sum = 0.0;
-    for (const auto& point : points) {
-      detail << fmt::format("  {:<4}  {:<4}  {:>9.6f}  {:>9.6f}  {:>9.6f}  {:>9.6f}  {:>9.6f}  "
-                            "{:>9.6f}  {}\n",
-                            edge, point.instance, point.slew, point.load, point.delay,
-                            point.table, point.out_slew, point.table_slew, point.edge);
-      sum += point.table;
-    }
-    if (!compare::stage_slews_agree(points))
-      throw std::runtime_error(fmt::format(
-          "{} {}: an output slew OpenSTA reports differs from its transition table, so an arc "
-          "of another state reached the slew merge", spec.name, edge));
-    if (!compare::stage_sum_agrees(result.delay, points))
-      throw std::runtime_error(fmt::format(
-          "{} {}: OpenSTA path delay {:.6f} ns disagrees with the table sum {:.6f} ns",
-          spec.name, edge, result.delay, sum));
   }
 
   // ngspice on the extracted netlists
@@ -184,11 +193,19 @@ bool run_one(const PathOptions& options, const Corner& corner, const compare::Pa
   if (!spec.dcalc.empty()) keys.insert(keys.end(), {"stage_rise", "stage_fall"});
   auto spice_values = spice::parse_results(run, keys);
 
-  // each edge within the limit
-  std::vector<compare::EdgeCheck> checks;
+  // one min run per input edge, because the low end follows the net's edge
+  for (const char* edge : {"rise", "fall"}) {
+    std::string key = std::string("min_") + edge;
+    std::string min_deck = compare::path_min_deck(spec, infos, arcs, context, edge, loads.at(edge));
+    spice::RunResult min_run = spice::run_deck(fs::absolute(folder / ("spice_" + key)), min_deck);
+    spice_values[key] = spice::parse_results(min_run, {key}).at(key);
+  }
+
+  // each edge within the limit, max and min against their own runs
+  std::vector<compare::PathCheck> checks;
   for (const char* edge : {"rise", "fall"})
-    checks.push_back(
-        compare::compare_edge(edge, sta.at(edge).delay, spice_values.at(edge) * 1e9));
+    checks.push_back(compare::compare_path(edge, sta.at(edge), spice_values.at(edge) * 1e9,
+                                           spice_values.at(std::string("min_") + edge) * 1e9));
 
   std::ostringstream text;
   text << fmt::format("timed path {} at {}\n", spec.name, options.corner);
@@ -203,15 +220,26 @@ bool run_one(const PathOptions& options, const Corner& corner, const compare::Pa
   text << "libraries:";
   for (const auto& file : path_libraries) text << " " << file;
   text << "\n\n";
-  text << "  edge  STA (ns)   ngspice (ns)  error     result\n";
+  text << "max against the receiving pins, min against the low-end loads through buffers\n";
+  text << "  edge  path  STA (ns)   ngspice (ns)  error     result\n";
   bool pass = true;
-  for (const auto& check : checks) {
-    text << fmt::format("  {:<4}  {:>9.6f}  {:>12.6f}  {:>+7.2f}%  {}\n", check.edge, check.sta,
-                        check.spice, 100.0 * check.error, check.pass ? "pass" : "FAIL");
-    pass = pass && check.pass;
-  }
+  for (const auto& check : checks)
+    for (const auto& [analysis, edge_check] : {std::pair{"max", check.max},
+                                               std::pair{"min", check.min}}) {
+      text << fmt::format("  {:<4}  {:<4}  {:>9.6f}  {:>12.6f}  {:>+7.2f}%  {}\n",
+                          edge_check.edge, analysis, edge_check.sta, edge_check.spice,
+                          100.0 * edge_check.error, edge_check.pass ? "pass" : "FAIL");
+      pass = pass && edge_check.pass;
+    }
+  text << "\nloads of the min run, as OpenSTA's min report gives them\n";
+  text << "  edge  net   net edge  receiving pin  low end (pF)\n";
+  for (const char* edge : {"rise", "fall"})
+    for (const auto& load : loads.at(edge))
+      text << fmt::format("  {:<4}  {:<4}  {:<8}  {:<13}  {:>12.9f}\n", edge, load.net,
+                          load.edge, load.pin, load.low);
   text << "\nstages as OpenSTA timed them, with the written table at the same point\n";
-  text << "  edge  inst  slew (ns)  load (pF)  STA (ns)   table (ns) out slew   table slew output\n";
+  text << "  edge  path  inst  slew (ns)  load (pF)  STA (ns)   table (ns) out slew   table slew "
+          "output\n";
   text << detail.str();
 
   // stage check

@@ -286,8 +286,20 @@ std::string stage_edge(const std::vector<logic::Arc>& arcs, std::size_t k,
 // ----------------------------------------------------------------------------
 // ngspice deck
 // ----------------------------------------------------------------------------
-std::string path_deck(const PathSpec& spec, const std::map<std::string, logic::Cell>& cells,
-                      const std::vector<logic::Arc>& arcs, const PathDeckContext& context) {
+namespace {
+
+// node of the receiving input in the min run, which a buffer drives from net
+std::string buffered(const std::string& net) { return net + "_buf"; }
+
+// min is null for the run on the real pins
+struct MinRun {
+  std::string                 edge;
+  const std::vector<NetLoad>* loads = nullptr;
+};
+
+std::string build_deck(const PathSpec& spec, const std::map<std::string, logic::Cell>& cells,
+                       const std::vector<logic::Arc>& arcs, const PathDeckContext& context,
+                       const MinRun* min) {
   const auto& pct = context.thresholds.pct;
   double vdd = context.corner.vdd;
   double ramp = spec.slew * context.thresholds.ramp_per_slew();
@@ -328,7 +340,7 @@ std::string path_deck(const PathSpec& spec, const std::map<std::string, logic::C
       std::string node;
       if (port.role == logic::Role::input) {
         if (port.name == stage.from)
-          node = stage_input_net(spec, k);
+          node = min && k > 0 ? buffered(stage_input_net(spec, k)) : stage_input_net(spec, k);
         else if (stage.sides.count(port.name))
           node = side_port(stage, port.name);
         else
@@ -343,6 +355,25 @@ std::string path_deck(const PathSpec& spec, const std::map<std::string, logic::C
       nodes += " " + node;
     }
     instances += fmt::format("x{}{} {}\n", stage.instance, nodes, cell.cell);
+  }
+
+  // min run: the low end alone on each net, the receiving input buffered
+  if (min) {
+    if (min->loads->size() + 1 != spec.stages.size())
+      throw std::runtime_error(fmt::format("{}: {} min loads for {} inter-stage nets", spec.name,
+                                           min->loads->size(), spec.stages.size() - 1));
+    instances += "\n* low ends of the receiving pins, inputs through ideal buffers\n";
+    for (std::size_t k = 0; k < min->loads->size(); ++k) {
+      const NetLoad& load = (*min->loads)[k];
+      if (load.net != stage_output_net(spec, k))
+        throw std::runtime_error(fmt::format("{}: min load {} is not on net {}", spec.name,
+                                             load.net, stage_output_net(spec, k)));
+      if (!std::isfinite(load.low) || !(load.low > 0.0))
+        throw std::runtime_error(fmt::format("{}: min load {} pF on {} is not positive",
+                                             spec.name, load.low, load.net));
+      instances += fmt::format("cmin_{0} {0} 0 {1}p\n", load.net, spice_number(load.low));
+      instances += fmt::format("ebuf_{0} {1} 0 {0} 0 1\n", load.net, buffered(load.net));
+    }
   }
 
   // window: each edge gets ample time to settle through the chain
@@ -360,20 +391,24 @@ std::string path_deck(const PathSpec& spec, const std::map<std::string, logic::C
 
   std::ostringstream control;
   control << fmt::format("tran {0}n {1}n 0 {0}n\n", spice_number(step), spice_number(stop));
-  control << fmt::format(
-      "meas tran path_rise trig v({0}) val={1} td=0 rise=1 targ v({2}) val={3} td=0 {4}=1\n",
-      spec.input, spice_number(pct.input_rise / 100.0 * vdd), spec.output,
-      output_level(last_rise), last_rise);
-  control << fmt::format(
-      "meas tran path_fall trig v({0}) val={1} td={2}n fall=1 targ v({3}) val={4} td={2}n "
-      "{5}=1\n",
-      spec.input, spice_number(pct.input_fall / 100.0 * vdd), spice_number(t2), spec.output,
-      output_level(last_fall), last_fall);
-  control << "echo RESULT rise $&path_rise\n";
-  control << "echo RESULT fall $&path_fall\n";
+  if (!min || min->edge == "rise") {
+    control << fmt::format(
+        "meas tran path_rise trig v({0}) val={1} td=0 rise=1 targ v({2}) val={3} td=0 {4}=1\n",
+        spec.input, spice_number(pct.input_rise / 100.0 * vdd), spec.output,
+        output_level(last_rise), last_rise);
+    control << fmt::format("echo RESULT {}rise $&path_rise\n", min ? "min_" : "");
+  }
+  if (!min || min->edge == "fall") {
+    control << fmt::format(
+        "meas tran path_fall trig v({0}) val={1} td={2}n fall=1 targ v({3}) val={4} td={2}n "
+        "{5}=1\n",
+        spec.input, spice_number(pct.input_fall / 100.0 * vdd), spice_number(t2), spec.output,
+        output_level(last_fall), last_fall);
+    control << fmt::format("echo RESULT {}fall $&path_fall\n", min ? "min_" : "");
+  }
 
   // stage check: the checked stage's own input and output in each window
-  if (!spec.dcalc.empty()) {
+  if (!spec.dcalc.empty() && !min) {
     std::size_t k = dcalc_stage(spec);
     std::string input = stage_input_net(spec, k);
     std::string output = stage_output_net(spec, k);
@@ -412,6 +447,22 @@ std::string path_deck(const PathSpec& spec, const std::map<std::string, logic::C
       {"CONTROL", control.str()},
   };
   return spice::fill_template(spice::read_text(context.deck_template), values);
+}
+
+}  // namespace
+
+std::string path_deck(const PathSpec& spec, const std::map<std::string, logic::Cell>& cells,
+                      const std::vector<logic::Arc>& arcs, const PathDeckContext& context) {
+  return build_deck(spec, cells, arcs, context, nullptr);
+}
+
+std::string path_min_deck(const PathSpec& spec, const std::map<std::string, logic::Cell>& cells,
+                          const std::vector<logic::Arc>& arcs, const PathDeckContext& context,
+                          const std::string& input_edge, const std::vector<NetLoad>& loads) {
+  if (input_edge != "rise" && input_edge != "fall")
+    throw std::runtime_error("edge '" + input_edge + "' is neither rise nor fall");
+  MinRun min{input_edge, &loads};
+  return build_deck(spec, cells, arcs, context, &min);
 }
 
 // ----------------------------------------------------------------------------
@@ -483,6 +534,17 @@ std::vector<std::tuple<int, std::string, std::string>> sta_lines(const std::stri
   return lines;
 }
 
+const StaRow& find_row(const StaEdge& sta, const std::string& pin, const std::string& what) {
+  const StaRow* found = nullptr;
+  for (const auto& row : sta.rows)
+    if (row.pin == pin) {
+      if (found) throw std::runtime_error(fmt::format("{}: pin {} reported twice", what, pin));
+      found = &row;
+    }
+  if (!found) throw std::runtime_error(fmt::format("{}: no report row for {}", what, pin));
+  return *found;
+}
+
 std::vector<std::string> words_of(const std::string& line) {
   std::istringstream in(line);
   std::vector<std::string> words;
@@ -496,8 +558,9 @@ std::vector<std::string> words_of(const std::string& line) {
 std::map<std::string, StaEdge> parse_sta_output(const std::string& log,
                                                 const std::string& source) {
   std::map<std::string, StaEdge> edges;
-  std::map<std::string, int> path_lines, min_lines, report_lines;
+  std::map<std::string, int> path_lines, min_lines, report_lines, min_report_lines;
   std::string open_report;
+  bool open_min = false;
   int open_line = 0;
 
   for (const auto& [number, at, line] : sta_lines(log, source)) {
@@ -517,17 +580,19 @@ std::map<std::string, StaEdge> parse_sta_output(const std::string& log,
       (tag == "PATH" ? edges[words[1]].delay : edges[words[1]].min_delay) = value;
       continue;
     }
-    if (tag == "BEGIN_REPORT") {
+    if (tag == "BEGIN_REPORT" || tag == "BEGIN_REPORT_MIN") {
+      auto& seen = tag == "BEGIN_REPORT" ? report_lines : min_report_lines;
       if (words.size() != 2 || (words[1] != "rise" && words[1] != "fall") ||
-          !open_report.empty() || report_lines.count(words[1]))
+          !open_report.empty() || seen.count(words[1]))
         throw std::runtime_error(fmt::format("{}: unexpected '{}'", at, line));
       open_report = words[1];
+      open_min = tag == "BEGIN_REPORT_MIN";
       open_line = number;
-      report_lines[open_report] = number;
+      seen[open_report] = number;
       continue;
     }
-    if (tag == "END_REPORT") {
-      if (words.size() != 2 || words[1] != open_report)
+    if (tag == "END_REPORT" || tag == "END_REPORT_MIN") {
+      if (words.size() != 2 || words[1] != open_report || open_min != (tag == "END_REPORT_MIN"))
         throw std::runtime_error(fmt::format("{}: unexpected '{}'", at, line));
       open_report.clear();
       continue;
@@ -552,11 +617,11 @@ std::map<std::string, StaEdge> parse_sta_output(const std::string& log,
     row.cap   = count == 4 ? numbers[0] : -1.0;
     row.slew  = numbers[count - 3];
     row.delay = numbers[count - 2];
-    edges[open_report].rows.push_back(row);
+    (open_min ? edges[open_report].min_rows : edges[open_report].rows).push_back(row);
   }
   if (!open_report.empty())
-    throw std::runtime_error(
-        fmt::format("{}:{}: report of {} is not closed", source, open_line, open_report));
+    throw std::runtime_error(fmt::format("{}:{}: {} report of {} is not closed", source,
+                                         open_line, open_min ? "min" : "max", open_report));
 
   for (const char* edge : {"rise", "fall"}) {
     if (!path_lines.count(edge))
@@ -565,10 +630,83 @@ std::map<std::string, StaEdge> parse_sta_output(const std::string& log,
       throw std::runtime_error(fmt::format("{}: no PATH_MIN {} line", source, edge));
     if (!report_lines.count(edge) || edges[edge].rows.empty())
       throw std::runtime_error(fmt::format("{}: no report rows for {}", source, edge));
+    if (!min_report_lines.count(edge) || edges[edge].min_rows.empty())
+      throw std::runtime_error(fmt::format("{}: no min report rows for {}", source, edge));
   }
   if (edges.size() != 2)
     throw std::runtime_error(fmt::format("{}: edges other than rise and fall", source));
   return edges;
+}
+
+StaEdge min_path(const StaEdge& sta) {
+  StaEdge min;
+  min.delay     = sta.min_delay;
+  min.min_delay = sta.min_delay;
+  min.rows      = sta.min_rows;
+  min.min_rows  = sta.min_rows;
+  return min;
+}
+
+// ----------------------------------------------------------------------------
+// Min run
+// ----------------------------------------------------------------------------
+std::vector<NetLoad> min_loads(const PathSpec& spec, const std::vector<logic::Arc>& arcs,
+                               const std::map<std::string, liberty::Cell>& cells,
+                               const std::string& input_edge) {
+  std::vector<NetLoad> loads;
+  for (std::size_t k = 0; k + 1 < spec.stages.size(); ++k) {
+    const PathStage& receiver = spec.stages[k + 1];
+    NetLoad load;
+    load.net  = stage_output_net(spec, k);
+    load.edge = stage_edge(arcs, k, input_edge);
+    load.pin  = receiver.instance + "/" + receiver.from;
+
+    auto found = cells.find(receiver.cell);
+    if (found == cells.end())
+      throw std::runtime_error(fmt::format("{}: cell {} is not among the written libraries",
+                                           spec.name, receiver.cell));
+    const liberty::Pin* pin = found->second.find_pin(receiver.from);
+    if (!pin)
+      throw std::runtime_error(fmt::format("{}: cell {} has no pin {}", spec.name, receiver.cell,
+                                           receiver.from));
+    bool rise = load.edge == "rise";
+    const auto& range = rise ? pin->rise_capacitance_range : pin->fall_capacitance_range;
+    const auto& edge_value = rise ? pin->rise_capacitance : pin->fall_capacitance;
+    if (range)
+      load.low = range->low;
+    else if (edge_value)
+      load.low = *edge_value;
+    else if (pin->capacitance)
+      load.low = *pin->capacitance;
+    else
+      throw std::runtime_error(fmt::format("{}: {} pin {} has no capacitance for a {} edge",
+                                           spec.name, receiver.cell, receiver.from, load.edge));
+    loads.push_back(load);
+  }
+  return loads;
+}
+
+void check_min_loads(const PathSpec& spec, const std::vector<NetLoad>& loads,
+                     const std::vector<StaRow>& min_rows, const std::string& input_edge) {
+  std::string what = fmt::format("{} {} input, min report", spec.name, input_edge);
+  if (loads.size() + 1 != spec.stages.size())
+    throw std::runtime_error(fmt::format("{}: {} loads for {} inter-stage nets", what,
+                                         loads.size(), spec.stages.size() - 1));
+  StaEdge min;
+  min.rows = min_rows;
+  for (std::size_t k = 0; k < loads.size(); ++k) {
+    const PathStage& driver = spec.stages[k];
+    const StaRow& row = find_row(min, driver.instance + "/" + driver.to, what);
+    if (row.edge != loads[k].edge)
+      throw std::runtime_error(fmt::format("{}: {}/{} {}s, the min run loads {} for a {}",
+                                           what, driver.instance, driver.to, row.edge,
+                                           loads[k].net, loads[k].edge));
+    // the report prints six decimals of a pF
+    if (std::fabs(row.cap - loads[k].low) > 1e-6)
+      throw std::runtime_error(fmt::format(
+          "{}: OpenSTA loads {} with {:.6f} pF, the low end of {} is {:.6f} pF", what,
+          loads[k].net, row.cap, loads[k].pin, loads[k].low));
+  }
 }
 
 // ----------------------------------------------------------------------------
@@ -865,17 +1003,6 @@ StageCheck judge_stage(const std::string& edge, double sta, double spice,
 // ----------------------------------------------------------------------------
 namespace {
 
-const StaRow& find_row(const StaEdge& sta, const std::string& pin, const std::string& what) {
-  const StaRow* found = nullptr;
-  for (const auto& row : sta.rows)
-    if (row.pin == pin) {
-      if (found) throw std::runtime_error(fmt::format("{}: pin {} reported twice", what, pin));
-      found = &row;
-    }
-  if (!found) throw std::runtime_error(fmt::format("{}: no report row for {}", what, pin));
-  return *found;
-}
-
 std::string strip_blanks(std::string text) {
   text.erase(std::remove_if(text.begin(), text.end(), [](char c) { return c == ' '; }),
              text.end());
@@ -982,6 +1109,14 @@ bool stage_slews_agree(const std::vector<StagePoint>& points) {
 // ----------------------------------------------------------------------------
 // Gate
 // ----------------------------------------------------------------------------
+PathCheck compare_path(const std::string& edge, const StaEdge& sta, double spice_max,
+                       double spice_min) {
+  PathCheck check;
+  check.max = compare_edge(edge, sta.delay, spice_max);
+  check.min = compare_edge(edge, sta.min_delay, spice_min);
+  return check;
+}
+
 EdgeCheck compare_edge(const std::string& edge, double sta, double spice, double limit) {
   if (!std::isfinite(sta) || !(sta > 0.0))
     throw std::runtime_error(fmt::format("{}: STA delay {} is not a positive number", edge, sta));

@@ -127,12 +127,47 @@ struct StaRow {
 struct StaEdge {
   double              delay     = 0.0;  // ns, max arrival at the output
   double              min_delay = 0.0;  // ns
-  std::vector<StaRow> rows;
+  std::vector<StaRow> rows;             // max path
+  std::vector<StaRow> min_rows;
 };
 
-// PATH, PATH_MIN and the report of each edge; throws naming the source and
-// line on a missing, repeated or garbled item, or on a Warning or Error line
+// PATH, PATH_MIN and the max and min report of each edge; throws naming the
+// source and line on a missing, repeated or garbled item, or on a Warning or
+// Error line
 std::map<std::string, StaEdge> parse_sta_output(const std::string& log, const std::string& source);
+
+// the min arrival and rows in the places of the max ones
+StaEdge min_path(const StaEdge& sta);
+
+// ----------------------------------------------------------------------------
+// Min run: each receiving pin at the low end of its range
+// ----------------------------------------------------------------------------
+struct NetLoad {
+  std::string net;
+  std::string edge;        // edge of the net for the input edge
+  std::string pin;         // receiving pin, instance/pin
+  double      low = 0.0;   // pF
+};
+
+// Load of every inter-stage net that OpenSTA's min analysis takes, from the
+// written cells: the low end of the receiving pin's range for the net's edge,
+// else its rise or fall_capacitance, else its capacitance. Throws when the pin
+// has none of them.
+std::vector<NetLoad> min_loads(const PathSpec& spec, const std::vector<logic::Arc>& arcs,
+                               const std::map<std::string, liberty::Cell>& cells,
+                               const std::string& input_edge);
+
+// throws when the cap of the min report on a stage output differs from the
+// load by more than the report's last digit
+void check_min_loads(const PathSpec& spec, const std::vector<NetLoad>& loads,
+                     const std::vector<StaRow>& min_rows, const std::string& input_edge);
+
+// The path for one input edge with each inter-stage net loaded by its low end
+// alone, the next stage's input driven from the net through an ideal buffer.
+// Result key min_rise or min_fall, by the input edge.
+std::string path_min_deck(const PathSpec& spec, const std::map<std::string, logic::Cell>& cells,
+                          const std::vector<logic::Arc>& arcs, const PathDeckContext& context,
+                          const std::string& input_edge, const std::vector<NetLoad>& loads);
 
 // ----------------------------------------------------------------------------
 // Second calculation of the STA figure
@@ -240,6 +275,16 @@ constexpr double path_limit = 0.10;
 // throws on a non-positive or non-finite figure
 EdgeCheck compare_edge(const std::string& edge, double sta, double spice,
                        double limit = path_limit);
+
+struct PathCheck {
+  EdgeCheck max;
+  EdgeCheck min;
+};
+
+// max arrival against the run on the real pins, min arrival against the run
+// with the low-end loads
+PathCheck compare_path(const std::string& edge, const StaEdge& sta, double spice_max,
+                       double spice_min);
 
 // relative tolerance of the table sum against the path figure, with a floor
 constexpr double stage_sum_tolerance = 0.005;

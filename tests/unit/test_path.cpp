@@ -23,6 +23,8 @@ const fs::path root       = PEEL_ROOT;
 const fs::path path_file  = root / "tests/cases/paths/path3.json";
 const fs::path toy_lib    = root / "tests/cases/paths/toy_tt.lib";
 const fs::path toy_log    = root / "tests/cases/paths/sta_toy.txt";
+const fs::path range_lib  = root / "tests/cases/paths/toy_range_tt.lib";
+const fs::path range_log  = root / "tests/cases/paths/sta_toy_range.txt";
 
 std::string read(const fs::path& file) { return spice::read_text(file); }
 
@@ -38,6 +40,22 @@ compare::PathSpec load_spec() {
   compare::PathSpec spec = compare::read_path_spec(path_file);
   spec.design = root / spec.design;
   return spec;
+}
+
+std::map<std::string, liberty::Cell> library_cells(const fs::path& file) {
+  std::map<std::string, liberty::Cell> cells;
+  for (const auto& cell : liberty::Library::read_file(file.string()).cells()) cells[cell.name] = cell;
+  return cells;
+}
+
+compare::PathDeckContext deck_context() {
+  compare::PathDeckContext context;
+  context.corner = parse_corner("ss_n40C_1v60");
+  context.thresholds.pct = {50, 50, 50, 50, 20, 20, 80, 80};
+  context.thresholds.slew_derate = 1.0;
+  context.root = root;
+  context.deck_template = root / "decks/path.sp";
+  return context;
 }
 
 std::string replace(std::string text, const std::string& from, const std::string& to) {
@@ -84,6 +102,50 @@ TEST(PathGate, ErrorIsRelativeToNgspice) {
   // same pair of numbers, both orders: 1.11 / 1.0 misses, 1.0 / 1.11 is 9.9% fast
   EXPECT_FALSE(compare::compare_edge("rise", 1.11, 1.0).pass);
   EXPECT_TRUE(compare::compare_edge("rise", 1.0, 1.11).pass);
+}
+
+TEST(PathGate, MinJudgedAgainstItsOwnRun) {
+  compare::StaEdge sta;
+  sta.delay = 1.0;
+  sta.min_delay = 0.8;
+  auto both = compare::compare_path("rise", sta, 1.0, 0.8);
+  EXPECT_TRUE(both.max.pass);
+  EXPECT_TRUE(both.min.pass);
+  EXPECT_DOUBLE_EQ(both.min.sta, 0.8);
+  EXPECT_DOUBLE_EQ(both.min.spice, 0.8);
+
+  // min just past 10% either way fails while max passes
+  auto slow = compare::compare_path("rise", sta, 1.0, 0.8 / 1.101);
+  EXPECT_TRUE(slow.max.pass);
+  EXPECT_FALSE(slow.min.pass);
+  EXPECT_GT(slow.min.error, 0.10);
+  auto fast = compare::compare_path("fall", sta, 1.0, 0.8 / 0.899);
+  EXPECT_TRUE(fast.max.pass);
+  EXPECT_FALSE(fast.min.pass);
+  EXPECT_LT(fast.min.error, -0.10);
+
+  // just inside either way passes
+  EXPECT_TRUE(compare::compare_path("rise", sta, 1.0, 0.8 / 1.099).min.pass);
+  EXPECT_TRUE(compare::compare_path("rise", sta, 1.0, 0.8 / 0.901).min.pass);
+
+  // the two runs swapped: each arrival meets the other run, 20% and 25% off
+  auto swapped = compare::compare_path("rise", sta, 0.8, 1.0);
+  EXPECT_FALSE(swapped.max.pass);
+  EXPECT_FALSE(swapped.min.pass);
+
+  // max just past the limit with min inside
+  auto max_slow = compare::compare_path("rise", sta, 1.0 / 1.101, 0.8);
+  EXPECT_FALSE(max_slow.max.pass);
+  EXPECT_TRUE(max_slow.min.pass);
+}
+
+TEST(PathGate, MissingMinFigureThrows) {
+  compare::StaEdge sta;
+  sta.delay = 1.0;
+  expect_throw_naming([&] { compare::compare_path("rise", sta, 1.0, 0.8); }, "STA delay 0");
+  sta.min_delay = 0.8;
+  expect_throw_naming([&] { compare::compare_path("rise", sta, 1.0, std::nan("")); },
+                      "ngspice delay");
 }
 
 TEST(PathGate, NonPositiveFigureThrows) {
@@ -293,6 +355,91 @@ TEST(PathDeck, ChainNodesAndSideLevels) {
   EXPECT_EQ(deck.find("{{"), std::string::npos);
 }
 
+// Rising IN: n1 falls and n2 rises, so the loads are A1_N's fall low end
+// (0.0009 pF) and A0's rise low end (0.001 pF) of the toy range library.
+TEST(PathDeck, MinRunPlacesLowEndsAndBuffers) {
+  ASSERT_NE(std::getenv("PDK_ROOT"), nullptr) << "PDK_ROOT is not set";
+  auto spec = compare::read_path_spec(path_file);
+  auto cells = path_cells(spec);
+  auto arcs = compare::path_arcs(spec, cells);
+  auto loads = compare::min_loads(spec, arcs, library_cells(range_lib), "rise");
+  std::string deck = compare::path_min_deck(spec, cells, arcs, deck_context(), "rise", loads);
+
+  // drivers on the nets, receivers on the buffered nodes
+  EXPECT_NE(deck.find("xu1 VNB VPB VPWR VGND u1_S IN u1_A1 n1 sky130_fd_sc_hd__mux2i_2\n"),
+            std::string::npos);
+  EXPECT_NE(deck.find("xu2 VNB VPB VGND VPWR u2_B1 n1_buf u2_A2_N n2 u2_B2 "
+                      "sky130_fd_sc_hd__a2bb2o_1\n"),
+            std::string::npos);
+  EXPECT_NE(deck.find("xu3 VNB VPB VPWR VGND u3_S n2_buf u3_A1 OUT sky130_fd_sc_hd__mux2i_2\n"),
+            std::string::npos);
+
+  // one capacitor and one unity buffer per inter-stage net
+  for (const char* line : {"cmin_n1 n1 0 0.0009p\n", "ebuf_n1 n1_buf 0 n1 0 1\n",
+                           "cmin_n2 n2 0 0.001p\n", "ebuf_n2 n2_buf 0 n2 0 1\n"})
+    EXPECT_NE(deck.find(line), std::string::npos) << line;
+  EXPECT_EQ(deck.find("cmin_OUT"), std::string::npos);
+  EXPECT_NE(deck.find("cload OUT 0 {load}"), std::string::npos);
+
+  // only the rising input is measured
+  EXPECT_NE(deck.find("echo RESULT min_rise $&path_rise"), std::string::npos);
+  EXPECT_EQ(deck.find("path_fall"), std::string::npos);
+  EXPECT_EQ(deck.find("{{"), std::string::npos);
+
+  // falling IN: n1 rises, n2 falls
+  auto fall_loads = compare::min_loads(spec, arcs, library_cells(range_lib), "fall");
+  std::string fall = compare::path_min_deck(spec, cells, arcs, deck_context(), "fall", fall_loads);
+  EXPECT_NE(fall.find("cmin_n1 n1 0 0.0008p\n"), std::string::npos);
+  EXPECT_NE(fall.find("cmin_n2 n2 0 0.0012p\n"), std::string::npos);
+  EXPECT_NE(fall.find("echo RESULT min_fall $&path_fall"), std::string::npos);
+  EXPECT_EQ(fall.find("path_rise"), std::string::npos);
+
+  // the run on the real pins has neither
+  std::string real = compare::path_deck(spec, cells, arcs, deck_context());
+  EXPECT_EQ(real.find("cmin_"), std::string::npos);
+  EXPECT_EQ(real.find("_buf"), std::string::npos);
+}
+
+TEST(PathDeck, MinLoadsFallBackAndThrow) {
+  auto spec = compare::read_path_spec(path_file);
+  auto arcs = compare::path_arcs(spec, path_cells(spec));
+  auto cells = library_cells(range_lib);
+  auto loads = compare::min_loads(spec, arcs, cells, "rise");
+  ASSERT_EQ(loads.size(), 2u);
+  EXPECT_EQ(loads[0].net, "n1");
+  EXPECT_EQ(loads[0].edge, "fall");
+  EXPECT_EQ(loads[0].pin, "u2/A1_N");
+  EXPECT_DOUBLE_EQ(loads[0].low, 0.0009);
+  EXPECT_EQ(loads[1].edge, "rise");
+  EXPECT_DOUBLE_EQ(loads[1].low, 0.001);
+
+  // without a range the edge's capacitance, then the pin's
+  auto& a1_n = cells.at("sky130_fd_sc_hd__a2bb2o_1").pins[0];
+  ASSERT_EQ(a1_n.name, "A1_N");
+  a1_n.fall_capacitance_range.reset();
+  EXPECT_DOUBLE_EQ(compare::min_loads(spec, arcs, cells, "rise")[0].low, 0.0014);
+  a1_n.fall_capacitance.reset();
+  EXPECT_DOUBLE_EQ(compare::min_loads(spec, arcs, cells, "rise")[0].low, 0.0015);
+  a1_n.capacitance.reset();
+  expect_throw_naming([&] { compare::min_loads(spec, arcs, cells, "rise"); },
+                      "pin A1_N has no capacitance for a fall edge");
+
+  // the rising edge of the net still has its range
+  EXPECT_DOUBLE_EQ(compare::min_loads(spec, arcs, cells, "fall")[0].low, 0.0008);
+
+  // a deck with a load missing or not positive is not built
+  auto path_cells_map = path_cells(spec);
+  loads.pop_back();
+  expect_throw_naming(
+      [&] { compare::path_min_deck(spec, path_cells_map, arcs, deck_context(), "rise", loads); },
+      "1 min loads for 2 inter-stage nets");
+  loads = compare::min_loads(spec, arcs, library_cells(range_lib), "rise");
+  loads[1].low = 0.0;
+  expect_throw_naming(
+      [&] { compare::path_min_deck(spec, path_cells_map, arcs, deck_context(), "rise", loads); },
+      "min load 0 pF on n2 is not positive");
+}
+
 // ----------------------------------------------------------------------------
 // OpenSTA output
 // ----------------------------------------------------------------------------
@@ -308,6 +455,71 @@ TEST(PathSta, ParsesToyRun) {
   EXPECT_DOUBLE_EQ(row.cap, 0.0015);
   EXPECT_DOUBLE_EQ(row.slew, 0.026);
   EXPECT_DOUBLE_EQ(row.delay, 0.0775);
+
+  // without ranges the min report is the max one
+  ASSERT_EQ(edges.at("rise").min_rows.size(), 5u);
+  EXPECT_DOUBLE_EQ(edges.at("rise").min_rows[1].cap, 0.0015);
+  EXPECT_DOUBLE_EQ(edges.at("rise").min_rows[1].delay, 0.0775);
+}
+
+TEST(PathSta, ParsesMinDifferingFromMax) {
+  auto edges = compare::parse_sta_output(read(range_log), "sta_toy_range.txt");
+  EXPECT_DOUBLE_EQ(edges.at("rise").delay, 0.3079);
+  EXPECT_DOUBLE_EQ(edges.at("rise").min_delay, 0.2954);
+  EXPECT_DOUBLE_EQ(edges.at("fall").delay, 0.4305);
+  EXPECT_DOUBLE_EQ(edges.at("fall").min_delay, 0.41824);
+  ASSERT_EQ(edges.at("rise").min_rows.size(), 5u);
+  EXPECT_EQ(edges.at("rise").min_rows[1].pin, "u1/Y");
+  EXPECT_DOUBLE_EQ(edges.at("rise").min_rows[1].cap, 0.0009);
+  EXPECT_DOUBLE_EQ(edges.at("rise").rows[1].cap, 0.0017);
+  EXPECT_DOUBLE_EQ(edges.at("fall").min_rows[2].cap, 0.0012);
+  EXPECT_DOUBLE_EQ(edges.at("fall").rows[2].cap, 0.0022);
+
+  auto min = compare::min_path(edges.at("fall"));
+  EXPECT_DOUBLE_EQ(min.delay, 0.41824);
+  EXPECT_DOUBLE_EQ(min.rows[1].delay, 0.1164);
+}
+
+TEST(PathSta, GarbledOrMissingMinSectionThrows) {
+  std::string log = read(range_log);
+  expect_throw_naming(
+      [&] { compare::parse_sta_output(replace(log, "PATH_MIN rise 0.295400", "PATH_MIN rise 0.29x"),
+                                      "sta.log"); },
+      "sta.log:11: garbled line");
+  expect_throw_naming(
+      [&] { compare::parse_sta_output(replace(log, "PATH_MIN fall 0.418240", "PATH_MIN fall"),
+                                      "sta.log"); },
+      "garbled line 'PATH_MIN fall'");
+  expect_throw_naming(
+      [&] { compare::parse_sta_output(replace(log, "PATH_MIN fall 0.418240\n", ""), "sta.log"); },
+      "no PATH_MIN fall line");
+
+  // min report removed, left open, closed as a max report, or with a garbled row
+  auto begin = log.find("BEGIN_REPORT_MIN rise\n");
+  auto end = log.find("END_REPORT_MIN rise\n");
+  ASSERT_NE(begin, std::string::npos);
+  ASSERT_NE(end, std::string::npos);
+  std::string removed = log;
+  removed.erase(begin, end + std::string("END_REPORT_MIN rise\n").size() - begin);
+  expect_throw_naming([&] { compare::parse_sta_output(removed, "sta.log"); },
+                      "no min report rows for rise");
+  expect_throw_naming(
+      [&] { compare::parse_sta_output(replace(log, "END_REPORT_MIN fall\n", ""), "sta.log"); },
+      "min report of fall is not closed");
+  expect_throw_naming(
+      [&] { compare::parse_sta_output(replace(log, "END_REPORT_MIN rise", "END_REPORT rise"),
+                                      "sta.log"); },
+      "unexpected 'END_REPORT rise'");
+  expect_throw_naming(
+      [&] { compare::parse_sta_output(replace(log, "0.074500    0.074500 v u1/Y",
+                                              "0.07x500    0.074500 v u1/Y"),
+                                      "sta.log"); },
+      "garbled report row");
+  expect_throw_naming(
+      [&] { compare::parse_sta_output(replace(log, "BEGIN_REPORT_MIN rise",
+                                              "BEGIN_REPORT_MIN rise\nBEGIN_REPORT_MIN rise"),
+                                      "sta.log"); },
+      "unexpected 'BEGIN_REPORT_MIN rise'");
 }
 
 TEST(PathSta, GarbledPathLineThrows) {
@@ -420,6 +632,55 @@ TEST(PathHandCheck, ToyPathMatchesHandSumAndTables) {
     EXPECT_FALSE(compare::stage_sum_agrees(edges.at(other).delay, points)) << edge;
   }
   EXPECT_NEAR(compare::stage_points(spec, arcs, edges.at("rise"), "rise")[1].slew, 0.026, 1e-9);
+}
+
+// The toy range library gives A1_N (n1) and A0 (n2) ranges, so OpenSTA loads
+// each net with the low end for min and the high end for max. Rising IN, min:
+//   u1 fall  0.05 + 0.2*0.1    + 5*0.0009 = 0.0745, slew 0.02 + 4*0.0009 = 0.0236
+//   u2 rise  0.1  + 0.25*0.0236 + 6*0.001 = 0.1119, slew 0.04 + 5*0.001  = 0.045
+//   u3 fall  0.05 + 0.2*0.045  + 5*0.01   = 0.109
+// sum 0.2954 ns. Max, with 0.0017 and 0.0021 pF: 0.0785 + 0.1193 + 0.1101 = 0.3079 ns.
+TEST(PathHandCheck, ToyRangeMinAtLowEndsMaxAtHighEnds) {
+  auto spec = load_spec();
+  auto arcs = compare::path_arcs(spec, path_cells(spec));
+  peel::testing::Scratch scratch("peel-path-sta-range");
+  const fs::path& folder = scratch.path();
+  std::string log = compare::run_sta(spec, {range_lib.string()}, folder,
+                                     root / "sta/timed_path.tcl");
+  auto edges = compare::parse_sta_output(log, (folder / "sta.log").string());
+  EXPECT_NEAR(edges.at("rise").min_delay, 0.2954, 2e-6);
+  EXPECT_NEAR(edges.at("rise").delay, 0.3079, 2e-6);
+  EXPECT_LT(edges.at("fall").min_delay, edges.at("fall").delay - 0.01);
+
+  auto cells = library_cells(range_lib);
+  for (const char* edge : {"rise", "fall"}) {
+    for (const auto& path : {edges.at(edge), compare::min_path(edges.at(edge))}) {
+      auto points = compare::stage_points(spec, arcs, path, edge);
+      compare::look_up_tables(spec, arcs, cells, points);
+      EXPECT_TRUE(compare::stage_sum_agrees(path.delay, points)) << edge;
+      EXPECT_TRUE(compare::stage_slews_agree(points)) << edge;
+    }
+
+    // the min run's loads are the ones OpenSTA's min report gives
+    auto loads = compare::min_loads(spec, arcs, cells, edge);
+    compare::check_min_loads(spec, loads, edges.at(edge).min_rows, edge);
+    expect_throw_naming(
+        [&] { compare::check_min_loads(spec, loads, edges.at(edge).rows, edge); },
+        "OpenSTA loads n1 with");
+    auto off = loads;
+    off[1].low += 2e-6;
+    expect_throw_naming([&] { compare::check_min_loads(spec, off, edges.at(edge).min_rows, edge); },
+                        "OpenSTA loads n2 with");
+    off = loads;
+    off[0].edge = off[0].edge == "rise" ? "fall" : "rise";
+    expect_throw_naming([&] { compare::check_min_loads(spec, off, edges.at(edge).min_rows, edge); },
+                        "the min run loads n1");
+  }
+  auto loads = compare::min_loads(spec, arcs, cells, "rise");
+  loads.pop_back();
+  expect_throw_naming(
+      [&] { compare::check_min_loads(spec, loads, edges.at("rise").min_rows, "rise"); },
+      "1 loads for 2 inter-stage nets");
 }
 
 TEST(PathHandCheck, StageSumLimit) {

@@ -231,12 +231,13 @@ bool run_one(const PathOptions& options, const Corner& corner, const compare::Pa
                           100.0 * edge_check.error, edge_check.pass ? "pass" : "FAIL");
       pass = pass && edge_check.pass;
     }
-  text << "\nloads of the min run, as OpenSTA's min report gives them\n";
-  text << "  edge  net   net edge  receiving pin  low end (pF)\n";
+  text << "\nloads of the min run: the low end is placed, the driving pin is in its netlist\n";
+  text << "  edge  net   net edge  receiving pin  low end (pF)  driving pin (pF)  STA total (pF)\n";
   for (const char* edge : {"rise", "fall"})
     for (const auto& load : loads.at(edge))
-      text << fmt::format("  {:<4}  {:<4}  {:<8}  {:<13}  {:>12.9f}\n", edge, load.net,
-                          load.edge, load.pin, load.low);
+      text << fmt::format("  {:<4}  {:<4}  {:<8}  {:<13}  {:>12.9f}  {:>16.9f}  {:>14.6f}\n",
+                          edge, load.net, load.edge, load.pin, load.low, load.driver,
+                          load.total());
   text << "\nstages as OpenSTA timed them, with the written table at the same point\n";
   text << "  edge  path  inst  slew (ns)  load (pF)  STA (ns)   table (ns) out slew   table slew "
           "output\n";

@@ -9,6 +9,7 @@
 #include <cmath>
 #include <cstdlib>
 #include <fstream>
+#include <optional>
 #include <regex>
 #include <set>
 #include <sstream>
@@ -650,6 +651,33 @@ StaEdge min_path(const StaEdge& sta) {
 // ----------------------------------------------------------------------------
 // Min run
 // ----------------------------------------------------------------------------
+namespace {
+
+// what OpenSTA's min analysis takes for the pin on a net of this edge
+std::optional<double> min_capacitance(const liberty::Pin& pin, const std::string& edge) {
+  bool rise = edge == "rise";
+  const auto& range = rise ? pin.rise_capacitance_range : pin.fall_capacitance_range;
+  const auto& edge_value = rise ? pin.rise_capacitance : pin.fall_capacitance;
+  if (range) return range->low;
+  if (edge_value) return edge_value;
+  return pin.capacitance;
+}
+
+const liberty::Pin& written_pin(const PathSpec& spec,
+                                const std::map<std::string, liberty::Cell>& cells,
+                                const std::string& cell, const std::string& name) {
+  auto found = cells.find(cell);
+  if (found == cells.end())
+    throw std::runtime_error(fmt::format("{}: cell {} is not among the written libraries",
+                                         spec.name, cell));
+  const liberty::Pin* pin = found->second.find_pin(name);
+  if (!pin)
+    throw std::runtime_error(fmt::format("{}: cell {} has no pin {}", spec.name, cell, name));
+  return *pin;
+}
+
+}  // namespace
+
 std::vector<NetLoad> min_loads(const PathSpec& spec, const std::vector<logic::Arc>& arcs,
                                const std::map<std::string, liberty::Cell>& cells,
                                const std::string& input_edge) {
@@ -661,26 +689,16 @@ std::vector<NetLoad> min_loads(const PathSpec& spec, const std::vector<logic::Ar
     load.edge = stage_edge(arcs, k, input_edge);
     load.pin  = receiver.instance + "/" + receiver.from;
 
-    auto found = cells.find(receiver.cell);
-    if (found == cells.end())
-      throw std::runtime_error(fmt::format("{}: cell {} is not among the written libraries",
-                                           spec.name, receiver.cell));
-    const liberty::Pin* pin = found->second.find_pin(receiver.from);
-    if (!pin)
-      throw std::runtime_error(fmt::format("{}: cell {} has no pin {}", spec.name, receiver.cell,
-                                           receiver.from));
-    bool rise = load.edge == "rise";
-    const auto& range = rise ? pin->rise_capacitance_range : pin->fall_capacitance_range;
-    const auto& edge_value = rise ? pin->rise_capacitance : pin->fall_capacitance;
-    if (range)
-      load.low = range->low;
-    else if (edge_value)
-      load.low = *edge_value;
-    else if (pin->capacitance)
-      load.low = *pin->capacitance;
-    else
+    const PathStage& driver = spec.stages[k];
+    auto low = min_capacitance(written_pin(spec, cells, receiver.cell, receiver.from), load.edge);
+    if (!low)
       throw std::runtime_error(fmt::format("{}: {} pin {} has no capacitance for a {} edge",
                                            spec.name, receiver.cell, receiver.from, load.edge));
+    load.low = *low;
+
+    // OpenSTA adds the driving pin's own capacitance to the net total
+    auto own = min_capacitance(written_pin(spec, cells, driver.cell, driver.to), load.edge);
+    load.driver = own.value_or(0.0);
     loads.push_back(load);
   }
   return loads;
@@ -702,10 +720,10 @@ void check_min_loads(const PathSpec& spec, const std::vector<NetLoad>& loads,
                                            what, driver.instance, driver.to, row.edge,
                                            loads[k].net, loads[k].edge));
     // the report prints six decimals of a pF
-    if (std::fabs(row.cap - loads[k].low) > 1e-6)
+    if (std::fabs(row.cap - loads[k].total()) > 1e-6)
       throw std::runtime_error(fmt::format(
-          "{}: OpenSTA loads {} with {:.6f} pF, the low end of {} is {:.6f} pF", what,
-          loads[k].net, row.cap, loads[k].pin, loads[k].low));
+          "{}: OpenSTA loads {} with {:.6f} pF, the low end of {} and the driving pin give "
+          "{:.6f} pF", what, loads[k].net, row.cap, loads[k].pin, loads[k].total()));
   }
 }
 

@@ -144,27 +144,34 @@ StaEdge min_path(const StaEdge& sta);
 // ----------------------------------------------------------------------------
 struct NetLoad {
   std::string net;
-  std::string edge;        // edge of the net for the input edge
-  std::string pin;         // receiving pin, instance/pin
-  double      low = 0.0;   // pF
+  std::string edge;          // edge of the net for the input edge
+  std::string pin;           // receiving pin, instance/pin
+  double      low    = 0.0;  // pF, receiving pin
+  double      driver = 0.0;  // pF, driving pin's own capacitance
+
+  // net total that OpenSTA reports and looks the tables up at
+  double total() const { return low + driver; }
 };
 
 // Load of every inter-stage net that OpenSTA's min analysis takes, from the
-// written cells: the low end of the receiving pin's range for the net's edge,
-// else its rise or fall_capacitance, else its capacitance. Throws when the pin
-// has none of them.
+// written cells. Each pin gives the low end of its range for the net's edge,
+// else its rise or fall_capacitance, else its capacitance. A receiving pin
+// without any throws; a driving pin without any adds nothing.
 std::vector<NetLoad> min_loads(const PathSpec& spec, const std::vector<logic::Arc>& arcs,
                                const std::map<std::string, liberty::Cell>& cells,
                                const std::string& input_edge);
 
 // throws when the cap of the min report on a stage output differs from the
-// load by more than the report's last digit
+// total load by more than the report's last digit
 void check_min_loads(const PathSpec& spec, const std::vector<NetLoad>& loads,
                      const std::vector<StaRow>& min_rows, const std::string& input_edge);
 
-// The path for one input edge with each inter-stage net loaded by its low end
-// alone, the next stage's input driven from the net through an ideal buffer.
-// Result key min_rise or min_fall, by the input edge.
+// The path for one input edge with each inter-stage net loaded by the
+// receiving pin's low end alone, the next stage's input driven from the net
+// through an ideal buffer. The driving pin's own capacitance is left out,
+// because the netlist holds it and the tables' load index counts it (the
+// characterisation loads an output by the index less C_Z). Result key
+// min_rise or min_fall, by the input edge.
 std::string path_min_deck(const PathSpec& spec, const std::map<std::string, logic::Cell>& cells,
                           const std::vector<logic::Arc>& arcs, const PathDeckContext& context,
                           const std::string& input_edge, const std::vector<NetLoad>& loads);

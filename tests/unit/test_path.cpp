@@ -427,6 +427,23 @@ TEST(PathDeck, MinLoadsFallBackAndThrow) {
   // the rising edge of the net still has its range
   EXPECT_DOUBLE_EQ(compare::min_loads(spec, arcs, cells, "fall")[0].low, 0.0008);
 
+  // a driving pin with a capacitance of its own adds it, as OpenSTA does; the
+  // toy outputs have none
+  EXPECT_DOUBLE_EQ(loads[0].driver, 0.0);
+  auto& y = cells.at("sky130_fd_sc_hd__mux2i_2").pins[3];
+  ASSERT_EQ(y.name, "Y");
+  y.capacitance = 0.0005;
+  auto with_driver = compare::min_loads(spec, arcs, cells, "fall");
+  EXPECT_DOUBLE_EQ(with_driver[0].driver, 0.0005);
+  EXPECT_DOUBLE_EQ(with_driver[0].total(), 0.0013);
+  EXPECT_DOUBLE_EQ(with_driver[1].driver, 0.0);
+  y.rise_capacitance_range = liberty::CapacitanceRange{0.0003, 0.0006};
+  EXPECT_DOUBLE_EQ(compare::min_loads(spec, arcs, cells, "fall")[0].driver, 0.0003);
+  std::string deck = compare::path_min_deck(spec, path_cells(spec), arcs, deck_context(), "fall",
+                                            compare::min_loads(spec, arcs, cells, "fall"));
+  // the deck places the receiving pin alone, the driver's own is in its netlist
+  EXPECT_NE(deck.find("cmin_n1 n1 0 0.0008p\n"), std::string::npos);
+
   // a deck with a load missing or not positive is not built
   auto path_cells_map = path_cells(spec);
   loads.pop_back();

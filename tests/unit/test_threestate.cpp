@@ -487,7 +487,9 @@ TEST(ThreeStateLiberty, OpenStaLaunchesEachGroupOnTheRightEdge) {
   std::vector<PinCap> inputs(2);
   inputs[0].pin = "A";
   inputs[1].pin = "TE_B";
-  for (auto& input : inputs) input.capacitance = input.rise = input.fall = 0.01;
+  for (auto& input : inputs)
+    input.capacitance = input.rise = input.fall = input.rise_low = input.rise_high =
+        input.fall_low = input.fall_high = 0.01;
   auto model = assemble_cell(cell, 22.52, flat_results(cell), inputs, {}, {c_z});
   spice::write_text(scratch.path() / "einvn.lib", liberty::write_library(einvn_header(), {model}));
   spice::write_text(scratch.path() / "top.v",

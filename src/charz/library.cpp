@@ -384,6 +384,8 @@ liberty::Cell assemble_cell(const logic::Cell& info, double area,
     pin.fall_capacitance = cap.fall;
     for (const auto& energy : pin_energies)
       if (energy.pin == cap.pin) pin.internal_power = pin_power(energy);
+    pin.rise_capacitance_range = capacitance_range(cap, "rise");
+    pin.fall_capacitance_range = capacitance_range(cap, "fall");
     cell.pins.push_back(pin);
   }
 

@@ -249,6 +249,21 @@ PinCapCheck pin_cap_check_from_json(const json& node, const std::string& where) 
   return check;
 }
 
+liberty::CapacitanceRange capacitance_range(const PinCap& cap, const std::string& edge) {
+  if (edge != "rise" && edge != "fall")
+    throw std::runtime_error(fmt::format("pin {}: edge '{}' is neither rise nor fall", cap.pin,
+                                         edge));
+  bool rise = edge == "rise";
+  double mean = rise ? cap.rise : cap.fall;
+  double low  = rise ? cap.rise_low : cap.fall_low;
+  double high = rise ? cap.rise_high : cap.fall_high;
+  double slack = 1e-9 * std::fabs(mean);
+  if (!(low <= high) || mean < low - slack || mean > high + slack)
+    throw std::runtime_error(fmt::format("pin {}: {} capacitance {} pF lies outside its states' "
+                                         "{} to {} pF", cap.pin, edge, mean, low, high));
+  return {std::min(low, mean), std::max(high, mean)};
+}
+
 json to_json(const PinCap& cap) {
   json states = json::array();
   for (const auto& state : cap.states)

@@ -40,7 +40,7 @@ DEPS_FIRST  := $(filter deps,$(MAKECMDGOALS))
 # Main job: default cells at the written corners
 # ----------------------------------------------------------------------------
 # the steps run one after another; make -j runs the work inside each step
-all: extract discover verify charz gates pending-check merge unseen path
+all: extract discover verify charz gates pending-check merge unseen path map
 .NOTPARALLEL: all
 
 # every kit corner: the screen of all sixteen, then the main job at each
@@ -209,7 +209,7 @@ path: $(PATH_CELLS:%=arcs/%.json) $(PEEL)
 # Mapping check: Yosys and OpenSTA on the merged corner libraries
 # ----------------------------------------------------------------------------
 # A corner that lacks a basis cell is not mapped (peel-arcs map exits 2) and
-# stands on signoff/pending; any other miss fails.
+# must stand on signoff/pending as mapping:CORNER; any other miss fails.
 MAP_DESIGNS := map_adder map_tribuf map_logic map_path
 map: merge $(PEEL)
 	@[ -n "$(strip $(CORNERS))" ] || { echo "map: no written corner"; exit 1; }
@@ -217,8 +217,12 @@ map: merge $(PEEL)
 	    $(PEEL) map --corner $$corner $(BASIS_CELLS:%=--basis %) \
 	        $(MAP_DESIGNS:%=--design tests/cases/designs/%.v); \
 	    case $$? in \
-	        0) echo "mapping:$$corner pass";; \
-	        2) echo "mapping:$$corner basis cells not written";; \
+	        0) echo "mapping:$$corner pass"; \
+	           ! grep -q "^mapping:$$corner " signoff/pending || \
+	               { echo "passes but stands on signoff/pending: mapping:$$corner"; status=1; };; \
+	        2) echo "mapping:$$corner basis cells not written"; \
+	           grep -q "^mapping:$$corner " signoff/pending || \
+	               { echo "not on signoff/pending: mapping:$$corner"; status=1; };; \
 	        *) echo "mapping:$$corner FAIL"; status=1;; \
 	    esac; \
 	done; exit $$status

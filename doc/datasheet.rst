@@ -579,8 +579,20 @@ loaded by 5 fF. The pin is measured in each sensitising state of its arcs, and
 rise and fall are averaged over those states. ``rise_capacitance`` and
 ``fall_capacitance`` are written with ``capacitance`` as their mean. Each window
 runs until the cell settles (2 ns after each ramp), so rise and fall charge are
-equal up to leakage. States that switch no output are measured too and cached
-as the low end of the range, which is not written yet.
+equal up to leakage. States that switch no output are measured too, and each
+input carries ``rise_capacitance_range`` and ``fall_capacitance_range`` from
+the least to the greatest charge over every state measured. The writer refuses
+a range that runs from high to low or that does not hold the pin's own rise or
+fall capacitance.
+
+The written value is checked against a second run of every sensitising state
+at another slew, 0.155 ns (the centre of the inner interval of the slew axis),
+with the same loads. Each state's rise and fall charge must lie within the
+specification's 5% (``arc_error_pct``) of the written rise and fall
+capacitance. Charge over the full swing hardly moves with the slew, so the
+check in effect bounds the spread of the sensitising states about their mean.
+The tests ``PinCapBound.*`` cover the bound just past 5% in both directions,
+the worst state in both orders and missing values.
 
 The test ``PinCap.CapacitorAndResistorByHand`` runs the point template on a pin with
 5 fF and 200 kOhm to ground at a 0.6 ns slew. The resistor adds charge over the
@@ -593,8 +605,7 @@ ramp. Its run gave a rise of 17.5004 fF against 17.5 fF by hand and a fall of
 
 Leakage is an operating point at every input state, with the power taken from
 the VPWR and VPB sources. It is written as ``leakage_power`` per state with its
-``when``, and ``cell_leakage_power`` is the mean over the states. Internal power
-is not written yet. At ``ss_n40C_1v60`` the supply current of a state is set
+``when``, and ``cell_leakage_power`` is the mean over the states. At ``ss_n40C_1v60`` the supply current of a state is set
 by ngspice's gmin rather than by the devices (mux2i_2 with every input low
 draws 12.8 pW at the default gmin and 8.8 fW at ``gmin=1e-15``), so the
 written figure is that floor. It stands on ``signoff/pending`` as
@@ -828,6 +839,64 @@ before the edge to that rail. It must come no earlier than the current
 criterion and no later by more than twice R C_Z ln(1/0.9). An output whose C_Z
 check fails loses every arc, and a disable arc whose check fails is left out.
 
+6.8 Internal energy
+-------------------
+
+Internal energy is the charge drawn from every source at VDD (VPWR and VPB)
+over an edge's window, less the current at the window's end times the window
+(leakage), times VDD, less C·VDD² for an output that rises. C is the table
+index, the net's total capacitance, so a three-state output's C_Z is taken off
+with its load, as OpenSTA charges it as switching power. A falling output
+takes nothing off. A window whose end current exceeds a quarter of its charge
+has not settled and fails the point. Note that the kit splits C·VDD² evenly
+between the two edges, so its per-edge values differ from these while the
+rise plus fall sum, which signoff compares, does not.
+
+Every arc gets one ``internal_power`` group under its output pin, with the
+arc's ``related_pin`` and ``when``. The energy of each point comes from
+``point_energy.sp`` (``point_energy_enable.sp`` for an enable arc), which
+repeats the timing point's stimulus and window and measures the supply
+instead of the output. The tables use the axes of the arc's timing tables,
+refinement included, and the edge that makes the output rise fills
+``rise_power``. Where one input edge moves several outputs (fa_1's COUT and
+SUM), each output's runs hold the others at the first load index, 0.5 fF.
+The first column is then the part the outputs share and is split equally
+among their groups, and each group keeps the rest of its row, so that the
+groups read at their own loads sum to the cell's energy once. A disable
+edge moves no output and an input edge in a state that switches no output
+neither. Each such edge goes to an ``internal_power`` group under the input pin,
+one per state with the state as its ``when``, a scalar from
+``point_pin_energy.sp`` at the pin-capacitance stimulus (50 ps, 5 fF on every
+output).
+
+Three checks are run at every full characterisation, with the figures in
+``build/charz/CORNER/CELL/*_energy.json`` and ``split_*.json``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 76
+
+   * - Check
+     - Rule
+   * - energy at the unseen points
+     - the three unseen points of each table (as section 8), simulated with
+       the energy deck; the table must lie within 5% (``arc_error_pct``) of
+       the larger of the edge's own energy and the mean magnitude of both
+       edges at that point, because a falling output's energy can cross zero
+   * - split
+     - one run with every output of the edge at a load of its own (the third
+       and fourth load index) and the middle slew; the groups read there must
+       sum to its energy within 5%
+   * - second simulation
+     - ``EnergySecondSimulation.InverterDrivingKnownCapacitor``: inv_1 at
+       ``tt_025C_1v80`` into 1 fF and 101 fF; adding 100 fF moves the internal
+       energy of either edge by less than 5% of the added C·VDD² (0.324 pJ)
+
+The tests ``EnergySplit.FullAdderGroupsCloseAndADoubleCountFails`` (fa_1, CIN
+with A high and B low), ``EnergySplit.GroupsSumToTheCellEnergyOnceAtTheirOwnLoads``,
+``EnergyDefinition.*`` and ``PinEnergy.NoInputGroupOverlapsASwitchingEdge``
+cover the split, the bounds just past 5% and the input groups.
+
 7 Liberty
 =========
 
@@ -861,6 +930,11 @@ the committed file. The contents are listed below.
      - discovery
    * - pin ``capacitance``, ``rise_capacitance``, ``fall_capacitance``
      - section 6.4; a three-state output's ``capacitance`` is C_Z (6.7)
+   * - ``rise_capacitance_range``, ``fall_capacitance_range``
+     - section 6.4, on every input
+   * - ``internal_power``
+     - section 6.8: one group per arc under its output, and one per state
+       under an input for each edge that switches no output
    * - ``three_state_enable``, ``three_state_disable`` groups
      - one per data state with its ``when``, enable launched by the falling
        TE_B edge (``negative_unate``) and disable by the rising one
@@ -873,6 +947,52 @@ the committed file. The contents are listed below.
      - one per sensitising state, with ``when`` and ``sdf_cond``
    * - ``leakage_power``, ``cell_leakage_power``
      - section 6.5
+
+7.1 Mapping check
+-----------------
+
+``make map`` (``peel-arcs map``) has Yosys map four behavioural designs,
+``tests/cases/designs/map_*.v``, onto each written corner's merged library
+with ``map/map.ys``, and OpenSTA then reads and times every mapped netlist
+with that library (``map/check_mapped.tcl``). The flow and its rules are
+listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 74
+
+   * - Step
+     - Rule
+   * - full adders
+     - ``extract_fa -fa`` finds them and ``map/cells_map.v`` places fa_1;
+       plain ``extract_fa`` also makes half adders with CIN tied low
+   * - three-state drivers
+     - ``tribuf``, then ``map/cells_map.v`` places einvn_8 with a ``$_NOT_``
+       on the data and one on the enable, because einvn_8 inverts and is
+       enabled by a low TE_B; ABC maps the two inverters with the rest
+   * - other logic
+     - ``abc -liberty`` on the merged library; ABC picks xnor3_1, mux2i_2,
+       a2bb2o_1 and o311ai_4 when each function drives a net of its own
+   * - buffers
+     - ABC never picks buf_1, so ``insbuf`` places it on port-to-port
+       connections, which OpenSTA and the ngspice path deck need as cells
+   * - pass
+     - every written cell of the corner appears in some mapped netlist, every
+       instance is of a written cell, and OpenSTA reads and times each
+       netlist (``link_design``, ``report_checks``, ``check_setup -loops``)
+       with no Warning or Error line and the netlist's instance count
+   * - basis cells not written
+     - a corner whose library lacks one of inv_1, buf_1, nand2_1 and nor2_1
+       is not mapped, since ABC stops with "ABC failed with status B" without
+       an inverter; it must stand on ``signoff/pending`` as
+       ``mapping:CORNER``, and ``make map`` fails when that row is missing or
+       when it stands at a corner that passes
+
+The kit's Liberty is never read by the check. CI runs ``make map`` at every
+written corner, and it fails when a corner with every basis cell fails. The
+tests ``shell.test_map`` and ``Mapping*`` cover a written cell that never
+appears, a cell that is neither written nor basis, a netlist that OpenSTA reads
+with a warning, and missing designs, libraries and tools.
 
 8 Accuracy gates
 ================
@@ -1088,6 +1208,21 @@ netlists. The OpenSTA delay must also equal the sum of the table values at each
 stage. A path asked for at a corner where one of its cells is not written fails
 with the cell named, and ``make path`` fails at a written corner that no path
 serves.
+
+Each input carries a capacitance range (section 6.4), so OpenSTA times the
+minimum arrival with each net loaded by the low end of its receiving pin's
+range for the net's own edge, and the maximum with the high end. The maximum
+is compared with the ngspice run on the real pins. The minimum is compared
+with a second run for each input edge, in which each inter-stage net drives a
+capacitor equal to that low end and the next stage's input follows the net
+through an ideal buffer. The driving pin's own capacitance is not placed
+there, because the netlist holds it, although OpenSTA adds it to the net
+total. Both arrivals must lie within 10% of their own runs, the capacitance
+of each net in OpenSTA's min report must equal the low end plus the driving
+pin's capacitance to 1 aF, and the table sum and slew checks apply to the
+minimum as well. The low end comes from states that block the path, so the
+minimum describes a circuit that the path itself never makes, and its run is
+the only ngspice figure it can be held to (design review, finding DR-60).
 
 .. list-table::
    :header-rows: 1

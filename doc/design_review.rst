@@ -44,9 +44,12 @@ part stands in ``signoff/pending`` under the key given.
      - high
      - Characterise inv_1, buf_1, nand2_1 and nor2_1. Place fa_1 by
        ``extract_fa`` and einvn_8 by ``tribuf`` and a techmap.
-     - mapping check on a design that needs every written cell
-     - open: basis cells and mapping not built yet, on signoff/pending as
-       ``basis:cells`` and ``mapping:yosys``
+     - mapping check on a design that needs every written cell (``make
+       map``, datasheet 7.1)
+     - open: the basis cells are characterised and the check is built, but
+       inv_1 misses the kit median at every corner (DR-71), so no written
+       corner can be mapped; each stands on signoff/pending as
+       ``mapping:CORNER``
    * - DR-3
      - einvn_8's floating output
      - With TE_B high, Z settles at a leakage-set level, so an enable run may
@@ -776,3 +779,197 @@ design was changed where the table says so.
        (path9, path10) and unseen points stand in. The next signoff run
        ended ``SIGNOFF OPEN``.
      - open: 'tool:' rows ``peel_arcs:arcs:sky130_fd_sc_hd__einvn_8/...``
+
+8 Findings of the basis, energy and mapping review
+==================================================
+
+Before the basis cells, internal energy and the mapping check were built, the
+design was worked through by one reviewer with the kit's inv_1, nand2_1,
+nor2_1, fa_1 and einvn_8 netlists in ngspice at ``ss_n40C_1v60``,
+``tt_025C_1v80`` and ``ff_100C_1v95``, with Yosys 0.69, and with OpenSTA on
+a cut-down Liberty file, and the findings DR-58 to DR-70 were raised. DR-71 to
+DR-74 were found while building and running the change. Each was checked, and
+the design was changed where the table says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 16 28 6 24 20
+
+   * - Id
+     - Title
+     - Failing case
+     - Severity
+     - Fix and covering test
+     - Status
+   * - DR-58
+     - The disable fixture cannot measure energy
+     - einvn_8 with A low and Z held at VDD/2: VPWR feeds 187 uA into the
+       holding source before TE_B rises, so over 1.5 to 11.5 ns it delivers
+       94.3 fC, nearly all of it fixture current.
+     - high
+     - A disable edge moves no output, so its energy is an input pin's: the
+       pin-energy deck runs the TE_B edge with every fixture off and the
+       output on its 5 fF load. ``PinEnergy.EdgesThatSwitchNothingOfAThreeStateCell``
+     - closed
+   * - DR-59
+     - A relative bound has no meaning where energy crosses zero
+     - inv_1's falling-output VPWR charge crosses zero along the 1.5 ns row at
+       ``tt_025C_1v80`` (-0.198, +0.364, +0.852 fC at 0.5, 5 and 50 fF), and
+       reads -15.7 fC at ``ff_100C_1v95``, from coupling through the pfet's
+       overlap to VPWR.
+     - high
+     - Each edge is judged against the larger of its own magnitude and the
+       mean magnitude of both edges at the point, stated before the runs.
+       ``EnergyDefinition.ScaleTakesTheLargerInBothOrders``,
+       ``EnergyDefinition.BoundJustPastFivePercentBothWays``
+     - closed
+   * - DR-60
+     - OpenSTA's minimum at the low end of a range is a circuit the path never
+       makes
+     - The low end of nand2_1 A (1.293 fF) comes from B low, where the path
+       through A is blocked. On inv_1, nand2_1 A and inv_1 OpenSTA's min and
+       max differ by 5.0% and 7.1%, so a min held to the sensitised run loses
+       half the 10% budget by construction.
+     - high
+     - The maximum is held to the sensitised run. The minimum is held to a
+       run of its own, with the low end as a capacitor on each net and the
+       receiving input driven through an ideal buffer, so that the figure is
+       checked for the circuit that it describes; the net capacitance of the
+       min report is checked too. The tests of ``PathMin*`` in
+       ``test_path.cpp`` and the path runs of datasheet 8.4.
+     - closed
+   * - DR-61
+     - The kit splits C·VDD² between the edges
+     - The kit's inv_1 tables read about +0.5 C·VDD² on rise and -0.5 C·VDD²
+       on fall (+0.418 and -0.4175 pJ at 0.326 pF), so per-edge values differ
+       from the architecture's by a factor of 18 or more, while OpenSTA's total
+       is the same under either.
+     - medium
+     - The architecture's convention is kept and stated in datasheet 6.8;
+       signoff compares the rise plus fall sum, which both conventions share.
+       Energy is not compared with the kit.
+     - closed
+   * - DR-62
+     - Which supplies count, and which capacitance comes off
+     - VPB carries +-0.068 fC an edge at ss, 3% to 14% of a falling edge's
+       energy. OpenSTA's switching power charges the net's total capacitance,
+       C_Z included.
+     - medium
+     - VPWR and VPB are summed, and C·VDD² is taken off at the table index,
+       the total capacitance. The C_Z part has no test of its own; it is read
+       in ``rising_load`` of ``energy.cpp``.
+     - closed
+   * - DR-63
+     - fa_1's remainder depends on the other output's load
+     - CIN rising with A high and B low at 100 ps: 5.657, 5.995, 5.986 and
+       6.325 fC at COUT and SUM loads of 0.5/0.5, 0.5/50, 50/0.5 and 50/50 fF,
+       6% apart and additive to 0.001 fC.
+     - medium
+     - Each output's runs hold the others at the first index; the first column
+       is split equally and each group keeps the rest of its row, so that the
+       groups sum to the cell energy at their own loads. One run at mixed loads
+       checks every split edge. ``EnergySplit.FullAdderGroupsCloseAndADoubleCountFails``,
+       ``EnergySplit.GroupsSumToTheCellEnergyOnceAtTheirOwnLoads``
+     - closed
+   * - DR-64
+     - An input group can count a toggle that an output group counts
+     - OpenSTA counts an input pin's group on every toggle whose ``when``
+       holds; a group without ``when`` overlaps the states that switch an
+       output.
+     - medium
+     - Input groups are written per state, with the state as ``when``, and
+       only for the edges that switch no output. ``PinEnergy.NoInputGroupOverlapsASwitchingEdge``
+     - closed
+   * - DR-65
+     - Pin capacitance has no table to hold unseen points
+     - The charge of nand2_1's pins came out equal at 0.5 and 50 fF.
+     - medium
+     - Each sensitising state is run again at a 0.155 ns slew and must lie
+       within 5% of the written rise and fall capacitance, which bounds the
+       spread of the states. ``PinCapBound.*``
+     - open: ``capacitance:exact_bound``, for the pins whose states spread
+       wider (datasheet 8.4)
+   * - DR-66
+     - The mapping check can pass on degenerate netlists
+     - A mixed design gave 14 fa_1, 12 with a constant input and 5 outputs
+       driving nothing, and OpenSTA read it silently; plain ``extract_fa``
+       tied CIN to 1'h0; buf_1 appeared in no mapped netlist.
+     - medium
+     - One design per function, ``extract_fa -fa``, and a netlist reader that
+       refuses constants, assign statements and escaped names; ``insbuf``
+       places buf_1 on port-to-port connections, and the datasheet says so.
+       ``Mapping*``, ``shell.test_map``
+     - closed
+   * - DR-67
+     - The check waits on basis cells that ABC may not need
+     - Without inv_1 or buf_1 Yosys stops with "ABC failed with status B";
+       without nand2_1 or nor2_1 it still maps.
+     - medium
+     - The check waits for all four basis cells, as the issue asks, and a
+       corner without them stands on the list as ``mapping:CORNER``; ``make
+       map`` fails when that row is missing or stands at a corner that passes.
+     - open: ``mapping:CORNER`` rows, since inv_1 is written nowhere (DR-71)
+   * - DR-68
+     - The einvn_8 techmap leaves redundant inverters
+     - A techmap built of inv_1 instances left four inv_1 beside einvn_8 for a
+       design that is exactly einvn_8.
+     - low
+     - The techmap uses ``$_NOT_``, which ABC maps and cancels. ``map/cells_map.v``
+     - closed
+   * - DR-69
+     - OpenSTA reads a wrong netlist without a warning
+     - It warns on a bad pin name (201) and an unknown cell (198), but says
+       nothing of a floating or constant input, a dangling output or a loop
+       outside ``check_setup``.
+     - low
+     - The check adds ``check_setup -loops`` and the instance count, and the
+       netlist reader refuses constants; the garbled case uses a bad pin name.
+       ``shell.test_map``
+     - closed
+   * - DR-70
+     - An energy window must have a fixed end
+     - fa_1's supply current still reads 0.31 nA 28 ns after the CIN edge, so
+       a window that ends at leakage never ends.
+     - low
+     - The energy deck keeps the timing point's window; a window whose end
+       current exceeds a quarter of its charge fails the point.
+       ``EnergyDefinition.UnsettledCurrentJustPastAQuarterThrows``
+     - closed
+   * - DR-71
+     - inv_1 misses the kit median at every corner
+     - inv_1's screen reads 15.7% to 28.5% at the sixteen corners, and a full
+       run at ``ss_n40C_1v60`` read 15.2%: the rising output is about 30%
+       slower than the kit's at the larger loads, with the kit's own device
+       sizes. A bin edge at W = 1 um was ruled out (rise time 713.0, 714.0 and
+       713.8 ps at W = 1.0, 1.001 and 0.999 um). nand2_1 and nor2_1, with the
+       same pfet width, read 11.1% to 27.1%; buf_1 passes at eight corners.
+     - high
+     - Not changed: the model set and the netlist are the project's, and
+       nothing is tuned to the kit. inv_1 stands on the list at every corner
+       with its median, and with it every mapping row.
+     - open: ``peel_arcs:liberty:sky130_fd_sc_hd__inv_1/CORNER/present``
+   * - DR-72
+     - The first sweep's window is too short at low supply
+     - nor2_1 at ``ss_n40C_1v28`` into 80 fF had not crossed 10 ns after the
+       edge ("out of interval"), and its failed screen made the writer throw
+       for the whole corner.
+     - medium
+     - A sweep that fails that way runs once more with four times the settle;
+       every cell that settled keeps its cached points. ``FirstSweep.*``. The
+       writer still stops a corner's screen when one cell has no arc.
+     - closed for the sweep; the corner-wide stop is a weakness named here
+   * - DR-73
+     - The starting grid is too coarse for energy
+     - einvn_8 A to Z at ``tt_025C_1v80`` on the 7x7 starting grid missed its
+       energy by 9.2% at the centre of the last slew interval.
+     - medium
+     - Energy uses the timing tables' axes, refinement included: 3.8%.
+     - closed
+   * - DR-74
+     - The mean capacitance hides the spread of xnor3_1's C
+     - xnor3_1's C reads up to 17.7% from its written mean in one sensitising
+       state at ``ss_n40C_1v60``.
+     - medium
+     - Not changed: the mean over sensitising states is the architecture's,
+       and the range now carries the spread. The pin stands on the list.
+     - open: ``capacitance:exact_bound``

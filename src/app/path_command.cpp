@@ -7,7 +7,10 @@
 #include <exception>
 #include <fstream>
 #include <iostream>
+#include <functional>
+#include <map>
 #include <memory>
+#include <mutex>
 #include <sstream>
 
 #include <fmt/format.h>
@@ -212,18 +215,34 @@ bool run_one(const PathOptions& options, const Corner& corner, const compare::Pa
   context.deck_template          = "decks/path.sp";
   std::string deck = compare::path_deck(spec, infos, arcs, context,
                                        spec.mapped ? &module : nullptr);
-  spice::RunResult run = spice::run_deck(fs::absolute(folder / "spice"), deck);
   std::vector<std::string> keys = {"rise", "fall"};
   if (!spec.dcalc.empty()) keys.insert(keys.end(), {"stage_rise", "stage_fall"});
-  auto spice_values = spice::parse_results(run, keys);
 
-  // one min run per input edge, because the low end follows the net's edge
-  for (const char* edge : {"rise", "fall"}) {
-    std::string key = std::string("min_") + edge;
-    std::string min_deck = compare::path_min_deck(spec, infos, arcs, context, edge, loads.at(edge));
-    spice::RunResult min_run = spice::run_deck(fs::absolute(folder / ("spice_" + key)), min_deck);
-    spice_values[key] = spice::parse_results(min_run, {key}).at(key);
-  }
+  // one min run per input edge, because the low end follows the net's edge;
+  // the three runs are independent, one ngspice thread each
+  std::map<std::string, std::string> min_decks;
+  for (const char* edge : {"rise", "fall"})
+    min_decks[std::string("min_") + edge] =
+        compare::path_min_deck(spec, infos, arcs, context, edge, loads.at(edge));
+  std::map<std::string, double> spice_values;
+  std::map<std::string, spice::RunResult> runs;
+  std::mutex runs_mutex;
+  std::vector<std::function<void()>> jobs;
+  jobs.push_back([&]() {
+    auto result = spice::run_deck(fs::absolute(folder / "spice"), deck);
+    std::lock_guard<std::mutex> lock(runs_mutex);
+    runs["max"] = std::move(result);
+  });
+  for (const auto& [key, min_deck] : min_decks)
+    jobs.push_back([&, key = key, text = min_deck]() {
+      auto result = spice::run_deck(fs::absolute(folder / ("spice_" + key)), text);
+      std::lock_guard<std::mutex> lock(runs_mutex);
+      runs[key] = std::move(result);
+    });
+  spice::run_pool(jobs, 3);
+  spice_values = spice::parse_results(runs.at("max"), keys);
+  for (const auto& [key, min_deck] : min_decks)
+    spice_values[key] = spice::parse_results(runs.at(key), {key}).at(key);
 
   // each edge within the limit, max and min against their own runs
   std::vector<compare::PathCheck> checks;

@@ -23,6 +23,7 @@ mkdir -p "$work/tests/cases"
 cp -r "$root/extract" "$work/extract"
 cp -rp "$root/ext" "$work/ext"
 cp -r "$root/tests/cases/paths" "$work/tests/cases/paths"
+cp -r "$root/tests/cases/designs" "$work/tests/cases/designs"
 cp "$root/Makefile" "$work/Makefile"
 run_make() {
   (cd "$work" && env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL -u CELLS make "$@")
@@ -37,14 +38,15 @@ if grep -q "extract.sh" "$work/discover.out"; then
   echo "FAIL: make discover extracts committed netlists that are older than the scripts" >&2
   status=1
 fi
-if [[ $(grep -c " discover ext/" "$work/discover.out") -ne 6 ]]; then
-  echo "FAIL: make discover does not discover the six cells" >&2
+if [[ $(grep -c " discover ext/" "$work/discover.out") -ne 10 ]]; then
+  echo "FAIL: make discover does not discover the ten cells" >&2
   status=1
 fi
 
-# the default extraction covers the six cells, CELLS narrows it
-if [[ $(run_make -n extract | grep -c "extract/extract.sh") -ne 6 ]]; then
-  echo "FAIL: make extract does not extract the six cells" >&2
+# the default extraction covers the six cells and the four basis cells, CELLS
+# narrows it
+if [[ $(run_make -n extract | grep -c "extract/extract.sh") -ne 10 ]]; then
+  echo "FAIL: make extract does not extract the ten cells" >&2
   status=1
 fi
 if [[ $(run_make -n discover CELLS=$one | grep -c " discover ext/") -ne 1 ]]; then

@@ -484,3 +484,60 @@ TEST(EnergyLiberty, ScalarPowerNeedsNoTemplateAndReadsBack) {
   ASSERT_TRUE(read->internal_power[0].rise_power);
   EXPECT_DOUBLE_EQ(read->internal_power[0].rise_power->values[0][0], 0.0015);
 }
+
+// ----------------------------------------------------------------------------
+// First sweep: a window that ends before the output crosses
+// ----------------------------------------------------------------------------
+namespace {
+
+// settle of the unknown-drive window in a point's text: t2 less t1 less the ramp
+double settle_of(const std::string& text, double ramp) {
+  auto value = [&](const std::string& name) {
+    auto at = text.find("alterparam " + name + "=");
+    if (at == std::string::npos) throw std::runtime_error("no " + name + " in the point");
+    return std::stod(text.substr(at + name.size() + 12));
+  };
+  return value("t2") - value("t1") - ramp;
+}
+
+}  // namespace
+
+TEST(FirstSweep, OutOfIntervalRunsOnceMoreWithFourTimesTheSettle) {
+  auto nor2 = cell_named("nor2_1");
+  int calls = 0;
+  StubRunner runner([&](const spice::PointText& point) -> std::map<std::string, double> {
+    ++calls;
+    if (calls <= 1)
+      throw spice::SimError("ngspice reported 'Error: measure d2 trig(TARG) : out of interval'");
+    bool large = point.text.find("0.08p") != std::string::npos;
+    double slew = large ? 1.2e-9 : 0.05e-9;
+    return {{"cell_rise", slew}, {"cell_fall", slew}, {"rise_transition", slew},
+            {"fall_transition", slew}};
+  });
+  auto context = context_for(nor2, "A_Y_0", "ss_n40C_1v28", &runner);
+  GridPlan plan;
+  double last_load = 0.0;
+  int points = 0;
+  auto model = first_sweep(context, plan, last_load, points);
+  EXPECT_TRUE(model.known);
+  EXPECT_EQ(points, 4);
+  // the first point fails, then both run again
+  ASSERT_EQ(runner.texts.size(), 3u);
+  const double ramp = plan.first_slew * kit_like_thresholds().ramp_per_slew();
+  EXPECT_NEAR(settle_of(runner.texts[0], ramp), 10.0, 1e-6);
+  EXPECT_NEAR(settle_of(runner.texts[1], ramp), 40.0, 1e-6);
+  EXPECT_NEAR(settle_of(runner.texts[2], ramp), 40.0, 1e-6);
+}
+
+TEST(FirstSweep, OtherErrorsAreNotRetried) {
+  auto nor2 = cell_named("nor2_1");
+  StubRunner runner([](const spice::PointText&) -> std::map<std::string, double> {
+    throw spice::SimError("ngspice reported 'Error: unknown model'");
+  });
+  auto context = context_for(nor2, "A_Y_0", "ss_n40C_1v28", &runner);
+  GridPlan plan;
+  double last_load = 0.0;
+  int points = 0;
+  EXPECT_THROW(first_sweep(context, plan, last_load, points), spice::SimError);
+  EXPECT_EQ(runner.texts.size(), 1u);
+}

@@ -23,7 +23,8 @@ The tools below are used where the machine has them. None is copied into the rep
 |---|---|
 | Magic 8.3, netgen 1.5 | extraction and layout-versus-schematic match |
 | ngspice 45 | every simulation, one thread per run |
-| OpenSTA (`sta`) | reading the written Liberty, timing the fixed path |
+| OpenSTA (`sta`) | reading the written Liberty, timing the fixed paths and the mapped netlists |
+| Yosys 0.69 | mapping the designs of `tests/cases/designs/map_*.v` onto each written corner |
 | `signoff` | the project's sign-off: `signoff run signoff/peel_arcs.toml` |
 | CMake, g++ 12, ccache, Eigen 3.4, Boost, GoogleTest, CLI11, nlohmann-json, fmt, gnuplot | build and tests, from Debian's packages; ccache keeps the compiled objects under `build/ccache`, so that the fault build in signoff's copy of the project recompiles only the patched file |
 
@@ -37,12 +38,13 @@ The tool is one binary, `build/cmake/peel-arcs`, with the subcommands below.
 |---|---|---|
 | `discover NETLIST -o arcs/CELL.json` | extracted netlist | ports, roles, functions, arcs |
 | `verify arcs/CELL.json --corner C` | arcs, kit Liberty header | one deck per arc, toggle and hold verdicts |
-| `lib --cell CELL --corner C` | arcs, netlist, kit Liberty header | `build/charz/C/CELL/` (results, point cache, session transcripts), `build/cand/C/CELL.lib` |
+| `lib --cell CELL --corner C` | arcs, netlist, kit Liberty header | `build/charz/C/CELL/` (timing, energy and capacitance results, point cache, session transcripts), `build/cand/C/CELL.lib` |
 | `compare --kit KIT.lib --lib LIB ...` | written and shipped Liberty | kit-median report and histograms |
 | `publish --corner C ...` | comparison | `lib/C/CELL.lib` for passing cells, pending rows for the rest |
 | `unseen LIB ... --corner C` | written Liberty | direct simulation at unseen points |
 | `path --corner C --path P.json ... [--run WORDS]` | written Liberty, netlists | OpenSTA against ngspice on each fixed path that serves the corner, and on its checked stage (`report_dcalc`) when the definition names one |
 | `merge -o OUT LIB ...` | per-cell Liberty of one corner | one library per corner |
+| `map --corner C --basis CELL ... --design D.v ...` | merged corner library, behavioural designs | Yosys-mapped netlists under `build/map/C/`, and the verdict: every written cell mapped, no other cell, OpenSTA reads each netlist cleanly (exit 2 when a basis cell is not written) |
 | `screen JSON ... --picks DIR --report R` | comparisons of `lib --screen` candidates | `DIR/CORNER.cells` (cells to characterise in full), `reports/corner_screen.txt` |
 | `study --kit KIT.lib --lib LIB --cell CELL` | written and shipped Liberty of one cell | errors per arc, output, edge and side state (`reports/fa_1_kit_study.txt`) |
 | `bench STATS ... --report R` | `lib --stats` files of the benchmark | `reports/bench_characterisation.txt` |

@@ -847,8 +847,9 @@ over an edge's window, less the current at the window's end times the window
 (leakage), times VDD, less C·VDD² for an output that rises. C is the table
 index, the net's total capacitance, so a three-state output's C_Z is taken off
 with its load, as OpenSTA charges it as switching power. A falling output
-takes nothing off. A window whose end current exceeds a quarter of its charge
-has not settled and fails the point. Note that the kit splits C·VDD² evenly
+takes nothing off. A window whose end current, over the window, exceeds a
+quarter of the larger of its net charge and its own load's charge (C·VDD) has
+not settled and fails the point. Note that the kit splits C·VDD² evenly
 between the two edges, so its per-edge values differ from these while the
 rise plus fall sum, which signoff compares, does not.
 
@@ -1662,11 +1663,12 @@ row. The rows fall into the groups below.
    * - ``capacitance:einvn_8_a_in_circuit``
      - einvn_8's A capacitance as the load it puts on a driver in a path
        (path11's stage check, finding DR-56)
-   * - ``liberty:internal_power``, ``liberty:capacitance_range``,
-       ``energy:exact_bound``, ``capacitance:exact_bound``
-     - internal power, capacitance ranges and the project's own bounds on them
-   * - ``basis:cells``, ``mapping:yosys``
-     - basis cells and Yosys mapping
+   * - ``capacitance:exact_bound``
+     - pins whose sensitising states spread more than 5% about the written
+       capacitance (xnor3_1's C, findings DR-65 and DR-74)
+   * - ``mapping:CORNER``, ``mapping:path12``
+     - the mapping check at each written corner and the timed path through a
+       mapped design, which wait for inv_1 (finding DR-71)
    * - ``reduce:moments``, ``reduce:netlist``, ``reduce:wiring_share``
      - Elmore, MNA moments, two-pole and pi models, reduced netlist and
        playback, wiring share

@@ -932,8 +932,12 @@ the design was changed where the table says so.
        a window that ends at leakage never ends.
      - low
      - The energy deck keeps the timing point's window; a window whose end
-       current exceeds a quarter of its charge fails the point.
-       ``EnergyDefinition.UnsettledCurrentJustPastAQuarterThrows``
+       current over the window exceeds a quarter of the larger of its net
+       charge and its own load's charge fails the point. The load's charge was
+       added after nor2_1 B at ``ss_100C_1v60`` failed with a net VPWR charge
+       of 0.03 aC on its falling edge.
+       ``EnergyDefinition.UnsettledCurrentJustPastAQuarterThrows``,
+       ``EnergyDefinition.NearZeroChargeIsJudgedOnTheSwitchedLoad``
      - closed
    * - DR-71
      - inv_1 misses the kit median at every corner

@@ -21,16 +21,19 @@ using nlohmann::json;
 // Definition
 // ----------------------------------------------------------------------------
 double internal_energy(double vdd, double charge, double settled_current, double window_ns,
-                       double rising_load_pf) {
+                       double rising_load_pf, double switched_load_pf) {
   if (!std::isfinite(charge) || !std::isfinite(settled_current) || !(window_ns > 0.0) ||
-      !(rising_load_pf >= 0.0) || !(vdd > 0.0))
+      !(rising_load_pf >= 0.0) || !(switched_load_pf >= 0.0) || !(vdd > 0.0))
     throw spice::SimError(fmt::format("energy from charge {} C, current {} A over {} ns and a "
                                       "rising load of {} pF",
                                       charge, settled_current, window_ns, rising_load_pf));
-  // a window that ends while an output still moves would take switching
-  // current for leakage
+  // A window that ends while an output still moves would take switching
+  // current for leakage. The supply's net charge can come near zero on a
+  // falling output (nor2_1 B at ss_100C_1v60: 0.03 aC), so the larger of it
+  // and the charge the output moves sets the scale.
   const double leakage_charge = settled_current * window_ns * 1e-9;
-  if (std::fabs(leakage_charge) > 0.25 * std::fabs(charge))
+  const double scale = std::max(std::fabs(charge), switched_load_pf * 1e-12 * vdd);
+  if (std::fabs(leakage_charge) > 0.25 * scale)
     throw spice::SimError(fmt::format("the supply current at the window's end ({} A) is not "
                                       "settled against a charge of {} C over {} ns",
                                       settled_current, charge, window_ns));
@@ -161,7 +164,7 @@ std::vector<std::array<double, 2>> simulate_energy(const ArcContext& context,
       energies[k][edge] = internal_energy(
           vdd, values.at(first ? "charge_1" : "charge_2"),
           values.at(first ? "current_1" : "current_2"), span,
-          rising_load(context, points[k], setup.output_edge[edge], edge));
+          rising_load(context, points[k], setup.output_edge[edge], edge), points[k].load);
     }
   }
   return energies;

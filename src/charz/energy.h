@@ -22,10 +22,12 @@ namespace peel::charz {
 // ----------------------------------------------------------------------------
 // Internal energy of one edge (pJ): the charge from every source at vdd over
 // the edge's window, less the settled current at the window's end over the
-// whole window (leakage), times vdd, less C·vdd² of each output that rises
-// into an external load.
+// whole window (leakage), times vdd, less C·vdd² of each output that rises.
+// The current at the window's end must be settled: its charge over the window
+// at most a quarter of the larger of the supply's charge and the charge of
+// `switched_load_pf` (the arc's own load, rising or falling) over vdd.
 double internal_energy(double vdd, double charge, double settled_current, double window_ns,
-                       double rising_load_pf);
+                       double rising_load_pf, double switched_load_pf = 0.0);
 
 // outputs that switch when the arc's related pin makes the given edge in the
 // arc's side state: the arcs of that pin and state with an output edge there,

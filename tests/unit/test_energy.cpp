@@ -104,6 +104,16 @@ TEST(EnergyDefinition, UnsettledCurrentJustPastAQuarterThrows) {
   EXPECT_THROW(internal_energy(1.8, 20e-15, -0.51e-6, 10.0, 0.0), spice::SimError);
 }
 
+TEST(EnergyDefinition, NearZeroChargeIsJudgedOnTheSwitchedLoad) {
+  // a falling output whose supply charge nearly cancels: 0.03 aC, 4 pA over 9 ns
+  EXPECT_THROW(internal_energy(1.6, 2.8e-20, 4e-12, 9.0, 0.0), spice::SimError);
+  EXPECT_NO_THROW(internal_energy(1.6, 2.8e-20, 4e-12, 9.0, 0.0, 0.0005));
+  // 0.5 fF at 1.6 V is 0.8 fC: a quarter of it is 0.2 fC, just past at 0.21 fC
+  EXPECT_NO_THROW(internal_energy(1.6, 2.8e-20, 0.19e-15 / 9e-9, 9.0, 0.0, 0.0005));
+  EXPECT_THROW(internal_energy(1.6, 2.8e-20, 0.21e-15 / 9e-9, 9.0, 0.0, 0.0005), spice::SimError);
+  EXPECT_THROW(internal_energy(1.6, 1e-15, 0.0, 9.0, 0.0, -0.001), spice::SimError);
+}
+
 TEST(EnergyDefinition, GarbledInputsThrow) {
   EXPECT_THROW(internal_energy(1.8, std::nan(""), 0.0, 10.0, 0.0), spice::SimError);
   EXPECT_THROW(internal_energy(1.8, 1e-15, std::nan(""), 10.0, 0.0), spice::SimError);

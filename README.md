@@ -55,4 +55,4 @@ Characterisation runs on persistent ngspice sessions, one pool of `-j` workers p
 
 ## 4 Continuous integration
 
-`.ci/run` runs the test command, verifies mux2i_2, a2bb2o_1 and einvn_8 at `tt_025C_1v80`, re-checks the committed Liberty against the three accuracy gates at every written corner, re-characterises the CI sample (`sky130_fd_sc_hd__mux2i_2`) at one fixed corner, `ss_n40C_1v60`, prints `signoff/pending` and runs `signoff run signoff/peel_arcs.toml`, which judges every written corner. It fails unless the verdict is `SIGNOFF PASS` or `SIGNOFF OPEN`, and whenever an accuracy gate is missed by a written model. Each step prints its wall time. A run restricted to two cores (`taskset -c 0,1`) must end within 60 minutes; its measured step times are in `doc/design_review.rst`, finding DR-16.
+`.ci/run` runs the test command, verifies mux2i_2, a2bb2o_1, einvn_8 and the four basis cells at `tt_025C_1v80`, re-checks the committed Liberty against the three accuracy gates at every written corner (each timed path against its maximum and minimum ngspice runs), runs the mapping check at every written corner (it fails where every basis cell is written and the check fails, and where a `mapping:CORNER` row is missing or stands at a corner that passes), re-characterises the CI sample (`sky130_fd_sc_hd__mux2i_2`) at one fixed corner, `ss_n40C_1v60`, prints `signoff/pending` and runs `signoff run signoff/peel_arcs.toml`, which judges every written corner. It fails unless the verdict is `SIGNOFF PASS` or `SIGNOFF OPEN`, and whenever an accuracy gate is missed by a written model. Each step prints its wall time. A run restricted to two cores (`taskset -c 0,1`) must end within 60 minutes; its measured step times are in `doc/design_review.rst`, finding DR-16.

@@ -844,12 +844,13 @@ check fails loses every arc, and a disable arc whose check fails is left out.
 
 Internal energy is the charge drawn from every source at VDD (VPWR and VPB)
 over an edge's window, less the current at the window's end times the window
-(leakage), times VDD, less C·VDD² for an output that rises. C is the table
-index, the net's total capacitance, so a three-state output's C_Z is taken off
-with its load, as OpenSTA charges it as switching power. A falling output
-takes nothing off. A window whose end current, over the window, exceeds a
-quarter of the larger of its net charge and its own load's charge (C·VDD) has
-not settled and fails the point. Note that the kit splits C·VDD² evenly
+(leakage), times VDD, less C·VDD² for an output that rises. C is the external
+load, so a three-state output's own C_Z counts as internal, as the
+specification's energy figure takes it. OpenSTA adds C_Z to the net for its
+switching power as well, so its total for einvn_8 counts the energy of C_Z
+twice (finding DR-62). A falling output takes nothing off. A window whose end
+current, over the window, exceeds a quarter of the larger of its net charge
+and its own load's charge (C·VDD) has not settled and fails the point. Note that the kit splits C·VDD² evenly
 between the two edges, so its per-edge values differ from these while the
 rise plus fall sum, which signoff compares, does not.
 
@@ -1377,10 +1378,14 @@ the list as ``capacitance:einvn_8_a_in_circuit``.
 ---------------------------
 
 The figures below come from the full characterisation runs of 2026-12-20
-(``peel-arcs lib`` with the tool of commit 8c0e24d, two to four workers per
-run) and, for einvn_8, of 2026-12-21 (three to five workers per run),
-compared with ``peel-arcs compare`` and published with ``peel-arcs publish``
-against the screen of section 8.1 as rerun on 2026-12-21 with einvn_8. Each written corner's
+(``peel-arcs lib`` with the tool of commit 8c0e24d) and 2026-12-21 (einvn_8,
+the four basis cells, a2bb2o_1 and fa_1 at ``tt_100C_1v80`` and a2bb2o_1,
+xnor3_1 and o311ai_4 at ``ss_100C_1v60``), compared with ``peel-arcs
+compare`` and published with ``peel-arcs publish`` against the screen of
+section 8.1 as rerun on 2026-12-21 with the basis cells. The internal energy,
+the second capacitance runs and the capacitance ranges of every cell were
+added on 2026-12-21 with the timing points read from the cache, so the timing
+tables of the cells written before are unchanged. Each written corner's
 report is ``reports/kit_median_CORNER.txt``. In CI the kit median is run again
 on the committed libraries and written to ``build/ci/``. The full medians in
 percent are given below for the ten corners where the screen picked a cell;
@@ -1400,51 +1405,51 @@ release, so they too stand on the list with their screened median.
      - o311ai_4
      - xnor3_1
    * - ``ss_100C_1v40``
-     - screened out
+     - 13.4 screened out
      - 12.8 screened out
-     - screened out
-     - 8.7, written
+     - 14.8 screened out
+     - 8.7, left out (path)
      - not run
-     - screened out
+     - 12.6 screened out
    * - ``ss_100C_1v60``
-     - not run
+     - 10.6, left out
      - 11.4, left out
-     - screened out
-     - 7.1, written
-     - not run
-     - not run
+     - 12.4 screened out
+     - 7.1, left out (path)
+     - 8.1, written
+     - 10.0, left out
    * - ``ss_n40C_1v28``
      - 5.3, written
      - 11.0, left out
-     - screened out
+     - 23.1 screened out
      - 9.3, written
      - not run
      - 9.7, left out (signoff)
    * - ``ss_n40C_1v35``
      - 6.9, written
      - 11.5, left out
-     - screened out
+     - 20.4 screened out
      - 6.7, written
      - not run
      - 7.7, left out (signoff)
    * - ``ss_n40C_1v40``
      - 7.7, written
      - 11.2, left out
-     - screened out
+     - 18.9 screened out
      - 6.8, written
      - not run
      - 9.5, written
    * - ``ss_n40C_1v44``
      - 8.2, written
      - 11.5, left out
-     - screened out
+     - 18.2 screened out
      - 5.5, written
      - not run
      - 8.9, written
    * - ``ss_n40C_1v60``
      - 7.0, written
      - 9.5, written
-     - screened out
+     - 14.1 screened out
      - 6.0, written
      - 6.8, written
      - 7.4, written
@@ -1456,41 +1461,172 @@ release, so they too stand on the list with their screened median.
      - 6.8, written
      - 7.8, written
    * - ``tt_025C_1v80``
-     - screened out
+     - 13.3 screened out
      - 5.2, written
-     - screened out
-     - screened out
-     - screened out
-     - screened out
+     - 12.4 screened out
+     - 14.5 screened out
+     - 13.6 screened out
+     - 12.3 screened out
    * - ``tt_100C_1v80``
-     - not run
+     - 11.9, left out
      - 5.8, written
-     - not run
-     - screened out
-     - screened out
+     - 13.1, left out
+     - 12.6 screened out
+     - 13.0 screened out
      - 9.1, written
 
-einvn_8 was characterised in full at the nine corners where the other cells
-are written and at ``tt_025C_1v80``, where its screen alone was within 12%.
-It passes at ``ss_n40C_1v60``, ``ss_n40C_1v76``, ``tt_025C_1v80`` and
+The basis cells are given below in the same way.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14
+
+   * - Corner
+     - inv_1
+     - buf_1
+     - nand2_1
+     - nor2_1
+   * - ``ss_100C_1v40``
+     - 23.4 screened out
+     - 9.4, written
+     - 16.8 screened out
+     - 15.5 screened out
+   * - ``ss_100C_1v60``
+     - 16.8 screened out
+     - 8.4, written
+     - 13.5 screened out
+     - 11.7, left out
+   * - ``ss_n40C_1v28``
+     - 28.5 screened out
+     - 7.0, written
+     - 26.0 screened out
+     - 25.9 screened out
+   * - ``ss_n40C_1v35``
+     - 23.5 screened out
+     - 7.0, written
+     - 20.6 screened out
+     - 23.8 screened out
+   * - ``ss_n40C_1v40``
+     - 19.5 screened out
+     - 8.4, written
+     - 19.4 screened out
+     - 22.5 screened out
+   * - ``ss_n40C_1v44``
+     - 22.1 screened out
+     - 7.6, written
+     - 17.7 screened out
+     - 20.1 screened out
+   * - ``ss_n40C_1v60``
+     - 15.8 screened out
+     - 6.5, written
+     - 12.2 screened out
+     - 14.6 screened out
+   * - ``ss_n40C_1v76``
+     - 15.7 screened out
+     - 4.0, written
+     - 11.2, left out
+     - 13.0 screened out
+   * - ``tt_025C_1v80``
+     - 17.5 screened out
+     - 13.4 screened out
+     - 18.3 screened out
+     - 18.1 screened out
+   * - ``tt_100C_1v80``
+     - 15.9 screened out
+     - 9.8, written
+     - 16.2 screened out
+     - 17.0 screened out
+
+einvn_8 passes at ``ss_n40C_1v60``, ``ss_n40C_1v76``, ``tt_025C_1v80`` and
 ``tt_100C_1v80`` (5.2% to 9.5%) and misses at the five lower ss voltages and
 at ``ss_100C_1v60`` with 11.0% to 11.5%, its delays reading about 10% faster
-than the kit's at equal external load. Those stand on the list with their
-medians, as does ``ss_100C_1v40``, where its screen read 12.8%.
-``tt_025C_1v80`` is written for the first time, with einvn_8 alone. At
-``ss_n40C_1v28`` and ``ss_n40C_1v35`` the disable arc with A low also fails
-refinement (finding DR-53). Every other cell that was characterised in full
-passes the project's kit median, 24 cells at nine corners, and fa_1 is written
-at ``ss_n40C_1v76`` (8.7%). Two of them, xnor3_1 at ``ss_n40C_1v28`` and
-``ss_n40C_1v35``, are left out all the same, because signoff's reference check
-read those corners at 10.22% and 10.01% with xnor3_1 furthest (finding DR-41),
-so 22 cells of the five others and four of einvn_8 are written. The cells
-that were not run are o311ai_4 at six corners, whose full run took 8,469
-core-seconds at ``ss_n40C_1v76``, and the four cells of 10.6% to 11.9% at
-``ss_100C_1v60`` and ``tt_100C_1v80``. At all six ff corners every cell is screened out (einvn_8 at 13.7% to
-15.6%), and each of those corners stands on the list whole as
-``peel_arcs:liberty:CORNER/present``. The full runs took 42,140
-core-seconds in all (the ``lib:`` lines of the runs).
+than the kit's at equal external load; at ``ss_n40C_1v28`` and
+``ss_n40C_1v35`` its disable arc with A low also fails refinement (finding
+DR-53). xnor3_1 at ``ss_n40C_1v28`` and ``ss_n40C_1v35`` passes the project's
+kit median but is left out, because signoff's reference check read those
+corners at 10.22% and 10.01% with xnor3_1 furthest (finding DR-41). The runs
+of 2026-12-21 at the 100 C corners left a2bb2o_1 (11.9%) and fa_1 (13.1%) out
+at ``tt_100C_1v80``. At all six ff corners every cell is screened out (einvn_8
+at 13.7% to 15.6%, buf_1 at 24.1% to 28.2%), and each of those corners stands
+on the list whole as ``peel_arcs:liberty:CORNER/present``.
+
+Of the basis cells buf_1 is written wherever the screen picked it. inv_1 is
+screened out at every corner (15.7% to 28.5%), and a full run at
+``ss_n40C_1v60`` read 15.2%, with its rising output about 30% slower than the
+kit's at the larger loads (finding DR-71). nand2_1 (11.2% at ``ss_n40C_1v76``)
+and nor2_1 (11.7% at ``ss_100C_1v60``) miss where the screen picked them and
+are screened out elsewhere. No written corner holds all four basis cells, so
+the mapping check of section 7.1 maps no corner in this release; each written
+corner stands on the list as ``mapping:CORNER``. In a development run on the
+screen candidates of ``ss_n40C_1v60``, which include all ten cells on their
+3x3 grids and are never written, the check passed with all ten cells in the
+four mapped netlists (13 instances).
+
+The project's own checks of energy and capacitance (section 6.4 and 6.8) read
+as below for the written cells, from ``build/charz/CORNER/CELL/``. The
+energy columns give the worst unseen-point error over every arc's tables and
+the worst closure of fa_1's split, and the capacitance column the worst
+state against the written rise or fall capacitance.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 30 14 28
+
+   * - Corner
+     - Energy tables
+     - Worst energy error
+     - fa_1 split
+     - Worst capacitance
+   * - ``ss_100C_1v40``
+     - 2
+     - 0.31% (buf_1 A_X_0)
+     - no split
+     - 0.00% (buf_1 A)
+   * - ``ss_100C_1v60``
+     - 36
+     - 0.52% (o311ai_4 C1_Y_0)
+     - no split
+     - 0.04% (o311ai_4 C1)
+   * - ``ss_n40C_1v28``
+     - 38
+     - 0.25% (buf_1 A_X_0)
+     - no split
+     - 2.25% (mux2i_2 S)
+   * - ``ss_n40C_1v35``
+     - 38
+     - 0.30% (mux2i_2 A1_Y_1)
+     - no split
+     - 2.25% (mux2i_2 S)
+   * - ``ss_n40C_1v40``
+     - 62
+     - 0.38% (xnor3_1 C_X_3)
+     - no split
+     - 16.21% (xnor3_1 C)
+   * - ``ss_n40C_1v44``
+     - 62
+     - 0.41% (xnor3_1 C_X_3)
+     - no split
+     - 16.53% (xnor3_1 C)
+   * - ``ss_n40C_1v60``
+     - 100
+     - 0.50% (o311ai_4 C1_Y_6)
+     - no split
+     - 17.66% (xnor3_1 C)
+   * - ``ss_n40C_1v76``
+     - 136
+     - 0.54% (o311ai_4 C1_Y_2)
+     - 0.80%
+     - 18.60% (xnor3_1 C)
+   * - ``tt_025C_1v80``
+     - 4
+     - 0.42% (einvn_8 A_Z_0)
+     - no split
+     - 0.37% (einvn_8 TE_B)
+   * - ``tt_100C_1v80``
+     - 30
+     - 0.54% (einvn_8 A_Z_0)
+     - no split
+     - 21.43% (xnor3_1 C)
 
 The earlier full run at ``tt_025C_1v80`` read 12.7% to 15.4% for the five cells,
 and ``make model-study``, which characterises the same extracted netlists with
@@ -1505,51 +1641,53 @@ tables and are counted apart (``outside`` in the report, finding DR-31).
 The unseen-point gate (``peel-arcs unseen``, ``reports/unseen_CORNER.txt``) and
 the timed paths (``peel-arcs path``, ``reports/timed_PATH_CORNER.txt``) were run
 at every written corner on the committed libraries on 2026-12-21, with the
-results below. The unseen points of the cells other than einvn_8 came from the
-point cache of the runs of 2026-12-20 (their time line reads 1 s); CI's clean
-clone simulates them all.
+results below. Each path is judged on its maximum against the run on the real
+pins and on its minimum against its own run (section 8.3).
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 22 56
+   :widths: 20 18 62
 
    * - Corner
      - Unseen checks
-     - Timed paths, rise and fall error against ngspice
+     - Timed paths, max and min error against their ngspice runs, rise then fall
    * - ``ss_100C_1v40``
-     - 72 checks, 0 failed
-     - path6 −7.73% and −0.34%
+     - 12 checks, 0 failed
+     - path13 −2.64% / −3.77% and −1.19% / −2.19%
    * - ``ss_100C_1v60``
-     - 72 checks, 0 failed
-     - path6 −7.02% and −0.15%
+     - 216 checks, 0 failed
+     - path13 −2.32% / −3.35% and −0.98% / −2.20%
    * - ``ss_n40C_1v28``
-     - 216 checks, 0 failed
-     - path3 −3.21% and +1.01%
+     - 228 checks, 0 failed
+     - path3 −3.21% / −5.45% and +1.02% / +0.42%
    * - ``ss_n40C_1v35``
-     - 216 checks, 0 failed
-     - path3 −3.53% and +1.17%
+     - 228 checks, 0 failed
+     - path3 −3.53% / −5.71% and +1.17% / +0.42%
    * - ``ss_n40C_1v40``
-     - 360 checks, 0 failed
-     - path3 −3.58% and +1.14%
+     - 372 checks, 0 failed
+     - path3 −3.58% / −5.70% and +1.14% / +0.29%
    * - ``ss_n40C_1v44``
-     - 360 checks, 0 failed
-     - path7 +0.16% and −1.46%
+     - 372 checks, 0 failed
+     - path7 +0.47% / +0.13% and −0.44% / −1.36%
    * - ``ss_n40C_1v60``
-     - 594 checks, 0 failed
-     - path3 −3.17% and +1.28%; path4 −3.35% and +0.44%; path9 −0.21% and −3.77%; path11 +1.55% and +1.54%
+     - 606 checks, 0 failed
+     - path3 −3.17% / −5.14% and +1.28% / +0.34%; path4 −3.35% / −4.43% and +0.44% / −0.29%; path9 −0.21% / −0.60% and −3.77% / −4.44%; path11 +1.55% / −4.39% and +1.54% / −4.16%
    * - ``ss_n40C_1v76``
-     - 810 checks, 0 failed
-     - path5 −0.59% and +1.16%; path8 −1.42% and −0.33%; path9 −0.40% and −3.62%; path11 +2.07% and +1.72%
+     - 822 checks, 0 failed
+     - path5 −0.58% / −4.85% and +1.16% / −0.98%; path8 −1.34% / −2.47% and −0.13% / −0.93%; path9 −0.40% / −0.90% and −3.62% / −4.30%; path11 +2.07% / −3.76% and +1.72% / −3.96%
    * - ``tt_025C_1v80``
      - 30 checks, 0 failed
-     - path11 +3.32% and +2.76%
+     - path11 +3.32% / −3.84% and +2.76% / −3.76%
    * - ``tt_100C_1v80``
-     - 174 checks, 0 failed
-     - path7 +0.17% and −1.77%; path10 −2.25% and −0.98%; path11 +3.55% and +3.27%
+     - 186 checks, 0 failed
+     - path7 +1.03% / −0.17% and −0.67% / −1.53%; path10 −2.12% / −2.21% and −0.88% / −1.48%; path11 +3.55% / −3.93% and +3.27% / −3.66%
 
-For a rising input, OpenSTA times path6 (three mux2i_2 stages) 7.0% and 7.7%
-below ngspice at the two 100 C corners, within the 10% bound. The other paths
-read within 3.6%.
+path6 (three mux2i_2 stages), which served the two 100 C corners, met its
+maximum there (−7.73% and −7.02% for a rising input) but its minimum read
+−11.31% at ``ss_100C_1v40`` and −10.24% at ``ss_100C_1v60``, so mux2i_2 is left
+out at both corners (``PATH_LEFT_OUT``, finding DR-75) and stands on the list
+with those figures. path13 (three buf_1 stages) serves those corners now. The
+other paths read within 5.7% on both analyses.
 
 9 Sign-off and CI
 =================

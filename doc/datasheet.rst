@@ -1247,7 +1247,9 @@ the only ngspice figure it can be held to (design review, finding DR-60).
      - 150 ps, 8 fF
      - ``ss_n40C_1v76``
    * - path6
-     - mux2i_2 (A0 to Y), mux2i_2 (A1 to Y), mux2i_2 (A0 to Y)
+     - mux2i_2 (A0 to Y), mux2i_2 (A1 to Y), mux2i_2 (A0 to Y); not in
+       ``PATHS``, since mux2i_2 is left out at its corners on its minimum
+       (8.4)
      - 120 ps, 6 fF
      - ``ss_100C_1v40``, ``ss_100C_1v60``
    * - path7
@@ -1273,6 +1275,16 @@ the only ngspice figure it can be held to (design review, finding DR-60).
        the first, a listed miss
      - 100 ps, 6 fF
      - ``ss_n40C_1v60``, ``ss_n40C_1v76``, ``tt_025C_1v80``, ``tt_100C_1v80``
+   * - path12
+     - mux2i_2, nand2_1, nor2_1 and inv_1 as Yosys mapped
+       ``map_path.v``; not in ``PATHS`` until the basis cells are written
+       (``mapping:path12``)
+     - 100 ps, 5 fF
+     - ``ss_n40C_1v60``, ``ss_n40C_1v76``
+   * - path13
+     - buf_1 (A to X), buf_1 (A to X), buf_1 (A to X)
+     - 120 ps, 6 fF
+     - ``ss_100C_1v40``, ``ss_100C_1v60``
 
 A path definition can also name one of its instances for a stage check
 (``"dcalc": "u1"``). OpenSTA's ``report_dcalc`` then times that stage on the
@@ -1416,7 +1428,7 @@ release, so they too stand on the list with their screened median.
      - 11.4, left out
      - 12.4 screened out
      - 7.1, left out (path)
-     - 8.1, written
+     - 8.1, left out (signoff)
      - 10.0, left out
    * - ``ss_n40C_1v28``
      - 5.3, written
@@ -1544,9 +1556,14 @@ than the kit's at equal external load; at ``ss_n40C_1v28`` and
 ``ss_n40C_1v35`` its disable arc with A low also fails refinement (finding
 DR-53). xnor3_1 at ``ss_n40C_1v28`` and ``ss_n40C_1v35`` passes the project's
 kit median but is left out, because signoff's reference check read those
-corners at 10.22% and 10.01% with xnor3_1 furthest (finding DR-41). The runs
-of 2026-12-21 at the 100 C corners left a2bb2o_1 (11.9%) and fa_1 (13.1%) out
-at ``tt_100C_1v80``. At all six ff corners every cell is screened out (einvn_8
+corners at 10.22% and 10.01% with xnor3_1 furthest (finding DR-41), and
+o311ai_4 at ``ss_100C_1v60`` (8.1%) is left out the same way, as signoff read
+that corner at 13.70% with o311ai_4 furthest at 14.1% (finding DR-77). mux2i_2
+passes the kit median at both 100 C corners but is left out on the timed-path
+gate (finding DR-75, below). The runs of 2026-12-21 at the 100 C corners left
+a2bb2o_1 out at ``tt_100C_1v80`` (11.9%) and ``ss_100C_1v60`` (10.6%), fa_1 at
+``tt_100C_1v80`` (13.1%) and xnor3_1 at ``ss_100C_1v60`` (10.0%, just over the
+bound). At all six ff corners every cell is screened out (einvn_8
 at 13.7% to 15.6%, buf_1 at 24.1% to 28.2%), and each of those corners stands
 on the list whole as ``peel_arcs:liberty:CORNER/present``.
 
@@ -1583,10 +1600,10 @@ state against the written rise or fall capacitance.
      - no split
      - 0.00% (buf_1 A)
    * - ``ss_100C_1v60``
-     - 36
-     - 0.52% (o311ai_4 C1_Y_0)
+     - 2
+     - 0.30% (buf_1 A_X_0)
      - no split
-     - 0.04% (o311ai_4 C1)
+     - 0.01% (buf_1 A)
    * - ``ss_n40C_1v28``
      - 38
      - 0.25% (buf_1 A_X_0)
@@ -1792,9 +1809,11 @@ row. The rows fall into the groups below.
    * - ``peel_arcs:liberty:CELL/CORNER/present``,
        ``peel_arcs:liberty:CORNER/present``
      - cells screened out, left out or not run at each written corner, with
-       their median (einvn_8 at six ss corners); the six ff corners, with no
-       written cell; xnor3_1 at ``ss_n40C_1v28`` and ``ss_n40C_1v35``, left
-       out on signoff's reference check (finding DR-41)
+       their median (einvn_8 at six ss corners, inv_1 everywhere); the six ff
+       corners, with no written cell; xnor3_1 at ``ss_n40C_1v28`` and
+       ``ss_n40C_1v35`` and o311ai_4 at ``ss_100C_1v60``, left out on
+       signoff's reference check (findings DR-41, DR-77); mux2i_2 at the two
+       100 C corners, left out on the timed-path gate (finding DR-75)
    * - ``corners:main_job_time``, ``corners:full_not_run``
      - the main job's time on 8 cores as one run, and the full runs of the
        cells that the screen picked but this release did not run
@@ -1804,6 +1823,9 @@ row. The rows fall into the groups below.
    * - ``capacitance:exact_bound``
      - pins whose sensitising states spread more than 5% about the written
        capacitance (xnor3_1's C, findings DR-65 and DR-74)
+   * - ``peel_arcs:arcs:sky130_fd_sc_hd__einvn_8/CORNER/energy/A``
+     - signoff's energy of A with Z disabled at the two tt corners, which
+       depends on where the floating Z sits (finding DR-76)
    * - ``mapping:CORNER``, ``mapping:path12``
      - the mapping check at each written corner and the timed path through a
        mapped design, which wait for inv_1 (finding DR-71)

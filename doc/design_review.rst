@@ -788,7 +788,7 @@ design was worked through by one reviewer with the kit's inv_1, nand2_1,
 nor2_1, fa_1 and einvn_8 netlists in ngspice at ``ss_n40C_1v60``,
 ``tt_025C_1v80`` and ``ff_100C_1v95``, with Yosys 0.69, and with OpenSTA on
 a cut-down Liberty file, and the findings DR-58 to DR-70 were raised. DR-71 to
-DR-74 were found while building and running the change. Each was checked, and
+DR-77 were found while building and running the change. Each was checked, and
 the design was changed where the table says so.
 
 .. list-table::
@@ -835,8 +835,10 @@ the design was changed where the table says so.
        run of its own, with the low end as a capacitor on each net and the
        receiving input driven through an ideal buffer, so that the figure is
        checked for the circuit that it describes; the net capacitance of the
-       min report is checked too. The tests of ``PathMin*`` in
-       ``test_path.cpp`` and the path runs of datasheet 8.4.
+       min report is checked too. ``PathGate.MinJudgedAgainstItsOwnRun``,
+       ``PathDeck.MinRunPlacesLowEndsAndBuffers``,
+       ``PathHandCheck.ToyRangeMinAtLowEndsMaxAtHighEnds`` and the path runs
+       of datasheet 8.4.
      - closed
    * - DR-61
      - The kit splits C·VDD² between the edges
@@ -855,10 +857,15 @@ the design was changed where the table says so.
        energy. OpenSTA's switching power charges the net's total capacitance,
        C_Z included.
      - medium
-     - VPWR and VPB are summed, and C·VDD² is taken off at the table index,
-       the total capacitance. The C_Z part has no test of its own; it is read
-       in ``rising_load`` of ``energy.cpp``.
-     - closed
+     - VPWR and VPB are summed. C·VDD² was first taken off at the table
+       index, C_Z included, as the reviewer proposed; signoff's energy items
+       of einvn_8's Z then read -8.3 fJ against 37.5 fJ at ``ss_n40C_1v60``,
+       because the specification's figure takes off the load's C·VDD² alone.
+       The external load is taken off now, so C_Z's energy is internal, and
+       OpenSTA's total for einvn_8 counts it twice, once here and once in its
+       switching power. The C_Z part has no test of its own; it is read in
+       ``rising_load`` of ``energy.cpp``.
+     - closed; the double count in OpenSTA's total is a known weakness
    * - DR-63
      - fa_1's remainder depends on the other output's load
      - CIN rising with A high and B low at 100 ps: 5.657, 5.995, 5.986 and
@@ -977,3 +984,39 @@ the design was changed where the table says so.
      - Not changed: the mean over sensitising states is the architecture's,
        and the range now carries the spread. The pin stands on the list.
      - open: ``capacitance:exact_bound``
+   * - DR-75
+     - mux2i_2 misses OpenSTA's minimum at 100 C
+     - With capacitance ranges written, path6 (three mux2i_2) at
+       ``ss_100C_1v40`` and ``ss_100C_1v60`` meets its maximum (-7.73% and
+       -7.02% for a rising input) but its minimum reads -11.31% and -10.24%
+       against the run with the low ends in place, over the 10% bound.
+     - high
+     - mux2i_2 is left out at both corners on the timed-path gate
+       (``PATH_LEFT_OUT``, ``publish --path-left-out``, whose row quotes the
+       report's failing rows), and path13 (three buf_1) serves those corners.
+       ``PathReport.*``
+     - open: ``peel_arcs:liberty:sky130_fd_sc_hd__mux2i_2/ss_100C_1v40/present``
+       and ``.../ss_100C_1v60/present``
+   * - DR-76
+     - The energy of an input that moves no output depends on a floating Z
+     - signoff's items ``einvn_8/tt_025C_1v80/energy/A`` and
+       ``tt_100C_1v80/energy/A`` (A toggling with TE_B high) read 7.21 and
+       8.07 fJ against the written 3.41 and 3.68 fJ. At ``tt_025C_1v80`` the
+       project's own deck gives 3.95, 3.41, 2.41 and 1.43 fJ on 0.5, 5, 18.39
+       and 50 fF with Z floating at its operating point (1.23 V), 2.88 fJ with
+       Z pulled high before the edge and -0.05 fJ pulled low. The ss corners
+       agree within signoff's factor.
+     - medium
+     - Not changed: the state leaves Z's level open, so no one figure is right
+       for it. Both items stand on the list with these figures.
+     - open: ``peel_arcs:arcs:sky130_fd_sc_hd__einvn_8/tt_025C_1v80/energy/A``
+       and ``.../tt_100C_1v80/energy/A``
+   * - DR-77
+     - signoff's reference check at ``ss_100C_1v60`` with o311ai_4
+     - o311ai_4, characterised in full at ``ss_100C_1v60`` for the first time
+       (15,528 core-seconds with a2bb2o_1 and xnor3_1), passes the project's
+       kit median at 8.1%, but signoff's reference check read the corner at
+       13.70% with o311ai_4 furthest at 14.1%.
+     - medium
+     - Left out as DR-41 leaves xnor3_1 out (``SIGNOFF_LEFT_OUT``).
+     - open: ``peel_arcs:liberty:sky130_fd_sc_hd__o311ai_4/ss_100C_1v60/present``

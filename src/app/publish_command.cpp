@@ -13,6 +13,7 @@
 #include "app/commands.h"
 #include "base/writable.h"
 #include "base/json_file.h"
+#include "compare/path.h"
 #include "compare/screen.h"
 #include "spice/ngspice.h"
 
@@ -35,6 +36,7 @@ struct PublishOptions {
   std::string screen_report;
   std::vector<std::string> not_run;
   std::vector<std::string> left_out;
+  std::vector<std::string> path_left_out;   // CELL=REPORT
 };
 
 int run_publish(const PublishOptions& options) {
@@ -75,6 +77,26 @@ int run_publish(const PublishOptions& options) {
                           outcome.full_pct ? fmt::format("{:.1f}%", *outcome.full_pct)
                                            : std::string("none"),
                           options.report);
+      continue;
+    }
+    // passes the kit median, but a timed path through it misses its own
+    // ngspice run by more than the limit; the report's failing rows go in
+    // the row
+    std::string path_report;
+    for (const auto& entry : options.path_left_out) {
+      auto equals = entry.find('=');
+      if (equals == std::string::npos || equals == 0 || equals + 1 == entry.size())
+        throw std::runtime_error("--path-left-out takes CELL=REPORT, not '" + entry + "'");
+      if (entry.substr(0, equals) == cell) path_report = entry.substr(equals + 1);
+    }
+    if (!path_report.empty()) {
+      fs::remove(target);
+      rows << fmt::format("peel_arcs:liberty:{}/{}/present  left out on the timed-path gate: {} "
+                          "({}); the project's kit median reads {}\n",
+                          cell, options.corner, compare::failing_path_rows(path_report),
+                          path_report,
+                          outcome.full_pct ? fmt::format("{:.1f}%", *outcome.full_pct)
+                                           : std::string("none"));
       continue;
     }
     fs::path candidate = fs::path(options.candidates) / (cell + ".lib");
@@ -123,6 +145,9 @@ void add_publish_command(CLI::App& app, int& status) {
   cmd->add_option("--left-out", options->left_out,
                   "cell that passes the gate but is left out on signoff's reference check "
                   "(repeatable)");
+  cmd->add_option("--path-left-out", options->path_left_out,
+                  "CELL=REPORT: a cell that passes the kit median but misses the timed-path "
+                  "gate in the path report named (repeatable)");
   cmd->add_option("--not-run", options->not_run,
                   "cell within the screen bound whose full characterisation was not run (repeatable)");
   cmd->callback([options, &status]() { status = run_publish(*options); });

@@ -115,9 +115,9 @@ EdgeSetup edges_of(const ArcContext& context) {
 // external load that each output rising on the edge charges
 double rising_load(const ArcContext& context, const Point& point, const std::string& output_edge,
                    int edge) {
-  // the index is the net's total capacitance, C_Z included, which OpenSTA's
-  // switching power charges
-  double load = output_edge == "rise" ? point.load : 0.0;
+  // the external load: a three-state output's own C_Z is the cell's, as the
+  // specification's energy takes off the load's C·V² alone
+  double load = output_edge == "rise" ? external_load(context, point.load) : 0.0;
   for (const auto& [name, other_load] : context.other_loads) {
     for (const auto& other : context.cell.arcs) {
       if (other.pin != name || other.related_pin != context.arc.related_pin ||

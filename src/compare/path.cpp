@@ -1307,4 +1307,26 @@ EdgeCheck compare_edge(const std::string& edge, double sta, double spice, double
   return check;
 }
 
+// ----------------------------------------------------------------------------
+// Report read back for a left-out cell
+// ----------------------------------------------------------------------------
+std::string failing_path_rows(const fs::path& report) {
+  std::ifstream in(report);
+  if (!in) throw std::runtime_error("cannot read the path report " + report.string());
+  std::string line, name, failing;
+  static const std::regex title(R"(^timed path (\S+) at \S+$)");
+  static const std::regex row(
+      R"(^\s+(rise|fall)\s+(max|min)\s+\S+\s+\S+\s+([-+][0-9.]+%)\s+FAIL$)");
+  std::smatch match;
+  while (std::getline(in, line)) {
+    if (std::regex_match(line, match, title)) name = match[1];
+    if (!std::regex_match(line, match, row)) continue;
+    failing += fmt::format("{}{} {} {} {}", failing.empty() ? "" : ", ", name.empty() ? "?" : name,
+                           match[1].str(), match[2].str(), match[3].str());
+  }
+  if (name.empty()) throw std::runtime_error(report.string() + " is not a path report");
+  if (failing.empty()) throw std::runtime_error(report.string() + " has no failing edge");
+  return failing;
+}
+
 }  // namespace peel::compare

@@ -319,6 +319,10 @@ constexpr double stage_sum_floor_ns  = 0.001;
 
 bool stage_sum_agrees(double path_delay, const std::vector<StagePoint>& points);
 
+// the failing rows of a path report's edge table, as "path6 rise min -11.31%";
+// a missing report, or one with no failing row, throws
+std::string failing_path_rows(const fs::path& report);
+
 // every reported output slew against its transition table, same tolerance
 bool stage_slews_agree(const std::vector<StagePoint>& points);
 

@@ -1216,3 +1216,20 @@ TEST(MappedPath, OpenStaChecksGateDrivenSides) {
   EXPECT_NE(read(folder / "off/sta.log").find("u1/S settles at 0 under the cases"),
             std::string::npos);
 }
+
+// ----------------------------------------------------------------------------
+// Failing rows of a report, for a cell left out on the gate
+// ----------------------------------------------------------------------------
+TEST(PathReport, FailingRowsNamed) {
+  EXPECT_EQ(compare::failing_path_rows(root / "tests/cases/paths/report_min_miss.txt"),
+            "path6 rise min -11.31%");
+}
+
+TEST(PathReport, NoFailingRowOrNoReportThrows) {
+  EXPECT_THROW(compare::failing_path_rows(root / "tests/cases/paths/report_all_pass.txt"),
+               std::runtime_error);
+  EXPECT_THROW(compare::failing_path_rows(root / "tests/cases/paths/no_such_report.txt"),
+               std::runtime_error);
+  EXPECT_THROW(compare::failing_path_rows(root / "tests/cases/paths/path6.json"),
+               std::runtime_error);
+}

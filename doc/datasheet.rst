@@ -1043,7 +1043,8 @@ at or under 12% for full characterisation. A cell above 12% stands on
 medians in percent, from ``reports/corner_screen.txt`` (``lib --screen`` runs of
 2026-12-20 with the tool of commit 8c0e24d, and of 2026-12-21 for einvn_8, on
 one or two workers per corner), are given below; a star marks a cell picked for
-full characterisation.
+full characterisation. The four basis cells, screened on 2026-12-21, are in the same
+report and in the second table of section 8.4.
 
 .. list-table::
    :header-rows: 1
@@ -1772,7 +1773,8 @@ fails when a step fails.
      - ``make deps test``
      - a unit or shell test fails
    * - verify
-     - ``make verify`` on mux2i_2, a2bb2o_1 and einvn_8 at ``tt_025C_1v80``
+     - ``make verify`` on mux2i_2, a2bb2o_1, einvn_8 and the four basis cells
+       at ``tt_025C_1v80``
      - an arc fails
    * - kit_median
      - ``peel-arcs compare`` on ``lib/CORNER/*.lib`` at every written corner
@@ -1782,7 +1784,12 @@ fails when a step fails.
      - a written table misses an unseen point
    * - timed_path
      - ``make path`` at every written corner
-     - a path misses 10%, or a written corner has no path
+     - a path's maximum or minimum misses 10%, or a written corner has no
+       path
+   * - mapping
+     - ``make map`` at every written corner
+     - the check fails at a corner with every basis cell written, or a
+       ``mapping:CORNER`` row is missing or stands at a corner that passes
    * - rebuild_sample
      - ``make rebuild-sample`` at ``ss_n40C_1v60`` only
      - the sample cannot be characterised

@@ -58,30 +58,7 @@ ArcContext context_for(const logic::Cell& cell, const std::string& arc, const st
   return context;
 }
 
-// answers every key of a point from a function of its text
-class StubRunner : public spice::PointRunner {
- public:
-  using Answer = std::function<std::map<std::string, double>(const spice::PointText&)>;
-  explicit StubRunner(Answer answer) : answer_(std::move(answer)) {}
-
-  std::vector<spice::PointResult> run(const std::vector<spice::PointText>& points,
-                                      const std::string&) override {
-    std::vector<spice::PointResult> results;
-    for (const auto& point : points) {
-      texts.push_back(point.text);
-      spice::PointResult result;
-      result.values = answer_(point);
-      results.push_back(result);
-    }
-    return results;
-  }
-  spice::RunnerStats stats() const override { return {}; }
-
-  std::vector<std::string> texts;
-
- private:
-  Answer answer_;
-};
+using StubRunner = peel::testing::StubRunner;
 
 }  // namespace
 

@@ -1,16 +1,21 @@
 // ----------------------------------------------------------------------------
-// test_support.h : temp folders and kit-like thresholds
+// test_support.h : temp folders, thresholds and a stub runner
 // ----------------------------------------------------------------------------
 #pragma once
 
 #include <stdlib.h>
 
 #include <filesystem>
+#include <functional>
+#include <map>
+#include <vector>
 #include <stdexcept>
 #include <string>
 #include <system_error>
 
 #include "base/thresholds.h"
+#include "spice/ngspice.h"
+#include "spice/session.h"
 
 namespace peel::testing {
 
@@ -44,5 +49,32 @@ inline peel::Thresholds kit_like_thresholds() {
   thresholds.slew_derate = 1.0;
   return thresholds;
 }
+
+// answers every key of a point from a function of its text, and keeps the texts
+class StubRunner : public peel::spice::PointRunner {
+ public:
+  using Answer = std::function<std::map<std::string, double>(const peel::spice::PointText&)>;
+  explicit StubRunner(Answer answer) : answer_(std::move(answer)) {}
+
+  std::vector<peel::spice::PointResult> run(const std::vector<peel::spice::PointText>& points,
+                                            const std::string&) override {
+    std::vector<peel::spice::PointResult> results;
+    for (const auto& point : points) {
+      texts.push_back(point.text);
+      peel::spice::PointResult result;
+      result.values = answer_(point);
+      for (const auto& key : point.keys)
+        if (!result.values.count(key)) throw peel::spice::SimError(point.label + ": no " + key);
+      results.push_back(result);
+    }
+    return results;
+  }
+  peel::spice::RunnerStats stats() const override { return {}; }
+
+  std::vector<std::string> texts;
+
+ private:
+  Answer answer_;
+};
 
 }  // namespace peel::testing

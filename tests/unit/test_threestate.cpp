@@ -49,32 +49,7 @@ const logic::Arc& arc_named(const logic::Cell& cell, const std::string& name) {
   throw std::runtime_error("no arc " + name);
 }
 
-// answers every key of a point from a function of its text, and keeps the texts
-class StubRunner : public spice::PointRunner {
- public:
-  using Answer = std::function<std::map<std::string, double>(const spice::PointText&)>;
-  explicit StubRunner(Answer answer) : answer_(std::move(answer)) {}
-
-  std::vector<spice::PointResult> run(const std::vector<spice::PointText>& points,
-                                      const std::string&) override {
-    std::vector<spice::PointResult> results;
-    for (const auto& point : points) {
-      texts.push_back(point.text);
-      spice::PointResult result;
-      result.values = answer_(point);
-      for (const auto& key : point.keys)
-        if (!result.values.count(key)) throw spice::SimError(point.label + ": no " + key);
-      results.push_back(result);
-    }
-    return results;
-  }
-  spice::RunnerStats stats() const override { return {}; }
-
-  std::vector<std::string> texts;
-
- private:
-  Answer answer_;
-};
+using StubRunner = peel::testing::StubRunner;
 
 ArcContext context_for(const logic::Cell& cell, const std::string& arc,
                        spice::PointRunner* runner) {

@@ -882,7 +882,8 @@ Three checks are run at every full characterisation, with the figures in
      - Rule
    * - energy at the unseen points
      - the three unseen points of each table (as section 8), simulated with
-       the energy deck; the table must lie within 5% (``arc_error_pct``) of
+       the energy deck; the cell's energy table, before the split, must lie
+       within 5% (``arc_error_pct``) of
        the larger of the edge's own energy and the mean magnitude of both
        edges at that point, because a falling output's energy can cross zero
    * - split

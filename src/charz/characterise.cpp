@@ -262,8 +262,6 @@ ArcResult characterise_arc(const ArcContext& context, const GridPlan& given_plan
 // ----------------------------------------------------------------------------
 // Cache
 // ----------------------------------------------------------------------------
-namespace {
-
 json table_json(const liberty::Table& table) {
   return json{{"index_1", table.index_1}, {"index_2", table.index_2}, {"values", table.values}};
 }
@@ -284,6 +282,8 @@ liberty::Table table_from(const json& node, const std::string& where) {
       throw std::runtime_error(where + ": table columns do not fit index_2");
   return table;
 }
+
+namespace {
 
 json figures_json(const Figures& figures, const FigureMask& present) {
   json node;

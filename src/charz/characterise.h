@@ -101,6 +101,11 @@ ArcResult characterise_arc(const ArcContext& context, const GridPlan& plan,
                            const RefineLimits& refine_limits, const UnseenLimits& unseen_limits,
                            const std::vector<double>& fixed_loads = {});
 
+// one table of the cache; a table whose rows or columns do not fit its
+// indices throws naming `where`
+nlohmann::json table_json(const liberty::Table& table);
+liberty::Table table_from(const nlohmann::json& node, const std::string& where);
+
 nlohmann::json to_json(const ArcResult& result);
 ArcResult      arc_result_from_json(const nlohmann::json& node, const std::string& where);
 

@@ -356,11 +356,8 @@ PinEnergy measure_pin_energy(const PinJob& job, const PinCap& cap,
   if (wanted.empty()) return energy;
 
   // the pin capacitance's stimulus
-  double ramp = job.setup.slew * job.thresholds.ramp_per_slew();
-  double t1 = 0.05;
-  double t2 = t1 + ramp + job.setup.settle;
-  double stop = t2 + ramp + job.setup.settle;
-  double step = std::max(1e-4, std::min(ramp / 20.0, stop / 4000.0));
+  const PinWindow window = pin_window(job);
+  const double t1 = window.t1, t2 = window.t2, stop = window.stop, step = window.step;
   std::map<std::string, double> loads;
   for (const auto& output : cell.outputs) loads[output.name] = job.setup.load;
 
@@ -435,18 +432,6 @@ std::vector<liberty::InternalPower> pin_power(const PinEnergy& energy) {
 // ----------------------------------------------------------------------------
 namespace {
 
-json table_json(const liberty::Table& table) {
-  return json{{"index_1", table.index_1}, {"index_2", table.index_2}, {"values", table.values}};
-}
-
-liberty::Table table_from(const json& node) {
-  liberty::Table table;
-  table.index_1 = node.at("index_1").get<std::vector<double>>();
-  table.index_2 = node.at("index_2").get<std::vector<double>>();
-  table.values  = node.at("values").get<std::vector<std::vector<double>>>();
-  return table;
-}
-
 // NaN marks an edge a pin group lacks; JSON has no NaN, so it is null
 json number_or_null(double value) { return std::isnan(value) ? json(nullptr) : json(value); }
 double number_from(const json& node) {
@@ -500,8 +485,8 @@ ArcEnergy arc_energy_from_json(const json& node, const std::string& where) {
       energy.present[edge]     = true;
       energy.output_edge[edge] = edges[edge].at("output_edge").get<std::string>();
       energy.groups[edge]      = edges[edge].at("groups").get<int>();
-      energy.cell_energy[edge] = table_from(edges[edge].at("cell_energy"));
-      energy.tables[edge]      = table_from(edges[edge].at("table"));
+      energy.cell_energy[edge] = table_from(edges[edge].at("cell_energy"), where);
+      energy.tables[edge]      = table_from(edges[edge].at("table"), where);
     }
     for (const auto& item : node.at("unseen")) {
       EnergyUnseen check;

@@ -18,16 +18,23 @@ namespace peel::charz {
 namespace fs = std::filesystem;
 using nlohmann::json;
 
+PinWindow pin_window(const PinJob& job) {
+  PinWindow window;
+  double ramp = job.setup.slew * job.thresholds.ramp_per_slew();
+  window.t1   = 0.05;
+  window.t2   = window.t1 + ramp + job.setup.settle;
+  window.stop = window.t2 + ramp + job.setup.settle;
+  window.step = std::max(1e-4, std::min(ramp / 20.0, window.stop / 4000.0));
+  return window;
+}
+
 std::vector<StateCharge> measure_states(const PinJob& job,
                                         const std::vector<std::map<std::string, int>>& states) {
   const auto& cell = job.cell;
   if (states.empty()) throw std::runtime_error(cell.cell + " " + job.pin + ": no state to measure");
   if (!job.runner) throw std::logic_error("pin capacitance without a point runner");
-  double ramp = job.setup.slew * job.thresholds.ramp_per_slew();
-  double t1 = 0.05;
-  double t2 = t1 + ramp + job.setup.settle;
-  double stop = t2 + ramp + job.setup.settle;
-  double step = std::max(1e-4, std::min(ramp / 20.0, stop / 4000.0));
+  const PinWindow window = pin_window(job);
+  const double t1 = window.t1, t2 = window.t2, stop = window.stop, step = window.step;
 
   // a three-state output is measured bare, since a load would add to C_Z
   std::map<std::string, double> loads;

@@ -51,6 +51,12 @@ struct PinJob {
   bool                output = false;   // a three-state output ramped by its fixture
 };
 
+// window of a pin's ramp up at t1 and down at t2, each followed by the settle
+struct PinWindow {
+  double t1 = 0.0, t2 = 0.0, stop = 0.0, step = 0.0;   // ns
+};
+PinWindow pin_window(const PinJob& job);
+
 // charge per state, one point each: rise = -Q(t1..t2) / vdd, fall = Q(t2..stop) / vdd
 std::vector<StateCharge> measure_states(const PinJob& job,
                                         const std::vector<std::map<std::string, int>>& states);

@@ -124,16 +124,17 @@ screen: $(CORNERS_ALL:%=$(BUILD)/screen/%.json) $(PEEL)
 NOT_RUN ?=
 # CORNER/CELL entries that pass the kit median but are left out because
 # signoff's reference check of the corner reads over its bound with that cell
-# furthest (design review DR-41); gates lists each
-SIGNOFF_LEFT_OUT ?= ss_n40C_1v28/sky130_fd_sc_hd__xnor3_1 ss_n40C_1v35/sky130_fd_sc_hd__xnor3_1 \
-                    ss_100C_1v60/sky130_fd_sc_hd__o311ai_4
+# furthest (design review DR-41, DR-77); gates lists each. xnor3_1 at
+# ss_n40C_1v28 and ss_n40C_1v35, left out before, is written since the
+# settled-start tables (DR-78).
+SIGNOFF_LEFT_OUT ?= ss_100C_1v60/sky130_fd_sc_hd__o311ai_4
 LEFT_OUT_AT = $$(for entry in $(SIGNOFF_LEFT_OUT); do case $$entry in $(1)/*) echo $${entry\#*/};; esac; done)
 # CORNER/CELL=REPORT entries that pass the kit median but miss the timed-path
 # gate in the path report named; gates lists each with the report's failing
-# rows. mux2i_2 at the 100 C corners misses in OpenSTA's minimum analysis of
-# path6 (design review DR-75).
-PATH_LEFT_OUT ?= ss_100C_1v40/sky130_fd_sc_hd__mux2i_2=reports/timed_path6_ss_100C_1v40.txt \
-                 ss_100C_1v60/sky130_fd_sc_hd__mux2i_2=reports/timed_path6_ss_100C_1v60.txt
+# rows. None in this release: mux2i_2 at the 100 C corners, left out on path6's
+# minimum before (design review DR-75), meets it with the settled-start tables
+# (DR-78).
+PATH_LEFT_OUT ?=
 PATH_LEFT_OUT_AT = $$(for entry in $(PATH_LEFT_OUT); do case $$entry in $(1)/*) echo $${entry\#*/};; esac; done)
 # cells of CELLS that the corner's screen picks, less those of NOT_RUN
 NOT_RUN_AT = $$(for entry in $(NOT_RUN); do case $$entry in $(1)/*) echo $${entry\#*/};; esac; done)
@@ -202,10 +203,8 @@ unseen: $(WRITTEN_CELLS:%=arcs/%.json) $(PEEL)
 # capacitance index, design review DR-4)
 # path12 runs through map_path.v as Yosys mapped it (mux2i_2 and the basis
 # cells); it joins PATHS once ss_n40C_1v60 or ss_n40C_1v76 writes the basis cells
-# path6 (three mux2i_2) served only the 100 C corners, where mux2i_2 is left
-# out on its minimum (PATH_LEFT_OUT); its reports there stay under reports/.
-# path13 (three buf_1) serves those corners now.
-PATHS       := path3 path4 path5 path7 path8 path9 path10 path11 path13
+# path6 (three mux2i_2) and path13 (three buf_1) serve the 100 C corners
+PATHS       := path3 path4 path5 path6 path7 path8 path9 path10 path11 path13
 # every cell of each design, as a mapped one holds cells off the path
 PATH_CELLS  := $(sort $(shell grep -ho '"cell": *"[^"]*"' $(PATHS:%=tests/cases/paths/%.json) | cut -d'"' -f4) \
                       $(shell awk '/^ *sky130_fd_sc_hd__/ {print $$1}' $(PATHS:%=tests/cases/designs/%.v)))

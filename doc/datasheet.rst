@@ -424,7 +424,9 @@ enabled current at ``tt_025C_1v80``, and to 0.22% and 0.017% at
 
 ``peel-arcs lib`` gives each arc ``cell_rise``, ``cell_fall``,
 ``rise_transition`` and ``fall_transition`` over input slew and output load,
-with both edges measured in one transient per point. A first sweep at 5 ps and
+with each edge of a point measured in a transient of its own that starts at
+the DC operating point of the edge's initial vector (finding DR-78 of the
+design review). A first sweep at 5 ps and
 the loads 0.5 fF and 80 fF fits a line to output slew and to delay against
 load. The last load is where the weaker edge's slew reaches 1.5 ns. The starting
 grid is set as below.
@@ -453,6 +455,18 @@ by its ``slew_derate_from_library``. An arc asks for its points in stages
 (first sweep, starting grid, each refinement round, unseen points), and each
 stage's points run on the cell's session pool (section 6.6).
 
+The tests ``SettledStart.*`` hold the written tables to a deck of their own,
+in which the related pin falls once from the DC operating point of its initial
+vector, with the side inputs tied to the rails of the ``when`` state and a
+0.5 ps maximum step. They cover the eight falling-input points of finding
+DR-78: fa_1 CIN->SUM (``A&B``, twice) and B->COUT (``A&!CIN``) and mux2i_2
+A0->Y and A1->Y at ``ss_n40C_1v76``, and o311ai_4 A1->Y at ``ss_n40C_1v60``
+(twice) and ``ss_n40C_1v76``. Each written figure must lie within the
+unseen-point bound, 5% or 2 ps. On the tables of the run of 2026-12-21 they
+read -0.09% to +0.05%. On the tables before that run, which timed the falling
+edge about 1 ns after the rising one, seven of the eight missed, at -5.23% to
+-8.69%.
+
 ``peel-arcs lib --screen`` runs a 3x3 grid over the starting grid's ends with
 no refinement and no unseen points, into ``build/charz-screen/`` and
 ``build/cand-screen/``.
@@ -469,9 +483,9 @@ and delay at its load. The window rules are given below.
 
    * - Quantity
      - Rule
-   * - first edge
-     - starts at 20 ps
-   * - settle after each ramp
+   * - edge
+     - starts at 20 ps, from the operating point of its initial vector
+   * - settle after the ramp, to the end of the edge's transient
      - 0.1 ns + 2 x delay estimate + 4 x output slew estimate
    * - maximum step
      - output slew estimate / 40, at least 0.1 ps
@@ -495,16 +509,16 @@ table below.
      - Analysis
      - Options
    * - ``point_arc.sp``
-     - transient per point
+     - two transients per point, one per edge
      - ``method=gear reltol=1e-4 abstol=1e-14 vntol=1e-7 chgtol=1e-17 trtol=7``
    * - ``path.sp``
-     - transient
+     - two transients, one per input edge
      - ``method=gear reltol=1e-4 abstol=1e-14 vntol=1e-7 chgtol=1e-17 trtol=7``
    * - ``verify.sp``
      - two transients, three where a blocking state disables the output
      - ``method=gear reltol=1e-4 abstol=1e-14 vntol=1e-7 chgtol=1e-17``
    * - ``point_pincap.sp``
-     - transient per state
+     - two transients per state, one per edge
      - ``method=gear reltol=1e-4 abstol=1e-15 vntol=1e-7 chgtol=1e-18 trtol=7``
    * - ``point_leakage.sp``
      - operating point per state
@@ -516,8 +530,10 @@ With ngspice's defaults and one window for the whole grid, fa_1 CIN->COUT read
 ``CharzSim.ProjectStepSlewsMatchPicosecondStep`` simulate that arc (A=1, B=0)
 at ``tt_025C_1v80``, 5 ps and 0.5 fF with the project's step and with a 1 ps
 maximum step, and require agreement within 0.5%. They run on a session pool,
-and their run of 2026-12-20 gave the figures below, the same to the printed
-digit as the batch decks of the first release.
+each edge from its own operating point, and their run of 2026-12-21 with the
+settled-start decks gave the figures below. The falling edge moved from the
+earlier decks (cell_fall 304.044 ps, fall_transition 56.998 ps), because it no
+longer follows the rising edge (finding DR-78).
 
 .. list-table::
    :header-rows: 1
@@ -532,17 +548,17 @@ digit as the batch decks of the first release.
      - 124.148
      - +0.006%
    * - cell_fall
-     - 304.044
-     - 304.042
-     - +0.001%
+     - 304.020
+     - 304.020
+     - +0.000%
    * - rise_transition
-     - 38.348
+     - 38.347
      - 38.314
-     - +0.088%
+     - +0.086%
    * - fall_transition
-     - 56.998
-     - 56.988
-     - +0.017%
+     - 57.495
+     - 57.484
+     - +0.020%
 
 An earlier rule, the slower of the ramp and the slew estimate over 20, read
 rise_transition 1.14% high in the same test and was replaced.
@@ -577,9 +593,10 @@ Input capacitance is the charge drawn from an ideal ramp on the pin over the
 swing, divided by the supply. The ramp has a 50 ps slew and every output is
 loaded by 5 fF. The pin is measured in each sensitising state of its arcs, and
 rise and fall are averaged over those states. ``rise_capacitance`` and
-``fall_capacitance`` are written with ``capacitance`` as their mean. Each window
-runs until the cell settles (2 ns after each ramp), so rise and fall charge are
-equal up to leakage. States that switch no output are measured too, and each
+``fall_capacitance`` are written with ``capacitance`` as their mean. Each edge
+is a transient of its own from the operating point of the pin's initial level,
+and runs until the cell settles (2 ns after the ramp), so rise and fall charge
+are equal up to leakage. States that switch no output are measured too, and each
 input carries ``rise_capacitance_range`` and ``fall_capacitance_range`` from
 the least to the greatest charge over every state measured. The writer refuses
 a range that runs from high to low or that does not hold the pin's own rise or
@@ -595,10 +612,11 @@ The tests ``PinCapBound.*`` cover the bound just past 5% in both directions,
 the worst state in both orders and missing values.
 
 The test ``PinCap.CapacitorAndResistorByHand`` runs the point template on a pin with
-5 fF and 200 kOhm to ground at a 0.6 ns slew. The resistor adds charge over the
-held-high time of the rise window and takes it away over half of the falling
-ramp. Its run gave a rise of 17.5004 fF against 17.5 fF by hand and a fall of
-2.49887 fF against 2.5 fF.
+5 fF and 200 kOhm to ground at a 0.6 ns slew. Each edge is a transient of its
+own from its operating point. The resistor adds charge over the held-high time
+of the rise window and takes it away over half of the falling ramp. Its run of
+2026-12-21 gave a rise of 17.5002 fF against 17.5 fF by hand and a fall of
+2.49981 fF against 2.5 fF.
 
 6.5 Leakage
 -----------
@@ -632,12 +650,15 @@ worker.
    * - Template
      - Point
    * - ``point_arc.sp``
-     - one grid point of an arc: the related pin rises at t1 and falls at
-       t2, the arc's output carries the load and the other outputs none, four
-       ``meas`` lines give both delays and both slews
+     - one grid point of an arc in two transients, each from the operating
+       point of its initial vector: the related pin rises at t1 in the first
+       and falls at t1 in the second, with t2 beyond the stop; the arc's
+       output carries the load and the other outputs none, and four ``meas``
+       lines give both delays and both slews
    * - ``point_pincap.sp``
      - one state of an input pin: charge drawn by the pin's source over each
-       edge, every output loaded
+       edge, each edge a transient from its operating point, every output
+       loaded
    * - ``point_leakage.sp``
      - one input state: an operating point and the power from the supplies
    * - ``point_enable.sp``, ``point_disable.sp``
@@ -678,7 +699,9 @@ resumed run must both reuse and simulate points.
 caches with the batch decks of the first release (one deck and model load per
 stage, filled from the same templates) and with sessions. Its run of
 2026-12-20 on 8 workers (``reports/bench_characterisation.txt``) gave the
-figures below. Both runners wrote byte-equal Liberty for both cells.
+figures below. Both runners wrote byte-equal Liberty for both cells. That run
+used the decks before finding DR-78, which timed both edges in one transient;
+the benchmark was not run again with the settled-start decks.
 
 .. list-table::
    :header-rows: 1
@@ -785,7 +808,8 @@ parameters are listed below. The switches are off at 1 TOhm and on at 1 Ohm.
      - Use
    * - ``fix_on_z``, ``fix_lo_z``, ``fix_hi_z``
      - source ``v_fix_z`` through switch ``s_fix_z``, ramped from ``fix_lo_z``
-       to ``fix_hi_z`` of VDD at t1 and back at t2; its current is the driver
+       to ``fix_hi_z`` of VDD at t1 and back at t2 (t2 lies beyond the stop of
+       every transient that times an edge); its current is the driver
        current, positive out of the cell
    * - ``pull_on_z``, ``pull_level_z``, ``release_z``
      - switch ``s_pull_z`` to the rail ``pull_level_z``, opened at
@@ -1042,10 +1066,11 @@ kit's index points inside that grid. ``peel-arcs screen`` then picks the cells
 at or under 12% for full characterisation. A cell above 12% stands on
 ``signoff/pending`` with its screened median, named as screened. The screened
 medians in percent, from ``reports/corner_screen.txt`` (``lib --screen`` runs of
-2026-12-20 with the tool of commit 8c0e24d, and of 2026-12-21 for einvn_8, on
-one or two workers per corner), are given below; a star marks a cell picked for
-full characterisation. The four basis cells, screened on 2026-12-21, are in the same
-report and in the second table of section 8.4.
+2026-12-21 with the settled-start decks of finding DR-78, on two workers a
+corner at the ten written corners and one at the six ff corners), are given
+below; a star marks a cell picked for full characterisation. The four basis
+cells, screened in the same runs, are in the same report and in the second
+table of section 8.4.
 
 .. list-table::
    :header-rows: 1
@@ -1059,127 +1084,126 @@ report and in the second table of section 8.4.
      - o311ai_4
      - xnor3_1
    * - ``ff_100C_1v65``
-     - 36.7
+     - 37.4
      - 15.6
-     - 35.8
-     - 29.2
-     - 35.4
-     - 30.5
+     - 35.9
+     - 30.6
+     - 35.6
+     - 30.6
    * - ``ff_100C_1v95``
-     - 36.1
-     - 15.2
-     - 36.2
-     - 27.6
-     - 33.1
-     - 28.6
+     - 36.3
+     - 15.3
+     - 36.4
+     - 28.0
+     - 33.4
+     - 28.7
    * - ``ff_n40C_1v56``
-     - 37.5
+     - 38.5
      - 14.3
-     - 37.1
-     - 29.8
-     - 34.1
+     - 37.2
+     - 32.1
+     - 34.7
      - 31.0
    * - ``ff_n40C_1v65``
-     - 37.1
+     - 37.5
      - 13.8
-     - 36.2
-     - 28.9
-     - 33.5
+     - 36.3
+     - 30.9
+     - 34.0
      - 30.5
    * - ``ff_n40C_1v76``
-     - 38.4
+     - 38.5
      - 13.7
-     - 36.6
-     - 28.3
-     - 33.2
+     - 36.8
+     - 29.4
+     - 33.9
      - 31.7
    * - ``ff_n40C_1v95``
      - 38.3
-     - 14.8
-     - 36.9
-     - 28.5
-     - 32.5
+     - 14.9
+     - 37.1
+     - 29.7
+     - 33.0
      - 30.1
    * - ``ss_100C_1v40``
-     - 13.4
      - 12.8
-     - 14.8
-     - 9.5*
-     - 10.2*
+     - 12.8
+     - 14.6
+     - 9.9*
+     - 10.1*
      - 12.6
    * - ``ss_100C_1v60``
-     - 11.9*
+     - 11.5*
      - 11.8*
-     - 12.4
-     - 8.3*
-     - 9.5*
+     - 12.3
+     - 8.7*
+     - 8.8*
      - 11.6*
    * - ``ss_n40C_1v28``
-     - 6.9*
+     - 6.6*
      - 11.5*
-     - 23.7
+     - 23.0
      - 10.0*
-     - 10.1*
+     - 10.0*
      - 9.9*
    * - ``ss_n40C_1v35``
-     - 7.7*
+     - 7.6*
      - 11.7*
-     - 20.4
-     - 8.2*
-     - 9.6*
+     - 20.3
+     - 7.5*
+     - 9.7*
      - 8.1*
    * - ``ss_n40C_1v40``
-     - 8.3*
+     - 8.2*
      - 10.5*
-     - 18.9
+     - 18.7
      - 7.2*
-     - 9.0*
+     - 9.4*
      - 9.7*
    * - ``ss_n40C_1v44``
-     - 10.0*
+     - 9.6*
      - 11.2*
      - 18.2
-     - 6.6*
-     - 8.6*
+     - 6.2*
+     - 8.5*
      - 9.8*
    * - ``ss_n40C_1v60``
-     - 8.2*
+     - 8.1*
      - 9.6*
-     - 14.1
-     - 7.3*
-     - 8.4*
+     - 14.0
+     - 6.9*
+     - 7.6*
      - 9.0*
    * - ``ss_n40C_1v76``
-     - 6.1*
+     - 5.8*
      - 9.8*
-     - 9.6*
-     - 6.6*
-     - 8.3*
+     - 9.5*
+     - 6.4*
+     - 7.5*
      - 8.9*
    * - ``tt_025C_1v80``
-     - 13.3
+     - 13.7
      - 7.9*
+     - 12.5
+     - 14.7
+     - 13.7
      - 12.4
-     - 14.5
-     - 13.6
-     - 12.3
    * - ``tt_100C_1v80``
-     - 10.9*
+     - 11.5*
      - 7.7*
-     - 10.6*
+     - 10.8*
      - 12.6
-     - 13.0
-     - 8.9*
+     - 13.3
+     - 9.0*
 
 For the five cells without a three-state output, the six ff corners read 28% to
-38% and both tt corners 9% to 15%, with our
-delays and slews mostly above the kit's, in the same direction as the tt miss that
-section 8.2 explains. At ss the cells read 6% to 13%, except fa_1, which reads
-12% to 24% at every ss corner but ``ss_n40C_1v76``. Each corner's screen
-simulated 935 points and took 2,060 to 2,853 core-seconds, 38,479 in all for the
+39% and both tt corners 9% to 15%, with our delays and slews mostly above the
+kit's, in the same direction as the tt miss that section 8.2 explains. At ss the
+cells read 6% to 13%, except fa_1, which reads 12% to 23% at every ss corner but
+``ss_n40C_1v76``. Each corner's screen of the ten cells simulated 1,072 to
+1,082 points and took 1,451 to 2,240 core-seconds, 26,724 in all for the
 sixteen (the ``lib:`` lines of the same runs). einvn_8 reads 13.7% to 15.6% at
-ff, 7.7% and 7.9% at tt and 9.6% to 12.8% at ss, and its screen took about 190
-core-seconds a corner.
+ff, 7.7% and 7.9% at tt and 9.6% to 12.8% at ss.
 
 8.2 Kit median
 --------------
@@ -1204,7 +1228,7 @@ of their own. ``make pending-check``, part of the main job, fails when a row of
 8.3 Timed paths
 ---------------
 
-Nine fixed paths are timed, each at the corners that its definition names
+Ten fixed paths are timed, each at the corners that its definition names
 (``corners`` in ``tests/cases/paths/PATH.json``). They are listed below. OpenSTA
 times each on the written Liberty with every arc other than the one whose
 ``when`` holds disabled, and ngspice simulates the same path on the extracted
@@ -1249,9 +1273,7 @@ the only ngspice figure it can be held to (design review, finding DR-60).
      - 150 ps, 8 fF
      - ``ss_n40C_1v76``
    * - path6
-     - mux2i_2 (A0 to Y), mux2i_2 (A1 to Y), mux2i_2 (A0 to Y); not in
-       ``PATHS``, since mux2i_2 is left out at its corners on its minimum
-       (8.4)
+     - mux2i_2 (A0 to Y), mux2i_2 (A1 to Y), mux2i_2 (A0 to Y)
      - 120 ps, 6 fF
      - ``ss_100C_1v40``, ``ss_100C_1v60``
    * - path7
@@ -1335,8 +1357,8 @@ A stage check that misses can be named in the definition as a listed miss
 ``KEY`` stands on ``signoff/pending``, and a listed check that passes fails, so
 that its row goes. The path's own 10% gate is never listed.
 
-The stage checks of the runs of 2026-12-21 (``make path``,
-``reports/timed_PATH_CORNER.txt``) gave the figures below. OpenSTA's net total
+The stage checks of the runs of 2026-12-21 on the settled-start libraries
+(``peel-arcs path``, ``reports/timed_PATH_CORNER.txt``) gave the figures below. OpenSTA's net total
 is einvn_8's written C_Z plus the input pin it drives, as the index assumes
 (finding DR-4). Into mux2i_2 and xnor3_1 einvn_8 agrees within 3.3 ps. Into
 its own A it reads 7% to 12% slow, because the written A capacitance holds the
@@ -1354,58 +1376,55 @@ the list as ``capacitance:einvn_8_a_in_circuit``.
      - Fall: STA, ngspice, error
    * - path9
      - ``ss_n40C_1v60``
-     - 21.0
+     - 21.3
      - 137.8, 134.5 ps, +2.48%
-     - 63.0, 62.6 ps, +0.68%
+     - 63.0, 62.6 ps, +0.66%
    * - path9
      - ``ss_n40C_1v76``
-     - 21.7
-     - 111.5, 108.9 ps, +2.39%
-     - 53.9, 52.4 ps, +2.71%
+     - 21.9
+     - 111.5, 108.9 ps, +2.41%
+     - 53.8, 52.4 ps, +2.70%
    * - path10
      - ``tt_100C_1v80``
-     - 21.4
-     - 69.5, 69.2 ps, +0.53%
+     - 21.7
+     - 69.5, 69.2 ps, +0.57%
      - 43.0, 42.2 ps, +1.96%
    * - path11
      - ``ss_n40C_1v60``
-     - 35.0
-     - 214.2, 197.6 ps, +8.41%
+     - 35.3
+     - 214.2, 197.6 ps, +8.40%
      - 85.5, 79.6 ps, +7.38%
    * - path11
      - ``ss_n40C_1v76``
-     - 36.0
-     - 168.2, 156.2 ps, +7.70%
+     - 36.2
+     - 168.2, 156.2 ps, +7.69%
      - 75.3, 69.5 ps, +8.26%
    * - path11
      - ``tt_025C_1v80``
-     - 38.0
-     - 125.5, 116.0 ps, +8.25%
-     - 69.5, 62.2 ps, +11.72%
+     - 38.2
+     - 125.6, 116.0 ps, +8.26%
+     - 69.5, 62.2 ps, +11.70%
    * - path11
      - ``tt_100C_1v80``
-     - 39.4
-     - 114.7, 105.1 ps, +9.12%
-     - 72.6, 65.0 ps, +11.65%
+     - 39.7
+     - 114.7, 105.1 ps, +9.13%
+     - 72.6, 65.0 ps, +11.63%
 
 8.4 Figures of this release
 ---------------------------
 
-The figures below come from the full characterisation runs of 2026-12-20
-(``peel-arcs lib`` with the tool of commit 8c0e24d) and 2026-12-21 (einvn_8,
-the four basis cells, a2bb2o_1 and fa_1 at ``tt_100C_1v80`` and a2bb2o_1,
-xnor3_1 and o311ai_4 at ``ss_100C_1v60``), compared with ``peel-arcs
-compare`` and published with ``peel-arcs publish`` against the screen of
-section 8.1 as rerun on 2026-12-21 with the basis cells. The internal energy,
-the second capacitance runs and the capacitance ranges of every cell were
-added on 2026-12-21 with the timing points read from the cache, so the timing
-tables of the cells written before are unchanged. Each written corner's
-report is ``reports/kit_median_CORNER.txt``. In CI the kit median is run again
-on the committed libraries and written to ``build/ci/``. The full medians in
-percent are given below for the ten corners where the screen picked a cell;
-"screened out" cells stand on the list with their screened median, and "not
-run" cells were picked but their full characterisation was not run in this
-release, so they too stand on the list with their screened median.
+The figures below come from the full characterisation runs of 2026-12-21 with
+the settled-start decks of finding DR-78, from empty caches (``peel-arcs lib``,
+one cell and corner a job), compared with ``peel-arcs compare`` and published
+with ``peel-arcs publish`` against the screen of section 8.1 from the same day.
+Timing, internal energy, pin capacitance and all their checks were run again.
+Each written corner's report is ``reports/kit_median_CORNER.txt``. In CI the kit
+median is run again on the committed libraries and written to ``build/ci/``.
+The full medians in percent are given below for the ten corners where the
+screen picked a cell; "screened out" cells stand on the list with their
+screened median, and "not run" cells were picked but their full
+characterisation was not run in this release, so they too stand on the list
+with their screened median.
 
 .. list-table::
    :header-rows: 1
@@ -1419,42 +1438,42 @@ release, so they too stand on the list with their screened median.
      - o311ai_4
      - xnor3_1
    * - ``ss_100C_1v40``
-     - 13.4 screened out
      - 12.8 screened out
-     - 14.8 screened out
-     - 8.7, left out (path)
+     - 12.8 screened out
+     - 14.6 screened out
+     - 8.7, written
      - not run
      - 12.6 screened out
    * - ``ss_100C_1v60``
-     - 10.6, left out
+     - 10.2, left out
      - 11.4, left out
-     - 12.4 screened out
-     - 7.1, left out (path)
-     - 8.1, left out (signoff)
-     - 10.0, left out
+     - 12.3 screened out
+     - 7.2, written
+     - 7.1, left out (signoff)
+     - 10.1, left out
    * - ``ss_n40C_1v28``
-     - 5.3, written
+     - 5.6, written
      - 11.0, left out
-     - 23.1 screened out
-     - 9.3, written
+     - 23.0 screened out
+     - 9.5, written
      - not run
-     - 9.7, left out (signoff)
+     - 9.7, written
    * - ``ss_n40C_1v35``
-     - 6.9, written
-     - 11.5, left out
-     - 20.4 screened out
      - 6.7, written
+     - 11.5, left out
+     - 20.3 screened out
+     - 6.6, written
      - not run
-     - 7.7, left out (signoff)
+     - 7.8, written
    * - ``ss_n40C_1v40``
-     - 7.7, written
+     - 7.6, written
      - 11.2, left out
-     - 18.9 screened out
-     - 6.8, written
+     - 18.7 screened out
+     - 6.9, written
      - not run
      - 9.5, written
    * - ``ss_n40C_1v44``
-     - 8.2, written
+     - 8.1, written
      - 11.5, left out
      - 18.2 screened out
      - 5.5, written
@@ -1463,31 +1482,31 @@ release, so they too stand on the list with their screened median.
    * - ``ss_n40C_1v60``
      - 7.0, written
      - 9.5, written
-     - 14.1 screened out
-     - 6.0, written
-     - 6.8, written
-     - 7.4, written
+     - 14.0 screened out
+     - 5.9, written
+     - 5.8, written
+     - 7.5, written
    * - ``ss_n40C_1v76``
-     - 5.0, written
-     - 8.4, written
-     - 8.7, written
-     - 4.7, written
-     - 6.8, written
+     - 4.9, written
+     - 8.3, written
+     - 8.5, written
+     - 4.9, written
+     - 5.8, written
      - 7.8, written
    * - ``tt_025C_1v80``
-     - 13.3 screened out
+     - 13.7 screened out
      - 5.2, written
+     - 12.5 screened out
+     - 14.7 screened out
+     - 13.7 screened out
      - 12.4 screened out
-     - 14.5 screened out
-     - 13.6 screened out
-     - 12.3 screened out
    * - ``tt_100C_1v80``
-     - 11.9, left out
+     - 12.8, left out
      - 5.8, written
-     - 13.1, left out
+     - 13.2, left out
      - 12.6 screened out
-     - 13.0 screened out
-     - 9.1, written
+     - 13.3 screened out
+     - 9.2, written
 
 The basis cells are given below in the same way.
 
@@ -1504,82 +1523,84 @@ The basis cells are given below in the same way.
      - 23.4 screened out
      - 9.4, written
      - 16.8 screened out
-     - 15.5 screened out
+     - 15.6 screened out
    * - ``ss_100C_1v60``
      - 16.8 screened out
      - 8.4, written
      - 13.5 screened out
-     - 11.7, left out
+     - 12.1 screened out
    * - ``ss_n40C_1v28``
      - 28.5 screened out
      - 7.0, written
      - 26.0 screened out
-     - 25.9 screened out
+     - 26.2 screened out
    * - ``ss_n40C_1v35``
      - 23.5 screened out
      - 7.0, written
      - 20.6 screened out
-     - 23.8 screened out
+     - 24.3 screened out
    * - ``ss_n40C_1v40``
      - 19.5 screened out
      - 8.4, written
      - 19.4 screened out
-     - 22.5 screened out
+     - 22.9 screened out
    * - ``ss_n40C_1v44``
      - 22.1 screened out
      - 7.6, written
      - 17.7 screened out
-     - 20.1 screened out
+     - 20.7 screened out
    * - ``ss_n40C_1v60``
      - 15.8 screened out
      - 6.5, written
-     - 12.2 screened out
+     - 12.1 screened out
      - 14.6 screened out
    * - ``ss_n40C_1v76``
      - 15.7 screened out
      - 4.0, written
      - 11.2, left out
-     - 13.0 screened out
+     - 13.2 screened out
    * - ``tt_025C_1v80``
      - 17.5 screened out
      - 13.4 screened out
      - 18.3 screened out
-     - 18.1 screened out
+     - 18.2 screened out
    * - ``tt_100C_1v80``
      - 15.9 screened out
      - 9.8, written
      - 16.2 screened out
-     - 17.0 screened out
+     - 17.3 screened out
 
 einvn_8 passes at ``ss_n40C_1v60``, ``ss_n40C_1v76``, ``tt_025C_1v80`` and
 ``tt_100C_1v80`` (5.2% to 9.5%) and misses at the five lower ss voltages and
 at ``ss_100C_1v60`` with 11.0% to 11.5%, its delays reading about 10% faster
 than the kit's at equal external load; at ``ss_n40C_1v28`` and
 ``ss_n40C_1v35`` its disable arc with A low also fails refinement (finding
-DR-53). xnor3_1 at ``ss_n40C_1v28`` and ``ss_n40C_1v35`` passes the project's
-kit median but is left out, because signoff's reference check read those
-corners at 10.22% and 10.01% with xnor3_1 furthest (finding DR-41), and
-o311ai_4 at ``ss_100C_1v60`` (8.1%) is left out the same way, as signoff read
-that corner at 13.70% with o311ai_4 furthest at 14.1% (finding DR-77). mux2i_2
-passes the kit median at both 100 C corners but is left out on the timed-path
-gate (finding DR-75, below). The runs of 2026-12-21 at the 100 C corners left
-a2bb2o_1 out at ``tt_100C_1v80`` (11.9%) and ``ss_100C_1v60`` (10.6%), fa_1 at
-``tt_100C_1v80`` (13.1%) and xnor3_1 at ``ss_100C_1v60`` (10.0%, just over the
-bound). At all six ff corners every cell is screened out (einvn_8
-at 13.7% to 15.6%, buf_1 at 24.1% to 28.2%), and each of those corners stands
-on the list whole as ``peel_arcs:liberty:CORNER/present``.
+DR-53). o311ai_4 at ``ss_100C_1v60`` (7.1%) is left out, because signoff's
+reference check, run with it in place (``--only reference``, 2026-12-21),
+read that corner at 12.11% with o311ai_4 furthest at 14% (finding DR-77).
+Three cells came in with the settled-start tables. xnor3_1 at ``ss_n40C_1v28``
+and ``ss_n40C_1v35`` was left out before on that check (finding DR-41); signoff
+now reads those corners at 9.90% and 9.73% with it, so it is written. mux2i_2
+at the two 100 C corners was left out before on path6's minimum (finding
+DR-75), which now reads -9.70% and -8.99%, so it is written there too. The runs
+at the 100 C corners left a2bb2o_1 out at ``tt_100C_1v80`` (12.8%) and
+``ss_100C_1v60`` (10.2%), fa_1 at ``tt_100C_1v80`` (13.2%) and xnor3_1 at
+``ss_100C_1v60`` (10.1%, just over the bound). At all six ff corners every cell
+is screened out (einvn_8 at 13.7% to 15.6%, buf_1 at 24.1% to 28.2%), and each
+of those corners stands on the list whole as ``peel_arcs:liberty:CORNER/present``.
 
-Of the basis cells buf_1 is written wherever the screen picked it. inv_1 is
-screened out at every corner (15.7% to 28.5%), and a full run at
-``ss_n40C_1v60`` read 15.2%, with its rising output about 30% slower than the
-kit's at the larger loads (finding DR-71). nand2_1 (11.2% at ``ss_n40C_1v76``)
-and nor2_1 (11.7% at ``ss_100C_1v60``) miss where the screen picked them and
-are screened out elsewhere. No written corner holds all four basis cells, so
+Of the basis cells buf_1 is written wherever the screen picked it (4.0% to
+9.8%). inv_1 is screened out at every corner (15.7% to 28.5%); a full run at
+``ss_n40C_1v60`` in the earlier release read 15.2%, with its rising output
+about 30% slower than the kit's at the larger loads (finding DR-71). nand2_1
+misses at ``ss_n40C_1v76`` (11.2%), the one corner where the screen picks it.
+nor2_1, picked at ``ss_100C_1v60`` before, screens there at 12.1% now, and is
+screened out at every corner. No written corner holds all four basis cells, so
 the mapping check of section 7.1 maps no corner in this release; each written
 corner stands on the list as ``mapping:CORNER``. In a development run on the
-screen candidates of ``ss_n40C_1v60``, which include all ten cells on their
-3x3 grids and are never written, the check passed with all ten cells in the
-four mapped netlists (13 instances).
+screen candidates of ``ss_n40C_1v60`` before finding DR-78, which include all
+ten cells on their 3x3 grids and are never written, the check passed with all
+ten cells in the four mapped netlists (13 instances).
 
 The project's own checks of energy and capacitance (section 6.4 and 6.8) read
 as below for the written cells, from ``build/charz/CORNER/CELL/``. The
@@ -1597,25 +1618,25 @@ state against the written rise or fall capacitance.
      - fa_1 split
      - Worst capacitance
    * - ``ss_100C_1v40``
-     - 2
+     - 14
      - 0.31% (buf_1 A_X_0)
      - no split
-     - 0.00% (buf_1 A)
+     - 2.75% (mux2i_2 S)
    * - ``ss_100C_1v60``
-     - 2
+     - 14
      - 0.30% (buf_1 A_X_0)
      - no split
-     - 0.01% (buf_1 A)
+     - 2.73% (mux2i_2 S)
    * - ``ss_n40C_1v28``
-     - 38
-     - 0.25% (buf_1 A_X_0)
+     - 62
+     - 0.32% (xnor3_1 C_X_3)
      - no split
-     - 2.25% (mux2i_2 S)
+     - 14.79% (xnor3_1 C)
    * - ``ss_n40C_1v35``
-     - 38
-     - 0.30% (mux2i_2 A1_Y_1)
+     - 62
+     - 0.35% (xnor3_1 C_X_3)
      - no split
-     - 2.25% (mux2i_2 S)
+     - 15.77% (xnor3_1 C)
    * - ``ss_n40C_1v40``
      - 62
      - 0.38% (xnor3_1 C_X_3)
@@ -1628,27 +1649,27 @@ state against the written rise or fall capacitance.
      - 16.53% (xnor3_1 C)
    * - ``ss_n40C_1v60``
      - 100
-     - 0.50% (o311ai_4 C1_Y_6)
+     - 0.49% (o311ai_4 C1_Y_6)
      - no split
      - 17.66% (xnor3_1 C)
    * - ``ss_n40C_1v76``
      - 136
-     - 0.54% (o311ai_4 C1_Y_2)
+     - 0.51% (o311ai_4 C1_Y_4)
      - 0.80%
      - 18.60% (xnor3_1 C)
    * - ``tt_025C_1v80``
      - 4
      - 0.42% (einvn_8 A_Z_0)
      - no split
-     - 0.37% (einvn_8 TE_B)
+     - 0.78% (einvn_8 TE_B)
    * - ``tt_100C_1v80``
      - 30
-     - 0.54% (einvn_8 A_Z_0)
+     - 0.55% (einvn_8 A_Z_0)
      - no split
      - 21.43% (xnor3_1 C)
 
-The earlier full run at ``tt_025C_1v80`` read 12.7% to 15.4% for the five cells,
-and ``make model-study``, which characterises the same extracted netlists with
+An earlier full run at ``tt_025C_1v80`` read 12.7% to 15.4% for the five cells,
+and ``make model-study``, run before finding DR-78 and not repeated since, which characterises the same extracted netlists with
 the kit's other model set (``libs.tech/ngspice``) and is never written as a
 model, read 6.8% for mux2i_2 and a2bb2o_1 (``reports/model_study_tt_025C_1v80.txt``).
 The kit's tt tables track that model set, while the combined models that the
@@ -1659,9 +1680,9 @@ tables and are counted apart (``outside`` in the report, finding DR-31).
 
 The unseen-point gate (``peel-arcs unseen``, ``reports/unseen_CORNER.txt``) and
 the timed paths (``peel-arcs path``, ``reports/timed_PATH_CORNER.txt``) were run
-at every written corner on the committed libraries on 2026-12-21, with the
-results below. Each path is judged on its maximum against the run on the real
-pins and on its minimum against its own run (section 8.3).
+at every written corner on the libraries of this release on 2026-12-21, with
+the results below. Each path is judged on its maximum against the run on the
+real pins and on its minimum against its own run (section 8.3).
 
 .. list-table::
    :header-rows: 1
@@ -1671,42 +1692,40 @@ pins and on its minimum against its own run (section 8.3).
      - Unseen checks
      - Timed paths, max and min error against their ngspice runs, rise then fall
    * - ``ss_100C_1v40``
-     - 12 checks, 0 failed
-     - path13 −2.64% / −3.77% and −1.19% / −2.19%
+     - 84 checks, 0 failed
+     - path6 −6.20% / −9.70% and −0.28% / −2.96%; path13 −2.64% / −3.77% and −1.19% / −2.19%
    * - ``ss_100C_1v60``
-     - 216 checks, 0 failed
-     - path13 −2.32% / −3.35% and −0.98% / −2.20%
+     - 84 checks, 0 failed
+     - path6 −5.87% / −8.99% and −0.08% / −2.61%; path13 −2.32% / −3.35% and −0.98% / −2.20%
    * - ``ss_n40C_1v28``
-     - 228 checks, 0 failed
-     - path3 −3.21% / −5.45% and +1.02% / +0.42%
+     - 372 checks, 0 failed
+     - path3 −2.30% / −4.50% and +1.02% / +0.42%
    * - ``ss_n40C_1v35``
-     - 228 checks, 0 failed
-     - path3 −3.53% / −5.71% and +1.17% / +0.42%
+     - 372 checks, 0 failed
+     - path3 −2.63% / −4.78% and +1.17% / +0.42%
    * - ``ss_n40C_1v40``
      - 372 checks, 0 failed
-     - path3 −3.58% / −5.70% and +1.14% / +0.29%
+     - path3 −2.70% / −4.79% and +1.14% / +0.29%
    * - ``ss_n40C_1v44``
      - 372 checks, 0 failed
-     - path7 +0.47% / +0.13% and −0.44% / −1.36%
+     - path7 +0.47% / +0.13% and −0.43% / −1.37%
    * - ``ss_n40C_1v60``
      - 606 checks, 0 failed
-     - path3 −3.17% / −5.14% and +1.28% / +0.34%; path4 −3.35% / −4.43% and +0.44% / −0.29%; path9 −0.21% / −0.60% and −3.77% / −4.44%; path11 +1.55% / −4.39% and +1.54% / −4.16%
+     - path3 −2.37% / −4.31% and +1.28% / +0.34%; path4 −2.48% / −3.56% and +0.58% / −0.12%; path9 −0.21% / −0.60% and −4.03% / −4.70%; path11 +1.55% / −4.54% and +1.54% / −4.42%
    * - ``ss_n40C_1v76``
      - 822 checks, 0 failed
-     - path5 −0.58% / −4.85% and +1.16% / −0.98%; path8 −1.34% / −2.47% and −0.13% / −0.93%; path9 −0.40% / −0.90% and −3.62% / −4.30%; path11 +2.07% / −3.76% and +1.72% / −3.96%
+     - path5 −0.59% / −4.85% and +1.32% / −0.72%; path8 −1.34% / −2.47% and +0.11% / −0.74%; path9 −0.40% / −0.90% and −3.82% / −4.50%; path11 +2.08% / −3.85% and +1.72% / −4.21%
    * - ``tt_025C_1v80``
      - 30 checks, 0 failed
-     - path11 +3.32% / −3.84% and +2.76% / −3.76%
+     - path11 +3.32% / −3.82% and +2.77% / −3.90%
    * - ``tt_100C_1v80``
      - 186 checks, 0 failed
-     - path7 +1.03% / −0.17% and −0.67% / −1.53%; path10 −2.12% / −2.21% and −0.88% / −1.48%; path11 +3.55% / −3.93% and +3.27% / −3.66%
+     - path7 +1.03% / −0.17% and −0.67% / −1.52%; path10 −2.11% / −2.20% and −0.87% / −1.47%; path11 +3.56% / −3.91% and +3.28% / −3.72%
 
-path6 (three mux2i_2 stages), which served the two 100 C corners, met its
-maximum there (−7.73% and −7.02% for a rising input) but its minimum read
-−11.31% at ``ss_100C_1v40`` and −10.24% at ``ss_100C_1v60``, so mux2i_2 is left
-out at both corners (``PATH_LEFT_OUT``, finding DR-75) and stands on the list
-with those figures. path13 (three buf_1 stages) serves those corners now. The
-other paths read within 5.7% on both analyses.
+path6 (three mux2i_2 stages) serves the two 100 C corners again, with path13
+(three buf_1 stages). Its minimum for a rising input read -11.31% and -10.24%
+on the earlier tables (finding DR-75) and reads -9.70% and -8.99% now. The other
+paths read within 4.9% on both analyses.
 
 9 Sign-off and CI
 =================
@@ -1820,8 +1839,7 @@ row. The rows fall into the groups below.
        their median (einvn_8 at six ss corners, inv_1 everywhere); the six ff
        corners, with no written cell; xnor3_1 at ``ss_n40C_1v28`` and
        ``ss_n40C_1v35`` and o311ai_4 at ``ss_100C_1v60``, left out on
-       signoff's reference check (findings DR-41, DR-77); mux2i_2 at the two
-       100 C corners, left out on the timed-path gate (finding DR-75)
+       signoff's reference check (findings DR-41, DR-77)
    * - ``corners:main_job_time``, ``corners:full_not_run``
      - the main job's time on 8 cores as one run, and the full runs of the
        cells that the screen picked but this release did not run
@@ -1831,9 +1849,6 @@ row. The rows fall into the groups below.
    * - ``capacitance:exact_bound``
      - pins whose sensitising states spread more than 5% about the written
        capacitance (xnor3_1's C, findings DR-65 and DR-74)
-   * - ``peel_arcs:arcs:sky130_fd_sc_hd__einvn_8/CORNER/energy/A``
-     - signoff's energy of A with Z disabled at the two tt corners, which
-       depends on where the floating Z sits (finding DR-76)
    * - ``mapping:CORNER``, ``mapping:path12``
      - the mapping check at each written corner and the timed path through a
        mapped design, which wait for inv_1 (finding DR-71)

@@ -582,8 +582,13 @@ the table says so.
        architecture, and signoff judges the corner. Where signoff's corner
        median is over 10%, the furthest cell is left out and listed with
        both figures (xnor3_1 at ``ss_n40C_1v28`` and ``ss_n40C_1v35``). The
-       source of the difference was not studied.
-     - open: the two cells stand on ``signoff/pending``
+       source of the difference was not studied. With the settled-start
+       tables (DR-78), signoff's reference check (``--only reference``, run
+       of 2026-12-21) read ``ss_n40C_1v28`` at 9.897% and ``ss_n40C_1v35`` at
+       9.734% with xnor3_1 written, xnor3_1 still furthest at 11.1% and
+       11.9%, so xnor3_1 is written at both corners.
+     - closed for the two cells; the difference between the two medians
+       stands and was not studied
 
 7 Findings of the three-state review
 ====================================
@@ -991,12 +996,15 @@ the design was changed where the table says so.
        -7.02% for a rising input) but its minimum reads -11.31% and -10.24%
        against the run with the low ends in place, over the 10% bound.
      - high
-     - mux2i_2 is left out at both corners on the timed-path gate
+     - mux2i_2 was left out at both corners on the timed-path gate
        (``PATH_LEFT_OUT``, ``publish --path-left-out``, whose row quotes the
-       report's failing rows), and path13 (three buf_1) serves those corners.
-       ``PathReport.*``
-     - open: ``peel_arcs:liberty:sky130_fd_sc_hd__mux2i_2/ss_100C_1v40/present``
-       and ``.../ss_100C_1v60/present``
+       report's failing rows), and path13 (three buf_1) served those corners.
+       The tables read the falling-input edge of u2 fast (DR-78). With the
+       settled-start tables of the run of 2026-12-21, path6's minimum reads
+       -9.70% at ``ss_100C_1v40`` and -8.99% at ``ss_100C_1v60``
+       (``reports/timed_path6_CORNER.txt``), so mux2i_2 is written at both
+       corners and path6 serves them again. ``PathReport.*``
+     - closed
    * - DR-76
      - The energy of an input that moves no output depends on a floating Z
      - signoff's items ``einvn_8/tt_025C_1v80/energy/A`` and
@@ -1008,9 +1016,14 @@ the design was changed where the table says so.
        agree within signoff's factor.
      - medium
      - Not changed: the state leaves Z's level open, so no one figure is right
-       for it. Both items stand on the list with these figures.
-     - open: ``peel_arcs:arcs:sky130_fd_sc_hd__einvn_8/tt_025C_1v80/energy/A``
-       and ``.../tt_100C_1v80/energy/A``
+       for it. Both items stood on the list with these figures. Since each
+       edge runs from the operating point of its own initial vector (DR-78),
+       Z floats where that operating point puts it for each edge, and the
+       written figures are 6.92 fJ (``tt_025C_1v80``) and 6.69 fJ
+       (``tt_100C_1v80``) against signoff's 7.21 and 8.08 fJ (signoff run of
+       2026-12-21), within its factor. The dependence on Z's floating level
+       stands as a weakness of the figure.
+     - closed: both items pass and their rows are gone
    * - DR-77
      - signoff's reference check at ``ss_100C_1v60`` with o311ai_4
      - o311ai_4, characterised in full at ``ss_100C_1v60`` for the first time
@@ -1020,3 +1033,51 @@ the design was changed where the table says so.
      - medium
      - Left out as DR-41 leaves xnor3_1 out (``SIGNOFF_LEFT_OUT``).
      - open: ``peel_arcs:liberty:sky130_fd_sc_hd__o311ai_4/ss_100C_1v60/present``
+
+9 Findings of the settled-start repair
+======================================
+
+The finding below was raised after the release, with direct runs of the
+written Liberty at ``ss_n40C_1v60`` and ``ss_n40C_1v76``. It was checked with
+the tests named, and the decks were changed as the table says.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 16 28 6 24 20
+
+   * - Id
+     - Title
+     - Failing case
+     - Severity
+     - Fix and covering test
+     - Status
+   * - DR-78
+     - A falling-input edge timed after the rising one reads fast
+     - Each point ran both edges in one transient, the fall after a settle of
+       0.1 ns + 2 x delay + 4 x slew, about 1 ns for fa_1 at 5 ps and 0.5 fF.
+       At -40 C the inner stack nodes are still moving then. Against a run
+       from the DC operating point with CIN high (a deck of the test's own,
+       0.5 ps step), the released fa_1 CIN->SUM cell_fall (``A&B``) at
+       ``ss_n40C_1v76``, 5 ps and 0.5 fF, read 332.7 ps against 364.3 ps
+       (-8.69%). Seven of the eight points of the finding missed the
+       unseen-point bound in ``SettledStart.*`` on the released tables, from
+       -5.23% to -8.69%; o311ai_4 A1->Y at ``ss_n40C_1v60``, 33.5 ps and
+       5.61 fF, read -4.75%. With the new decks, ``peel-arcs unseen`` on the
+       released tables failed fa_1 CIN_SUM_3 cell_fall at 0.155 ns and
+       11.4 fF (5.15%) at ``ss_n40C_1v76`` (288 checks, 1 failed); its fixed
+       points, the centres of the inner and last intervals, are not the
+       first-interval points of the finding, and o311ai_4 at ``ss_n40C_1v60``
+       passed all 204.
+     - high
+     - Each edge is now a transient of its own from the operating point of
+       its initial vector, in ``point_arc.sp``, ``point_energy.sp``,
+       ``point_pincap.sp``, ``point_pin_energy.sp`` and the timed path's
+       ``path.sp``; the three-state decks already timed one edge from the
+       operating point. Every written corner was characterised again from
+       empty caches (run of 2026-12-21). On the new tables ``SettledStart.*``
+       read -0.09% to +0.05%, the unseen-point gate passed every check at
+       all ten written corners, and three cells came in: xnor3_1 at
+       ``ss_n40C_1v28`` and ``ss_n40C_1v35`` (DR-41) and mux2i_2 at both
+       100 C corners (DR-75). ``SettledStart.*`` (eight points),
+       ``CharzWindow.*``, ``StageDeck.MeasuresTheCheckedStageInBothEdgeRuns``
+     - closed

@@ -30,8 +30,8 @@ Window window_for(const Point& point, const SlewModel& model, const Thresholds& 
   // unknown drive: a long settle at a fine step, first sweep only
   if (!model.known) {
     double settle = model.unknown_settle;
-    window.t2   = window.t1 + ramp + settle;
-    window.stop = window.t2 + ramp + settle;
+    window.stop = window.t1 + ramp + settle;
+    window.t2   = window.stop + ramp + 1.0;
     window.step = 0.002;
     return window;
   }
@@ -40,8 +40,8 @@ Window window_for(const Point& point, const SlewModel& model, const Thresholds& 
   double output_slew = std::max(0.0, model.intercept + model.slope * point.load);
   double delay = std::max(0.0, model.delay_intercept + model.delay_slope * point.load);
   double settle = 0.1 + 2.0 * delay + 4.0 * output_slew;
-  window.t2   = window.t1 + ramp + settle;
-  window.stop = window.t2 + ramp + settle;
+  window.stop = window.t1 + ramp + settle;
+  window.t2   = window.stop + ramp + 1.0;
 
   // ramp corners are breakpoints, so the ceiling follows the output edge;
   // a ceiling tied to the input ramp over the whole window costs several times the run time
@@ -143,10 +143,9 @@ spice::PointText combinational_point(const ArcContext& context, const Point& poi
   double step = window.step;
   if (context.max_step_cap > 0.0) step = std::min(step, context.max_step_cap);
   const double ramp = point.slew * context.thresholds.ramp_per_slew();
-  if (!(step > 0.0) || !(window.t2 > window.t1 + ramp) || !(window.stop > window.t2 + ramp))
-    throw std::runtime_error(fmt::format("{} {}: window {}..{}..{} ns is shorter than its ramps",
-                                         context.cell.cell, arc.name, window.t1, window.t2,
-                                         window.stop));
+  if (!(step > 0.0) || !(window.stop > window.t1 + ramp) || !(window.t2 > window.stop))
+    throw std::runtime_error(fmt::format("{} {}: window {}..{} ns is shorter than its ramp",
+                                         context.cell.cell, arc.name, window.t1, window.stop));
 
   std::map<std::string, double> point_loads = context.other_loads;
   point_loads[arc.pin] = external_load(context, point.load);
@@ -154,17 +153,18 @@ spice::PointText combinational_point(const ArcContext& context, const Point& poi
       {"ARC", arc.name},
       {"RELATED", arc.related_pin},
       {"PIN", arc.pin},
-      {"LEVELS", spice::input_alters(context.cell, arc.side, arc.related_pin)},
+      {"LEVELS_1", spice::input_alters(context.cell, arc.side, arc.related_pin, false)},
+      {"LEVELS_2", spice::input_alters(context.cell, arc.side, arc.related_pin, true)},
       {"LOADS", spice::load_alters(context.cell, point_loads)}};
   std::map<std::string, double> numbers = {
       {"SLEW", point.slew},       {"LOAD", point.load},
       {"T1", window.t1},          {"T2", window.t2},
       {"STEP", step},             {"STOP", window.stop},
-      {"T2_SECONDS", window.t2 * 1e-9},
       {"INPUT_RISE", pct.input_rise / 100.0 * vdd},
       {"INPUT_FALL", pct.input_fall / 100.0 * vdd}};
 
-  // edge one follows the related pin's rise, edge two its fall
+  // edge one follows the related pin's rise, edge two its fall, each from
+  // the operating point of its own initial vector
   int index = 1;
   for (const std::string& edge : {arc.output_on_rise, arc.output_on_fall}) {
     const bool rise = edge == "rise";
@@ -204,13 +204,13 @@ spice::PointText enable_point(const ArcContext& context, const Point& point,
   const bool input_rise = input_edge == "rise";
   const bool rise = output_edge == "rise";
 
-  // one edge: the second input edge lies beyond the stop
+  // one edge: the source's return lies beyond the stop
   Window window = window_for(point, context.slew_model, context.thresholds);
   double step = window.step;
   if (context.max_step_cap > 0.0) step = std::min(step, context.max_step_cap);
   const double ramp = point.slew * context.thresholds.ramp_per_slew();
-  const double stop = window.t2;
-  const double t2 = stop + ramp + 1.0;
+  const double stop = window.stop;
+  const double t2 = window.t2;
   const double release = window.t1 - 0.005;
   if (!(step > 0.0) || !(stop > window.t1 + ramp) || !(release > 0.0))
     throw std::runtime_error(fmt::format("{} {}: window {}..{} ns is shorter than its ramp",

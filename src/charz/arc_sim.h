@@ -29,10 +29,13 @@ struct SlewModel {
   double unknown_settle  = 10.0;  // ns after each edge while the drive is unknown
 };
 
+// Each edge is its own transient from the operating point of its initial
+// vector: the related pin moves at t1, and the run ends at stop. t2, where the
+// session's source would move back, lies beyond the stop.
 struct Window {
-  double t1     = 0.0;    // ns, first edge starts
-  double t2     = 0.0;    // ns, second edge starts
-  double stop   = 0.0;    // ns
+  double t1     = 0.0;    // ns, the edge starts
+  double t2     = 0.0;    // ns, the source's return, never reached
+  double stop   = 0.0;    // ns, end of each edge's transient
   double step   = 0.0;    // ns, maximum step
 };
 

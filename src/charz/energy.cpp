@@ -158,9 +158,10 @@ std::vector<std::array<double, 2>> simulate_energy(const ArcContext& context,
     for (int edge = 0; edge < 2; ++edge) {
       energies[k][edge] = std::nan("");
       if (!setup.present[edge]) continue;
-      // a one-edge arc measures its edge in the first window, up to the stop
+      // each edge is its own transient from t1 to the stop; a one-edge arc
+      // measures its edge in the first
       const bool first = enable || edge == 0;
-      const double span = first ? window.t2 - window.t1 : window.stop - window.t2;
+      const double span = window.stop - window.t1;
       energies[k][edge] = internal_energy(
           vdd, values.at(first ? "charge_1" : "charge_2"),
           values.at(first ? "current_1" : "current_2"), span,
@@ -365,7 +366,8 @@ PinEnergy measure_pin_energy(const PinJob& job, const PinCap& cap,
   for (std::size_t k = 0; k < wanted.size(); ++k) {
     std::map<std::string, std::string> fields = {
         {"PIN", job.pin},
-        {"LEVELS", spice::input_alters(cell, wanted[k].state, job.pin)},
+        {"LEVELS_1", spice::input_alters(cell, wanted[k].state, job.pin, false)},
+        {"LEVELS_2", spice::input_alters(cell, wanted[k].state, job.pin, true)},
         {"LOADS", spice::load_alters(cell, loads)},
         {"SUPPLY_CURRENTS", spice::supply_currents(cell)}};
     std::map<std::string, double> numbers = {
@@ -382,9 +384,9 @@ PinEnergy measure_pin_energy(const PinJob& job, const PinCap& cap,
     const auto& values = results[k].values;
     auto& entry = wanted[k];
     if (!std::isnan(entry.rise))
-      entry.rise = internal_energy(vdd, values.at("charge_1"), values.at("current_1"), t2 - t1, 0.0);
+      entry.rise = internal_energy(vdd, values.at("charge_1"), values.at("current_1"), stop - t1, 0.0);
     if (!std::isnan(entry.fall))
-      entry.fall = internal_energy(vdd, values.at("charge_2"), values.at("current_2"), stop - t2, 0.0);
+      entry.fall = internal_energy(vdd, values.at("charge_2"), values.at("current_2"), stop - t1, 0.0);
     energy.states.push_back(entry);
   }
   return energy;

@@ -22,8 +22,8 @@ PinWindow pin_window(const PinJob& job) {
   PinWindow window;
   double ramp = job.setup.slew * job.thresholds.ramp_per_slew();
   window.t1   = 0.05;
-  window.t2   = window.t1 + ramp + job.setup.settle;
-  window.stop = window.t2 + ramp + job.setup.settle;
+  window.stop = window.t1 + ramp + job.setup.settle;
+  window.t2   = window.stop + ramp + 1.0;
   window.step = std::max(1e-4, std::min(ramp / 20.0, window.stop / 4000.0));
   return window;
 }
@@ -40,20 +40,26 @@ std::vector<StateCharge> measure_states(const PinJob& job,
   std::map<std::string, double> loads;
   if (!job.output)
     for (const auto& output : cell.outputs) loads[output.name] = job.setup.load;
-  spice::Fixture ramp_source;
-  ramp_source.source    = true;
-  ramp_source.source_hi = 1.0;
+  // each edge from the operating point of its initial level
+  spice::Fixture ramp_up, ramp_down;
+  ramp_up.source      = true;
+  ramp_up.source_hi   = 1.0;
+  ramp_down.source    = true;
+  ramp_down.source_lo = 1.0;
+  auto levels = [&](std::size_t k, bool falls) {
+    const spice::Fixture& ramp = falls ? ramp_down : ramp_up;
+    return job.output ? spice::input_alters(cell, states[k], "") +
+                            spice::fixture_alters(cell, {{job.pin, ramp}})
+                      : spice::input_alters(cell, states[k], job.pin, falls);
+  };
 
   std::vector<spice::PointText> points;
   for (std::size_t k = 0; k < states.size(); ++k) {
-    std::string levels =
-        job.output ? spice::input_alters(cell, states[k], "") +
-                         spice::fixture_alters(cell, {{job.pin, ramp_source}})
-                   : spice::input_alters(cell, states[k], job.pin);
     std::map<std::string, std::string> fields = {
         {"PIN", job.pin},
         {"SOURCE", job.output ? spice::fixture_source(job.pin) : "v_" + job.pin},
-        {"LEVELS", levels},
+        {"LEVELS_1", levels(k, false)},
+        {"LEVELS_2", levels(k, true)},
         {"LOADS", spice::load_alters(cell, loads)}};
     std::map<std::string, double> numbers = {
         {"SLEW", job.setup.slew}, {"T1", t1}, {"T2", t2}, {"STEP", step}, {"STOP", stop}};

@@ -51,13 +51,15 @@ struct PinJob {
   bool                output = false;   // a three-state output ramped by its fixture
 };
 
-// window of a pin's ramp up at t1 and down at t2, each followed by the settle
+// window of a pin's ramp at t1, up in one transient and down in another, each
+// from the operating point of its initial level; t2 lies beyond the stop
 struct PinWindow {
   double t1 = 0.0, t2 = 0.0, stop = 0.0, step = 0.0;   // ns
 };
 PinWindow pin_window(const PinJob& job);
 
-// charge per state, one point each: rise = -Q(t1..t2) / vdd, fall = Q(t2..stop) / vdd
+// charge per state, one point each: rise = -Q(t1..stop) / vdd of the rising
+// transient, fall = Q(t1..stop) / vdd of the falling one
 std::vector<StateCharge> measure_states(const PinJob& job,
                                         const std::vector<std::map<std::string, int>>& states);
 

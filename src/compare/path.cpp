@@ -533,11 +533,11 @@ std::string build_deck(const PathSpec& spec, const std::map<std::string, logic::
     }
   }
 
-  // window: each edge gets ample time to settle through the chain
+  // window: each edge is its own transient from the operating point of its
+  // initial level, with ample time to settle through the chain
   double t1 = 0.05;
   double settle = 2.0 + 1.0 * spec.stages.size();
-  double t2 = t1 + ramp + settle;
-  double stop = t2 + ramp + settle;
+  double stop = t1 + ramp + settle;
   double step = std::max(1e-4, ramp / 20.0);
 
   std::string last_rise = stage_edge(arcs, arcs.size() - 1, "rise");
@@ -547,41 +547,36 @@ std::string build_deck(const PathSpec& spec, const std::map<std::string, logic::
   };
 
   std::ostringstream control;
-  control << fmt::format("tran {0}n {1}n 0 {0}n\n", spice_number(step), spice_number(stop));
-  if (!min || min->edge == "rise") {
+  for (const char* path_edge : {"rise", "fall"}) {
+    const bool rise = std::string(path_edge) == "rise";
+    if (min && min->edge != path_edge) continue;
+    const std::string last = rise ? last_rise : last_fall;
+    control << fmt::format("* path input {}s at t1\n", path_edge);
+    control << fmt::format("alterparam vlo={}\nalterparam vhi={}\nreset\n",
+                           rise ? "0" : spice_number(vdd), rise ? spice_number(vdd) : "0");
+    control << fmt::format("tran {0}n {1}n 0 {0}n\n", spice_number(step), spice_number(stop));
     control << fmt::format(
-        "meas tran path_rise trig v({0}) val={1} td=0 rise=1 targ v({2}) val={3} td=0 {4}=1\n",
-        spec.input, spice_number(pct.input_rise / 100.0 * vdd), spec.output,
-        output_level(last_rise), last_rise);
-    control << fmt::format("echo RESULT {}rise $&path_rise\n", min ? "min_" : "");
-  }
-  if (!min || min->edge == "fall") {
-    control << fmt::format(
-        "meas tran path_fall trig v({0}) val={1} td={2}n fall=1 targ v({3}) val={4} td={2}n "
-        "{5}=1\n",
-        spec.input, spice_number(pct.input_fall / 100.0 * vdd), spice_number(t2), spec.output,
-        output_level(last_fall), last_fall);
-    control << fmt::format("echo RESULT {}fall $&path_fall\n", min ? "min_" : "");
-  }
+        "meas tran path_{0} trig v({1}) val={2} td=0 {0}=1 targ v({3}) val={4} td=0 {5}=1\n",
+        path_edge, spec.input,
+        spice_number((rise ? pct.input_rise : pct.input_fall) / 100.0 * vdd), spec.output,
+        output_level(last), last);
+    control << fmt::format("echo RESULT {}{} $&path_{}\n", min ? "min_" : "", path_edge,
+                           path_edge);
 
-  // stage check: the checked stage's own input and output in each window
-  if (!spec.dcalc.empty() && !min) {
-    std::size_t k = dcalc_stage(spec);
-    std::string input = stage_input_net(spec, k);
-    std::string output = stage_output_net(spec, k);
-    for (const char* path_edge : {"rise", "fall"}) {
+    // stage check: the checked stage's own input and output in this edge's run
+    if (!spec.dcalc.empty() && !min) {
+      std::size_t k = dcalc_stage(spec);
+      std::string input = stage_input_net(spec, k);
+      std::string output = stage_output_net(spec, k);
       std::string in_edge = k == 0 ? path_edge : stage_edge(arcs, k - 1, path_edge);
       std::string out_edge = stage_edge(arcs, k, path_edge);
       double in_level = (in_edge == "rise" ? pct.input_rise : pct.input_fall) / 100.0 * vdd;
-      std::string delay = std::string(path_edge) == "rise" ? "0" : spice_number(t2) + "n";
       control << fmt::format(
-          "meas tran stage_{0} trig v({1}) val={2} td={3} {4}=1 targ v({5}) val={6} td={3} "
+          "meas tran stage_{0} trig v({1}) val={2} td=0 {3}=1 targ v({4}) val={5} td=0 "
           "{0}=1\n",
-          out_edge, input, spice_number(in_level), delay, in_edge, output,
-          output_level(out_edge));
+          out_edge, input, spice_number(in_level), in_edge, output, output_level(out_edge));
+      control << fmt::format("echo RESULT stage_{0} $&stage_{0}\n", out_edge);
     }
-    control << "echo RESULT stage_rise $&stage_rise\n";
-    control << "echo RESULT stage_fall $&stage_fall\n";
   }
 
   std::map<std::string, std::string> values = {
@@ -595,7 +590,6 @@ std::string build_deck(const PathSpec& spec, const std::map<std::string, logic::
       {"LOAD", spice_number(spec.load)},
       {"RAMP_PER_SLEW", spice_number(context.thresholds.ramp_per_slew())},
       {"T1", spice_number(t1)},
-      {"T2", spice_number(t2)},
       {"SUPPLIES", supplies},
       {"SIDES", sides},
       {"INPUT", spec.input},

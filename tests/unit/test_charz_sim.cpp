@@ -237,14 +237,14 @@ TEST(CharzWindow, StepFollowsOutputEdge) {
   model.intercept = 1.0;
   window = window_for({0.06, 0.01}, model, thresholds);
   EXPECT_NEAR(window.step, 1.0 / 40.0, 1e-12);
-  EXPECT_NEAR(window.t2, 0.02 + 0.1 + 0.1 + 4.0, 1e-12);
-  EXPECT_NEAR(window.stop, window.t2 + 0.1 + 0.1 + 4.0, 1e-12);
+  EXPECT_NEAR(window.stop, 0.02 + 0.1 + 0.1 + 4.0, 1e-12);
+  EXPECT_NEAR(window.t2, window.stop + 0.1 + 1.0, 1e-12);
 
   // delay widens the settle, not the step
   model.delay_intercept = 0.5;
   window = window_for({0.06, 0.01}, model, thresholds);
   EXPECT_NEAR(window.step, 1.0 / 40.0, 1e-12);
-  EXPECT_NEAR(window.t2, 0.02 + 0.1 + 0.1 + 1.0 + 4.0, 1e-12);
+  EXPECT_NEAR(window.stop, 0.02 + 0.1 + 0.1 + 1.0 + 4.0, 1e-12);
 }
 
 TEST(CharzWindow, StepFloorAndNegativeModel) {
@@ -255,13 +255,14 @@ TEST(CharzWindow, StepFloorAndNegativeModel) {
   model.known     = true;
   Window window = window_for({0.0006, 0.01}, model, thresholds);
   EXPECT_NEAR(window.step, 1e-4, 1e-15);
-  EXPECT_NEAR(window.t2, 0.02 + 0.001 + 0.1, 1e-12);
+  EXPECT_NEAR(window.stop, 0.02 + 0.001 + 0.1, 1e-12);
 }
 
 TEST(CharzWindow, UnknownModelSettlesLong) {
   Window window = window_for({0.005, 0.0005}, SlewModel{}, kit_like_thresholds());
   EXPECT_NEAR(window.step, 0.002, 1e-12);
-  EXPECT_NEAR(window.t2, 0.02 + 0.005 / 0.6 + 10.0, 1e-12);
+  EXPECT_NEAR(window.stop, 0.02 + 0.005 / 0.6 + 10.0, 1e-12);
+  EXPECT_GT(window.t2, window.stop);
 }
 
 // ----------------------------------------------------------------------------

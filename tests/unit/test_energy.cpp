@@ -7,6 +7,7 @@
 #include <iostream>
 #include <map>
 #include <stdexcept>
+#include <sstream>
 #include <string>
 #include <vector>
 
@@ -479,12 +480,14 @@ namespace {
 
 // settle of the unknown-drive window in a point's text: t2 less t1 less the ramp
 double settle_of(const std::string& text, double ramp) {
-  auto value = [&](const std::string& name) {
-    auto at = text.find("alterparam " + name + "=");
-    if (at == std::string::npos) throw std::runtime_error("no " + name + " in the point");
-    return std::stod(text.substr(at + name.size() + 12));
-  };
-  return value("t2") - value("t1") - ramp;
+  auto t1 = text.find("alterparam t1=");
+  auto tran = text.find("\ntran ");
+  if (t1 == std::string::npos || tran == std::string::npos)
+    throw std::runtime_error("no t1 or tran in the point");
+  std::istringstream words(text.substr(tran + 6));
+  std::string step, stop;
+  words >> step >> stop;
+  return std::stod(stop) - std::stod(text.substr(t1 + 14)) - ramp;
 }
 
 }  // namespace

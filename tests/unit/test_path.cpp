@@ -989,7 +989,7 @@ TEST(StageSpec, Path9ChecksTheThreeStateDriver) {
   EXPECT_EQ(compare::stage_edge(arcs, 0, "rise"), "fall");
 }
 
-TEST(StageDeck, MeasuresTheCheckedStageInBothWindows) {
+TEST(StageDeck, MeasuresTheCheckedStageInBothEdgeRuns) {
   ASSERT_NE(std::getenv("PDK_ROOT"), nullptr) << "PDK_ROOT is not set";
   compare::PathDeckContext context;
   context.corner = parse_corner("ss_n40C_1v60");
@@ -1008,14 +1008,17 @@ TEST(StageDeck, MeasuresTheCheckedStageInBothWindows) {
   EXPECT_NE(deck.find("meas tran stage_rise trig v(n1) val=0.8 td=0 fall=1 "
                       "targ v(n2) val=0.8 td=0 rise=1\n"),
             std::string::npos);
-  std::regex second(R"(meas tran stage_fall trig v\(n1\) val=0\.8 td=([0-9.]+)n rise=1 )"
-                    R"(targ v\(n2\) val=0\.8 td=([0-9.]+)n fall=1\n)");
-  std::smatch match;
-  ASSERT_TRUE(std::regex_search(deck, match, second));
-  EXPECT_EQ(match[1], match[2]);
+  // each input edge runs from its own operating point: the fall after the rise
+  const std::string fall_run = "alterparam vlo=1.6\nalterparam vhi=0\nreset\ntran ";
+  const std::string stage_fall = "meas tran stage_fall trig v(n1) val=0.8 td=0 rise=1 "
+                                 "targ v(n2) val=0.8 td=0 fall=1\n";
+  ASSERT_NE(deck.find(fall_run), std::string::npos);
+  ASSERT_NE(deck.find(stage_fall), std::string::npos);
+  EXPECT_LT(deck.find("stage_rise trig"), deck.find(fall_run));
+  EXPECT_LT(deck.find(fall_run), deck.find(stage_fall));
+  EXPECT_NE(deck.find("alterparam vlo=0\nalterparam vhi=1.6\nreset\ntran "), std::string::npos);
   EXPECT_NE(deck.find("echo RESULT stage_rise $&stage_rise\n"), std::string::npos);
   EXPECT_NE(deck.find("echo RESULT stage_fall $&stage_fall\n"), std::string::npos);
-  EXPECT_NE(deck.find("t2=" + match[1].str() + "n"), std::string::npos);
 
   // path9: the driver from the path input to its own net
   auto path9 = compare::read_path_spec(path9_file);

@@ -67,9 +67,9 @@ StateCharge charge(bool sensitising, double rise, double fall) {
 // ----------------------------------------------------------------------------
 // Charge through the real deck
 // ----------------------------------------------------------------------------
-// The rise window runs from t1 to t2 and the fall window from t2 to stop, so
-// the resistor adds to the rise charge for the whole held-high time and takes
-// from the fall charge for half the ramp only.
+// Each edge is a transient of its own, from its operating point, with its
+// window from t1 to the stop, so the resistor adds to the rise charge for the
+// whole held-high time and takes from the fall charge for half the ramp only.
 TEST(PinCap, CapacitorAndResistorByHand) {
   const double capacitance = 5e-3;     // pF
   const double resistance  = 200e3;    // ohm
@@ -77,7 +77,7 @@ TEST(PinCap, CapacitorAndResistorByHand) {
   setup.slew   = 0.6;                  // ns 20-80, so a 1 ns ramp
   setup.settle = 2.0;
 
-  // window as the deck builds it: t1 = 0.05 ns, t2 = t1 + ramp + settle
+  // window as the deck builds it: t1 = 0.05 ns, stop = t1 + ramp + settle
   const double ramp = setup.slew / 0.6;
   const double held = ramp + setup.settle - 0.5 * ramp;     // ns of V over the rise window
   const double rise = capacitance + held * 1e-9 / resistance * 1e12;

@@ -134,9 +134,8 @@ timing table is copied into the project.
 
 The six cells are listed below with the function that discovery gives, the
 number of arcs it finds, and the corners where a model of it is written. The
-five cells without a three-state output are screened at all sixteen corners
-and characterised in full where the screen allows (section 8.1), and einvn_8 is
-extracted and discovered only. A cell is written at a corner only where it
+six cells are screened at all sixteen corners and characterised in full where
+the screen allows (section 8.1). A cell is written at a corner only where it
 passes the gates of section 8.
 
 .. list-table::
@@ -168,11 +167,11 @@ passes the gates of section 8.
    * - sky130_fd_sc_hd__einvn_8
      - ``Z = !A``, ``three_state = TE_B``
      - 5
-     - no
+     - ``ss_n40C`` at 1v60 and 1v76; ``tt_025C_1v80`` and ``tt_100C_1v80``
    * - sky130_fd_sc_hd__xnor3_1
      - ``X = (!A&!B&!C) | (!A&B&C) | (A&!B&C) | (A&B&!C)``
      - 12
-     - ``ss_n40C`` at 1v40, 1v44, 1v60 and 1v76; ``tt_100C_1v80``
+     - ``ss_n40C`` at 1v28, 1v35, 1v40, 1v44, 1v60 and 1v76; ``tt_100C_1v80``
 
 3 Extraction
 ============

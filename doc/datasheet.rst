@@ -1836,9 +1836,8 @@ row. The rows fall into the groups below.
        ``peel_arcs:liberty:CORNER/present``
      - cells screened out, left out or not run at each written corner, with
        their median (einvn_8 at six ss corners, inv_1 everywhere); the six ff
-       corners, with no written cell; xnor3_1 at ``ss_n40C_1v28`` and
-       ``ss_n40C_1v35`` and o311ai_4 at ``ss_100C_1v60``, left out on
-       signoff's reference check (findings DR-41, DR-77)
+       corners, with no written cell; o311ai_4 at ``ss_100C_1v60``, left
+       out on signoff's reference check (findings DR-41, DR-77)
    * - ``corners:main_job_time``, ``corners:full_not_run``
      - the main job's time on 8 cores as one run, and the full runs of the
        cells that the screen picked but this release did not run

@@ -11,7 +11,7 @@ Two commands set up a machine of the project's kind (Debian 13 with the EDA tool
 | build everything and run the main job on the default cells and corners | `make deps all` |
 | pass the tests | `make deps test` |
 
-The main job extracts all ten cells, discovers their arcs, verifies the default cells at `tt_025C_1v80`, and then works corner by corner at the written corners, those with a file under `lib/CORNER/` (ten in this release: `ss_100C_1v40`, `ss_100C_1v60`, `ss_n40C_1v28`, `ss_n40C_1v35`, `ss_n40C_1v40`, `ss_n40C_1v44`, `ss_n40C_1v60`, `ss_n40C_1v76`, `tt_025C_1v80` and `tt_100C_1v80`). At each it screens the default cells on a 3x3 grid, characterises in full those whose screened kit median is at most 12% (timing, internal energy and pin capacitance with their own checks), applies the kit-median gate, writes the passing cells under `lib/CORNER/`, merges each corner into `build/lib/peel_arcs__CORNER.lib`, runs the unseen-point and timed-path gates, and runs the Yosys mapping check. The default cells are the six of the specification, `sky130_fd_sc_hd__mux2i_2`, `sky130_fd_sc_hd__a2bb2o_1`, `sky130_fd_sc_hd__fa_1`, `sky130_fd_sc_hd__o311ai_4`, `sky130_fd_sc_hd__einvn_8` (the three-state inverter, with `three_state_enable` and `three_state_disable` arcs) and `sky130_fd_sc_hd__xnor3_1`, and the four basis cells that Yosys needs to map a design, `sky130_fd_sc_hd__inv_1`, `sky130_fd_sc_hd__buf_1`, `sky130_fd_sc_hd__nand2_1` and `sky130_fd_sc_hd__nor2_1`. `make corners` runs the screen at all sixteen kit corners (`reports/corner_screen.txt`) and then the main job at every one of them. The main job was not timed as one run on 8 cores in this release. Its parts ran side by side on one 8-core machine on 2026-12-21, with the settled-start decks (design review DR-78) and from empty caches: the screens of the ten written corners took 17,497 core-seconds on two workers a corner (the `lib:` lines of `lib --screen`), and the full runs of every cell that the screen picks there, less those of `NOT_RUN`, took 47,661 core-seconds in 48 jobs, one cell and corner a job on one to three workers, up to four jobs at once (the `lib:` lines of those runs); o311ai_4 alone took 5,281 and 5,890 core-seconds at `ss_n40C_1v60` and `ss_n40C_1v76`. The six ff corners were screened too, on one worker each, at low priority until the full runs ended (9,228 core-seconds). All of it ran in about 2 h 45 min of wall time. `NOT_RUN` names `CORNER/CELL` entries that the screen picks but whose full run is left out; `make charz gates` then skips them and lists each with its screened median. This release's libraries were published with `NOT_RUN` set to o311ai_4 at `ss_100C_1v40`, `ss_n40C_1v28`, `ss_n40C_1v35`, `ss_n40C_1v40` and `ss_n40C_1v44` (`corners:full_not_run`). `SIGNOFF_LEFT_OUT` names `CORNER/CELL` entries that pass the kit median but are left out on signoff's reference check (xnor3_1 at `ss_n40C_1v28` and `ss_n40C_1v35`, design review DR-41, and o311ai_4 at `ss_100C_1v60`, DR-77), and `PATH_LEFT_OUT` names `CORNER/CELL=REPORT` entries left out on the timed-path gate, with the path report whose failing rows go in their pending row (none in this release: mux2i_2 at `ss_100C_1v40` and `ss_100C_1v60`, left out before on path6's minimum, DR-75, meets it with the settled-start tables). `CELLS`, `CORNERS` and `JOBS` can be set on the make command line, and a `CELLS` given there narrows extraction and discovery to those cells too. A command refuses an output path it cannot write before it runs any simulation.
+The main job extracts all ten cells, discovers their arcs, verifies the default cells at `tt_025C_1v80`, and then works corner by corner at the written corners, those with a file under `lib/CORNER/` (ten in this release: `ss_100C_1v40`, `ss_100C_1v60`, `ss_n40C_1v28`, `ss_n40C_1v35`, `ss_n40C_1v40`, `ss_n40C_1v44`, `ss_n40C_1v60`, `ss_n40C_1v76`, `tt_025C_1v80` and `tt_100C_1v80`). At each it screens the default cells on a 3x3 grid, characterises in full those whose screened kit median is at most 12% (timing, internal energy and pin capacitance with their own checks), applies the kit-median gate, writes the passing cells under `lib/CORNER/`, merges each corner into `build/lib/peel_arcs__CORNER.lib`, runs the unseen-point and timed-path gates, and runs the Yosys mapping check. The default cells are the six of the specification, `sky130_fd_sc_hd__mux2i_2`, `sky130_fd_sc_hd__a2bb2o_1`, `sky130_fd_sc_hd__fa_1`, `sky130_fd_sc_hd__o311ai_4`, `sky130_fd_sc_hd__einvn_8` (the three-state inverter, with `three_state_enable` and `three_state_disable` arcs) and `sky130_fd_sc_hd__xnor3_1`, and the four basis cells that Yosys needs to map a design, `sky130_fd_sc_hd__inv_1`, `sky130_fd_sc_hd__buf_1`, `sky130_fd_sc_hd__nand2_1` and `sky130_fd_sc_hd__nor2_1`. `make corners` runs the screen at all sixteen kit corners (`reports/corner_screen.txt`) and then the main job at every one of them. The main job was not timed as one run on 8 cores in this release. Its parts ran side by side on one 8-core machine on 2026-12-21, with the settled-start decks (design review DR-78) and from empty caches: the screens of the ten written corners took 17,497 core-seconds on two workers a corner (the `lib:` lines of `lib --screen`), and the full runs of every cell that the screen picks there, less those of `NOT_RUN`, took 47,661 core-seconds in 48 jobs, one cell and corner a job on one to three workers, up to four jobs at once (the `lib:` lines of those runs); o311ai_4 alone took 5,281 and 5,890 core-seconds at `ss_n40C_1v60` and `ss_n40C_1v76`. The six ff corners were screened too, on one worker each, at low priority until the full runs ended (9,228 core-seconds). All of it ran in about 2 h 45 min of wall time. `NOT_RUN` names `CORNER/CELL` entries that the screen picks but whose full run is left out; `make charz gates` then skips them and lists each with its screened median. This release's libraries were published with `NOT_RUN` set to o311ai_4 at `ss_100C_1v40`, `ss_n40C_1v28`, `ss_n40C_1v35`, `ss_n40C_1v40` and `ss_n40C_1v44` (`corners:full_not_run`). `SIGNOFF_LEFT_OUT` names `CORNER/CELL` entries that pass the kit median but are left out on signoff's reference check (o311ai_4 at `ss_100C_1v60`, design review DR-41 and DR-77; xnor3_1 at `ss_n40C_1v28` and `ss_n40C_1v35`, left out before, is written since the settled-start tables), and `PATH_LEFT_OUT` names `CORNER/CELL=REPORT` entries left out on the timed-path gate, with the path report whose failing rows go in their pending row (none in this release: mux2i_2 at `ss_100C_1v40` and `ss_100C_1v60`, left out before on path6's minimum, DR-75, meets it with the settled-start tables). `CELLS`, `CORNERS` and `JOBS` can be set on the make command line, and a `CELLS` given there narrows extraction and discovery to those cells too. A command refuses an output path it cannot write before it runs any simulation.
 
 The written cells and corners, with the median error of each against the kit's tables, are listed in `reports/kit_median_CORNER.txt`. A cell or corner that misses a gate is left out and stands in `signoff/pending` with its measured figure.
 

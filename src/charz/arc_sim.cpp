@@ -28,24 +28,19 @@ Window window_for(const Point& point, const SlewModel& model, const Thresholds& 
   window.t1 = 0.02;
 
   // unknown drive: a long settle at a fine step, first sweep only
-  if (!model.known) {
-    double settle = model.unknown_settle;
-    window.stop = window.t1 + ramp + settle;
-    window.t2   = window.stop + ramp + 1.0;
-    window.step = 0.002;
-    return window;
+  double settle = model.unknown_settle;
+  window.step = 0.002;
+  if (model.known) {
+    // inner stages add delay that the output slew does not show
+    double output_slew = std::max(0.0, model.intercept + model.slope * point.load);
+    double delay = std::max(0.0, model.delay_intercept + model.delay_slope * point.load);
+    settle = 0.1 + 2.0 * delay + 4.0 * output_slew;
+    // ramp corners are breakpoints, so the ceiling follows the output edge;
+    // a ceiling tied to the input ramp over the whole window costs several times the run time
+    window.step = std::max(1e-4, output_slew / 40.0);
   }
-
-  // inner stages add delay that the output slew does not show
-  double output_slew = std::max(0.0, model.intercept + model.slope * point.load);
-  double delay = std::max(0.0, model.delay_intercept + model.delay_slope * point.load);
-  double settle = 0.1 + 2.0 * delay + 4.0 * output_slew;
   window.stop = window.t1 + ramp + settle;
   window.t2   = window.stop + ramp + 1.0;
-
-  // ramp corners are breakpoints, so the ceiling follows the output edge;
-  // a ceiling tied to the input ramp over the whole window costs several times the run time
-  window.step = std::max(1e-4, output_slew / 40.0);
   return window;
 }
 

@@ -3,7 +3,6 @@
 // ----------------------------------------------------------------------------
 #include <cmath>
 #include <filesystem>
-#include <fstream>
 #include <iostream>
 #include <map>
 #include <optional>
@@ -20,6 +19,7 @@
 #include "charz/characterise.h"
 #include "liberty/interpolate.h"
 #include "liberty/reader.h"
+#include "netlist/netlist.h"
 #include "spice/ngspice.h"
 
 using namespace peel;
@@ -51,19 +51,7 @@ struct Case {
 };
 
 std::vector<std::string> subckt_ports(const std::string& cell) {
-  std::ifstream in(kRoot / "ext" / (cell + ".spice"));
-  if (!in) throw std::runtime_error("no extracted netlist of " + cell);
-  std::string line;
-  while (std::getline(in, line)) {
-    std::istringstream words(line);
-    std::string word, name;
-    words >> word >> name;
-    if (word != ".subckt" || name != cell) continue;
-    std::vector<std::string> ports;
-    while (words >> word) ports.push_back(word);
-    return ports;
-  }
-  throw std::runtime_error("no .subckt line of " + cell);
+  return netlist::read_netlist((kRoot / "ext" / (cell + ".spice")).string(), cell).ports;
 }
 
 // side levels of a when string of plain literals joined by &
